@@ -1,0 +1,81 @@
+Brivane operating point and trim step for the design review (no row of its own)
+* Prints, at the corner's VDD and temperature, mid-code 8 (D3 high) unless noted:
+*   v_x_v, v_d1_v       cascode drain X and M1's drain (cascode node)
+*   i_m1_ma, gm_m1_ms   M1's current and gm (R11: set by the replica at 1/24)
+*   m1_margin_mv        M1's Vds - Vdsat (R9: >= 50 mV)
+*   m2_margin_mv        M2's Vds - Vdsat at the trough of a 0.15 V p-p swing at X (R9: >= 50 mV)
+*   v_od_v, v_d3_v      M3's drain OD at M3's VGS, the MSB pin at a rail (R1)
+*   dac_margin_mv       the DAC's MSB Vsd - Vsdsat at code 15 (compliance, R6)
+*   i_dac_c0_ma, i_dac_c8_ma, i_dac_c15_ma   M3's current at codes 0, 8, 15 (trim law 1.0 + 0.5*code mA)
+*   s21_c7_db, s21_c8_db, step_7_8_db        S21 at 6 GHz at codes 7 and 8 (R1: one step up)
+* The operating points are .op runs; the idle current and start-up come from the tran bench.
+* Fixture: code pins through 1 kOhm, IREF 50 uA from VDD, RFIN from 50 ohm (EMF ac 1), RFOUT into
+* 50 ohm, each side with a 50 fF pad estimate (ideal C, Cpad*).
+
+.include circuits/core.spice
+.include circuits/brivane.spice
+
+.param code=8
+Vdd   VDD 0 {vdd}
+Iref  VDD IREF 50u
+Vd3   D3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vd2   D2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vd1   D1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vd0   D0s 0 {vdd*(code-2*floor(code/2))}
+Rd3   D3s D3 1k
+Rd2   D2s D2 1k
+Rd1   D1s D1 1k
+Rd0   D0s D0 1k
+Vin   src 0 dc 0 ac 1
+Rsrc  src RFIN 50
+Cpad_in  RFIN 0 50f
+Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
+Cpad_out RFOUT 0 50f
+Rload RFOUT 0 50
+
+.control
+set num_threads=1
+op
+let vx = v(xdut.x)
+let vd1 = v(xdut.xcore.xin.d1)
+let im1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]*1000
+let gm1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[gm]*1000
+let m1m = (@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vdss])*1000
+let m2m = (@n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds] - 0.075 - @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss])*1000
+let vod = v(xdut.od)
+let vd3 = v(d3)
+let i8 = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[ids]*1000
+echo "v_x_v = $&vx"
+echo "v_d1_v = $&vd1"
+echo "i_m1_ma = $&im1"
+echo "gm_m1_ms = $&gm1"
+echo "m1_margin_mv = $&m1m"
+echo "m2_margin_mv = $&m2m"
+echo "v_od_v = $&vod"
+echo "v_d3_v = $&vd3"
+echo "i_dac_c8_ma = $&i8"
+ac lin 1 6e9 6e9
+let s8 = 20*log10(2*abs(v(rfout)))
+alterparam code=7
+reset
+ac lin 1 6e9 6e9
+let s7 = 20*log10(2*abs(v(rfout)))
+let st = s7*0 + ac1.s8 - s7
+echo "s21_c7_db = $&s7"
+let s8b = ac1.s8
+echo "s21_c8_db = $&s8b"
+echo "step_7_8_db = $&st"
+alterparam code=0
+reset
+op
+let i0 = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[ids]*1000
+echo "i_dac_c0_ma = $&i0"
+alterparam code=15
+reset
+op
+let i15 = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[ids]*1000
+let dm = (@n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vdss])*1000
+echo "i_dac_c15_ma = $&i15"
+echo "dac_margin_mv = $&dm"
+.endc
+.end

@@ -1,0 +1,73 @@
+Brivane power-up transient: supply ramp, a -30 dBm 6 GHz tone, then a small input step
+* Rows: pdc_mw -> power, gain_db -> function_tt and function, settle_ns -> startup, ring_db -> ring.
+*
+* Timeline:   0 - 100 ns     VDD ramps 0 -> vdd; IREF (50 uA, ideal, from VDD) ramps with it
+*           100 ns           D3 rises (mid-code 8 = 1000b) through 1 kOhm with a 100 ps edge
+*           900 - 1000 ns    idle supply current and power, averaged
+*          1000 - 1008 ns    -30 dBm available 6 GHz tone (48 cycles); Fourier over 1004 - 1008 ns
+*          1020 ns           2 mV EMF input step, 20 ps edges; output p-p over 1020-1022 and 1030-1040 ns
+* The source is an EMF behind 50 ohm (available power P: peak EMF = sqrt(8*P*50)); RFOUT sees 50 ohm.
+* Both pads are estimated (50 fF of pad and wiring, ideal C, named Cpad*).
+
+.include circuits/core.spice
+.include circuits/brivane.spice
+
+.param amp = {sqrt(8*1e-6*50)}  $ -30 dBm = 1 uW available: peak EMF 20 mV
+
+Vdd   VDD 0 PWL(0 0 100n {vdd})
+Iref  VDD IREF PWL(0 0 100n 50u)
+VD3s  d3s 0 PWL(0 0 100n 0 100.1n {vdd})
+RD3   d3s D3 1k
+VD2s  d2s 0 0
+RD2   d2s D2 1k
+VD1s  d1s 0 0
+RD1   d1s D1 1k
+VD0s  d0s 0 0
+RD0   d0s D0 1k
+
+* Tone burst: the second source cancels the first from 1008 ns on (48 whole cycles later).
+Vt1   n1 0  SIN(0 {amp} 6e9 1000n)
+Vt2   n2 n1 SIN(0 {-amp} 6e9 1008n)
+Vst   n3 n2 PULSE(0 2m 1020n 20p 20p 1 2)
+Rsrc  n3 RFIN 50
+Cpad_in  RFIN 0 50f
+Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
+Cpad_out RFOUT 0 50f
+Rload RFOUT 0 50
+
+.save v(RFOUT) v(VDD) i(Vdd)
+.control
+set num_threads=1
+tran 1p 1040n 0 5p
+* idle supply current (the IREF source hangs on VDD: counted in supply power)
+let idd = -i(Vdd)
+meas tran iavg avg idd from=900n to=1000n
+meas tran vddv avg v(VDD) from=900n to=1000n
+let pdc = iavg*vddv*1000
+* start-up: last time after the supply reached 95% at which idd is more than 2% from its final value
+let bad = abs(idd - iavg) gt 0.02*abs(iavg)
+let late = time lt 1000n
+let tlast = vecmax(time*bad*late)
+let tsettle = (tlast - 95n)*1e9
+if tsettle lt 0
+  let tsettle = 0
+end
+* fundamental of the tone at RFOUT by Fourier over 24 whole cycles
+let ph = 2*pi*6e9*(time - 1000n)
+let vc = v(RFOUT)*cos(ph)
+let vs = v(RFOUT)*sin(ph)
+meas tran ic integ vc from=1004n to=1008n
+meas tran is integ vs from=1004n to=1008n
+let aout = 2/4n*sqrt(ic^2 + is^2)
+let amp = sqrt(8*1e-3*10^(-30/10)*50)
+let gdb = 20*log10(2*aout/amp)
+* ringing: output p-p 10 to 20 ns after the step against its first 2 ns
+meas tran pp1 pp v(RFOUT) from=1020n to=1022n
+meas tran pp2 pp v(RFOUT) from=1030n to=1040n
+let rdb = 20*log10(pp2/pp1)
+echo "pdc_mw = $&pdc"
+echo "gain_db = $&gdb"
+echo "settle_ns = $&tsettle"
+echo "ring_db = $&rdb"
+.endc
+.end

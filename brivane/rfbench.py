@@ -1,0 +1,198 @@
+"""The rf bench of Brivane: trim, S-parameters, stability and noise in one ngspice session.
+
+Run by signoff as `python3 -m brivane.rfbench` from the project root (command bench, cell brivane),
+with SIGNOFF_HEADER (models, .option seed, .temp, .param vdd), SIGNOFF_NETLIST (the leaf cells),
+SIGNOFF_VDD, SIGNOFF_TEMP (the measurement point) and SIGNOFF_DIR (where the deck and log go).
+
+Sequence, in one circuit so that one mismatch sample holds throughout:
+  (a) trim at 27 C and 1.2 V (same process and sample): brivane.trim.search over the code, each
+      reading a one-point .sp at 6 GHz;
+  (b) hold the code, move to SIGNOFF_VDD and SIGNOFF_TEMP: .sp 0.1 to 30 GHz (300 linear points,
+      0.1 GHz apart, so 3.1, 6.0 and 10.6 GHz are sweep points) at the trimmed code, and for mu also
+      at codes 0 and 15;
+  (c) .noise 3.1 to 10.6 GHz, 76 linear points, at the trimmed code from a plain source: EMF plus
+      a noiseless 50 ohm whose 290 K noise the measurement adds (F = 1 + inoise^2/(4 k T0 Rs)),
+      RFOUT into a noiseless 50 ohm. Port sources hold their 50 ohm
+      (at the circuit temperature) in every analysis, so the fixture switches between the port pair
+      and the noise pair with selector resistors (1 mOhm on, 1 TOhm off, both noiseless): the
+      off pair loads the ports by 1e-11 relative, the on pair adds 2e-5 of 50 ohm in series.
+Prints the figures as `name = number` lines and nothing else in that form; the trim table as
+"trim: code N -> X dB". Any simulation or measurement failure exits non-zero (status 2).
+
+For the project's tests only, BRIVANE_RF_TOP names a file that replaces circuits/core.spice and
+circuits/brivane.spice (a stand-in `brivane`); the bench then says so on stdout.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from brivane import measure, trim
+from brivane.measure import MeasureError
+from brivane.ngsession import NgspiceError, Session
+from brivane.trim import TrimError
+
+BAND = (3.1e9, 10.6e9)
+MU_SPAN = (0.1e9, 30e9)
+F_TRIM = 6e9
+TARGET_DB = 10.0
+WINDOW_DB = 0.5
+TRIM_TEMP, TRIM_VDD = 27.0, 1.2
+SP_SWEEP = "sp lin 300 0.1e9 30e9"      # 0.1 GHz steps
+NOISE_SWEEP = "noise v(rfout) vns lin 76 3.1e9 10.6e9"  # 0.1 GHz steps; lower case: see ngsession
+R_ON, R_OFF = 1e-3, 1e12
+TOPS = ("circuits/core.spice", "circuits/brivane.spice")
+
+FIXTURE = """\
+* ---- rf bench fixture ----
+.param code=8 r_sp=1e-3 r_nz=1e12
+Xdut RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS brivane
+Vvss VSS 0 0
+Vdd VDD 0 {vdd}
+* IREF: 50 uA from VDD into the macro's IREF pin (an ideal bench reference)
+Iref VDD IREF 50u
+* Code pins: 0 or vdd by bit, each through 1 kOhm
+Vd3 D3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vd2 D2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vd1 D1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vd0 D0s 0 {vdd*(code-2*floor(code/2))}
+Rd3 D3s D3 1k
+Rd2 D2s D2 1k
+Rd1 D1s D1 1k
+Rd0 D0s D0 1k
+* Pads and their wiring, estimated: 50 fF each side (ideal C)
+Cpad_in RFIN 0 50f
+Cpad_out RFOUT 0 50f
+* S-parameter ports (each holds its own 50 ohm; DC-free, the macro is AC-coupled)
+Vp1 P1 0 dc 0 ac 1 portnum 1 z0 50
+Vp2 P2 0 dc 0 ac 0 portnum 2 z0 50
+Rsel_p1 P1 RFIN {r_sp} noisy=0
+Rsel_p2 P2 RFOUT {r_sp} noisy=0
+* Noise fixture: EMF with a noiseless 50 ohm, whose 4kT0Rs (290 K) the measurement adds
+* (ngspice-45 puts a resistor's noise at 27 C + T for an instance temp=T, so temp=16.85 would
+* read 317 K); RFOUT into a noiseless 50 ohm
+Vns NS 0 dc 0 ac 1
+Rns NS NSR 50 noisy=0
+Rsel_ns NSR RFIN {r_nz} noisy=0
+Rnl NL 0 50 noisy=0
+Rsel_nl RFOUT NL {r_nz} noisy=0
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def build_deck(header, netlist, tops=TOPS):
+    """The deck's text: header, leaf cells, the levels above, the fixture."""
+    lines = ["* brivane rf bench (brivane/rfbench.py)", f'.include "{Path(header).resolve()}"',
+             f'.include "{Path(netlist).resolve()}"']
+    lines += [f".include {top}" for top in tops]
+    return "\n".join(lines) + "\n" + FIXTURE + ".end\n"
+
+
+class Bench:
+    """The rf measurements on one loaded fixture."""
+
+    def __init__(self, session):
+        self.s = session
+        self.state = {}
+
+    def point(self, temp, **params):
+        changed = {name: value for name, value in params.items() if self.state.get(name) != value}
+        self.s.set_point(temp=temp, **changed)
+        self.state.update(changed)
+
+    def sparams(self, code, vdd, temp, sweep=SP_SWEEP, points=300):
+        self.point(temp, code=code, vdd=vdd, r_sp=R_ON, r_nz=R_OFF)
+        plot = self.s.pick(self.s.run(sweep), "S_2_1")
+        freq = self.s.vector("frequency", plot, points).real
+        return freq, {name: self.s.vector(name, plot, points) for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2")}
+
+    def s21_6g(self, code, vdd=TRIM_VDD, temp=TRIM_TEMP):
+        _, s = self.sparams(code, vdd, temp, sweep=f"sp lin 1 {F_TRIM:g} {F_TRIM:g}", points=1)
+        return measure.db(s["S_2_1"][0])
+
+    def mu_min(self, code, vdd, temp):
+        freq, s = self.sparams(code, vdd, temp)
+        values = measure.mu(s["S_1_1"], s["S_2_1"], s["S_1_2"], s["S_2_2"])
+        return measure.band_min(freq, values, *MU_SPAN), freq, s
+
+    def noise(self, code, vdd, temp):
+        self.point(temp, code=code, vdd=vdd, r_sp=R_OFF, r_nz=R_ON)
+        plot = self.s.pick(self.s.run(NOISE_SWEEP), "inoise_spectrum")
+        return self.s.vector("frequency", plot, 76).real, self.s.vector("inoise_spectrum", plot, 76).real
+
+
+def figures(session, meas_vdd, meas_temp, report=print):
+    """Run the whole sequence on a loaded session; return {name: value} and report the trim table."""
+    bench = Bench(session)
+    result = trim.search(lambda code: bench.s21_6g(code), TARGET_DB, 4)
+    for code, value in result.readings.items():
+        report(f"trim: code {code} -> {value:.3f} dB")
+    code = result.code
+    out = {"code": code, "trim_err_db": result.reading - TARGET_DB}
+    out["in_window"] = 1 if abs(out["trim_err_db"]) <= WINDOW_DB else 0
+    out["trim_temp"], out["trim_vdd"] = TRIM_TEMP, TRIM_VDD
+    out["meas_temp"], out["meas_vdd"] = meas_temp, meas_vdd
+
+    mu_trim, freq, s = bench.mu_min(code, meas_vdd, meas_temp)
+    s11_db, s21_db = measure.db(s["S_1_1"]), measure.db(s["S_2_1"])
+    out["s11_max_db"] = measure.band_max(freq, s11_db, *BAND)
+    out["s21_min_db"] = measure.band_min(freq, s21_db, *BAND)
+    out["s21_6g_db"] = measure.at(freq, s21_db, F_TRIM)
+    nfreq, inoise = bench.noise(code, meas_vdd, meas_temp)
+    out["nf_mean_db"] = measure.nf_mean_db(nfreq, inoise, *BAND, source_in_inoise=False)
+    out["nf_6g_db"] = measure.at(nfreq, measure.nf_db(inoise, source_in_inoise=False), F_TRIM)
+    out["mu_min_trim"] = mu_trim
+    out["mu_min_c0"] = mu_trim if code == 0 else bench.mu_min(0, meas_vdd, meas_temp)[0]
+    out["mu_min_c15"] = mu_trim if code == 15 else bench.mu_min(15, meas_vdd, meas_temp)[0]
+    out["mu_min"] = min(out["mu_min_trim"], out["mu_min_c0"], out["mu_min_c15"])
+    return out
+
+
+ORDER = ("s11_max_db", "s21_min_db", "s21_6g_db", "nf_mean_db", "nf_6g_db", "mu_min", "mu_min_trim", "mu_min_c0",
+         "mu_min_c15", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd")
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set (the bench is run by signoff, or by a test that sets it)")
+    return value
+
+
+def main():
+    try:
+        header, netlist = Path(_environment("SIGNOFF_HEADER")), Path(_environment("SIGNOFF_NETLIST"))
+        folder = Path(_environment("SIGNOFF_DIR"))
+        meas_vdd, meas_temp = float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP"))
+        for path in (header, netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+        folder.mkdir(parents=True, exist_ok=True)
+        tops = TOPS
+        if os.environ.get("BRIVANE_RF_TOP"):
+            tops = tuple(os.environ["BRIVANE_RF_TOP"].split(os.pathsep))
+            print(f"stand-in top level for tests: {' '.join(tops)} (not the product)")
+        for top in tops:
+            if not Path(top).is_file():
+                raise BenchError(f"{top} is missing (run from the project root)")
+        deck = folder / "rf.sp"
+        deck.write_text(build_deck(header, netlist, tops))
+        with Session(folder / "rf.log") as session:
+            session.load_file(deck)
+            out = figures(session, meas_vdd, meas_temp)
+    except (NgspiceError, MeasureError, TrimError, BenchError, OSError, ValueError) as error:
+        print(f"rf bench failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 2
+    for name in ORDER:
+        value = out[name]
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

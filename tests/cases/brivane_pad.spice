@@ -1,0 +1,15 @@
+* brivane (stand-in for tests only): the 6 dB pad between RFIN and RFOUT with brivane's nine ports,
+* plus probes that let a test see the bench's code, supply, temperature and mismatch sample:
+*   D3..D0: 1 kOhm to VSS each, so V(Dn) = vdd*bit/2 behind the bench's 1 kOhm drivers;
+*   IREF:   a diode-connected kit NMOS, so V(IREF) moves with the mismatch sample and temperature;
+*   VDD:    10 kOhm with tc1 = 0.01/K to VSS, so I(VDD) shows the temperature and the supply.
+* Needs the kit's MOS models (the bench header). Not a product block.
+.subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS
+Xpad RFIN RFOUT VSS pad6db
+RD3 D3 VSS 1k
+RD2 D2 VSS 1k
+RD1 D1 VSS 1k
+RD0 D0 VSS 1k
+XMref IREF IREF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+Rtemp VDD VSS 10k tc1=0.01
+.ends brivane
