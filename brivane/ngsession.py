@@ -37,7 +37,7 @@ _ERROR = re.compile(
     r"Timestep too small|timestep too small|no such command|is not a valid .* line, ignored|"
     r"^Undefined parameter|Unable to open input file|Could not find include file|"
     r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit|"
-    r"singular matrix|Gmin stepping failed|source stepping failed|no convergence|"
+    r"[Gg]min stepping failed|[Ss]ource stepping failed|no convergence|"
     r"Could not find a valid|unknown subckt|Unknown model|can't find model|analysis not run|"
     r"doAnalyses: .*(aborted|failed)|dc solution failed|Warning: .*not converged"
 )
@@ -107,9 +107,25 @@ def _library():
     return _LIBRARY
 
 
+_SINGULAR = re.compile(r"singular matrix")
+_RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
 def errors(lines):
-    """The lines of ngspice output that make a result worthless."""
-    return [line.strip() for line in lines if _ERROR.search(line)]
+    """The lines of ngspice output that make a result worthless.
+
+    A 'singular matrix' warning counts unless a later line of the same command says that gmin or
+    source stepping then completed: the kit's RF MOS model (rfmode=1, internal gate node) can start
+    an operating point singular and converge by dynamic gmin stepping, which is a good result.
+    """
+    lines = list(lines)
+    found = []
+    for index, line in enumerate(lines):
+        if _ERROR.search(line):
+            found.append(line.strip())
+        elif _SINGULAR.search(line) and not any(_RECOVERED.search(later) for later in lines[index + 1:]):
+            found.append(line.strip())
+    return found
 
 
 class Session:

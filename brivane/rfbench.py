@@ -17,7 +17,9 @@ Sequence, in one circuit so that one mismatch sample holds throughout:
       and the noise pair with selector resistors (1 mOhm on, 1 TOhm off, both noiseless): the
       off pair loads the ports by 1e-11 relative, the on pair adds 2e-5 of 50 ohm in series.
 Prints the figures as `name = number` lines and nothing else in that form; the trim table as
-"trim: code N -> X dB". Any simulation or measurement failure exits non-zero (status 2).
+"trim: code N -> X dB". Besides the rows' figures: s11_lo_max_db (2.9 to 3.5 GHz, design review R4),
+tilt_db = S21(10.6 GHz) - S21(6 GHz) (R5), and the supply current i_vdd_ma and M1's current i_m1_ma
+at the measurement point (R11: printed for each mismatch sample; i_m1_ma only on the product's top). Any simulation or measurement failure exits non-zero (status 2).
 
 For the project's tests only, BRIVANE_RF_TOP names a file that replaces circuits/core.spice and
 circuits/brivane.spice (a stand-in `brivane`); the bench then says so on stdout.
@@ -35,6 +37,8 @@ from brivane.ngsession import NgspiceError, Session
 from brivane.trim import TrimError
 
 BAND = (3.1e9, 10.6e9)
+BAND_EDGE_LOW = (2.9e9, 3.5e9)  # design review R4: the ladder's low edge with the VB1 decap
+M1_IDS = "@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]"
 MU_SPAN = (0.1e9, 30e9)
 F_TRIM = 6e9
 TARGET_DB = 10.0
@@ -120,13 +124,23 @@ class Bench:
         values = measure.mu(s["S_1_1"], s["S_2_1"], s["S_1_2"], s["S_2_2"])
         return measure.band_min(freq, values, *MU_SPAN), freq, s
 
+    def supply(self, code, vdd, temp, product=True):
+        """Operating point at the measurement point: supply current and (product top only) M1's current, mA."""
+        self.point(temp, code=code, vdd=vdd, r_sp=R_ON, r_nz=R_OFF)
+        plot = self.s.pick(self.s.run("op"), "vdd#branch")
+        out = {"i_vdd_ma": -1e3 * float(self.s.vector("vdd#branch", plot, 1).real[0])}
+        if product:
+            self.s.command(f"let rf_im1 = {M1_IDS}")
+            out["i_m1_ma"] = 1e3 * float(self.s.vector("rf_im1", None, 1).real[0])
+        return out
+
     def noise(self, code, vdd, temp):
         self.point(temp, code=code, vdd=vdd, r_sp=R_OFF, r_nz=R_ON)
         plot = self.s.pick(self.s.run(NOISE_SWEEP), "inoise_spectrum")
         return self.s.vector("frequency", plot, 76).real, self.s.vector("inoise_spectrum", plot, 76).real
 
 
-def figures(session, meas_vdd, meas_temp, report=print):
+def figures(session, meas_vdd, meas_temp, report=print, product=True):
     """Run the whole sequence on a loaded session; return {name: value} and report the trim table."""
     bench = Bench(session)
     result = trim.search(lambda code: bench.s21_6g(code), TARGET_DB, 4)
@@ -143,6 +157,8 @@ def figures(session, meas_vdd, meas_temp, report=print):
     out["s11_max_db"] = measure.band_max(freq, s11_db, *BAND)
     out["s21_min_db"] = measure.band_min(freq, s21_db, *BAND)
     out["s21_6g_db"] = measure.at(freq, s21_db, F_TRIM)
+    out["s11_lo_max_db"] = measure.band_max(freq, s11_db, *BAND_EDGE_LOW)
+    out["tilt_db"] = measure.at(freq, s21_db, BAND[1]) - out["s21_6g_db"]
     nfreq, inoise = bench.noise(code, meas_vdd, meas_temp)
     out["nf_mean_db"] = measure.nf_mean_db(nfreq, inoise, *BAND, source_in_inoise=False)
     out["nf_6g_db"] = measure.at(nfreq, measure.nf_db(inoise, source_in_inoise=False), F_TRIM)
@@ -150,11 +166,13 @@ def figures(session, meas_vdd, meas_temp, report=print):
     out["mu_min_c0"] = mu_trim if code == 0 else bench.mu_min(0, meas_vdd, meas_temp)[0]
     out["mu_min_c15"] = mu_trim if code == 15 else bench.mu_min(15, meas_vdd, meas_temp)[0]
     out["mu_min"] = min(out["mu_min_trim"], out["mu_min_c0"], out["mu_min_c15"])
+    out.update(bench.supply(code, meas_vdd, meas_temp, product))
     return out
 
 
 ORDER = ("s11_max_db", "s21_min_db", "s21_6g_db", "nf_mean_db", "nf_6g_db", "mu_min", "mu_min_trim", "mu_min_c0",
-         "mu_min_c15", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd")
+         "mu_min_c15", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
+         "s11_lo_max_db", "tilt_db", "i_vdd_ma", "i_m1_ma")
 
 
 def _environment(name):
@@ -184,11 +202,13 @@ def main():
         deck.write_text(build_deck(header, netlist, tops))
         with Session(folder / "rf.log") as session:
             session.load_file(deck)
-            out = figures(session, meas_vdd, meas_temp)
+            out = figures(session, meas_vdd, meas_temp, product=tops == TOPS)
     except (NgspiceError, MeasureError, TrimError, BenchError, OSError, ValueError) as error:
         print(f"rf bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
     for name in ORDER:
+        if name not in out:  # i_m1_ma: the stand-in top of the tests has no M1
+            continue
         value = out[name]
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0

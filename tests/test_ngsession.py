@@ -89,3 +89,12 @@ def test_failures_raise(tmp_path):
             session.vector("v(a)", plot, 3)
         with pytest.raises(NgspiceError):
             session.load_file(tmp_path / "absent.sp")
+
+
+def test_singular_matrix_counts_unless_stepping_recovered():
+    from brivane.ngsession import errors
+    warn = "Warning: singular matrix:  check node n.x1.nsg13_lv_nmos#GP"
+    assert errors([warn, "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]) == []
+    assert errors([warn, "Note: Starting dynamic gmin stepping"]) == [warn]
+    assert errors([warn, "Warning: Dynamic gmin stepping failed"]) == [warn, "Warning: Dynamic gmin stepping failed"]
+    assert errors(["Error: no such vector"]) == ["Error: no such vector"]
