@@ -2,12 +2,13 @@
 #   make          simulate the typical corner (rf, p1db, tran) and print the table
 #   make test     unit tests of the trim procedure and the measurement code (pytest)
 #   make check    what CI runs: the unit tests, then the whole sign-off run
-#   make plots    the datasheet's PNG curves from a typical-corner run (docs/*.png)
+#   make review   the design-review runs (op, igate, noise benches) at every corner; printed and kept
+#                 in build/review/ (docs/review.md names the figures it quotes from them)
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 
-.PHONY: all tt test check signoff plots clean
+.PHONY: all tt test check signoff review clean
 
 all: tt
 
@@ -21,6 +22,13 @@ signoff:
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
+
+CORNERS := tt ss_hot ss_drop ss_cold ff_cold
+review:
+	@mkdir -p build/review
+	@for b in op igate noise; do for c in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c > build/review/$$b.$$c.txt 2>&1 || exit 1; \
+	  head -1 build/review/$$b.$$c.txt; done; done
 
 clean:
 	rm -rf build .pytest_cache

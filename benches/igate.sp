@@ -33,6 +33,10 @@ RSENF GB GF 0.01 noisy=0
 VD5 D5 0 {vds1}
 XMCF D5 GF 0 0 sg13_lv_nmos w=18u l=0.13u ng=10 m=24 rfmode=0
 XIGF GF 0 igate_fig19
+* M1 drawn as ONE rfmode=1 instance of the same width (design review R2): its rg carries the whole
+* RGO = 40 ohm; printed as igate_rg_one beside the chosen form's igate_rg.
+VD6 D6 0 {vds1}
+XMONE D6 GB 0 0 sg13_lv_nmos w=432u l=0.13u ng=240 m=1 rfmode=1
 * gd0 at the same Vgs, Vds = 0
 VD3 D3 0 0
 XMG0 D3 VB1 0 0 sg13_lv_nmos w=18u l=0.13u ng=10 m=24 rfmode=0
@@ -49,6 +53,7 @@ let gd0 = @n.xmg0.nsg13_lv_nmos[gds]
 let id1 = @n.xmch.nsg13_lv_nmos[ids]
 let vgs1 = @n.xmch.nsg13_lv_nmos[vgs]
 let rg1 = @n.xmrf.nsg13_lv_nmos[rg]
+let rgone = @n.xmone.nsg13_lv_nmos[rg]
 let gm1 = @n.xmch.nsg13_lv_nmos[gm]
 alter VIN ac = 0
 alter VG4 ac = 1
@@ -91,6 +96,8 @@ echo "igate_gd0 = $&igate_gd0"
 echo "igate_cgs_ff = $&igate_cgs_ff"
 echo "igate_cgg_ff = $&igate_cgg_ff"
 echo "igate_rg = $&igate_rg"
+let igate_rg_one = op1.rgone
+echo "igate_rg_one = $&igate_rg_one"
 echo "igate_s6g = $&igate_s6g"
 echo "igate_s6g_rf = $&igate_s6g_rf"
 echo "igate_rg_share_6g = $&igate_rg_share_6g"

@@ -8,7 +8,15 @@ Brivane operating point and trim step for the design review (no row of its own)
 *   dac_margin_mv       the DAC's MSB Vsd - Vsdsat at code 15 (compliance, R6)
 *   i_dac_c0_ma, i_dac_c8_ma, i_dac_c15_ma   M3's current at codes 0, 8, 15 (trim law 1.0 + 0.5*code mA)
 *   s21_c7_db, s21_c8_db, step_7_8_db        S21 at 6 GHz at codes 7 and 8 (R1: one step up)
+*   re_zin_6g_ohm, re_zin_6g_ls85_ohm, re_zin_6g_ls115_ohm   Re{Zin} at M1's gate at 6 GHz (M1 + Ls
+*                       alone, Lg and the ladder left out), with Ls as drawn and at -15% / +15% (R8)
+*   cx_6g_ff, cx_10g6_ff  C_X = Im(Y)/w at X with M2, the output stage (DAC and 50 ohm on it), the load
+*                       resistor and wires attached, L_L left out (P held at VDD) (R5)
+*   cod_c0_ff, cod_c7_ff, cod_c8_ff, cod_c15_ff   C(OD) of trim_dac alone at 6 GHz, OD held at 0.75 V (R6)
 * The operating points are .op runs; the idle current and start-up come from the tran bench.
+* The second fixture builds the core's blocks at the deck's top level (its nets are reachable there):
+* bias, lna_in with Ls, the load resistor with P on VDD, the output stage into 50 ohm and the DAC.
+* M1's gate is biased from VB1 through 10 kOhm and driven through 1 F (both ideal, bench only).
 * Fixture: code pins through 1 kOhm, IREF 50 uA from VDD, RFIN from 50 ohm (EMF ac 1), RFOUT into
 * 50 ohm, each side with a 50 fF pad estimate (ideal C, Cpad*).
 
@@ -32,6 +40,24 @@ Cpad_in  RFIN 0 50f
 Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
 Cpad_out RFOUT 0 50f
 Rload RFOUT 0 50
+
+* ---- block fixture (R5, R6, R8) ----
+.param lsv=0.8n
+Iref2 VDD IREFb 50u
+Xb2   IREFb VB1b VCASb VBPb VDD 0 bias
+Rgb   VB1b Gb 10k
+Vgd   gsrc 0 dc 0 ac 0
+Cgd   gsrc Gb 1
+Xin2  Gb Sb Xb VCASb 0 lna_in
+XLs2  Sb 0 ind_q8 l={lsv}
+Xld2  Xb VDD VDD 0 load
+Xo2   Xb ODb RFOUTb 0 outstage
+Rl2   RFOUTb 0 50
+Xd2   ODb D3 D2 D1 D0 VBPb VDD 0 trim_dac
+Ixi   0 Xb dc 0 ac 0
+* trim_dac alone, OD held at 0.75 V (about M3's VGS) by a source that also drives it for C(OD)
+Xd3   OD3 D3 D2 D1 D0 VBPb VDD 0 trim_dac
+Vod3  OD3 0 dc 0.75 ac 0
 
 .control
 set num_threads=1
@@ -77,5 +103,58 @@ let i15 = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[ids]*1000
 let dm = (@n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vdss])*1000
 echo "i_dac_c15_ma = $&i15"
 echo "dac_margin_mv = $&dm"
+* C(OD) of the DAC alone at codes 15 (now), 0, 7, 8
+alter Vod3 ac = 1
+ac lin 1 6e9 6e9
+let c15 = abs(imag(i(vod3)))/(2*pi*6e9)*1e15
+echo "cod_c15_ff = $&c15"
+alterparam code=0
+reset
+alter Vod3 ac = 1
+ac lin 1 6e9 6e9
+let c0 = abs(imag(i(vod3)))/(2*pi*6e9)*1e15
+echo "cod_c0_ff = $&c0"
+alterparam code=7
+reset
+alter Vod3 ac = 1
+ac lin 1 6e9 6e9
+let c7 = abs(imag(i(vod3)))/(2*pi*6e9)*1e15
+echo "cod_c7_ff = $&c7"
+alterparam code=8
+reset
+alter Vod3 ac = 1
+ac lin 1 6e9 6e9
+let c8 = abs(imag(i(vod3)))/(2*pi*6e9)*1e15
+echo "cod_c8_ff = $&c8"
+* C_X at mid-code: 1 A injected at X, the source port off
+alter Vod3 ac = 0
+alter Vin ac = 0
+alter Ixi ac = 1
+ac lin 1 6e9 6e9
+let cx6 = imag(1/v(xb))/(2*pi*6e9)*1e15
+echo "cx_6g_ff = $&cx6"
+ac lin 1 10.6e9 10.6e9
+let cx106 = imag(1/v(xb))/(2*pi*10.6e9)*1e15
+echo "cx_10g6_ff = $&cx106"
+* Re{Zin} at M1's gate, 6 GHz, Ls as drawn and at -15% / +15%
+alter Ixi ac = 0
+alter Vgd ac = 1
+ac lin 1 6e9 6e9
+let z0 = real(v(gb)/(-i(vgd)))
+echo "re_zin_6g_ohm = $&z0"
+alterparam lsv=0.68n
+reset
+alter Vin ac = 0
+alter Vgd ac = 1
+ac lin 1 6e9 6e9
+let z1 = real(v(gb)/(-i(vgd)))
+echo "re_zin_6g_ls85_ohm = $&z1"
+alterparam lsv=0.92n
+reset
+alter Vin ac = 0
+alter Vgd ac = 1
+ac lin 1 6e9 6e9
+let z2 = real(v(gb)/(-i(vgd)))
+echo "re_zin_6g_ls115_ohm = $&z2"
 .endc
 .end

@@ -215,6 +215,17 @@ class Session:
             index += 1
         return names
 
+    def vectors(self, plot):
+        """The names of the vectors of a plot."""
+        pointer = self._lib.lib.ngSpice_AllVecs(plot.encode())
+        names, index = [], 0
+        while pointer and pointer[index]:
+            names.append(pointer[index].decode())
+            index += 1
+        if not names:
+            raise NgspiceError(f"plot {plot} holds no vectors")
+        return names
+
     def run(self, analysis):
         """Run one analysis command (e.g. 'sp lin 300 0.1e9 30e9'); return the name of the plot it made."""
         before = set(self.plots())

@@ -18,7 +18,8 @@ Sequence, in one circuit so that one mismatch sample holds throughout:
       off pair loads the ports by 1e-11 relative, the on pair adds 2e-5 of 50 ohm in series.
 Prints the figures as `name = number` lines and nothing else in that form; the trim table as
 "trim: code N -> X dB". Besides the rows' figures: s11_lo_max_db (2.9 to 3.5 GHz, design review R4),
-tilt_db = S21(10.6 GHz) - S21(6 GHz) (R5), and the supply current i_vdd_ma and M1's current i_m1_ma
+tilt_db = S21(10.6 GHz) - S21(6 GHz) (R5), s21_min_c15_db (the band minimum at code 15, R6), and the
+supply current i_vdd_ma and M1's current i_m1_ma
 at the measurement point (R11: printed for each mismatch sample; i_m1_ma only on the product's top). Any simulation or measurement failure exits non-zero (status 2).
 
 For the project's tests only, BRIVANE_RF_TOP names a file that replaces circuits/core.spice and
@@ -164,7 +165,11 @@ def figures(session, meas_vdd, meas_temp, report=print, product=True):
     out["nf_6g_db"] = measure.at(nfreq, measure.nf_db(inoise, source_in_inoise=False), F_TRIM)
     out["mu_min_trim"] = mu_trim
     out["mu_min_c0"] = mu_trim if code == 0 else bench.mu_min(0, meas_vdd, meas_temp)[0]
-    out["mu_min_c15"] = mu_trim if code == 15 else bench.mu_min(15, meas_vdd, meas_temp)[0]
+    if code == 15:
+        out["mu_min_c15"], s15 = mu_trim, s
+    else:
+        out["mu_min_c15"], _, s15 = bench.mu_min(15, meas_vdd, meas_temp)
+    out["s21_min_c15_db"] = measure.band_min(freq, measure.db(s15["S_2_1"]), *BAND)
     out["mu_min"] = min(out["mu_min_trim"], out["mu_min_c0"], out["mu_min_c15"])
     out.update(bench.supply(code, meas_vdd, meas_temp, product))
     return out
@@ -172,7 +177,7 @@ def figures(session, meas_vdd, meas_temp, report=print, product=True):
 
 ORDER = ("s11_max_db", "s21_min_db", "s21_6g_db", "nf_mean_db", "nf_6g_db", "mu_min", "mu_min_trim", "mu_min_c0",
          "mu_min_c15", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
-         "s11_lo_max_db", "tilt_db", "i_vdd_ma", "i_m1_ma")
+         "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "i_vdd_ma", "i_m1_ma")
 
 
 def _environment(name):

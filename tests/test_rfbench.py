@@ -10,7 +10,7 @@ from conftest import CASES, figures, header, run_bench
 
 EXPECTED_NAMES = {"s11_max_db", "s21_min_db", "s21_6g_db", "nf_mean_db", "nf_6g_db", "mu_min", "mu_min_trim", "mu_min_c0",
                   "mu_min_c15", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
-                  "s11_lo_max_db", "tilt_db", "i_vdd_ma"}
+                  "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "i_vdd_ma"}
 
 
 def analytic(freq, temp):
@@ -45,6 +45,7 @@ def test_pad_end_to_end(tmp_path, temp, vdd):
     exact = analytic(band, temp)
     assert got["s11_max_db"] == pytest.approx(exact[:, 0].max(), abs=0.05)
     assert got["s21_min_db"] == pytest.approx(exact[:, 1].min(), abs=0.002)
+    assert got["s21_min_c15_db"] == pytest.approx(exact[:, 1].min(), abs=0.002)
     assert got["s21_6g_db"] == pytest.approx(analytic([6e9], temp)[0, 1], abs=0.002)
     low = analytic(np.linspace(2.9e9, 3.5e9, 7), temp)
     assert got["s11_lo_max_db"] == pytest.approx(low[:, 0].max(), abs=0.05)
