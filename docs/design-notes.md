@@ -66,8 +66,8 @@ The hot corners miss two binding rows (signoff run, schematic):
 
 | row | figure | corner | limit |
 |---|---|---|---|
-| s21 | 3.42 dB / 2.63 dB | ss_hot / ss_drop | >= 5 dB |
-| nf | 7.00 dB / 7.07 dB (with added gate noise) | ss_hot / ss_drop | <= 6 dB |
+| s21 | 3.43 dB / 2.64 dB | ss_hot / ss_drop | >= 5 dB |
+| nf | 6.88 dB / 6.93 dB (with added gate noise) | ss_hot / ss_drop | <= 6 dB |
 
 Analysis: with the code held from 27 C, S21 at 6 GHz falls about 2.1 dB from the slow part at
 1.2 V, 27 C to 105 C (op bench: 10.7 to 8.8 dB at code 8), as the plan expected; the band minimum
@@ -80,7 +80,7 @@ reaches the output through the cascode node's capacitance), 35 / 29 % the back e
 
 - Attempt 1 (s21, nf): sweep of L_L, R_L, Rf, Lf, M2 and M3 at tt scored on S21(6 GHz) at code 8
   and band flatness (dev runs, several hundred points). Best tilt at tt -4.4 dB; at ss_hot band
-  minimum 3.4 dB, NF 7.0 dB (signoff run).
+  minimum 3.4 dB, NF 7.0 dB (signoff run before the VCAS fix of note 8, which then gave 6.88 dB).
 - Attempt 2 (s21, nf): the same sweep scored at ss_drop with the code held from the slow part at
   1.2 V, 27 C (predicted band minimum = 10 dB + tilt at ss_drop + the 27 to 105 C drop at 6 GHz),
   280 points. Best predicted band minimum 4.3 dB with NF 7.2 dB; best NF 7.0 dB with 3.6 dB.

@@ -17,7 +17,7 @@ schematic (no layout exists yet); NF figures include the added induced gate nois
 | R3 | trim reach of a linear 2.6 + 0.3 code DAC | rf bench's trim table at 1.2 V, 27 C on the slow and fast parts; trim_yield | slow part: code 15 reads 11.94 dB (>= 10.3); fast part: code 0 reads 4.81 dB (<= 9.7) (signoff run, rf at ss_hot and ff_cold); 30 of 30 samples within 0.5 dB, trim error -0.23 to +0.25 dB (signoff run, trim_yield) | closed |
 | R4 | a 10 pF VB1 decap is no AC ground for L2 | rf bench: S11 from 2.9 to 3.5 GHz; tran: settle_ns at every corner | S11 <= -17.5 dB over 2.9 to 3.5 GHz at tt (signoff run, rf s11_lo_max_db); settle 248 to 437 ns (signoff run, tran); 100.6 pF decap, L2 and C2 both on VB1 | closed |
 | R5 | shunt peak cannot hold with a CS stage on X | rf bench: S21(10.6) - S21(6) at tt; op bench: C_X | tilt -4.37 dB at tt (signoff run, rf tilt_db; the plan asks >= -2 dB); C_X 120 fF at 6 GHz, 184 fF at 10.6 GHz at tt (review, op) against 150 fF | open: Lf series peaking fitted; see design-notes, open rows |
-| R6 | held code loses 2-3 dB at 105 C; DAC capacitance on OD | rf at ss_hot with the held code and with code 15; C(OD) at codes 0, 7, 8, 15 at ss_cold | band minimum 3.42 dB (held code 5) and 4.58 dB (code 15) at ss_hot (signoff run, rf); C(OD) 141 / 150 / 149 / 157 fF at ss_cold (review, op); gates switched, no series switch | open: s21 row pending |
+| R6 | held code loses 2-3 dB at 105 C; DAC capacitance on OD | rf at ss_hot with the held code and with code 15; C(OD) at codes 0, 7, 8, 15 at ss_cold | band minimum 3.43 dB (held code 5) and 4.58 dB (code 15) at ss_hot (signoff run, rf); C(OD) 141 / 150 / 149 / 157 fF at ss_cold (review, op); gates switched, no series switch | open: s21 row pending |
 | R7 | a 6.02 dB pad test cannot catch a source at the wrong temperature | pad NF at 16.85, 105, -40 C | 6.02 / 6.91 / 5.33 dB within 0.02 dB (tests: test_measure). ngspice-45 puts an instance `temp=16.85` resistor's noise at 43.85 C: the bench uses a noiseless source resistor plus 4kT0Rs | closed |
 | R8 | S11 margin smaller than the termination drift | s11 at ss_hot and ff_cold; Re{Zin} at 6 GHz at -40, 27, 105 C; Ls +-15% | S11 -15.2 dB (ss_hot), -16.7 dB (ff_cold) worst in band (signoff run); Re{Zin} at M1's gate 37.7 / 38.2 / 38.5 ohm at ff_cold (-40 C) / tt / ss_hot (105 C); 36.1 / 39.5 ohm with Ls -15% / +15% at tt (review, op) | closed |
 | R9 | cascode headroom binds at 105 C | op at ss_drop, ss_hot, ss_cold: Vds - Vdsat of M1, of M2 at the trough of 0.15 V p-p at X; p1db at ss_drop | M1 64 / 73 / 74 mV, M2 187 / 247 / 364 mV (review, op); P1dB -15.7 dBm at ss_drop and ss_hot, -17.6 dBm at ss_cold (signoff run) | closed |
