@@ -6,8 +6,11 @@ Brivane operating point and trim step for the design review (no row of its own)
 *   m2_margin_mv        M2's Vds - Vdsat at the trough of a 0.15 V p-p swing at X (R9: >= 50 mV)
 *   v_od_v, v_d3_v      M3's drain OD at M3's VGS, the MSB pin at a rail (R1)
 *   dac_margin_mv       the DAC's MSB Vsd - Vsdsat at code 15 (compliance, R6)
+*   op_<dev>_{id_ma,vgs_v,vds_v,vdsat_v,gm_ms} at mid-code for dev = m1, m2, m3 and dac3 (the DAC's MSB;
+*                       its voltages are source-referred magnitudes, as the PMOS model reports them)
 *   i_dac_c0_ma, i_dac_c8_ma, i_dac_c15_ma   M3's current at codes 0, 8, 15 (trim law 1.0 + 0.5*code mA)
 *   s21_c7_db, s21_c8_db, step_7_8_db        S21 at 6 GHz at codes 7 and 8 (R1: one step up)
+*   the trim table: S21 at 6 GHz for all 16 codes, as text lines "trim table: code N s21_6g_db X"
 *   re_zin_6g_ohm, re_zin_6g_ls85_ohm, re_zin_6g_ls115_ohm   Re{Zin} at M1's gate at 6 GHz (M1 + Ls
 *                       alone, Lg and the ladder left out), with Ls as drawn and at -15% / +15% (R8)
 *   cx_6g_ff, cx_10g6_ff  C_X = Im(Y)/w at X with M2, the output stage (DAC and 50 ohm on it), the load
@@ -80,6 +83,46 @@ echo "m2_margin_mv = $&m2m"
 echo "v_od_v = $&vod"
 echo "v_d3_v = $&vd3"
 echo "i_dac_c8_ma = $&i8"
+let q = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]*1000
+echo "op_m1_id_ma = $&q"
+let q = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vgs]
+echo "op_m1_vgs_v = $&q"
+let q = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vds]
+echo "op_m1_vds_v = $&q"
+let q = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vdss]
+echo "op_m1_vdsat_v = $&q"
+let q = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[gm]*1000
+echo "op_m1_gm_ms = $&q"
+let q = @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[ids]*1000
+echo "op_m2_id_ma = $&q"
+let q = @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vgs]
+echo "op_m2_vgs_v = $&q"
+let q = @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds]
+echo "op_m2_vds_v = $&q"
+let q = @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss]
+echo "op_m2_vdsat_v = $&q"
+let q = @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[gm]*1000
+echo "op_m2_gm_ms = $&q"
+let q = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[ids]*1000
+echo "op_m3_id_ma = $&q"
+let q = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[vgs]
+echo "op_m3_vgs_v = $&q"
+let q = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[vds]
+echo "op_m3_vds_v = $&q"
+let q = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[vdss]
+echo "op_m3_vdsat_v = $&q"
+let q = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[gm]*1000
+echo "op_m3_gm_ms = $&q"
+let q = @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[ids]*1000
+echo "op_dac3_id_ma = $&q"
+let q = @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vgs]
+echo "op_dac3_vgs_v = $&q"
+let q = @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vds]
+echo "op_dac3_vds_v = $&q"
+let q = @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vdss]
+echo "op_dac3_vdsat_v = $&q"
+let q = @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[gm]*1000
+echo "op_dac3_gm_ms = $&q"
 ac lin 1 6e9 6e9
 let s8 = 20*log10(2*abs(v(rfout)))
 alterparam code=7
@@ -91,6 +134,13 @@ echo "s21_c7_db = $&s7"
 let s8b = ac1.s8
 echo "s21_c8_db = $&s8b"
 echo "step_7_8_db = $&st"
+foreach cc 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $cc
+  reset
+  ac lin 1 6e9 6e9
+  let st = 20*log10(2*abs(v(rfout)))
+  echo "trim table: code $cc s21_6g_db $&st"
+end
 alterparam code=0
 reset
 op

@@ -38,7 +38,8 @@ from brivane.ngsession import NgspiceError, Session
 from brivane.trim import TrimError
 
 BAND = (3.1e9, 10.6e9)
-BAND_EDGE_LOW = (2.9e9, 3.5e9)  # design review R4: the ladder's low edge with the VB1 decap
+BAND_EDGE_LOW = (2.9e9, 3.5e9)
+TABLE_GHZ = (3.1, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 10.6)  # the band table printed as text  # design review R4: the ladder's low edge with the VB1 decap
 M1_IDS = "@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]"
 MU_SPAN = (0.1e9, 30e9)
 F_TRIM = 6e9
@@ -162,6 +163,12 @@ def figures(session, meas_vdd, meas_temp, report=print, product=True):
     out["tilt_db"] = measure.at(freq, s21_db, BAND[1]) - out["s21_6g_db"]
     nfreq, inoise = bench.noise(code, meas_vdd, meas_temp)
     out["nf_mean_db"] = measure.nf_mean_db(nfreq, inoise, *BAND, source_in_inoise=False)
+    nf_db = measure.nf_db(inoise, source_in_inoise=False)
+    s22_db = measure.db(s["S_2_2"])
+    report(f"band at code {code}, {meas_vdd:g} V, {meas_temp:g} C: f GHz, S11 dB, S21 dB, S22 dB, NF dB")
+    for f0 in TABLE_GHZ:
+        report(f"band: {f0:5.1f} {measure.at(freq, s11_db, f0 * 1e9):7.2f} {measure.at(freq, s21_db, f0 * 1e9):7.2f} "
+               f"{measure.at(freq, s22_db, f0 * 1e9):7.2f} {measure.at(nfreq, nf_db, f0 * 1e9):6.2f}")
     out["nf_6g_db"] = measure.at(nfreq, measure.nf_db(inoise, source_in_inoise=False), F_TRIM)
     out["mu_min_trim"] = mu_trim
     out["mu_min_c0"] = mu_trim if code == 0 else bench.mu_min(0, meas_vdd, meas_temp)[0]

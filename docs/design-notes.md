@@ -49,6 +49,11 @@ figures that matter.
     warning as an error. Fix: a singular start counts only when no gmin or source stepping completes
     after it (`brivane/ngsession.py`, with a test).
 
+11. **Trim step 1.06 dB from code 2 to 3 at tt** (op bench, trim table), over the plan's 0.8 dB
+    from code 2 up. Cause: S21 follows gm3, which rises almost linearly with the current at the low
+    codes. Open: it does not touch a row (the trimmed parts land at codes 4 and 5, steps 0.6 to
+    0.7 dB; trim_yield 30 of 30); a larger fixed source would change the plan's current law.
+
 ## Measurement traps met (bench code)
 
 - ngspice-45 puts a resistor's noise at 27 C + T for an instance `temp=T`, so the source resistor
