@@ -30,8 +30,9 @@ model), `ladder`, `lna_in`, `load`, `outstage`, `trim_dac`, `bias`, `igate_fig19
 Fig. 19 induced-gate-noise model, added because the kit's PSP model reads delta = 0.69), `core` and
 the top level `brivane`. Benches in `benches/` (plain ngspice decks) and `brivane/` (Python: the
 production trim `trim.py`, measurements `measure.py`, the libngspice session and the rf and noise
-command benches). Design failures and open rows: `docs/design-notes.md`; the review table:
-`docs/review.md`.
+command benches). The typical corner in detail (operating points, band table, trim table):
+`docs/typical.md`. Design failures and open rows: `docs/design-notes.md`; the review table:
+`docs/review.md`; the second review's cases: `doc/design_review.rst`.
 
 ## Results
 
