@@ -7,19 +7,21 @@
 * M1: 6.0 mA (set by bias: replica at 1/24, 250 uA), l = 0.13 um (kit minimum: highest fT).
 *   W = 24 x 18 um = 432 um: Cgg about 610 fF at 6 mA, tt, so Ct = Cgs (+ Cgd, wires) lands on
 *   Table I's 650 fF without a Cp capacitor (no MIM corner on Ct, no added Cp noise, most gm for
-*   the Ct the ladder needs). gm about 70 mS at tt (64 mS ss_drop, 74 mS ff_cold); with
-*   Ls = 0.40 nH, gm*Ls/Ct is about 43 ohm at tt (Ls lives in brivane.spice, XLs).
+*   the Ct the ladder needs). gm 71.7 mS at tt (62.7 mS ss_drop, 81.2 mS ff_cold, op bench).
+*   Ls = 0.80 nH (brivane.spice, XLs): Re{Zin} at the gate is 38 ohm at 6 GHz (op bench, tt);
+*   gm*Ls/Ct overstates it, since Cgd through the cascode shunts the gate (design-notes, 1).
 *   rfmode=1 as 24 copies (m=24): the kit's fixed RGO = 40 ohm per instance divides by m to
 *   1.7 ohm, plus the distributed finger resistance (18 um in 10 fingers of 1.8 um). One instance
 *   with rfmode=1 would carry the whole 40 ohm in series with the gate (R2 of the design review).
-*   m copies share one mismatch draw: harmless here, M1 is one device against its replica.
+*   m copies share one mismatch draw, so the simulated M1-to-replica mismatch is that of one
+*   18 um cell: pessimistic for the mirror (R11: sigma 4.4% of I(M1), rf bench).
 *   Bulk on VSS, not on S: section III-B ties the bulk to the source only with a triple-well
 *   device (Fig. 7); the kit's sg13_lv_nmos model used here is a bulk (p-substrate) device with
 *   no isolated-well variant, so Csb1 sits across Ls and is taken into the Ls/Ct centring run.
 * M2: cascode, 10 copies of 10 um (100 um, 4 fingers of 2.5 um, m = 10 for RGO/10 = 4 ohm).
-*   Its drain is most of C_X: the first cut's 192 um put about 150 fF on X (rf bench, tt) and the
-*   gain fell 4.6 dB from 6 to 10.6 GHz; 100 um gives C_X about 110 fF and a flatter band
-*   (design-notes). Headroom: X sits at VDD - 6 mA * (R_L + Rs(L_L)), about 0.2 V above the plan's
+*   Its drain is most of C_X: the first cut's 192 um put about 150 fF on X (rf fixture, tt) and
+*   the gain fell 4.6 dB from 6 to 10.6 GHz; with 100 um C_X is 120 fF at 6 GHz and 184 fF at
+*   10.6 GHz (op bench, tt) (design-notes, 7). Headroom: X sits at VDD - 6 mA * (R_L + Rs(L_L)), about 0.2 V above the plan's
 *   VDD - 0.45 V because R_L came out at 30 ohm, which pays for M2's larger Vdsat (op bench).
 *   Even ng (4) puts the drain strips inside: least drain-bulk C on X.
 * No Cp: Cgg of M1 alone sets Ct (the optional Cp G-S cmim is not fitted).

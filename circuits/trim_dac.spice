@@ -4,9 +4,11 @@
 * nothing switches in the current path, so OD sees the same drains at every code (design review R6).
 * UNIT: sg13_lv_pmos w=1.5u l=0.15u (not the planned 5u/0.5u): with 170 unit fingers on OD the
 * planned unit put about 320 fF on OD (0.75 V unit Vsg at 50 uA, ng=1 estimate from the model's
-* junction and overlap capacitances), over the 150 fF budget; the 1.5/0.15 unit gives C(OD) = 140 fF
-* (schematic, tt, code 8, AC at 6 GHz) at Vsg 0.75 V, Vth 0.41 V, Vov 0.34 V (>= 0.25 V),
-* Vsdsat 0.30 V at tt. The bias block's diode reference must be this same unit at 50 uA.
+* junction and overlap capacitances), over the 150 fF budget; the 1.5/0.15 unit gives C(OD) of
+* 136 / 144 / 143 / 151 fF at codes 0 / 7 / 8 / 15 (op bench, tt, 6 GHz; 141 to 157 fF at ss_cold)
+* at Vsg 0.75 V, Vov 0.34 V (>= 0.25 V), Vsdsat 0.31 V at tt. The bias block's VBP diode is this
+* same unit at 50 uA. Compliance: the MSB keeps 89 mV above Vsdsat at code 15 at tt, but is in
+* triode at code 15 at the slow corners (-64 mV at ss_hot, -14 mV at ss_cold; op bench): open.
 * Fingers of one bit are one ng instance (shared mismatch draw within a bit is not an issue:
 * ng fingers are separate drawn gates, not m copies).
 * Ports: OD (output, M3's drain), D3..D0 (code pins, D3 = MSB), VBP (PMOS reference from bias),
@@ -19,7 +21,7 @@ XP0  OD VBP VDD VDD sg13_lv_pmos w=30u l=0.15u ng=20
 XCbp VBP VDD cap_cmim w=40u l=40u
 * Bit D0 LSB, 0.5 mA: 10 fingers.
 XPB0 OD G0 VDD VDD sg13_lv_pmos w=15u l=0.15u ng=10
-* Inverter D0 -> DB0 (minimum-ish, static), transmission gate VBP -> G0 when D0 = 1,
+* Inverter D0 -> DB0 (near-minimum devices: static, drives only gates), transmission gate VBP -> G0 when D0 = 1,
 * pull-up VDD -> G0 when D0 = 0 (PMOS gate on D0).
 XI0N DB0 D0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI0P DB0 D0 VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -30,7 +32,7 @@ XU0  G0 D0 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XCg0 G0 VDD cap_cmim w=20u l=20u
 * Bit D1, 1.0 mA: 20 fingers.
 XPB1 OD G1 VDD VDD sg13_lv_pmos w=30u l=0.15u ng=20
-* Inverter D1 -> DB1 (minimum-ish, static), transmission gate VBP -> G1 when D1 = 1,
+* Inverter D1 -> DB1 (near-minimum devices: static, drives only gates), transmission gate VBP -> G1 when D1 = 1,
 * pull-up VDD -> G1 when D1 = 0 (PMOS gate on D1).
 XI1N DB1 D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI1P DB1 D1 VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -41,7 +43,7 @@ XU1  G1 D1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XCg1 G1 VDD cap_cmim w=20u l=20u
 * Bit D2, 2.0 mA: 40 fingers.
 XPB2 OD G2 VDD VDD sg13_lv_pmos w=60u l=0.15u ng=40
-* Inverter D2 -> DB2 (minimum-ish, static), transmission gate VBP -> G2 when D2 = 1,
+* Inverter D2 -> DB2 (near-minimum devices: static, drives only gates), transmission gate VBP -> G2 when D2 = 1,
 * pull-up VDD -> G2 when D2 = 0 (PMOS gate on D2).
 XI2N DB2 D2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI2P DB2 D2 VDD VDD sg13_lv_pmos w=1u l=0.13u
@@ -52,7 +54,7 @@ XU2  G2 D2 VDD VDD sg13_lv_pmos w=1u l=0.13u
 XCg2 G2 VDD cap_cmim w=20u l=20u
 * Bit D3 MSB, 4.0 mA: 80 fingers.
 XPB3 OD G3 VDD VDD sg13_lv_pmos w=120u l=0.15u ng=80
-* Inverter D3 -> DB3 (minimum-ish, static), transmission gate VBP -> G3 when D3 = 1,
+* Inverter D3 -> DB3 (near-minimum devices: static, drives only gates), transmission gate VBP -> G3 when D3 = 1,
 * pull-up VDD -> G3 when D3 = 0 (PMOS gate on D3).
 XI3N DB3 D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XI3P DB3 D3 VDD VDD sg13_lv_pmos w=1u l=0.13u
