@@ -54,6 +54,12 @@ figures that matter.
     codes. Open: it does not touch a row (the trimmed parts land at codes 4 and 5, steps 0.6 to
     0.7 dB; trim_yield 30 of 30); a larger fixed source would change the plan's current law.
 
+12. **DAC compliance at code 15 at the slow corners**: the MSB sits 64 mV below Vsdsat at ss_hot
+    and ss_drop and 14 mV below at ss_cold (op bench); at tt it keeps 89 mV. Cause: V(OD) is M3's
+    VGS (0.74 to 0.77 V at the slow corners) and leaves the PMOS 0.31 to 0.34 V at 1.08 V. Open: the
+    held codes at those corners are 4 to 5, where the DAC stays in saturation; code 15 reads a
+    band minimum of 4.58 dB at ss_hot (rf bench).
+
 ## Measurement traps met (bench code)
 
 - ngspice-45 puts a resistor's noise at 27 C + T for an instance `temp=T`, so the source resistor
