@@ -14,9 +14,9 @@
 * Ports: G (M1's gate), S (M1's source).
 .subckt igate_fig19 G S
 .param ddelta=0.645 cgs=273f gd0=84.4m
-Rn  a S {ddelta/(5*gd0)}
-E1  b S a S 1
-Cn  b c {cgs}
-Vn  c S 0
-F1  S G Vn 1
+Rn  a S {ddelta/(5*gd0)}   $ 1.53 ohm: its 4kT*Rn is the noise voltage that Cn turns into current
+E1  b S a S 1              $ unit buffer: Rn's open-circuit noise onto Cn, no load on Rn
+Cn  b c {cgs}              $ Cn = M1's Cgs (273 fF at tt): current = jw*Cn*vn, rising as f^2 in power
+Vn  c S 0                  $ senses Cn's current
+F1  S G Vn 1               $ feeds that current between M1's source and gate
 .ends igate_fig19

@@ -23,44 +23,44 @@ XCbp VBP VDD cap_cmim w=40u l=40u
 XPB0 OD G0 VDD VDD sg13_lv_pmos w=15u l=0.15u ng=10
 * Inverter D0 -> DB0 (near-minimum devices: static, drives only gates), transmission gate VBP -> G0 when D0 = 1,
 * pull-up VDD -> G0 when D0 = 0 (PMOS gate on D0).
-XI0N DB0 D0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XI0P DB0 D0 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XT0N G0 D0 VBP VSS sg13_lv_nmos w=1u l=0.13u
-XT0P G0 DB0 VBP VDD sg13_lv_pmos w=1u l=0.13u
-XU0  G0 D0 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XI0N DB0 D0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ inverter pull-down: static, loads the pin with a few fF
+XI0P DB0 D0 VDD VDD sg13_lv_pmos w=1u l=0.13u     $ inverter pull-up, 2x for the PMOS mobility
+XT0N G0 D0 VBP VSS sg13_lv_nmos w=1u l=0.13u      $ gate switch to VBP (NMOS half): carries no DC, only settles the gate
+XT0P G0 DB0 VBP VDD sg13_lv_pmos w=1u l=0.13u     $ gate switch to VBP (PMOS half): passes VBP near 0.45 V with the NMOS
+XU0  G0 D0 VDD VDD sg13_lv_pmos w=1u l=0.13u      $ pull-up: ties the bit's gate to VDD (off) when its pin is low
 * G0 decap to VDD, 0.6 pF (20 um square): holds the bit's gate against OD's swing through Cgd.
 XCg0 G0 VDD cap_cmim w=20u l=20u
 * Bit D1, 1.0 mA: 20 fingers.
 XPB1 OD G1 VDD VDD sg13_lv_pmos w=30u l=0.15u ng=20
 * Inverter D1 -> DB1 (near-minimum devices: static, drives only gates), transmission gate VBP -> G1 when D1 = 1,
 * pull-up VDD -> G1 when D1 = 0 (PMOS gate on D1).
-XI1N DB1 D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XI1P DB1 D1 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XT1N G1 D1 VBP VSS sg13_lv_nmos w=1u l=0.13u
-XT1P G1 DB1 VBP VDD sg13_lv_pmos w=1u l=0.13u
-XU1  G1 D1 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XI1N DB1 D1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ inverter pull-down: static, loads the pin with a few fF
+XI1P DB1 D1 VDD VDD sg13_lv_pmos w=1u l=0.13u     $ inverter pull-up, 2x for the PMOS mobility
+XT1N G1 D1 VBP VSS sg13_lv_nmos w=1u l=0.13u      $ gate switch to VBP (NMOS half): carries no DC, only settles the gate
+XT1P G1 DB1 VBP VDD sg13_lv_pmos w=1u l=0.13u     $ gate switch to VBP (PMOS half): passes VBP near 0.45 V with the NMOS
+XU1  G1 D1 VDD VDD sg13_lv_pmos w=1u l=0.13u      $ pull-up: ties the bit's gate to VDD (off) when its pin is low
 * G1 decap to VDD, 0.6 pF (20 um square): holds the bit's gate against OD's swing through Cgd.
 XCg1 G1 VDD cap_cmim w=20u l=20u
 * Bit D2, 2.0 mA: 40 fingers.
 XPB2 OD G2 VDD VDD sg13_lv_pmos w=60u l=0.15u ng=40
 * Inverter D2 -> DB2 (near-minimum devices: static, drives only gates), transmission gate VBP -> G2 when D2 = 1,
 * pull-up VDD -> G2 when D2 = 0 (PMOS gate on D2).
-XI2N DB2 D2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XI2P DB2 D2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XT2N G2 D2 VBP VSS sg13_lv_nmos w=1u l=0.13u
-XT2P G2 DB2 VBP VDD sg13_lv_pmos w=1u l=0.13u
-XU2  G2 D2 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XI2N DB2 D2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ inverter pull-down: static, loads the pin with a few fF
+XI2P DB2 D2 VDD VDD sg13_lv_pmos w=1u l=0.13u     $ inverter pull-up, 2x for the PMOS mobility
+XT2N G2 D2 VBP VSS sg13_lv_nmos w=1u l=0.13u      $ gate switch to VBP (NMOS half): carries no DC, only settles the gate
+XT2P G2 DB2 VBP VDD sg13_lv_pmos w=1u l=0.13u     $ gate switch to VBP (PMOS half): passes VBP near 0.45 V with the NMOS
+XU2  G2 D2 VDD VDD sg13_lv_pmos w=1u l=0.13u      $ pull-up: ties the bit's gate to VDD (off) when its pin is low
 * G2 decap to VDD, 0.6 pF (20 um square): holds the bit's gate against OD's swing through Cgd.
 XCg2 G2 VDD cap_cmim w=20u l=20u
 * Bit D3 MSB, 4.0 mA: 80 fingers.
 XPB3 OD G3 VDD VDD sg13_lv_pmos w=120u l=0.15u ng=80
 * Inverter D3 -> DB3 (near-minimum devices: static, drives only gates), transmission gate VBP -> G3 when D3 = 1,
 * pull-up VDD -> G3 when D3 = 0 (PMOS gate on D3).
-XI3N DB3 D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XI3P DB3 D3 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XT3N G3 D3 VBP VSS sg13_lv_nmos w=1u l=0.13u
-XT3P G3 DB3 VBP VDD sg13_lv_pmos w=1u l=0.13u
-XU3  G3 D3 VDD VDD sg13_lv_pmos w=1u l=0.13u
+XI3N DB3 D3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u   $ inverter pull-down: static, loads the pin with a few fF
+XI3P DB3 D3 VDD VDD sg13_lv_pmos w=1u l=0.13u     $ inverter pull-up, 2x for the PMOS mobility
+XT3N G3 D3 VBP VSS sg13_lv_nmos w=1u l=0.13u      $ gate switch to VBP (NMOS half): carries no DC, only settles the gate
+XT3P G3 DB3 VBP VDD sg13_lv_pmos w=1u l=0.13u     $ gate switch to VBP (PMOS half): passes VBP near 0.45 V with the NMOS
+XU3  G3 D3 VDD VDD sg13_lv_pmos w=1u l=0.13u      $ pull-up: ties the bit's gate to VDD (off) when its pin is low
 * G3 decap to VDD, 0.6 pF (20 um square): holds the bit's gate against OD's swing through Cgd.
 XCg3 G3 VDD cap_cmim w=20u l=20u
 * OD wiring inside the DAC array (common-centroid array of 170 units plus dummies, ~60 um

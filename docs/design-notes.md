@@ -68,6 +68,17 @@ figures that matter.
 - Commands sent to libngspice are not lower-cased as deck lines are; node and source names in
   commands are written in lower case.
 - ngspice lists new plots in no fixed order: the session picks the plot that holds the vector.
+- The igate bench first showed delta falling from 6.1 to 1.5 across the band: the bias block's own
+  noise reached the gate and was low-passed by the gate capacitance, and the Cgs probe was driven
+  against a node that was not an AC ground (it read 1.9 pF). Fix: the gate biased through a
+  noiseless 1 kOhm onto a 1 F AC ground, the probe driven from that ground.
+- A first noise figure read 93 dB: ngspice's noise output is a density in V/sqrt(Hz) and was not
+  squared. Fix: squared before F is formed.
+- A C_X probe read the current through M2, which carries the injected signal, and gave a negative
+  C_X. Fix: C_X from a separate AC run with a current injected at X and no input signal (op bench).
+- In the op bench's control script, a vector made before a later analysis belongs to the earlier
+  plot ("no such variable"): each figure is echoed right after the analysis that made it, or named
+  with its plot (ac1.s8).
 - `ngSpice_nospiceinit()` crashes ngspice-45's shared library: not called; the session loads the
   OSDI models itself.
 
