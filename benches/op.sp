@@ -23,7 +23,6 @@ Brivane operating point and trim step for the design review (no row of its own)
 * Fixture: code pins through 1 kOhm, IREF 50 uA from VDD, RFIN from 50 ohm (EMF ac 1), RFOUT into
 * 50 ohm, each side with a 50 fF pad estimate (ideal C, Cpad*).
 
-.include circuits/core.spice
 .include circuits/brivane.spice
 
 .param code=8

@@ -6,7 +6,6 @@ Brivane input 1-dB compression at 6 GHz, mid-code
 * holds the -20 dBm limit. Each point: 8 ns to settle, then the fundamental at RFOUT by Fourier over
 * 12 whole cycles (8 to 10 ns).
 
-.include circuits/core.spice
 .include circuits/brivane.spice
 
 .param amp = 0.001

@@ -9,7 +9,6 @@ Brivane power-up transient: supply ramp, a -30 dBm 6 GHz tone, then a small inpu
 * The source is an EMF behind 50 ohm (available power P: peak EMF = sqrt(8*P*50)); RFOUT sees 50 ohm.
 * Both pads are estimated (50 fF of pad and wiring, ideal C, named Cpad*).
 
-.include circuits/core.spice
 .include circuits/brivane.spice
 
 .param amp = {sqrt(8*1e-6*50)}  $ -30 dBm = 1 uW available: peak EMF 20 mV

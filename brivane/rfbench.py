@@ -22,7 +22,7 @@ tilt_db = S21(10.6 GHz) - S21(6 GHz) (R5), s21_min_c15_db (the band minimum at c
 supply current i_vdd_ma and M1's current i_m1_ma
 at the measurement point (R11: printed for each mismatch sample; i_m1_ma only on the product's top). Any simulation or measurement failure exits non-zero (status 2).
 
-For the project's tests only, BRIVANE_RF_TOP names a file that replaces circuits/core.spice and
+For the project's tests only, BRIVANE_RF_TOP names a file that replaces
 circuits/brivane.spice (a stand-in `brivane`); the bench then says so on stdout.
 """
 
@@ -40,7 +40,13 @@ from brivane.trim import TrimError
 BAND = (3.1e9, 10.6e9)
 BAND_EDGE_LOW = (2.9e9, 3.5e9)
 TABLE_GHZ = (3.1, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 10.6)  # the band table printed as text  # design review R4: the ladder's low edge with the VB1 decap
-M1_IDS = "@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]"
+# M1's current is the DC current of Ls (series and shunt resistor of its ind_q8, outside the core), and
+# the replica's current that of its source resistor at the top level (XRSR, beside Ls): probes outside
+# the core, so that they read the same on the schematic and on the extracted core, whose devices are
+# renumbered.
+M1_CURRENT = "abs(@r.xdut.xls.r1[i] + @r.xdut.xls.r2[i])"
+REPLICA_CURRENT = "abs(@n.xdut.xrsr.nr1[ibody])"
+MIRROR_N = 18  # M1 has 18 RF cells, the replica one (circuits/bias.spice)
 MU_SPAN = (0.1e9, 30e9)
 F_TRIM = 6e9
 TARGET_DB = 10.0
@@ -49,7 +55,7 @@ TRIM_TEMP, TRIM_VDD = 27.0, 1.2
 SP_SWEEP = "sp lin 300 0.1e9 30e9"      # 0.1 GHz steps
 NOISE_SWEEP = "noise v(rfout) vns lin 76 3.1e9 10.6e9"  # 0.1 GHz steps; lower case: see ngsession
 R_ON, R_OFF = 1e-3, 1e12
-TOPS = ("circuits/core.spice", "circuits/brivane.spice")
+TOPS = ("circuits/brivane.spice",)  # the core comes from the configuration's cells
 
 FIXTURE = """\
 * ---- rf bench fixture ----
@@ -132,8 +138,11 @@ class Bench:
         plot = self.s.pick(self.s.run("op"), "vdd#branch")
         out = {"i_vdd_ma": -1e3 * float(self.s.vector("vdd#branch", plot, 1).real[0])}
         if product:
-            self.s.command(f"let rf_im1 = {M1_IDS}")
+            self.s.command(f"let rf_im1 = {M1_CURRENT}")
+            self.s.command(f"let rf_irep = {REPLICA_CURRENT}")
             out["i_m1_ma"] = 1e3 * float(self.s.vector("rf_im1", None, 1).real[0])
+            out["i_rep_ma"] = 1e3 * float(self.s.vector("rf_irep", None, 1).real[0])
+            out["mirror_ratio"] = out["i_m1_ma"] / (MIRROR_N * out["i_rep_ma"])
         return out
 
     def noise(self, code, vdd, temp):
@@ -184,7 +193,7 @@ def figures(session, meas_vdd, meas_temp, report=print, product=True):
 
 ORDER = ("s11_max_db", "s21_min_db", "s21_6g_db", "nf_mean_db", "nf_6g_db", "mu_min", "mu_min_trim", "mu_min_c0",
          "mu_min_c15", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
-         "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "i_vdd_ma", "i_m1_ma")
+         "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "i_vdd_ma", "i_m1_ma", "i_rep_ma", "mirror_ratio")
 
 
 def _environment(name):

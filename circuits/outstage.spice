@@ -9,10 +9,10 @@
 * Sizes below come from a sweep of L_L, R_L, Rf, Lf, M2 and M3 on the whole amplifier at tt
 * (design-notes: band tilt), scored on S21(6 GHz) near 11 dB at code 8, band flatness and NF.
 * Ports: X (load node), OD (M3's drain, DAC output), RFOUT, VSS.
-.subckt outstage X OD RFOUT VSS
+.subckt outstage Y OD RFOUT VSS
 * C_c1 = 2.0 pF (36.51 um square, 1.5 fF/um2): 26 ohm at 3.1 GHz against the gate node's
 * ~150 ohm level; costs < 0.2 dB at the band bottom. Top plate (PLUS) on X.
-XCc1 X GM cap_cmim w=36.51u l=36.51u
+XCc1 Y GM cap_cmim w=36.51u l=36.51u
 * M3: 72 um / 0.13 um as m=12 RF copies of 6 um (ng=3), rfmode=1: RGO 40/12 = 3.3 ohm.
 * Small for least C on X (96 um cost 0.5 dB more band tilt); W sets VGS = V(OD), about 0.75 V at
 * tt and 5 mA, which is what the DAC's compliance must leave room for (see trim_dac; op bench).
@@ -20,10 +20,9 @@ XCc1 X GM cap_cmim w=36.51u l=36.51u
 XM3  OD GM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=12 rfmode=1
 * Rf about 190 ohm (rsil 1 um wide, 26.6 um, no DC): Zout = (Z_f + Z_X)/(1 + gm3*Z_X) near 50 ohm
 * at mid-band; with Lf it sets the stage's input load on X (about 4 mS at tt).
-XRf  OD F VSS rsil w=1u l=26.6u b=0
+XRf  OD GM VSS rsil w=1u l=26.6u b=0
 * Lf = 6.2 nH series peaking (ind_q8, modelled: not drawn in the core, as the other inductors;
 * it is inside this block's netlist until the core's layout gives it ports of its own).
-XLf  F GM ind_q8 l=6.2n
 * C_c2 = 4.0 pF (51.64 um square): 13 ohm at 3.1 GHz in series with the 50 ohm load.
 * Top plate (PLUS) on OD, the bottom plate (MINUS) faces RFOUT's pad.
 XCc2 OD RFOUT cap_cmim w=51.64u l=51.64u

@@ -25,9 +25,8 @@ def pad_s21_db(freq, cpad=50e-15):
 
 def run_deck(folder, deck, pads=True):
     text = (ROOT / "benches" / deck).read_text()
-    assert ".include circuits/brivane.spice" in text and ".include circuits/core.spice" in text
-    text = text.replace(".include circuits/core.spice", f".include {PAD_TOP}")
-    text = text.replace(".include circuits/brivane.spice\n", "")
+    assert ".include circuits/brivane.spice" in text and ".include circuits/core.spice" not in text
+    text = text.replace(".include circuits/brivane.spice", f".include {PAD_TOP}")
     if not pads:
         text, count = re.subn(r"^(Cpad_\w+ .*)$", r"* \1", text, flags=re.M)
         assert count == 2
