@@ -200,3 +200,31 @@ def nearest_code(readings, target):
             raise MeasureError(f"code {code}: reading {value!r} is not a finite number")
         checked[code] = float(value)
     return min(sorted(checked), key=lambda code: abs(checked[code] - target))
+
+
+def fundamental(time, values, f0, start, stop):
+    """Peak amplitude of the f0 component of values(time) over [start, stop], by the Fourier integrals
+    (trapezoidal on the simulator's own time points). The window must hold whole cycles of f0 and lie
+    inside the record; a garbled record (unsorted time, NaN, too few points) fails."""
+    t = _real_array(time, "time")
+    v = _real_array(values, "values")
+    if t.size != v.size:
+        raise MeasureError(f"{t.size} time points but {v.size} values")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    if not (f0 > 0 and stop > start):
+        raise MeasureError(f"bad frequency or window: f0 {f0!r}, {start!r}..{stop!r}")
+    cycles = (stop - start) * f0
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise MeasureError(f"the window holds {cycles:g} cycles of {f0:g} Hz, not a whole number")
+    if start < t[0] * (1 - 1e-12) - 1e-18 or stop > t[-1] * (1 + 1e-12):
+        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the record {t[0]:g}..{t[-1]:g} s")
+    inside = (t >= start * (1 - 1e-9)) & (t <= stop * (1 + 1e-9))
+    if inside.sum() < 8 * round(cycles):
+        raise MeasureError(f"{int(inside.sum())} points over {round(cycles)} cycles: too few")
+    tw, vw = t[inside], v[inside]
+    phase = 2 * np.pi * f0 * tw
+    width = tw[-1] - tw[0]
+    c = np.trapezoid(vw * np.cos(phase), tw) * 2 / width
+    s = np.trapezoid(vw * np.sin(phase), tw) * 2 / width
+    return float(math.hypot(c, s))

@@ -1,7 +1,8 @@
 """Noise contributors of Brivane by block, from one .noise run (design review R10).
 
-Run as `python3 -m brivane.noisebench` by `signoff sim` (command bench, like rf) at a corner: mid-code
-8 at the corner's VDD and temperature, the rf bench's noise fixture (EMF with a noiseless 50 ohm whose
+Run as `python3 -m brivane.noisebench` by `signoff sim` (command bench, like rf) at a corner: the
+code that the rf bench holds (the same trim search at 1.2 V, 27 C first: design review V6), then at
+the corner's VDD and temperature the rf bench's noise fixture (EMF with a noiseless 50 ohm whose
 290 K noise is added in the measurement, RFOUT into a noiseless 50 ohm), .noise from 6 to 10.6 GHz
 with ngspice's per-device output noise. Each device's output noise power is put in one group
 (M1, M2, back end = M3 + DAC + Rf + Lf, R_L + L_L, input network = ladder + Ls, added gate noise,
@@ -16,10 +17,11 @@ from pathlib import Path
 
 import numpy as np
 
-from brivane import measure
+from brivane import measure, trim
 from brivane.measure import MeasureError
 from brivane.ngsession import NgspiceError, Session
-from brivane.rfbench import R_OFF, R_ON, Bench, BenchError, TOPS, _environment, build_deck
+from brivane.rfbench import R_OFF, R_ON, TARGET_DB, Bench, BenchError, TOPS, _environment, build_deck
+from brivane.trim import TrimError
 
 GROUPS = (  # (group, substrings of the device path); first match wins
     ("m1", (".xin.xm1.",)),
@@ -32,7 +34,6 @@ GROUPS = (  # (group, substrings of the device path); first match wins
 )
 COMPONENT_ENDINGS = ("_igig", "_idid", "_rgate", "_flicker", "_ididedge", "_rwell", "_rjund", "_rjuns", "_rbulk",
                      "_rdrain", "_rsource", "_ibd", "_ibs", "_igd", "_igs", "_thermal", "_shot", "_1overf")
-CODE = 8
 POINTS = 47  # 6.0 to 10.6 GHz in 0.1 GHz steps
 SWEEP = f"noise v(rfout) vns lin {POINTS} 6e9 10.6e9 1"
 
@@ -92,7 +93,9 @@ def main():
         deck.write_text(build_deck(header, netlist))
         with Session(folder / "noise.log") as session:
             session.load_file(deck)
-            Bench(session).point(temp, code=CODE, vdd=vdd, r_sp=R_OFF, r_nz=R_ON)
+            bench = Bench(session)
+            code = trim.search(lambda c: bench.s21_6g(c), TARGET_DB, 4).code
+            bench.point(temp, code=code, vdd=vdd, r_sp=R_OFF, r_nz=R_ON)
             made = session.run(SWEEP)
             plot = session.pick(made, "onoise_spectrum")
             freq = session.vector("frequency", plot, POINTS).real
@@ -101,12 +104,13 @@ def main():
                       for device in device_totals(session.vectors(plot))}
         nf = measure.nf_db(inoise, source_in_inoise=False)
         share = shares(powers)
-    except (NgspiceError, MeasureError, BenchError, OSError, ValueError) as error:
+    except (NgspiceError, MeasureError, TrimError, BenchError, OSError, ValueError) as error:
         print(f"noise bench failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
     ends = (0, POINTS - 1)
     total = sum(powers.values())
-    print(f"noise contributors at code {CODE}, {vdd:g} V, {temp:g} C (share of the devices' output noise, 6 / 10.6 GHz):")
+    print(f"held_code = {code}")
+    print(f"noise contributors at the held code {code}, {vdd:g} V, {temp:g} C (share of the devices' output noise, 6 / 10.6 GHz):")
     for device in sorted(powers, key=lambda d: -powers[d][0])[:10]:
         print(f"  {device}: {100 * powers[device][0] / total[0]:.1f} % / {100 * powers[device][-1] / total[-1]:.1f} %")
     print(f"nf_6g_db = {nf[ends[0]]:.4f}")

@@ -17,10 +17,14 @@ Sequence, in one circuit so that one mismatch sample holds throughout:
       and the noise pair with selector resistors (1 mOhm on, 1 TOhm off, both noiseless): the
       off pair loads the ports by 1e-11 relative, the on pair adds 2e-5 of 50 ohm in series.
 Prints the figures as `name = number` lines and nothing else in that form; the trim table as
-"trim: code N -> X dB". Besides the rows' figures: s11_lo_max_db (2.9 to 3.5 GHz, design review R4),
+"trim: code N -> X dB". Besides the rows' figures: the held code (code), mu_min_2g30 (mu's least
+value from 2 to 30 GHz over the held code and codes 0 and 15, away from the AC-coupling edge that
+sets mu_min at 0.1 GHz: design review V9), s11_lo_max_db (2.9 to 3.5 GHz, design review R4),
 tilt_db = S21(10.6 GHz) - S21(6 GHz) (R5), s21_min_c15_db (the band minimum at code 15, R6), and the
 supply current i_vdd_ma and M1's current i_m1_ma
-at the measurement point (R11: printed for each mismatch sample; i_m1_ma only on the product's top). Any simulation or measurement failure exits non-zero (status 2).
+at the measurement point (R11: printed for each mismatch sample), and on the product's top only
+i_m1_ma (the DC current of Ls), i_rep_ma (the replica's source resistor) and mirror_ratio =
+I(M1) / (18 I(replica)) (design review V5). Any simulation or measurement failure exits non-zero (status 2).
 
 For the project's tests only, BRIVANE_RF_TOP names a file that replaces
 circuits/brivane.spice (a stand-in `brivane`); the bench then says so on stdout.
@@ -48,6 +52,7 @@ M1_CURRENT = "abs(@r.xdut.xls.r1[i] + @r.xdut.xls.r2[i])"
 REPLICA_CURRENT = "abs(@n.xdut.xrsr.nr1[ibody])"
 MIRROR_N = 18  # M1 has 18 RF cells, the replica one (circuits/bias.spice)
 MU_SPAN = (0.1e9, 30e9)
+MU_SPAN_RF = (2e9, 30e9)  # design review V9: away from the AC-coupling edge at 0.1 GHz
 F_TRIM = 6e9
 TARGET_DB = 10.0
 WINDOW_DB = 0.5
@@ -59,7 +64,7 @@ TOPS = ("circuits/brivane.spice",)  # the core comes from the configuration's ce
 
 FIXTURE = """\
 * ---- rf bench fixture ----
-.param code=8 r_sp=1e-3 r_nz=1e12
+.param code=8 r_sp=1e-3 r_nz=1e12 amp=0
 Xdut RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS brivane
 Vvss VSS 0 0
 Vdd VDD 0 {vdd}
@@ -82,10 +87,11 @@ Vp1 P1 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 P2 0 dc 0 ac 0 portnum 2 z0 50
 Rsel_p1 P1 RFIN {r_sp} noisy=0
 Rsel_p2 P2 RFOUT {r_sp} noisy=0
-* Noise fixture: EMF with a noiseless 50 ohm, whose 4kT0Rs (290 K) the measurement adds
+* Noise and tone fixture: EMF with a noiseless 50 ohm, whose 4kT0Rs (290 K) the measurement adds
 * (ngspice-45 puts a resistor's noise at 27 C + T for an instance temp=T, so temp=16.85 would
 * read 317 K); RFOUT into a noiseless 50 ohm
-Vns NS 0 dc 0 ac 1
+* The same EMF carries the p1db bench's 6 GHz tone (peak amp; 0 in every other analysis).
+Vns NS 0 dc 0 ac 1 sin(0 {amp} 6e9)
 Rns NS NSR 50 noisy=0
 Rsel_ns NSR RFIN {r_nz} noisy=0
 Rnl NL 0 50 noisy=0
@@ -128,9 +134,10 @@ class Bench:
         return measure.db(s["S_2_1"][0])
 
     def mu_min(self, code, vdd, temp):
+        """(least mu over 0.1-30 GHz, frequencies, S-parameters, least mu over 2-30 GHz)."""
         freq, s = self.sparams(code, vdd, temp)
         values = measure.mu(s["S_1_1"], s["S_2_1"], s["S_1_2"], s["S_2_2"])
-        return measure.band_min(freq, values, *MU_SPAN), freq, s
+        return measure.band_min(freq, values, *MU_SPAN), freq, s, measure.band_min(freq, values, *MU_SPAN_RF)
 
     def supply(self, code, vdd, temp, product=True):
         """Operating point at the measurement point: supply current and (product top only) M1's current, mA."""
@@ -163,7 +170,7 @@ def figures(session, meas_vdd, meas_temp, report=print, product=True):
     out["trim_temp"], out["trim_vdd"] = TRIM_TEMP, TRIM_VDD
     out["meas_temp"], out["meas_vdd"] = meas_temp, meas_vdd
 
-    mu_trim, freq, s = bench.mu_min(code, meas_vdd, meas_temp)
+    mu_trim, freq, s, mu_rf_trim = bench.mu_min(code, meas_vdd, meas_temp)
     s11_db, s21_db = measure.db(s["S_1_1"]), measure.db(s["S_2_1"])
     out["s11_max_db"] = measure.band_max(freq, s11_db, *BAND)
     out["s21_min_db"] = measure.band_min(freq, s21_db, *BAND)
@@ -180,19 +187,23 @@ def figures(session, meas_vdd, meas_temp, report=print, product=True):
                f"{measure.at(freq, s22_db, f0 * 1e9):7.2f} {measure.at(nfreq, nf_db, f0 * 1e9):6.2f}")
     out["nf_6g_db"] = measure.at(nfreq, measure.nf_db(inoise, source_in_inoise=False), F_TRIM)
     out["mu_min_trim"] = mu_trim
-    out["mu_min_c0"] = mu_trim if code == 0 else bench.mu_min(0, meas_vdd, meas_temp)[0]
-    if code == 15:
-        out["mu_min_c15"], s15 = mu_trim, s
+    if code == 0:
+        out["mu_min_c0"], mu_rf_c0 = mu_trim, mu_rf_trim
     else:
-        out["mu_min_c15"], _, s15 = bench.mu_min(15, meas_vdd, meas_temp)
+        out["mu_min_c0"], _, _, mu_rf_c0 = bench.mu_min(0, meas_vdd, meas_temp)
+    if code == 15:
+        out["mu_min_c15"], s15, mu_rf_c15 = mu_trim, s, mu_rf_trim
+    else:
+        out["mu_min_c15"], _, s15, mu_rf_c15 = bench.mu_min(15, meas_vdd, meas_temp)
     out["s21_min_c15_db"] = measure.band_min(freq, measure.db(s15["S_2_1"]), *BAND)
     out["mu_min"] = min(out["mu_min_trim"], out["mu_min_c0"], out["mu_min_c15"])
+    out["mu_min_2g30"] = min(mu_rf_trim, mu_rf_c0, mu_rf_c15)
     out.update(bench.supply(code, meas_vdd, meas_temp, product))
     return out
 
 
 ORDER = ("s11_max_db", "s21_min_db", "s21_6g_db", "nf_mean_db", "nf_6g_db", "mu_min", "mu_min_trim", "mu_min_c0",
-         "mu_min_c15", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
+         "mu_min_c15", "mu_min_2g30", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
          "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "i_vdd_ma", "i_m1_ma", "i_rep_ma", "mirror_ratio")
 
 

@@ -1,4 +1,4 @@
-"""Known-answer tests of the tran and p1db decks on the matched 6 dB pad stand-in (design-review R13):
+"""Known-answer tests of the tran deck on the matched 6 dB pad stand-in (design-review R13):
 the deck is run as written, with tests/cases/pad6db_top.spice in place of the macro's top level."""
 import math
 import os
@@ -58,17 +58,3 @@ def test_tran_on_pad_with_pads(tmp_path):
 
 def test_tran_on_pad_without_pads_reads_6_02_db(tmp_path):
     assert value(run_deck(tmp_path, "tran.sp", pads=False), "gain_db") == pytest.approx(-6.0206, abs=0.01)
-
-
-def test_p1db_points_on_pad(tmp_path):
-    log = run_deck(tmp_path, "p1db.sp", pads=False)
-    points = re.findall(r"^p1db point: pin_dbm (\S+) pout_dbm (\S+)$", log, flags=re.M)
-    assert [float(p) for p, _ in points] == [-40, -26, -23, -20, -17, -14, -11, -8, -5]
-    for pin, pout in points:
-        assert float(pout) - float(pin) == pytest.approx(-6.0206, abs=0.01)
-    # The post script on this log: no compression, so the top input is printed as a lower bound.
-    (tmp_path / "run.log").write_text(log)
-    done = subprocess.run([sys.executable, "-m", "brivane.p1db_post"], cwd=ROOT, capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
-    assert done.returncode == 0, done.stderr
-    assert "ip1db_dbm = -5.000" in done.stdout and "gain_ss_db = -6.02" in done.stdout

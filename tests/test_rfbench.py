@@ -9,19 +9,20 @@ import pytest
 from conftest import CASES, figures, header, run_bench
 
 EXPECTED_NAMES = {"s11_max_db", "s21_min_db", "s21_6g_db", "nf_mean_db", "nf_6g_db", "mu_min", "mu_min_trim", "mu_min_c0",
-                  "mu_min_c15", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
+                  "mu_min_c15", "mu_min_2g30", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
                   "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "i_vdd_ma"}
 
 
-def analytic(freq, temp):
-    """S-parameters, mu and NF of shunt 50 fF, pi pad 150/37.5/150, shunt 50 fF in 50 ohm (ABCD);
+def analytic(freq, temp, rcode=0.0):
+    """S-parameters, mu and NF of shunt 50 fF, pi pad 150/37.5/150, the stand-in's series code
+    resistor rcode (0 at code 15, 150 ohm at code 0), shunt 50 fF in 50 ohm (ABCD);
     NF of a passive network at uniform T from a matched source: F = 1 + (T/290)(1/Ga - 1)."""
     w = 2 * np.pi * np.asarray(freq, float)
     out = []
     for omega in w:
         shunt = lambda y: np.array([[1, 0], [y, 1]], complex)
         series = lambda z: np.array([[1, z], [0, 1]], complex)
-        abcd = shunt(1j * omega * 50e-15) @ shunt(1 / 150) @ series(37.5) @ shunt(1 / 150) @ shunt(1j * omega * 50e-15)
+        abcd = shunt(1j * omega * 50e-15) @ shunt(1 / 150) @ series(37.5) @ shunt(1 / 150) @ series(rcode) @ shunt(1j * omega * 50e-15)
         a, b, c, d = abcd.ravel()
         den = a + b / 50 + c * 50 + d
         s11, s21 = (a + b / 50 - c * 50 - d) / den, 2 / den
@@ -52,11 +53,18 @@ def test_pad_end_to_end(tmp_path, temp, vdd):
     assert got["tilt_db"] == pytest.approx(analytic([10.6e9], temp)[0, 1] - analytic([6e9], temp)[0, 1], abs=0.002)
     # The stand-in's supply: 10 kOhm with tc1 = 0.01/K from 27 C, plus the bench's 50 uA IREF
     assert got["i_vdd_ma"] == pytest.approx(1e3 * vdd / (10e3 * (1 + 0.01 * (temp - 27))) + 0.05, rel=2e-3)
-    assert got["mu_min"] == pytest.approx(analytic(span, temp)[:, 2].min(), abs=0.002)
+    # mu at the held code 15 (the plain pad) and at code 0 (150 ohm more in series): the least of both
+    mu15, mu0 = analytic(span, temp)[:, 2], analytic(span, temp, rcode=150.0)[:, 2]
+    assert got["mu_min_c15"] == pytest.approx(mu15.min(), abs=0.002)
+    assert got["mu_min_c0"] == pytest.approx(mu0.min(), abs=0.002)
+    assert got["mu_min"] == pytest.approx(min(mu15.min(), mu0.min()), abs=0.002)
+    rf = span >= 2e9
+    assert got["mu_min_2g30"] == pytest.approx(min(mu15[rf].min(), mu0[rf].min()), abs=0.002)
     assert got["nf_mean_db"] == pytest.approx(exact[:, 3].mean(), abs=0.02)
     assert got["nf_6g_db"] == pytest.approx(analytic([6e9], temp)[0, 3], abs=0.02)
-    # The pad has no code dependence: a flat trim table stops at code 0, 16 dB short of the target.
-    assert got["code"] == 0 and got["in_window"] == 0
+    # The stand-in's S21 rises with the code but stays a passive pad: the trim ends at code 15, 16 dB
+    # short of the target, where the stand-in is the plain 6 dB pad.
+    assert got["code"] == 15 and got["in_window"] == 0
     assert got["trim_err_db"] == pytest.approx(analytic([6e9], 27.0)[0, 1] - 10, abs=0.002)
     assert (got["trim_temp"], got["trim_vdd"], got["meas_temp"], got["meas_vdd"]) == (27.0, 1.2, temp, vdd)
     assert "trim: code 0 -> " in done.stdout and "trim: code 15 -> " in done.stdout

@@ -4,8 +4,13 @@
 *   IREF:   a diode-connected kit NMOS, so V(IREF) moves with the mismatch sample and temperature;
 *   VDD:    10 kOhm with tc1 = 0.01/K to VSS, so I(VDD) shows the temperature and the supply.
 * Needs the kit's MOS models (the bench header). Not a product block.
+*   code:   a series resistor after the pad, 10 ohm per code step below 15 (1 mOhm at code 15), read
+*           from the bench's own `code` parameter, so that S21 rises with the code and the trim
+*           (target 10 dB, beyond any passive network's reach) ends at code 15, where the stand-in
+*           is the plain 6 dB pad within 1e-5 of 50 ohm.
 .subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS
-Xpad RFIN RFOUT VSS pad6db
+Xpad RFIN PO VSS pad6db
+Rcode PO RFOUT {1e-3 + 10*(15 - code)}
 RD3 D3 VSS 1k
 RD2 D2 VSS 1k
 RD1 D1 VSS 1k
