@@ -1,34 +1,45 @@
 # Brivane build and checks.
-#   make          simulate the typical corner (rf, p1db, tran) and print the table
-#   make test     unit tests of the trim procedure and the measurement code (pytest)
-#   make check    what CI runs: the unit tests, then the whole sign-off run
-#   make review   the design-review runs (op, igate, noise benches) at every corner; printed and kept
-#                 in build/review/ (docs/review.md names the figures it quotes from them)
+#   make            simulate the typical corner (rf, p1db and tran benches) and print their figures
+#   make test       unit tests of the trim procedure, the measurements and the benches (pytest)
+#   make layout     draw the core: layout/core.py -> build/gds/core.gds (never committed)
+#   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
+#   make review     the design-review benches (op, swing, igate, noise) at every corner, on the
+#                   schematic; printed and kept in build/review/ (doc/design_review.rst quotes them)
+#   make crossings  the crossings of process, supply, temperature and passives beyond the five
+#                   corners (signoff/crossings.toml); kept in build/crossings/
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
+CONFIGS := signoff/brivane.toml signoff/core.toml
 
-.PHONY: all tt test check signoff review clean
+.PHONY: all tt test layout check signoff review crossings clean
 
 all: tt
 
-tt:
-	@for b in rf p1db tran; do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+tt: layout
+	@for b in rf p1db tran; do $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	$(SIGNOFF) run $(CONFIG)
+layout:
+	@echo "layout: not drawn yet"
+
+signoff: layout
+	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 check: test signoff
 
 CORNERS := tt ss_hot ss_drop ss_cold ff_cold
 review:
 	@mkdir -p build/review
-	@for b in op igate noise; do for c in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c > build/review/$$b.$$c.txt 2>&1 || exit 1; \
-	  head -1 build/review/$$b.$$c.txt; done; done
+	@for b in op swing igate noise; do for c in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic --samples 0 > build/review/$$b.$$c.txt 2>&1 || exit 1; \
+	  grep "^$$b " build/review/$$b.$$c.txt | head -1; done; done
+
+crossings: layout
+	@mkdir -p build/crossings
+	$(SIGNOFF) run signoff/crossings.toml 2>&1 | tee build/crossings/run.txt
 
 clean:
 	rm -rf build .pytest_cache

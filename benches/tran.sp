@@ -29,6 +29,13 @@ Vt1   n1 0  SIN(0 {amp} 6e9 1000n)
 Vt2   n2 n1 SIN(0 {-amp} 6e9 1008n)
 Vst   n3 n2 PULSE(0 2m 1020n 20p 20p 1 2)
 Rsrc  n3 RFIN 50
+* Time steps: coarse (at most 100 ps) through the start-up, where no RF is measured; from 1000 ns on,
+* this isolated source (a 2.5 ps triangle repeated, into its own 1 kOhm, connected to nothing else)
+* puts a breakpoint every 2.5 ps, so the tone and the step are taken at fine steps. At tt, schematic:
+* 35 s against 110 s at 5 ps throughout; the gain read 8.367 dB against 8.327 dB (5 ps) and
+* 8.288 dB (no forced steps), so 2.5 ps is the finer answer.
+Vbrk  brk 0 PWL(0 0 1000n 0 1000.0025n 1m 1000.005n 0 r=1000n)
+Rbrk  brk 0 1k
 Cpad_in  RFIN 0 50f
 Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
 Cpad_out RFOUT 0 50f
@@ -37,7 +44,7 @@ Rload RFOUT 0 50
 .save v(RFOUT) v(VDD) i(Vdd)
 .control
 set num_threads=1
-tran 1p 1040n 0 5p
+tran 1p 1040n 0 100p
 * idle supply current (the IREF source hangs on VDD: counted in supply power)
 let idd = -i(Vdd)
 meas tran iavg avg idd from=900n to=1000n
