@@ -67,9 +67,45 @@ def test_saturating_table():
     assert search(Counter(table[::-1]), 10.0).code == 7
 
 
-def test_flat_table_does_not_walk():
+def test_flat_table_raises_without_walking():
     meter = Counter([5.0] * 16)
-    assert search(meter, 10.0).code == 0 and len(meter.calls) == 2
+    with pytest.raises(TrimError, match=r"codes 0 and 15\b.*flat"):
+        search(meter, 10.0)
+    assert len(meter.calls) == 2
+
+
+def test_non_monotonic_ascending_raises_and_names_the_codes():
+    # Ascending 7.0 + 0.4*code, but code 9 reads 9.0 dB, below code 7's 9.8: the search takes
+    # 0, 15, 7 (9.8 < 10), 11 (11.4), 9 (9.0 < 10, against the direction), 10 (11.0).
+    table = list(ASCENDING)
+    table[9] = 9.0
+    meter = Counter(table)
+    with pytest.raises(TrimError, match=r"codes 7 and 9\b.*not monotonic"):
+        search(meter, 10.0)
+    assert meter.calls == [0, 15, 7, 11, 9, 10]
+
+
+def test_non_monotonic_descending_raises_and_names_the_codes():
+    # The mirror image, falling 13.0 - 0.4*code: code 9 reads 11.0 dB, above code 7's 10.2 on a
+    # falling table; the search takes the same codes as on the rising one.
+    table = [20.0 - value for value in ASCENDING]
+    table[9] = 11.0
+    meter = Counter(table)
+    with pytest.raises(TrimError, match=r"codes 7 and 9\b.*not monotonic"):
+        search(meter, 10.0)
+    assert meter.calls == [0, 15, 7, 11, 9, 10]
+
+
+def test_interior_reading_beyond_an_end_raises():
+    # Code 11 reads 13.5 dB, beyond code 15's 13.0 on a rising table (taken: 0, 15, 7, 11, 9, 8):
+    # the pair (11, 15) runs against the direction. Mirrored on a falling table: 6.5 dB below 7.0.
+    table = list(ASCENDING)
+    table[11] = 13.5
+    with pytest.raises(TrimError, match=r"codes 11 and 15\b"):
+        search(Counter(table), 10.0)
+    mirrored = [20.0 - value for value in table]
+    with pytest.raises(TrimError, match=r"codes 11 and 15\b"):
+        search(Counter(mirrored), 10.0)
 
 
 @pytest.mark.parametrize("bad", [None, float("nan"), "10.2 dB", True, float("inf")])
