@@ -9,7 +9,7 @@ XLL   P VDD  ind_q8 l=3.6n   $ L_L: shunt peak of the load (first revision value
 XLx   X Y    ind_q8 l=4.5n   $ L_x: inter-stage series peaking, X to Y (first revision value)
 * Replica source resistor: N = 18 times Ls's DC resistance (1.88 ohm/nH x 0.35 nH = 0.66 ohm),
 * about 12 ohm, so that the replica's VGS drop matches M1's (rsil, 1 um wide).
-XRSR  SR VSS VSS rsil w=2u l=3.1u b=0
+XRSR  SR VSS VSS rsil w=4u l=5.5u b=0
 Xcore G S X Y P OD RFOUT VB1 SR IREF D3 D2 D1 D0 VDD VSS core
 * M1's induced gate noise topped up (noise model only; see igate_fig19.spice)
 Xig   G S igate_fig19
