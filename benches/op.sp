@@ -1,11 +1,18 @@
 Brivane operating point and trim step for the design review (no row of its own)
 * Prints, at the corner's VDD and temperature, mid-code 8 (D3 high) unless noted:
 *   v_x_v, v_d1_v       cascode drain X and M1's drain (cascode node)
-*   i_m1_ma, gm_m1_ms   M1's current and gm (R11: set by the replica at 1/24)
-*   m1_margin_mv        M1's Vds - Vdsat (R9: >= 50 mV)
-*   m2_margin_mv        M2's Vds - Vdsat at the trough of a 0.15 V p-p swing at X (R9: >= 50 mV)
+*   i_m1_ma, gm_m1_ms   M1's current (Ls's DC current) and gm (R11: set by the replica at 1/18)
+*   i_rep_ma, mirror_ratio  the replica's current (XRSR's) and I(M1) / (18 I(replica)) (V5: within 3 %)
+*   v_vcas_v, vcas_drop_mv, v_xr_v, x_minus_xr_mv  VCAS and its drop below VDD (V4), the replica's
+*                       cascode drain XR and how far X sits above it (V5)
+*   m1_margin_mv        M1's Vds - Vdsat at DC (R9; at the trough of a -20 dBm tone: swing bench)
+*   m2_margin_mv        M2's Vds - Vdsat at DC (R9; at the trough: swing bench)
+*   margin_<dev>_mv     Vds - Vdsat (PMOS: Vsd - Vsdsat) of every bias device at mid-code: mn0..mn4,
+*                       mpr, mp5, m2r, m1r, mpd; and of the DAC's devices that conduct at mid-code
+*                       (dac_p0, dac_pb3) and at code 15 (dac_p0_c15, dac_pb0_c15 .. dac_pb3_c15)
 *   v_od_v, v_d3_v      M3's drain OD at M3's VGS, the MSB pin at a rail (R1)
-*   dac_margin_mv       the DAC's MSB Vsd - Vsdsat at code 15 (compliance, R6)
+*   dac_margin_mv       the DAC's MSB Vsd - Vsdsat at code 15 (compliance, R6, W2; with OD's swing:
+*                       swing bench)
 *   op_<dev>_{id_ma,vgs_v,vds_v,vdsat_v,gm_ms} at mid-code for dev = m1, m2, m3 and dac3 (the DAC's MSB;
 *                       its voltages are source-referred magnitudes, as the PMOS model reports them)
 *   i_dac_c0_ma, i_dac_c8_ma, i_dac_c15_ma   M3's current at codes 0, 8, 15 (trim law 1.0 + 0.5*code mA)
@@ -18,7 +25,8 @@ Brivane operating point and trim step for the design review (no row of its own)
 *   cod_c0_ff, cod_c7_ff, cod_c8_ff, cod_c15_ff   C(OD) of trim_dac alone at 6 GHz, OD held at 0.75 V (R6)
 * The operating points are .op runs; the idle current and start-up come from the tran bench.
 * The second fixture builds the core's blocks at the deck's top level (its nets are reachable there):
-* bias, lna_in with Ls, the load resistor with P on VDD, the output stage into 50 ohm and the DAC.
+* bias with its replica resistor, lna_in with Ls, the load resistor with P on VDD, the output stage
+* on X directly (L_x left out) into 50 ohm and the DAC.
 * M1's gate is biased from VB1 through 10 kOhm and driven through 1 F (both ideal, bench only).
 * Fixture: code pins through 1 kOhm, IREF 50 uA from VDD, RFIN from 50 ohm (EMF ac 1), RFOUT into
 * 50 ohm, each side with a 50 fF pad estimate (ideal C, Cpad*).
@@ -44,9 +52,10 @@ Cpad_out RFOUT 0 50f
 Rload RFOUT 0 50
 
 * ---- block fixture (R5, R6, R8) ----
-.param lsv=0.8n
+.param lsv=0.35n
 Iref2 VDD IREFb 50u
-Xb2   IREFb VB1b VCASb VBPb VDD 0 bias
+Xb2   IREFb VB1b VCASb VBPb SRb VDD 0 bias
+XRSR2 SRb 0 0 rsil w=4u l=5.5u b=0
 Rgb   VB1b Gb 10k
 Vgd   gsrc 0 dc 0 ac 0
 Cgd   gsrc Gb 1
@@ -66,22 +75,58 @@ set num_threads=1
 op
 let vx = v(xdut.x)
 let vd1 = v(xdut.xcore.xin.d1)
-let im1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]*1000
+let im1 = abs(@r.xdut.xls.r1[i] + @r.xdut.xls.r2[i])*1000
+let irep = abs(@n.xdut.xrsr.nr1[ibody])*1000
+let ratio = im1/(18*irep)
+let vcas = v(xdut.xcore.vcas)
+let vcasd = (vdd - vcas)*1000
+let vxr = v(xdut.xcore.xbias.xr)
+let xmxr = (vx - vxr)*1000
 let gm1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[gm]*1000
 let m1m = (@n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vdss])*1000
-let m2m = (@n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds] - 0.075 - @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss])*1000
+let m2m = (@n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss])*1000
 let vod = v(xdut.od)
 let vd3 = v(d3)
 let i8 = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[ids]*1000
 echo "v_x_v = $&vx"
 echo "v_d1_v = $&vd1"
 echo "i_m1_ma = $&im1"
+echo "i_rep_ma = $&irep"
+echo "mirror_ratio = $&ratio"
+echo "v_vcas_v = $&vcas"
+echo "vcas_drop_mv = $&vcasd"
+echo "v_xr_v = $&vxr"
+echo "x_minus_xr_mv = $&xmxr"
 echo "gm_m1_ms = $&gm1"
 echo "m1_margin_mv = $&m1m"
 echo "m2_margin_mv = $&m2m"
 echo "v_od_v = $&vod"
 echo "v_d3_v = $&vd3"
 echo "i_dac_c8_ma = $&i8"
+let q = (@n.xdut.xcore.xbias.xmn0.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xmn0.nsg13_lv_nmos[vdss])*1000
+echo "margin_mn0_mv = $&q"
+let q = (@n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xmn1.nsg13_lv_nmos[vdss])*1000
+echo "margin_mn1_mv = $&q"
+let q = (@n.xdut.xcore.xbias.xmn2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xmn2.nsg13_lv_nmos[vdss])*1000
+echo "margin_mn2_mv = $&q"
+let q = (@n.xdut.xcore.xbias.xmn3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xmn3.nsg13_lv_nmos[vdss])*1000
+echo "margin_mn3_mv = $&q"
+let q = (@n.xdut.xcore.xbias.xmn4.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xmn4.nsg13_lv_nmos[vdss])*1000
+echo "margin_mn4_mv = $&q"
+let q = (@n.xdut.xcore.xbias.xm2r.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xm2r.nsg13_lv_nmos[vdss])*1000
+echo "margin_m2r_mv = $&q"
+let q = (@n.xdut.xcore.xbias.xm1r.nsg13_lv_nmos[vds] - @n.xdut.xcore.xbias.xm1r.nsg13_lv_nmos[vdss])*1000
+echo "margin_m1r_mv = $&q"
+let q = (@n.xdut.xcore.xbias.xmpr.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xmpr.nsg13_lv_pmos[vdss])*1000
+echo "margin_mpr_mv = $&q"
+let q = (@n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xmp5.nsg13_lv_pmos[vdss])*1000
+echo "margin_mp5_mv = $&q"
+let q = (@n.xdut.xcore.xbias.xmpd.nsg13_lv_pmos[vds] - @n.xdut.xcore.xbias.xmpd.nsg13_lv_pmos[vdss])*1000
+echo "margin_mpd_mv = $&q"
+let q = (@n.xdut.xcore.xdac.xp0.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xp0.nsg13_lv_pmos[vdss])*1000
+echo "margin_dac_p0_mv = $&q"
+let q = (@n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vdss])*1000
+echo "margin_dac_pb3_mv = $&q"
 let q = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[ids]*1000
 echo "op_m1_id_ma = $&q"
 let q = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vgs]
@@ -152,6 +197,16 @@ let i15 = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[ids]*1000
 let dm = (@n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vdss])*1000
 echo "i_dac_c15_ma = $&i15"
 echo "dac_margin_mv = $&dm"
+let q = (@n.xdut.xcore.xdac.xp0.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xp0.nsg13_lv_pmos[vdss])*1000
+echo "margin_dac_p0_c15_mv = $&q"
+let q = (@n.xdut.xcore.xdac.xpb0.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xpb0.nsg13_lv_pmos[vdss])*1000
+echo "margin_dac_pb0_c15_mv = $&q"
+let q = (@n.xdut.xcore.xdac.xpb1.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xpb1.nsg13_lv_pmos[vdss])*1000
+echo "margin_dac_pb1_c15_mv = $&q"
+let q = (@n.xdut.xcore.xdac.xpb2.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xpb2.nsg13_lv_pmos[vdss])*1000
+echo "margin_dac_pb2_c15_mv = $&q"
+let q = (@n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vdss])*1000
+echo "margin_dac_pb3_c15_mv = $&q"
 * C(OD) of the DAC alone at codes 15 (now), 0, 7, 8
 alter Vod3 ac = 1
 ac lin 1 6e9 6e9
@@ -191,14 +246,14 @@ alter Vgd ac = 1
 ac lin 1 6e9 6e9
 let z0 = real(v(gb)/(-i(vgd)))
 echo "re_zin_6g_ohm = $&z0"
-alterparam lsv=0.68n
+alterparam lsv=0.2975n
 reset
 alter Vin ac = 0
 alter Vgd ac = 1
 ac lin 1 6e9 6e9
 let z1 = real(v(gb)/(-i(vgd)))
 echo "re_zin_6g_ls85_ohm = $&z1"
-alterparam lsv=0.92n
+alterparam lsv=0.4025n
 reset
 alter Vin ac = 0
 alter Vgd ac = 1

@@ -17,13 +17,15 @@ XMN1 VBPI IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2        $ 1:1 sink for the re
 XMN2 VBP  IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2        $ 1:1 sink for the DAC's PMOS reference
 XMN3 VB1  IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2        $ 1:1 sink of the level shift XR -> VB1
 XMN4 VCAS IREF VSS VSS sg13_lv_nmos w=5u l=1u ng=1         $ one finger, 25 uA: the VCAS drop's current
-* PMOS reference of the replica feed: 50 uA per 20 um unit at l = 0.5 um. Wide for the lowest
-* Vsdsat (0.16 to 0.22 V over the corners, op bench: the model's floor at this current density),
-* so that the feed stays saturated with XR 0.27 V below VDD at 1.08 V.
-XMPR VBPI VBPI VDD VDD sg13_lv_pmos w=20u l=0.5u ng=1      $ replica-feed reference unit, 50 uA
-* Replica feed: 8 units as fingers of one device = 400 uA into XR: 350 uA through the replica, 50 uA
-* through the level shift into XMN3.
-XMP5 XR VBPI VDD VDD   sg13_lv_pmos w=160u l=0.5u ng=8     $ 8 x 50 uA
+* PMOS reference of the replica feed: 50 uA per 40 um / 1 um unit. Wide for the lowest Vsdsat
+* (0.16 to 0.22 V over the corners, op bench: the model's floor at this current density), so the
+* feed stays saturated with XR 0.27 V below VDD at 1.08 V; l = 1 um for output resistance (the feed
+* sits at Vsd 0.27 to 0.55 V against the reference's 0.7 V: l = 0.5 um put I(M1) 6 % higher at tt).
+XMPR VBPI VBPI VDD VDD sg13_lv_pmos w=40u l=1u ng=1        $ replica-feed reference unit, 50 uA
+* Replica feed: 8 units as fingers of one device (fingers equal to the reference's: the model's
+* current per um moves with the finger width) = 400 uA into XR: 350 uA through the replica,
+* 50 uA through the level shift into XMN3.
+XMP5 XR VBPI VDD VDD   sg13_lv_pmos w=320u l=1u ng=8       $ 8 x 50 uA
 * Level shift: rppd (260 ohm/sq, +170 ppm/K, so the shift holds over temperature) of 3.1 kOhm at
 * 50 uA = 0.16 V from XR down to VB1 (0.17 V at 105 C, wcs): the most that leaves the feed
 * saturated at ss_drop and ss_cold; at ff_cold (1.32 V) M2R then sits a few tens of mV into
