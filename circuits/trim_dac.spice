@@ -7,8 +7,12 @@
 * junction and overlap capacitances), over the 150 fF budget; the 1.5/0.15 unit gives C(OD) of
 * 136 / 144 / 143 / 151 fF at codes 0 / 7 / 8 / 15 (op bench, tt, 6 GHz; 141 to 157 fF at ss_cold)
 * at Vsg 0.75 V, Vov 0.34 V (>= 0.25 V), Vsdsat 0.31 V at tt. The bias block's VBP diode is this
-* same unit at 50 uA. Compliance: the MSB keeps 89 mV above Vsdsat at code 15 at tt, but is in
-* triode at code 15 at the slow corners (-64 mV at ss_hot, -14 mV at ss_cold; op bench): open.
+* same unit at 50 uA. Compliance (W2), open: at DC the units keep 166 / 11 / 11 / 48 mV above
+* Vsdsat at mid-code and 89 / -64 / -64 / -14 mV at code 15 (tt / ss_hot / ss_drop / ss_cold, op
+* bench); at the trough of OD's swing at -20 dBm (158 mV p-p at ss_drop) -40 / -50 / -1 mV at
+* mid-code and -123 / -135 / -74 mV at the held code 15 (ss_hot / ss_drop / ss_cold, swing bench,
+* schematic). Units twice as wide gain only 50 to 54 mV and double C(OD) (275 to 296 fF, op bench,
+* ss_drop): the room has to come from OD's DC level (M3's VGS, outstage), not from this unit.
 * Fingers of one bit are one ng instance (shared mismatch draw within a bit is not an issue:
 * ng fingers are separate drawn gates, not m copies).
 * Ports: OD (output, M3's drain), D3..D0 (code pins, D3 = MSB), VBP (PMOS reference from bias),
