@@ -36,9 +36,10 @@ XMP5 XR VBPI VDD VDD   sg13_lv_pmos w=320u l=1u ng=8       $ 8 x 50 uA
 * 50 uA = 0.16 V from XR down to VB1 (0.17 V at 105 C, wcs): the most that leaves the feed
 * saturated at ss_drop and ss_cold; at ff_cold (1.32 V) M2R then sits a few tens of mV into
 * triode (-44 mV, op bench), which leaves the mirror ratio at 1.008 there. The feed keeps
-* 57 / 62 mV above Vsdsat at ss_drop / ss_cold (op bench). It closes the replica's loop (XR high -> VB1 high -> more
-* current in M1R) through VB1's decap: an integrator at gm(M1R)/C(VB1), the pole at XR (R_SH with
-* XR's capacitance) about 30x higher.
+* 57 / 62 mV above Vsdsat at ss_drop / ss_cold (op bench). It closes the replica's loop (XR high
+* -> VB1 high -> more current in M1R) through VB1's decap: an integrator at gm(M1R)/C(VB1), the pole at XR (R_SH with
+* XR's capacitance) about 30x higher by hand estimate; the tran bench at tt shows start-up in
+* 345 ns and ring_db -122 dB (schematic).
 XRSH XR VB1 VSS rppd w=1u l=11u b=0                        $ 3.1 kOhm level shift (0.16 V at 50 uA)
 * Replica of the M1/M2 stack at 1/18: one RF cell of M1 (18 um, 10 fingers of 1.8 um, as each of
 * M1's 18 cells) and M2 / 18 (140 um / 18 = 7.8 um: 8 um in 4 fingers of 2 um, +2.9 % current
