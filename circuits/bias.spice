@@ -41,6 +41,4 @@ XCCAS VCAS VSS cap_cmim w=40u l=40u   $ 2.4 pF: AC ground for M2's gate
 XCBP  VBP VDD  cap_cmim w=40u l=40u   $ 2.4 pF to VDD: VBP follows VDD for the DAC's PMOS
 XCBPI VBPI VDD cap_cmim w=28u l=28u   $ 1.2 pF to VDD: filters the reference's noise into VB1/VCAS
 * Wire loads (estimates until drawn): VB1 and VCAS run about 150 um to the RF cells.
-CwVB1  VB1 VSS 15f   $ wire estimate: 150 um of M3 at 0.1 fF/um
-CwVCAS VCAS VSS 15f  $ wire estimate: 150 um of M3 at 0.1 fF/um
 .ends bias

@@ -31,6 +31,4 @@
 .subckt lna_in G S X VCAS VSS
 XM1  D1 G S VSS    sg13_lv_nmos w=18u l=0.13u ng=10 m=18 rfmode=1   $ 324 um (revision: 18 cells)
 XM2  X VCAS D1 VSS sg13_lv_nmos w=10u l=0.13u ng=4 m=14 rfmode=1    $ 140 um (revision, feasibility run)
-CwG  G VSS 15f   $ wire estimate: gate bus over the RF cells
-CwS  S VSS 10f   $ wire estimate: source strap to Ls
 .ends lna_in

@@ -13,5 +13,4 @@
 XRL  X P VSS rsil w=5u l=20.24u b=0
 * X wiring: M2 drain strap to R_L and to C_c1, about 60 um of wide M5 over substrate (~0.1 fF/um)
 * plus via stacks: 10 fF, removed when drawn.
-CwX  X VSS 10f
 .ends load

@@ -28,6 +28,4 @@ XRf  OD GM VSS rsil w=1u l=26.6u b=0
 XCc2 OD RFOUT cap_cmim w=51.64u l=51.64u
 * Wiring estimates, removed when drawn: gate bus of 12 RF cells (~50 um M3, 0.1 fF/um): 5 fF;
 * OD strap from M3 to the DAC array and C_c2 (~100 um M5): 10 fF.
-CwG  GM VSS 5f
-CwOD OD VSS 10f
 .ends outstage

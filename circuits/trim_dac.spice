@@ -65,5 +65,4 @@ XU3  G3 D3 VDD VDD sg13_lv_pmos w=1u l=0.13u      $ pull-up: ties the bit's gate
 XCg3 G3 VDD cap_cmim w=20u l=20u
 * OD wiring inside the DAC array (common-centroid array of 170 units plus dummies, ~60 um
 * of drain bus on M2/M3, 0.08 fF/um): 5 fF, removed when drawn.
-CwD  OD VSS 5f
 .ends trim_dac

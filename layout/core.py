@@ -1,0 +1,680 @@
+"""Brivane core layout: the kit's PCells placed and wired by explicit coordinates.
+
+Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/core.py [OUT.gds] [--cell lna_in]
+(`make layout` writes build/gds/core.gds, top cell `core`).
+
+Plan (y upwards, x to the right):
+  * the RF rows at the bottom: M1 (18 rfnmos cells) with the replica M1R beside it and dummies,
+    M2 (rfnmos cells) abutting M1's drain strap, then M3 (rfnmos cells); each row's source/drain
+    strips join on Metal3 bars into wide Metal4 straps (S, D1, X, GM, OD, VSS);
+  * rows of plain MOS (DAC array in common centroid, switches, bias mirror) and of passives (rsil,
+    cmim); every pin of a row rises on a Metal3 stub into a channel of Metal4 tracks, one per net;
+  * Metal5 risers on the right, one per net that leaves its row, join the rows' tracks and
+    carry the port labels.
+Every device size comes from SIZES below, read off circuits/*.spice; check_sizes() compares the
+two and stops the run when a block was re-sized and this table was not.
+"""
+import os
+import re
+import sys
+
+K = os.environ.get('PDK_ROOT', '/opt/pdk') + '/ihp-sg13g2/libs.tech/klayout/python'
+sys.path[0:0] = [K, K + '/pycell4klayout-api/source/python']
+import pya  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---------------------------------------------------------------------------------------------
+# Device sizes (um), read off circuits/*.spice: block, instance -> (w, l, ng, m) for MOS,
+# (w, l) for rsil and cmim. check_sizes() reads the circuits and refuses a difference.
+SIZES = {
+    ('lna_in', 'XM1'): (18.0, 0.13, 10, 18),
+    ('lna_in', 'XM2'): (10.0, 0.13, 4, 14),
+    ('load', 'XRL'): (5.0, 20.24),
+    ('outstage', 'XCc1'): (36.51, 36.51),
+    ('outstage', 'XM3'): (6.0, 0.13, 3, 12),
+    ('outstage', 'XRf'): (1.0, 26.6),
+    ('outstage', 'XCc2'): (51.64, 51.64),
+    ('trim_dac', 'XP0'): (30.0, 0.15, 20, 1),
+    ('trim_dac', 'XPB0'): (15.0, 0.15, 10, 1),
+    ('trim_dac', 'XPB1'): (30.0, 0.15, 20, 1),
+    ('trim_dac', 'XPB2'): (60.0, 0.15, 40, 1),
+    ('trim_dac', 'XPB3'): (120.0, 0.15, 80, 1),
+    ('trim_dac', 'XCbp'): (40.0, 40.0),
+    ('trim_dac', 'XI0N'): (0.5, 0.13, 1, 1),
+    ('trim_dac', 'XI0P'): (1.0, 0.13, 1, 1),
+    ('trim_dac', 'XT0N'): (1.0, 0.13, 1, 1),
+    ('trim_dac', 'XT0P'): (1.0, 0.13, 1, 1),
+    ('trim_dac', 'XU0'): (1.0, 0.13, 1, 1),
+    ('trim_dac', 'XCg0'): (20.0, 20.0),
+    ('bias', 'XMN0'): (10.0, 1.0, 2, 1),
+    ('bias', 'XMN1'): (10.0, 1.0, 2, 1),
+    ('bias', 'XMN2'): (10.0, 1.0, 2, 1),
+    ('bias', 'XMPR'): (5.0, 0.5, 1, 1),
+    ('bias', 'XMPD'): (1.5, 0.15, 1, 1),
+    ('bias', 'XMP5'): (35.0, 0.5, 7, 1),
+    ('bias', 'XM2R'): (8.0, 0.13, 4, 1),
+    ('bias', 'XM1R'): (18.0, 0.13, 10, 1),
+    ('bias', 'XMPC'): (10.0, 0.5, 2, 1),
+    ('bias', 'XMC'): (0.3, 1.5, 1, 1),
+    ('bias', 'XCCAS'): (40.0, 40.0),
+    ('bias', 'XCBP'): (40.0, 40.0),
+    ('bias', 'XCBPI'): (28.0, 28.0),
+}
+# The four DAC bits repeat the bit-0 switch devices and gate decap (checked per bit below).
+DAC_UNIT_NG = 10          # fingers per drawn DAC unit (one LSB = 10 fingers of 1.5 um)
+
+
+def check_sizes():
+    """Compare SIZES with the devices in circuits/*.spice; exit non-zero on a difference."""
+    bad = []
+    for blk in ('lna_in', 'load', 'outstage', 'trim_dac', 'bias'):
+        for line in open(os.path.join(ROOT, 'circuits', blk + '.spice')):
+            f = line.split('$')[0].split()
+            if not f or not f[0].upper().startswith('X'):
+                continue
+            kv = dict(p.split('=', 1) for p in f if '=' in p)
+            key = (blk, f[0])
+            k0 = key
+            if blk == 'trim_dac' and f[0] != 'XP0' and not f[0].startswith('XPB'):
+                k0 = (blk, re.sub(r'^(X[A-Za-z]+?)[0-3]([A-Z]?)$', r'\g<1>0\2', f[0]))
+            if k0 not in SIZES:
+                bad.append('%s %s not in SIZES' % key)
+                continue
+            um = lambda s: float(s.rstrip('u'))  # noqa: E731
+            got = [um(kv['w']), um(kv['l'])]
+            if any(t.startswith('sg13_lv') for t in f):
+                got += [int(kv.get('ng', 1)), int(kv.get('m', 1))]
+            if tuple(got) != tuple(SIZES[k0]):
+                bad.append('%s %s: circuit %s, SIZES %s' % (blk, f[0], got, SIZES[k0]))
+    if bad:
+        sys.exit('layout/core.py: SIZES differ from circuits/:\n  ' + '\n  '.join(bad))
+
+
+# ---------------------------------------------------------------------------------------------
+L = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'M1': (8, 0), 'M2': (10, 0),
+     'M3': (30, 0), 'M4': (50, 0), 'M5': (67, 0), 'TM1': (126, 0), 'V1': (19, 0), 'V2': (29, 0),
+     'V3': (49, 0), 'V4': (66, 0), 'TV1': (125, 0), 'NWell': (31, 0), 'pSD': (14, 0)}
+TXT = {'M1': (8, 25), 'M3': (30, 25), 'M4': (50, 25), 'M5': (67, 25), 'TM1': (126, 25)}
+METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1']
+VIAS = ['V1', 'V2', 'V3', 'V4', 'TV1']
+
+ly = pya.Layout()
+ly.dbu = 0.001
+top = None
+_pc = {}
+
+
+def li(name):
+    return ly.layer(*L[name]) if name in L else ly.layer(*TXT[name[:-4]])
+
+
+def g(v):
+    """Snap to the kit's 5 nm drawing grid."""
+    return round(v / 0.005) * 0.005
+
+
+def cut(layer, cx, cy, s=0.19):
+    """One via or contact cut of size s centred near (cx, cy), on grid."""
+    x1, y1 = g(cx - s / 2), g(cy - s / 2)
+    box(layer, x1, y1, x1 + s, y1 + s)
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = g(x1), g(y1), g(x2), g(y2)
+    top.shapes(ly.layer(*L[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(layer, x, y, text):
+    top.shapes(ly.layer(*TXT[layer])).insert(pya.DText(text, x, y))
+
+
+def pcell(name, **p):
+    key = (name, tuple(sorted(p.items())))
+    if key not in _pc:
+        _pc[key] = ly.create_cell(name, 'SG13_dev', p)
+    return _pc[key]
+
+
+def place(cell, x, y):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(g(x), g(y))))
+
+
+def shapes_of(cell, layer):
+    """Boxes of one layer in a PCell (its own coordinates), duplicates removed, sorted."""
+    out = set()
+    for s in cell.shapes(ly.layer(*L[layer])).each():
+        b = s.dbbox()
+        out.add((round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3)))
+    return sorted(out)
+
+
+def via(x, y, lo, hi, w=0.3, h=0.3):
+    """Via stack from metal `lo` to `hi` centred at (x, y) over a w x h area; metal pads on each
+    level cover the area (0.05 um beyond the cuts)."""
+    i0, i1 = METALS.index(lo), METALS.index(hi)
+    for k in range(i0, i1):
+        v = VIAS[k]
+        s, sp, enc = (0.42, 0.42, 0.42) if v == 'TV1' else (0.19, 0.22, 0.05)
+        encb = 0.1 if v == 'TV1' else 0.05
+        ww, hh = max(w, s + 2 * enc), max(h, s + 2 * enc)
+        nx = max(1, int((ww - 2 * enc + sp) // (s + sp)))
+        ny = max(1, int((hh - 2 * enc + sp) // (s + sp)))
+        if nx > 3 and ny > 3:        # Vn.b1: a large array keeps 0.29 um between cuts
+            sp = 0.29
+            nx = max(1, int((ww - 2 * enc + sp) // (s + sp)))
+            ny = min(3, max(1, int((hh - 2 * enc + sp) // (s + sp))))
+        ax, ay = nx * s + (nx - 1) * sp, ny * s + (ny - 1) * sp
+        bx, by = g(x - ax / 2), g(y - ay / 2)
+        for a in range(nx):
+            for b in range(ny):
+                cx = bx + a * (s + sp)
+                cy = by + b * (s + sp)
+                box(v, cx, cy, cx + s, cy + s)
+        mb, mt = METALS[k], METALS[k + 1]
+        eb = max(encb, 0.05)
+        box(mb, x - max(w, ax + 2 * eb) / 2, y - max(h, ay + 2 * eb) / 2,
+            x + max(w, ax + 2 * eb) / 2, y + max(h, ay + 2 * eb) / 2)
+        et = enc if v == 'TV1' else 0.05
+        tw, th = max(w, ax + 2 * et), max(h, ay + 2 * et)
+        if mt == 'TM1':
+            tw, th = max(tw, 1.64), max(th, 1.64)
+        box(mt, x - tw / 2, y - th / 2, x + tw / 2, y + th / 2)
+
+
+# ---------------------------------------------------------------------------------------------
+class Net:
+    """Pins collected while drawing: each is (kind, x, y) with kind 'stub' (a Metal3 end that
+    rises to the row's channel) or 'm4' (a Metal4 strap end at x, y that runs to the riser)."""
+    pass
+
+
+RISER_W = 1.2
+STUB_W = 0.3
+TRACK_W = 0.5
+TRACK_P = 1.0
+
+
+class Row:
+    """A row of devices whose pins rise on Metal3 stubs into a channel of Metal4 tracks."""
+
+    def __init__(self, name, y0):
+        self.name, self.y0, self.x = name, y0, 0.0
+        self.stubs = []          # (net, x, y_start)
+        self.top = y0            # top of the devices
+        self.nwell = None
+
+    def stub(self, net, x, y):
+        self.stubs.append((net, x, y))
+
+    def channel(self, nets_order=None):
+        """Draw the channel above the row: one Metal4 track per net; returns {net: y}."""
+        nets = []
+        for n, _, _ in self.stubs:
+            if n not in nets:
+                nets.append(n)
+        if nets_order:
+            nets.sort(key=lambda n: nets_order.index(n) if n in nets_order else 99)
+        ybase = self.top + 1.0
+        self.tracks = {}
+        for i, n in enumerate(nets):
+            self.tracks[n] = ybase + i * TRACK_P + TRACK_W / 2
+        xs = {}
+        for n, x, y in self.stubs:
+            ty = self.tracks[n]
+            box('M3', x - STUB_W / 2, y - STUB_W / 2, x + STUB_W / 2, ty + STUB_W / 2)
+            via(x, ty, 'M3', 'M4', STUB_W, TRACK_W)
+            xs.setdefault(n, []).append(x)
+        for n, ty in self.tracks.items():
+            self.track_x0 = min(min(v) for v in xs.values()) - 0.5
+            box('M4', min(xs[n]) - STUB_W / 2 - 0.05, ty - TRACK_W / 2, RISERS.x_of(n) + RISER_W / 2,
+                ty + TRACK_W / 2)
+            RISERS.tap(n, ty, TRACK_W)
+        self.ytop = ybase + len(nets) * TRACK_P
+        return self.ytop
+
+
+class Risers:
+    """Metal5 verticals right of the rows, one per net; taps are via4 from Metal4 lines."""
+
+    def __init__(self):
+        self.order = []
+        self.ys = {}
+        self.x0 = None
+
+    def x_of(self, net):
+        if net not in self.order:
+            self.order.append(net)
+        return self.x0 + self.order.index(net) * (RISER_W + 0.8)
+
+    def tap(self, net, y, h):
+        x = self.x_of(net)
+        via(x, y, 'M4', 'M5', RISER_W, h)
+        self.ys.setdefault(net, []).append(y)
+
+    def draw(self, ports):
+        for net in self.order:
+            x = self.x_of(net)
+            y1, y2 = min(self.ys[net]) - 0.6, max(self.ys[net]) + 0.6
+            box('M5', x - RISER_W / 2, y1, x + RISER_W / 2, y2)
+            if net in ports:
+                label('M5', x, (y1 + y2) / 2 if len(self.ys[net]) > 1 else y1 + 0.6, net)
+
+
+RISERS = Risers()
+
+
+# ---------------------------------------------------------------------------------------------
+def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
+    """A plain nmos/pmos PCell at the row's next place; pins D, G, S rise as stubs."""
+    cell = pcell(kind, w='%gu' % w, l='%gu' % l, ng=ng)
+    ws = w / ng
+    x0, y0 = row.x + 0.4, row.y0
+    place(cell, x0, y0)
+    strips = [b for b in shapes_of(cell, 'M1')]
+    polys = shapes_of(cell, 'GatPoly')
+    cx = [x0 + (b[0] + b[2]) / 2 for b in strips]
+    # gate bar: poly over the fingers' top ends, contacts, Metal1 bar
+    pb = [x0 + min(p[0] for p in polys), x0 + max(p[2] for p in polys)]
+    pcx = [x0 + (p[0] + p[2]) / 2 for p in polys]
+    yb = y0 + ws + 0.18
+    box('GatPoly', min(pb[0], pcx[0] - 0.15), yb, max(pb[1], pcx[-1] + 0.15), yb + 0.30)
+    for c in pcx:
+        cut('Cont', c, yb + 0.15, 0.16)
+    gx = cx[1] + 0.53 if ng == 1 else cx[2]
+    box('M1', min(pcx[0] - 0.13, gx - 0.25), yb, max(pcx[-1] + 0.13, gx + 0.25), yb + 0.30)
+    cut('V1', gx, yb + 0.15)
+    box('M2', gx - 0.25, yb + 0.005, gx + 0.25, yb + 0.295)
+    row.stub(g, gx, yb + 0.15)
+    cut('V2', gx, yb + 0.15)
+    if ng == 1:
+        for c, n in ((cx[0], s), (cx[1], d)):
+            ym = y0 + ws / 2
+            box('M1', c - 0.105, ym - 0.145, c + 0.105, ym + 0.145)
+            cut('V1', c, ym)
+            box('M2', c - 0.15, min(ym - 0.25, yb - 0.23 - 0.5), c + 0.15, min(ym + 0.25, yb - 0.23))
+            cut('V2', c, ym)
+            row.stub(n, c, ym)
+    else:
+        ysb, ydb = y0 + 0.08, y0 + ws - 0.38      # S bus and D bus (Metal2, 0.30 tall)
+        for k, c in enumerate(cx):
+            yv = ysb if k % 2 == 0 else ydb
+            box('M1', c - 0.105, yv + 0.005, c + 0.105, yv + 0.295)
+            cut('V1', c, yv + 0.15)
+        for yv, n, c in ((ysb, s, cx[0]), (ydb, d, cx[1])):
+            box('M2', cx[0] - 0.15, yv, cx[-1] + 0.15, yv + 0.30)
+            cut('V2', c, yv + 0.15)
+            row.stub(n, c, yv + 0.15)
+    bb = cell.dbbox()
+    row.x = x0 + bb.right + gap
+    row.top = max(row.top, y0 + ws + 0.6)
+    return x0, x0 + bb.right
+
+
+def tap(row, kind, net):
+    cell = pcell(kind, w='1u', l='1u')
+    x0 = row.x + 0.5
+    place(cell, x0, row.y0)
+    via(x0 + 0.5, row.y0 + 0.5, 'M1', 'M2', 0.6, 0.8)
+    cut('V2', x0 + 0.5, row.y0 + 0.5)
+    row.stub(net, x0 + 0.5, row.y0 + 0.5)
+    row.x = x0 + 1.0 + 1.0
+    row.top = max(row.top, row.y0 + 1.3)
+
+
+def cmim(row, w, plus, minus):
+    """cmim with its top plate (TopMetal1, the first terminal) on `plus`. Pins rise from the
+    top edge: the bottom plate (Metal5) through a via stack at its top left, the top plate
+    through TopMetal1 over the edge to a Metal5 island beside it."""
+    cell = pcell('cmim', w='%gu' % w, l='%gu' % w)
+    x0, y0 = row.x + 1.0, row.y0 + 0.6
+    place(cell, x0, y0)
+    # bottom plate: Metal5 margin is 0.6 um; a strip of Metal5 1.2 um tall above the plate
+    box('M5', x0 + 0.5, y0 + w + 0.6, x0 + 3.5, y0 + w + 2.2)
+    via(x0 + 2.0, y0 + w + 1.5, 'M3', 'M5', 2.0, 1.0)
+    row.stub(minus, x0 + 2.0, y0 + w + 1.5)
+    # top plate: TopMetal1 up and over to a Metal5 island (1.0 um clear of the plate's Metal5)
+    xt = x0 + w - 3.0
+    box('TM1', xt - 1.5, y0 + w - 3.0, xt + 1.5, y0 + w + 4.5)
+    box('M5', xt - 1.2, y0 + w + 2.6, xt + 1.2, y0 + w + 4.4)
+    via(xt, y0 + w + 3.5, 'M5', 'TM1', 2.0, 1.6)
+    via(xt, y0 + w + 3.5, 'M3', 'M5', 2.0, 1.0)
+    row.stub(plus, xt, y0 + w + 3.5)
+    row.x = x0 + w + 2.0
+    row.top = max(row.top, y0 + w + 4.6)
+
+
+def rsil(row, w, l, a, b):
+    """rsil with b=0 and the PCell's own l (vertical body); a at the bottom head, b at the top."""
+    cell = pcell('rsil', w='%gu' % w, l='%gu' % l, b=0)
+    x0, y0 = row.x + 1.4, row.y0 + 0.6
+    place(cell, x0, y0)
+    hs = shapes_of(cell, 'M1')
+    (x1, y1, x2, y2), (u1, v1, u2, v2) = hs[0], hs[1]
+    # bottom head: Metal1 out to the left of the body, its stub rises beside the body
+    box('M1', x0 - 0.8, y0 + y1, x0 + x2, y0 + y2)
+    via(x0 - 0.55, y0 + (y1 + y2) / 2, 'M1', 'M3', 0.3, 0.26)
+    row.stub(a, x0 - 0.55, y0 + (y1 + y2) / 2)
+    via(x0 + (u1 + u2) / 2, y0 + (v1 + v2) / 2, 'M1', 'M3', 0.3, 0.26)
+    row.stub(b, x0 + (u1 + u2) / 2, y0 + (v1 + v2) / 2)
+    row.x = x0 + w + 1.5
+    row.top = max(row.top, y0 + l + 0.6)
+
+
+# ---------------------------------------------------------------------------------------------
+# RF rows: rfnmos cells side by side sharing their guard-ring bars (pitch = cell width - 0.38).
+# Each cell's Metal2 source strips join a Metal3 bar on the strips' left half that runs down into
+# the source strap, its drain strips a bar on the right half that runs up into the drain strap.
+BANDS = []        # (net, y1, y2, x1, x2): Metal4 strap pieces, drawn to the risers at the end
+
+
+def half(lane, which):
+    """The upper or lower part of a strap lane, 0.15 um in from its edges and its middle."""
+    y1, y2 = lane
+    m = (y1 + y2) / 2
+    return (m + 0.15, y2 - 0.15) if which == 'upper' else (y1 + 0.15, m - 0.15)
+
+
+def rf_cell(kind, w, ng):
+    return pcell('rfnmos', w='%gu' % w, l='0.13u', ng=ng, rfmode=1)
+
+
+def rf_row(x0, y0, items, gate, sband, dband, gband):
+    """items: list of (cell, nets) where nets = (S, D, G) or None for a dummy (all on VSS).
+    gate: 'bottom' (stub under the drain column, down) or 'top' (over the source column, up).
+    sband/dband/gband: {net: (y1, y2)} strap pieces where each net's bars end.
+    Returns (x_end, height, [x ranges per item])."""
+    x = x0
+    spans = []
+    for cell, nets in items:
+        bb = cell.dbbox()
+        W, H = bb.right, bb.top
+        place(cell, x, y0)
+        strips = shapes_of(cell, 'M2')
+        sx1, sx2 = strips[0][0], strips[0][2]
+        bw = round((sx2 - sx1 - 0.22) / 2 - 0.005, 3)
+        if nets is None:
+            # dummy: strips, gate ring and guard ring joined on Metal1 (all VSS)
+            for (a, b, c, d) in strips:
+                box('M1', x + 0.72, y0 + b - 0.04, x + sx1 + 0.2, y0 + d + 0.04)
+            box('M1', x + 1.2, y0 + 0.2, x + 1.8, y0 + 0.9)
+        else:
+            s, d, gn = nets
+            cols = {'S': (x + sx1, x + sx1 + bw), 'D': (x + sx2 - bw, x + sx2)}
+            ys = {'S': [], 'D': []}
+            for k, (a, b, c, e) in enumerate(strips):
+                t = 'S' if k % 2 == 0 else 'D'
+                c1, c2 = cols[t]
+                n = max(1, int((bw - 0.1 + 0.22) // 0.41))
+                ax = n * 0.19 + (n - 1) * 0.22
+                for j in range(n):
+                    vx = g((c1 + c2) / 2 - ax / 2) + j * 0.41
+                    box('V2', vx, y0 + b + 0.005, vx + 0.19, y0 + b + 0.195)
+                ys[t].append((y0 + b, y0 + e))
+            # source bar down into the upper half of its strap, drain bar up into the lower
+            # half of its strap, so that bars from the rows on either side of a strap never
+            # meet on Metal3
+            (sy1, sy2), (dy1, dy2) = half(sband[s], 'upper'), half(dband[d], 'lower')
+            c1, c2 = cols['S']
+            box('M3', c1, sy1, c2, ys['S'][-1][1])
+            via((c1 + c2) / 2, (sy1 + sy2) / 2, 'M3', 'M4', bw, sy2 - sy1)
+            c1, c2 = cols['D']
+            box('M3', c1, ys['D'][0][0], c2, dy2)
+            via((c1 + c2) / 2, (dy1 + dy2) / 2, 'M3', 'M4', bw, dy2 - dy1)
+            if gate == 'bottom':
+                gy1, gy2 = half(gband[gn], 'upper')
+                c1, c2 = cols['D']
+                yg = y0 + 0.86
+                via((c1 + c2) / 2, yg, 'M1', 'M3', bw, 0.29)
+                box('M3', c1, gy1, c2, yg + 0.145)
+            else:
+                gy1, gy2 = half(gband[gn], 'lower')
+                c1, c2 = cols['S']
+                yg = y0 + H - 0.86
+                via((c1 + c2) / 2, yg, 'M1', 'M3', bw, 0.29)
+                box('M3', c1, yg - 0.145, c2, gy2)
+            via((c1 + c2) / 2, (gy1 + gy2) / 2, 'M3', 'M4', bw, gy2 - gy1)
+        spans.append((x, x + W))
+        x += W - 0.38
+    return x + 0.38, spans
+
+
+def guard_tap(x, y, h, spine_x):
+    """Guard-ring bar at x (Metal1) joined on Metal1 to the VSS spine (Metal3) at spine_x."""
+    box('M1', spine_x - 0.3, y, x + 0.3, y + h)
+    via(spine_x, y + h / 2, 'M1', 'M3', 0.6, h)
+
+
+def band(y1, y2, main, x1, x_split, rep=None, x_rep=None):
+    """One strap level: `main` full height up to x_split then a 1.2 um lane to its riser;
+    `rep` (the replica's net) in a 1.0 um lane at the top from x_rep to its riser."""
+    BANDS.append((main, y1, y2, x1, x_split, y1 + 1.2))
+    if rep:
+        BANDS.append((rep, y2 - 1.4, y2, x_rep, None, None))
+    d = {main: (y1, y2)}
+    if rep:
+        d[rep] = (y2 - 1.4, y2)
+    return d
+
+
+def draw_bands():
+    for net, y1, y2, x1, xs, ylane in BANDS:
+        xr = RISERS.x_of(net) + RISER_W / 2
+        if xs is None:
+            box('M4', x1, y1, xr, y2)
+            RISERS.tap(net, (y1 + y2) / 2, y2 - y1)
+        else:
+            box('M4', x1, y1, xs, y2)
+            box('M4', xs - 1.0, y1, xr, ylane)
+            RISERS.tap(net, (y1 + ylane) / 2, ylane - y1)
+
+
+def rf_region(replica=True):
+    """M1 row (A), M2 row (B) and, for the core, M3 row (C). Returns the top y."""
+    w1, _, ng1, m1 = SIZES[('lna_in', 'XM1')]
+    w2, _, ng2, m2 = SIZES[('lna_in', 'XM2')]
+    wr2, _, ngr2, _ = SIZES[('bias', 'XM2R')]
+    c1, c2 = rf_cell('rfnmos', w1, ng1), rf_cell('rfnmos', w2, ng2)
+    cr2 = rf_cell('rfnmos', wr2, ngr2)
+    p1 = c1.dbbox().right - 0.38
+    p2 = c2.dbbox().right - 0.38
+    hA, hB = c1.dbbox().top, c2.dbbox().top
+    # x plan: row A = [dummy] M1 x m1 [dummy] M1R [dummy]; row B = M2 x m2 [dummy] M2R [dummy]
+    xA0 = 0.0
+    nA = (m1 + 2) if replica else m1
+    xrep = xA0 + nA * p1 if replica else None
+    xB0 = (xrep - (m2 + 1) * p2) if replica else (xA0 + (m1 * p1 - m2 * p2) / 2)
+    xsplit = (xrep - 0.6) if replica else None
+    xmainA = xA0 + (p1 if replica else 0)
+    xl = min(xA0, xB0) - 0.5
+    xr_main = max(xA0 + nA * p1 + 0.38, xB0 + (m2 + (1 if replica else 0)) * p2 + 0.38)
+    xs = xsplit if replica else xr_main
+    # y plan
+    yAg, yAs, yA = (-7.0, -4.0), (-3.6, -0.6), 0.0
+    yAB = (hA + 0.4, hA + 3.4)
+    yB = yAB[1] + 0.4
+    yBd = (yB + hB + 0.4, yB + hB + 3.4)
+    yBg = (yBd[1] + 0.4, yBd[1] + 2.4)
+    gA = band(*yAg, 'G', xl, xs, 'VB1' if replica else None, xrep)
+    sA = band(*yAs, 'S', xl, xs, 'SR' if replica else None, xrep)
+    dAB = band(*yAB, 'N1', xl, xs, 'DR' if replica else None, xrep)
+    dB = band(*yBd, 'X', xl, xs, 'VB1' if replica else None, xrep)
+    gB = band(*yBg, 'VCAS', xl, None)
+    BANDS[-1] = ('VCAS', yBg[0], yBg[1], xl, None, None)
+    items = ([(c1, None)] if replica else []) + [(c1, ('S', 'N1', 'G'))] * m1
+    if replica:
+        items += [(c1, None), (c1, ('SR', 'DR', 'VB1')), (c1, None)]
+    rf_row(xA0, yA, items, 'bottom', sA, dAB, gA)
+    items = [(c2, ('N1', 'X', 'VCAS'))] * m2
+    if replica:
+        items += [(c2, None), (cr2, ('DR', 'VB1', 'VCAS')), (cr2, None)]
+    rf_row(xB0, yB, items, 'top', dAB, dB, gB)
+    spine = xl - 1.5
+    guard_tap(xA0 + 0.03, yA + 2.0, 2.0, spine)
+    guard_tap(xB0 + 0.03, yB + 1.5, 1.5, spine)
+    ytop = yBg[1]
+    if replica:
+        w3, _, ng3, m3 = SIZES[('outstage', 'XM3')]
+        c3 = rf_cell('rfnmos', w3, ng3)
+        p3, hC = c3.dbbox().right - 0.38, c3.dbbox().top
+        yCs = (ytop + 0.4, ytop + 2.4)
+        yC = yCs[1] + 0.4
+        yCd = (yC + hC + 0.4, yC + hC + 2.4)
+        yCg = (yCd[1] + 0.4, yCd[1] + 2.0)
+        xC0 = xA0 + p1
+        sC = band(*yCs, 'VSS', spine - 0.5, None)
+        BANDS[-1] = ('VSS', yCs[0], yCs[1], spine - 0.5, None, None)
+        dC = band(*yCd, 'OD', xl, None)
+        BANDS[-1] = ('OD', yCd[0], yCd[1], xl, None, None)
+        gC = band(*yCg, 'GM', xl, None)
+        BANDS[-1] = ('GM', yCg[0], yCg[1], xl, None, None)
+        items = [(c3, None)] + [(c3, ('VSS', 'OD', 'GM'))] * m3 + [(c3, None)]
+        rf_row(xC0, yC, items, 'top', sC, dC, gC)
+        guard_tap(xC0 + 0.03, yC + 1.5, 1.5, spine)
+        box('M3', spine - 0.3, yA + 2.0, spine + 0.3, yCs[1] - 0.2)
+        via(spine, (yCs[0] + yCs[1]) / 2, 'M3', 'M4', 0.6, yCs[1] - yCs[0] - 0.4)
+        ytop = yCg[1]
+    else:
+        # probe: the spine joins a VSS strap above row B
+        yv = (ytop + 0.4, ytop + 1.6)
+        BANDS.append(('VSS', yv[0], yv[1], spine - 0.5, None, None))
+        box('M3', spine - 0.3, yA + 2.0, spine + 0.3, yv[1] - 0.2)
+        via(spine, (yv[0] + yv[1]) / 2, 'M3', 'M4', 0.6, yv[1] - yv[0] - 0.4)
+        ytop = yv[1]
+    return ytop, xr_main
+
+
+# ---------------------------------------------------------------------------------------------
+PORTS = 'G S X Y P OD RFOUT VB1 SR IREF D3 D2 D1 D0 VDD VSS'.split()
+
+
+def dac_rows(y0):
+    """The trim DAC's PMOS units in one common-centroid row (bit centroids on the middle unit),
+    with dummies at both ends; then the switch and bias rows; returns the rows."""
+    rows = []
+    # unit order: symmetric about the centre B0 unit; P0 = fixed source (2 units), Bk = 2^k units
+    half = ['B3', 'B2', 'B3', 'B1', 'B3', 'B2', 'B3', 'P0']
+    order = ['DUM'] + half + ['B0'] + half[::-1] + ['DUM']
+    gnet = {'P0': 'VBP', 'B0': 'G0', 'B1': 'G1', 'B2': 'G2', 'B3': 'G3', 'DUM': 'VDD'}
+    wu, lu = SIZES[('trim_dac', 'XPB0')][0], SIZES[('trim_dac', 'XPB0')][1]
+    for k, bits in ((0, 1), (1, 2), (2, 4), (3, 8)):
+        assert SIZES[('trim_dac', 'XPB%d' % k)][2] == DAC_UNIT_NG * bits
+    assert SIZES[('trim_dac', 'XP0')][2] == 2 * DAC_UNIT_NG
+    r = Row('dac', y0)
+    tap(r, 'ntap1', 'VDD')
+    x1 = r.x
+    for u in order:
+        mos(r, 'pmos', wu, lu, DAC_UNIT_NG, 'VDD' if u == 'DUM' else 'OD', gnet[u], 'VDD', gap=0.8)
+    r.nwell = (x1 - 2.3, r.x)
+    rows.append(r)
+    return rows
+
+
+def small_rows(y0):
+    s = SIZES
+    rp = Row('pmos', y0)
+    tap(rp, 'ntap1', 'VDD')
+    x1 = rp.x
+    for k in range(4):
+        w, l, ng, _ = s[('trim_dac', 'XI0P')]
+        mos(rp, 'pmos', w, l, ng, 'DB%d' % k, 'D%d' % k, 'VDD')
+        w, l, ng, _ = s[('trim_dac', 'XT0P')]
+        mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'DB%d' % k, 'VBP')
+        w, l, ng, _ = s[('trim_dac', 'XU0')]
+        mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VDD')
+    for inst, d, g in (('XMPR', 'VBPI', 'VBPI'), ('XMPD', 'VBP', 'VBP'), ('XMP5', 'VB1', 'VBPI'),
+                       ('XMPC', 'VCAS', 'VBPI')):
+        w, l, ng, _ = s[('bias', inst)]
+        mos(rp, 'pmos', w, l, ng, d, g, 'VDD')
+    rp.nwell = (x1 - 2.3, rp.x)
+    return rp
+
+
+def nmos_row(y0):
+    s = SIZES
+    rn = Row('nmos', y0)
+    tap(rn, 'ptap1', 'VSS')
+    for k in range(4):
+        w, l, ng, _ = s[('trim_dac', 'XI0N')]
+        mos(rn, 'nmos', w, l, ng, 'DB%d' % k, 'D%d' % k, 'VSS')
+        w, l, ng, _ = s[('trim_dac', 'XT0N')]
+        mos(rn, 'nmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VBP')
+    for inst, d, g in (('XMN0', 'IREF', 'IREF'), ('XMN1', 'VBPI', 'IREF'), ('XMN2', 'VBP', 'IREF'),
+                       ('XMC', 'VCAS', 'VCAS')):
+        w, l, ng, _ = s[('bias', inst)]
+        mos(rn, 'nmos', w, l, ng, d, g, 'VSS')
+    tap(rn, 'ptap1', 'VSS')
+    return rn
+
+
+def passive_rows(y0):
+    s = SIZES
+    ra = Row('pass1', y0)
+    rsil(ra, *s[('load', 'XRL')], 'X', 'P')
+    rsil(ra, *s[('outstage', 'XRf')], 'OD', 'GM')
+    cmim(ra, s[('outstage', 'XCc1')][0], 'Y', 'GM')
+    cmim(ra, s[('outstage', 'XCc2')][0], 'OD', 'RFOUT')
+    for k in range(4):
+        cmim(ra, s[('trim_dac', 'XCg0')][0], 'G%d' % k, 'VDD')
+    return ra
+
+
+def passive_rows2(y0):
+    s = SIZES
+    rb = Row('pass2', y0)
+    cmim(rb, s[('trim_dac', 'XCbp')][0], 'VBP', 'VDD')
+    cmim(rb, s[('bias', 'XCCAS')][0], 'VCAS', 'VSS')
+    cmim(rb, s[('bias', 'XCBP')][0], 'VBP', 'VDD')
+    cmim(rb, s[('bias', 'XCBPI')][0], 'VBPI', 'VDD')
+    return rb
+
+
+def channel_height(row):
+    return len({n for n, _, _ in row.stubs}) * TRACK_P + 1.0
+
+
+def build(name):
+    global top
+    top = ly.create_cell(name)
+    if name == 'lna_in':
+        ytop, xr = rf_region(replica=False)
+        RISERS.x0 = xr + 3.0
+        draw_bands()
+        RISERS.draw(['G', 'S', 'X', 'VCAS', 'VSS'])
+        return
+    ytop, xr = rf_region(replica=True)
+    rows = []
+    y = ytop + 2.0
+    for make in (dac_rows, small_rows, nmos_row, passive_rows, passive_rows2):
+        got = make(y)
+        for r in (got if isinstance(got, list) else [got]):
+            rows.append(r)
+            y = r.top + channel_height(r) + 1.5
+            if r.nwell:
+                box('NWell', r.nwell[0], r.y0 - 0.6, r.nwell[1], r.top - 0.1)
+    RISERS.x0 = max([xr] + [r.x for r in rows]) + 3.0
+    for r in rows:
+        r.channel(PORTS)
+    draw_bands()
+    RISERS.draw(PORTS)
+
+
+def main():
+    args = sys.argv[1:]
+    name = 'core'
+    if '--cell' in args:
+        i = args.index('--cell')
+        name = args[i + 1]
+        del args[i:i + 2]
+    out = args[0] if args else os.path.join(ROOT, 'build', 'gds', name + '.gds')
+    check_sizes()
+    build(name)
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    ly.write(out)
+    b = top.dbbox()
+    print('wrote %s: cell %s, %.1f x %.1f um' % (out, name, b.width(), b.height()))
+
+
+if __name__ == '__main__':
+    main()
