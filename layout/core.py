@@ -204,6 +204,7 @@ class Row:
         self.stubs = []          # (net, x, y_start)
         self.top = y0            # top of the devices
         self.nwell = None
+        self.tap_every, self.tap_y, self.last_tap = None, 0.0, 0.0
 
     def stub(self, net, x, y):
         self.stubs.append((net, x, y))
@@ -268,6 +269,8 @@ RISERS = Risers()
 # ---------------------------------------------------------------------------------------------
 def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
     """A plain nmos/pmos PCell at the row's next place; pins D, G, S rise as stubs."""
+    if kind == 'pmos' and row.tap_every and row.x - row.last_tap > row.tap_every:
+        tap(row, 'ntap1', 'VDD', row.tap_y)
     cell = pcell(kind, w='%gu' % w, l='%gu' % l, ng=ng)
     ws = w / ng
     x0, y0 = row.x + 0.4, row.y0
@@ -291,7 +294,7 @@ def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
     if ng == 1:
         for c, n in ((cx[0], s), (cx[1], d)):
             ym = y0 + ws / 2
-            box('M1', c - 0.105, ym - 0.145, c + 0.105, ym + 0.145)
+            box('M1', c - 0.105, ym + 0.145 - 0.45, c + 0.105, ym + 0.145)
             cut('V1', c, ym)
             box('M2', c - 0.15, min(ym - 0.25, yb - 0.23 - 0.5), c + 0.15, min(ym + 0.25, yb - 0.23))
             cut('V2', c, ym)
@@ -312,15 +315,18 @@ def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
     return x0, x0 + bb.right
 
 
-def tap(row, kind, net):
+def tap(row, kind, net, yoff=0.0):
+    """A 1 um x 1 um ntap1/ptap1 (NBL.a wants 1 um); yoff lifts it inside a tall NWell so that
+    the deck's generated buried layer covers the tap's own nBuLay."""
     cell = pcell(kind, w='1u', l='1u')
-    x0 = row.x + 0.5
-    place(cell, x0, row.y0)
-    via(x0 + 0.5, row.y0 + 0.5, 'M1', 'M2', 0.6, 0.8)
-    cut('V2', x0 + 0.5, row.y0 + 0.5)
-    row.stub(net, x0 + 0.5, row.y0 + 0.5)
+    x0, y0 = row.x + 0.5, row.y0 + yoff
+    place(cell, x0, y0)
+    via(x0 + 0.5, y0 + 0.5, 'M1', 'M2', 0.6, 0.8)
+    cut('V2', x0 + 0.5, y0 + 0.5)
+    row.stub(net, x0 + 0.5, y0 + 0.5)
     row.x = x0 + 1.0 + 1.0
-    row.top = max(row.top, row.y0 + 1.3)
+    row.top = max(row.top, y0 + 1.3)
+    row.last_tap = row.x
 
 
 def cmim(row, w, plus, minus):
@@ -354,9 +360,9 @@ def rsil(row, w, l, a, b):
     (x1, y1, x2, y2), (u1, v1, u2, v2) = hs[0], hs[1]
     # bottom head: Metal1 out to the left of the body, its stub rises beside the body
     box('M1', x0 - 0.8, y0 + y1, x0 + x2, y0 + y2)
-    via(x0 - 0.55, y0 + (y1 + y2) / 2, 'M1', 'M3', 0.3, 0.26)
+    via(x0 - 0.55, y0 + (y1 + y2) / 2, 'M1', 'M3', 0.5, 0.29)
     row.stub(a, x0 - 0.55, y0 + (y1 + y2) / 2)
-    via(x0 + (u1 + u2) / 2, y0 + (v1 + v2) / 2, 'M1', 'M3', 0.3, 0.26)
+    via(x0 + (u1 + u2) / 2, y0 + (v1 + v2) / 2, 'M1', 'M3', 0.5, 0.29)
     row.stub(b, x0 + (u1 + u2) / 2, y0 + (v1 + v2) / 2)
     row.x = x0 + w + 1.5
     row.top = max(row.top, y0 + l + 0.6)
@@ -564,8 +570,11 @@ def dac_rows(y0):
     r = Row('dac', y0)
     tap(r, 'ntap1', 'VDD')
     x1 = r.x
-    for u in order:
+    for i, u in enumerate(order):
+        if i in (3, 6, 9, 10, 13, 16):
+            tap(r, 'ntap1', 'VDD')
         mos(r, 'pmos', wu, lu, DAC_UNIT_NG, 'VDD' if u == 'DUM' else 'OD', gnet[u], 'VDD', gap=0.8)
+    tap(r, 'ntap1', 'VDD')
     r.nwell = (x1 - 2.3, r.x)
     rows.append(r)
     return rows
@@ -574,7 +583,8 @@ def dac_rows(y0):
 def small_rows(y0):
     s = SIZES
     rp = Row('pmos', y0)
-    tap(rp, 'ntap1', 'VDD')
+    rp.tap_every, rp.tap_y = 12.0, 1.0
+    tap(rp, 'ntap1', 'VDD', rp.tap_y)
     x1 = rp.x
     for k in range(4):
         w, l, ng, _ = s[('trim_dac', 'XI0P')]
@@ -587,7 +597,8 @@ def small_rows(y0):
                        ('XMPC', 'VCAS', 'VBPI')):
         w, l, ng, _ = s[('bias', inst)]
         mos(rp, 'pmos', w, l, ng, d, g, 'VDD')
-    rp.nwell = (x1 - 2.3, rp.x)
+    tap(rp, 'ntap1', 'VDD', rp.tap_y)
+    rp.nwell = (x1 - 3.5, rp.x + 0.5)
     return rp
 
 
