@@ -191,6 +191,7 @@ class Net:
 
 
 RISER_W = 1.2
+RISER_GAP = 1.5
 STUB_W = 0.3
 TRACK_W = 0.5
 TRACK_P = 1.0
@@ -205,6 +206,7 @@ class Row:
         self.top = y0            # top of the devices
         self.nwell = None
         self.tap_every, self.tap_y, self.last_tap = None, 0.0, 0.0
+        self.track_p = TRACK_P
 
     def stub(self, net, x, y):
         self.stubs.append((net, x, y))
@@ -220,7 +222,7 @@ class Row:
         ybase = self.top + 1.0
         self.tracks = {}
         for i, n in enumerate(nets):
-            self.tracks[n] = ybase + i * TRACK_P + TRACK_W / 2
+            self.tracks[n] = ybase + i * self.track_p + TRACK_W / 2
         xs = {}
         for n, x, y in self.stubs:
             ty = self.tracks[n]
@@ -232,7 +234,7 @@ class Row:
             box('M4', min(xs[n]) - STUB_W / 2 - 0.05, ty - TRACK_W / 2, RISERS.x_of(n) + RISER_W / 2,
                 ty + TRACK_W / 2)
             RISERS.tap(n, ty, TRACK_W)
-        self.ytop = ybase + len(nets) * TRACK_P
+        self.ytop = ybase + len(nets) * self.track_p
         return self.ytop
 
 
@@ -247,7 +249,7 @@ class Risers:
     def x_of(self, net):
         if net not in self.order:
             self.order.append(net)
-        return self.x0 + self.order.index(net) * (RISER_W + 0.8)
+        return self.x0 + self.order.index(net) * (RISER_W + RISER_GAP)
 
     def tap(self, net, y, h):
         x = self.x_of(net)
@@ -527,7 +529,7 @@ def rf_region(replica=True):
         yCs = (ytop + 0.4, ytop + 2.4)
         yC = yCs[1] + 0.4
         yCd = (yC + hC + 0.4, yC + hC + 2.4)
-        yCg = (yCd[1] + 0.4, yCd[1] + 2.0)
+        yCg = (yCd[1] + 1.5, yCd[1] + 3.1)
         xC0 = xA0 + p1
         sC = band(*yCs, 'VSS', spine - 0.5, None)
         BANDS[-1] = ('VSS', yCs[0], yCs[1], spine - 0.5, None, None)
@@ -620,29 +622,38 @@ def nmos_row(y0):
 
 
 def passive_rows(y0):
+    """R_L, Rf, C_c1 and C_c2: the signal path's passives, next to the RF rows."""
     s = SIZES
-    ra = Row('pass1', y0)
-    rsil(ra, *s[('load', 'XRL')], 'X', 'P')
+    ra = Row('signal', y0)
+    ra.track_p = 2.0      # wider track pitch: less coupling between X, Y, GM and OD
+    cmim(ra, s[('outstage', 'XCc2')][0], 'OD', 'RFOUT')
     rsil(ra, *s[('outstage', 'XRf')], 'OD', 'GM')
     cmim(ra, s[('outstage', 'XCc1')][0], 'Y', 'GM')
-    cmim(ra, s[('outstage', 'XCc2')][0], 'OD', 'RFOUT')
-    for k in range(4):
-        cmim(ra, s[('trim_dac', 'XCg0')][0], 'G%d' % k, 'VDD')
+    rsil(ra, *s[('load', 'XRL')], 'X', 'P')     # nearest the risers: the shortest track on X
     return ra
 
 
-def passive_rows2(y0):
+def decap_rows(y0):
+    """The bias and DAC decaps (VBP, VCAS, VBPI, the bits' gates) in two rows."""
     s = SIZES
-    rb = Row('pass2', y0)
+    rb = Row('decap1', y0)
     cmim(rb, s[('trim_dac', 'XCbp')][0], 'VBP', 'VDD')
     cmim(rb, s[('bias', 'XCCAS')][0], 'VCAS', 'VSS')
     cmim(rb, s[('bias', 'XCBP')][0], 'VBP', 'VDD')
-    cmim(rb, s[('bias', 'XCBPI')][0], 'VBPI', 'VDD')
     return rb
 
 
+def decap_rows2(y0):
+    s = SIZES
+    rc = Row('decap2', y0)
+    cmim(rc, s[('bias', 'XCBPI')][0], 'VBPI', 'VDD')
+    for k in range(4):
+        cmim(rc, s[('trim_dac', 'XCg0')][0], 'G%d' % k, 'VDD')
+    return rc
+
+
 def channel_height(row):
-    return len({n for n, _, _ in row.stubs}) * TRACK_P + 1.0
+    return len({n for n, _, _ in row.stubs}) * row.track_p + 1.0
 
 
 def build(name):
@@ -654,10 +665,13 @@ def build(name):
         draw_bands()
         RISERS.draw(['G', 'S', 'X', 'VCAS', 'VSS'])
         return
+    # risers nearest the rows for the signal nets (shortest Metal4 tracks on X, Y, GM, OD)
+    # and a supply riser between X and Y and between GM and OD
+    RISERS.order = ['X', 'VSS', 'Y', 'GM', 'VDD', 'OD', 'P', 'RFOUT', 'S', 'G', 'N1']
     ytop, xr = rf_region(replica=True)
     rows = []
     y = ytop + 2.0
-    for make in (dac_rows, small_rows, nmos_row, passive_rows, passive_rows2):
+    for make in (passive_rows, dac_rows, small_rows, nmos_row, decap_rows, decap_rows2):
         got = make(y)
         for r in (got if isinstance(got, list) else [got]):
             rows.append(r)
