@@ -1,7 +1,8 @@
 # Brivane build and checks.
 #   make            simulate the typical corner (rf, p1db and tran benches) and print their figures
 #   make test       unit tests of the trim procedure, the measurements and the benches (pytest)
-#   make layout     draw the core: layout/core.py -> build/gds/core.gds (never committed)
+#   make layout     draw the core: layout/core.py (the kit's PCells) -> build/gds/core.gds (never committed)
+#   make layout-png plot the drawn core into doc/core-layout.png
 #   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
 #   make review     the design-review benches (op, swing, igate, noise) at every corner, on the
 #                   schematic; printed and kept in build/review/ (doc/design_review.rst quotes them)
@@ -12,7 +13,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml
 
-.PHONY: all tt test layout check signoff review crossings clean
+.PHONY: all tt test layout layout-png check signoff review crossings clean
 
 all: tt
 
@@ -22,8 +23,15 @@ tt: layout
 test:
 	$(PYTHON) -m pytest -q tests
 
+# KLayout's Python (the kit's PCells need its pya): $PYTHON_EXE where the machine sets it.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_ENV := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
 layout:
-	@echo "layout: not drawn yet"
+	@mkdir -p build/gds
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/core.py build/gds/core.gds
+
+layout-png: layout
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
 
 signoff: layout
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
