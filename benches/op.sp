@@ -54,7 +54,7 @@ Rload RFOUT 0 50
 * ---- block fixture (R5, R6, R8) ----
 .param lsv=0.35n
 Iref2 VDD IREFb 50u
-Xb2   IREFb VB1b VCASb VBPb SRb VDD 0 bias
+Xb2   IREFb VB1b VCASb VBPb VBPIb SRb VDD 0 bias
 XRSR2 SRb 0 0 rsil w=4u l=5.5u b=0
 Rgb   VB1b Gb 10k
 Vgd   gsrc 0 dc 0 ac 0
@@ -62,7 +62,7 @@ Cgd   gsrc Gb 1
 Xin2  Gb Sb Xb VCASb 0 lna_in
 XLs2  Sb 0 ind_q8 l={lsv}
 Xld2  Xb VDD VDD 0 load
-Xo2   Xb ODb RFOUTb 0 outstage
+Xo2   Xb ODb RFOUTb VBPIb VDD 0 outstage
 Rl2   RFOUTb 0 50
 Xd2   ODb D3 D2 D1 D0 VBPb VDD 0 trim_dac
 Ixi   0 Xb dc 0 ac 0

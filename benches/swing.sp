@@ -3,11 +3,12 @@ Brivane headroom at the trough of a -20 dBm 6 GHz tone (no row of its own; desig
 *   m1_trough_mv, m2_trough_mv     least Vds - Vdsat of M1 and M2 over the measured cycles, mid-code 8
 *   dac_trough_mv                  least Vsd - Vsdsat of the DAC's conducting devices (the fixed
 *                                  source XP0 and the MSB XPB3), mid-code
+*   m3_trough_mv                   least Vds - Vdsat of M3 (OD's level is set below M3's VGS, W2)
 *   x_pp_mv, od_pp_mv              peak-to-peak swing at X and at OD, mid-code
 *   held_code                      the code a trim at 1.2 V, 27 C puts on this part (of the 16 codes,
 *                                  S21 at 6 GHz nearest 10 dB; the production search lands on it for
 *                                  a monotonic table), then held at the corner
-*   m1_trough_held_mv, m2_trough_held_mv, dac_trough_held_mv, od_pp_held_mv   the same at the held
+*   m1_trough_held_mv, m2_trough_held_mv, m3_trough_held_mv, dac_trough_held_mv, od_pp_held_mv   the same at the held
 *                                  code (the DAC's figure over every bit that conducts there)
 * Targets: M1 and M2 >= 50 mV, the DAC >= 0, at ss_drop and ss_cold (M1, M2) and at ss_hot,
 * ss_drop and ss_cold (DAC).
@@ -49,6 +50,7 @@ Rtemp tnode 0 1k
 .save v(xdut.x) v(xdut.od) v(tnode) v(rfout) v(vdd)
 + @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vds] @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vdss]
 + @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds] @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss]
++ @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[vds] @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[vdss]
 + @n.xdut.xcore.xdac.xp0.nsg13_lv_pmos[vds] @n.xdut.xcore.xdac.xp0.nsg13_lv_pmos[vdss]
 + @n.xdut.xcore.xdac.xpb0.nsg13_lv_pmos[vds] @n.xdut.xcore.xdac.xpb0.nsg13_lv_pmos[vdss]
 + @n.xdut.xcore.xdac.xpb1.nsg13_lv_pmos[vds] @n.xdut.xcore.xdac.xpb1.nsg13_lv_pmos[vdss]
@@ -66,6 +68,8 @@ set vc = $&vcorner
 tran 1p 3.5n 0 20p
 let m1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vdss]
 let m2 = @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss]
+let m3 = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[vdss]
+meas tran m3n min m3 from=3n to=3.5n
 let p0 = @n.xdut.xcore.xdac.xp0.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xp0.nsg13_lv_pmos[vdss]
 let p3 = @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vds] - @n.xdut.xcore.xdac.xpb3.nsg13_lv_pmos[vdss]
 meas tran m1n min m1 from=3n to=3.5n
@@ -76,6 +80,7 @@ meas tran xpp pp v(xdut.x) from=3n to=3.5n
 meas tran odpp pp v(xdut.od) from=3n to=3.5n
 let m1t = m1n*1000
 let m2t = m2n*1000
+let m3t = m3n*1000
 let dact = p0n*1000
 if p3n lt p0n
   let dact = p3n*1000
@@ -84,6 +89,7 @@ let xppm = xpp*1000
 let odppm = odpp*1000
 echo "m1_trough_mv = $&m1t"
 echo "m2_trough_mv = $&m2t"
+echo "m3_trough_mv = $&m3t"
 echo "dac_trough_mv = $&dact"
 echo "x_pp_mv = $&xppm"
 echo "od_pp_mv = $&odppm"
@@ -116,6 +122,8 @@ option temp = $tc
 tran 1p 3.5n 0 20p
 let m1 = @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xin.xm1.nsg13_lv_nmos[vdss]
 let m2 = @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vds] - @n.xdut.xcore.xin.xm2.nsg13_lv_nmos[vdss]
+let m3 = @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[vds] - @n.xdut.xcore.xout.xm3.nsg13_lv_nmos[vdss]
+meas tran m3n min m3 from=3n to=3.5n
 meas tran m1n min m1 from=3n to=3.5n
 meas tran m2n min m2 from=3n to=3.5n
 meas tran odpp pp v(xdut.od) from=3n to=3.5n
@@ -159,6 +167,7 @@ if bitv ge 1
 end
 let m1h = m1n*1000
 let m2h = m2n*1000
+let m3h = m3n*1000
 let dach = dach*1000
 let odh = odpp*1000
 let tdiff = abs(tnow - $tc)
@@ -168,6 +177,7 @@ if tdiff gt 0.01
 end
 echo "m1_trough_held_mv = $&m1h"
 echo "m2_trough_held_mv = $&m2h"
+echo "m3_trough_held_mv = $&m3h"
 echo "dac_trough_held_mv = $&dach"
 echo "od_pp_held_mv = $&odh"
 .endc

@@ -15,7 +15,7 @@
 * Currents (tt, 1.2 V): IREF 50 + VBPI reference 50 + VBP reference 50 + replica feed 404 (354 in
 * the replica, 50 in the level shift) + VCAS drop 25 = 579 uA (budget 0.6 mA with the 1/18 replica;
 * the replica branch >= 0.25 mA: 0.30 mA at ss_cold, the least).
-.subckt bias IREF VB1 VCAS VBP SR VDD VSS
+.subckt bias IREF VB1 VCAS VBP VBPI SR VDD VSS
 * IREF into an NMOS diode and 1:1 sinks, each 2 fingers of 5 um, l = 1 um (output resistance and
 * matching; Vov about 0.15 V, so each sink stays saturated from about 0.2 V up).
 XMN0 IREF IREF VSS VSS sg13_lv_nmos w=10u l=1u ng=2        $ IREF diode, 50 uA

@@ -16,7 +16,7 @@
 .subckt core G S X Y P OD RFOUT VB1 SR IREF D3 D2 D1 D0 VDD VSS
 Xin   G S X VCAS VSS                lna_in
 Xload X P VDD VSS                   load
-Xout  Y OD RFOUT VSS                outstage
+Xout  Y OD RFOUT VBPI VDD VSS       outstage
 Xdac  OD D3 D2 D1 D0 VBP VDD VSS    trim_dac
-Xbias IREF VB1 VCAS VBP SR VDD VSS  bias
+Xbias IREF VB1 VCAS VBP VBPI SR VDD VSS  bias
 .ends core

@@ -1,31 +1,39 @@
-* outstage: output stage of Brivane. C_c1 couples X to M3's gate GM; M3 is a common-source stage
-* whose drain OD is fed by the trim DAC (5 mA at mid-code); Rf from OD to GM sets the gate's DC at
-* M3's VGS (Rf carries no DC) and the output impedance; C_c2 couples OD to RFOUT (50 ohm).
-* Figures (schematic, rf bench, tt, whole amplifier, code 8): voltage gain X -> RFOUT about 1.0
-* across the band; the stage loads X with about 4 mS and 85 fF (injection at X, tt).
-* Series peaking in Rf's branch (the recorded fix, design review R5): without Lf the first cut
-* gave S21(10.6) - S21(6) = -6.3 dB (C_X 250 fF: M3's Cgs plus the Miller load of Rf). Lf lifts the
-* feedback impedance at the band top, so Rf's Miller load on X shrinks there.
-* Sizes below come from a sweep of L_L, R_L, Rf, Lf, M2 and M3 on the whole amplifier at tt
-* (design-notes: band tilt), scored on S21(6 GHz) near 11 dB at code 8, band flatness and NF.
-* Ports: X (load node), OD (M3's drain, DAC output), RFOUT, VSS.
-.subckt outstage Y OD RFOUT VSS
+* outstage: output stage of Brivane. C_c1 couples Y (the far end of L_x from X) to M3's gate GM;
+* M3 is a common-source stage whose drain OD is fed by the trim DAC (5 mA at mid-code); Rf with
+* C_f in series from OD to GM is the RF shunt feedback (Zout near 50 ohm, the stage's gain); C_c2
+* couples OD to RFOUT (50 ohm).
+* DC level of OD (design review W2): R_B from OD to GM is the stage's DC feedback, and a small
+* PMOS source (XMU, from the bias block's replica-feed reference VBPI) pushes I_U into GM, which
+* flows out through R_B into OD, so
+*   V(OD) = VGS3 - I_U x R_B    (about 32 uA x 6.3 kOhm = 0.2 V, at every corner)
+* The DAC's PMOS then keep Vsd - Vsdsat >= 0 at the trough of OD's swing at -20 dBm at the slow
+* corners (swing bench), where with Rf alone V(OD) = VGS3 (0.74 to 0.78 V at 1.08 V) left them
+* 40 to 135 mV into triode; M3 keeps its own margin at ff_cold, where its VGS is least. C_f blocks
+* the DC from Rf.
+* Ports: Y (from L_x), OD (M3's drain, DAC output), RFOUT, VBPI (PMOS reference of the bias block),
+* VDD, VSS.
+.subckt outstage Y OD RFOUT VBPI VDD VSS
 * C_c1 = 2.0 pF (36.51 um square, 1.5 fF/um2): 26 ohm at 3.1 GHz against the gate node's
-* ~150 ohm level; costs < 0.2 dB at the band bottom. Top plate (PLUS) on X.
+* ~150 ohm level; costs < 0.2 dB at the band bottom. Top plate (PLUS) on Y.
 XCc1 Y GM cap_cmim w=36.51u l=36.51u
 * M3: 72 um / 0.13 um as m=12 RF copies of 6 um (ng=3), rfmode=1: RGO 40/12 = 3.3 ohm.
-* Small for least C on X (96 um cost 0.5 dB more band tilt); W sets VGS = V(OD), about 0.75 V at
-* tt and 5 mA, which is what the DAC's compliance must leave room for (see trim_dac; op bench).
 * S21 follows gm3, the trim's handle.
 XM3  OD GM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=12 rfmode=1
-* Rf about 190 ohm (rsil 1 um wide, 26.6 um, no DC): Zout = (Z_f + Z_X)/(1 + gm3*Z_X) near 50 ohm
-* at mid-band; with Lf it sets the stage's input load on X (about 4 mS at tt).
-XRf  OD GM VSS rsil w=1u l=26.6u b=0
-* Lf = 6.2 nH series peaking (ind_q8, modelled: not drawn in the core, as the other inductors;
-* it is inside this block's netlist until the core's layout gives it ports of its own).
+* Rf (rsil 1 um wide): the RF feedback; in series with C_f.
+XRf  OD F VSS rsil w=1u l=26.6u b=0
+* C_f = 2.4 pF (40 um square): 21 ohm at 3.1 GHz in series with Rf; blocks Rf's DC path so that
+* R_B sets OD's level. Top plate (PLUS) on F, the Rf side.
+XCf  F GM cap_cmim w=40u l=40u
+* R_B = 6.3 kOhm (rppd 260 ohm/sq, 0.5 um x 12 um, +170 ppm/K): the DC feedback, about 25 x Rf,
+* so its noise current is a few % of Rf's and it barely loads the RF feedback.
+XRB  OD GM VSS rppd w=0.5u l=12u b=0
+* I_U about 32 uA (ss_drop): the replica-feed unit's width (40 um) at twice its length, so that the
+* model's width dependence is the reference's (a 20 um / 1 um device read 64 uA and a 5 um one
+* 20 uA against the 40 um reference's 47 uA at ss_drop, dev run); Vsdsat about 0.2 V, saturated
+* with VDD - VGS3 >= 0.3 V at every corner; its gm (about 0.25 mS) adds under 10 % to Rf's noise
+* current at GM.
+XMU  GM VBPI VDD VDD sg13_lv_pmos w=40u l=2u ng=1
 * C_c2 = 4.0 pF (51.64 um square): 13 ohm at 3.1 GHz in series with the 50 ohm load.
 * Top plate (PLUS) on OD, the bottom plate (MINUS) faces RFOUT's pad.
 XCc2 OD RFOUT cap_cmim w=51.64u l=51.64u
-* Wiring estimates, removed when drawn: gate bus of 12 RF cells (~50 um M3, 0.1 fF/um): 5 fF;
-* OD strap from M3 to the DAC array and C_c2 (~100 um M5): 10 fF.
 .ends outstage
