@@ -14,6 +14,7 @@ XLx   X Y    ind_q8 l=4.5n   $ L_x: inter-stage series peaking, X to Y (first re
 * on I(M1) / (18 I(replica)) there (mirror_ratio 1.016, op bench, schematic).
 XRSR  SR VSS VSS rsil w=4u l=5.5u b=0
 Xcore G S X Y P OD RFOUT VB1 SR IREF D3 D2 D1 D0 VDD VSS core
-* M1's induced gate noise topped up (noise model only; see igate_fig19.spice)
-Xig   G S igate_fig19
+* Induced gate noise: the kit's PSP model carries it (igate bench: delta 2.55 to 2.64 at the five
+* corners, referred to the intrinsic Cgs at the bias point, rising as f^2), so no noise model is
+* added beside M1; every NF figure is with the kit model's gate noise.
 .ends brivane

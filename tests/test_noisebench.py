@@ -22,7 +22,7 @@ def test_groups():
     assert group_of("n.xdut.xcore.xout.xrf.nr1") == "backend"
     assert group_of("r.xdut.xll.r2") == "load"
     assert group_of("r.xdut.xlad.xl1.r1") == "input"
-    assert group_of("r.xdut.xig.rn") == "igate"
+    assert group_of("r.xdut.xlx.r1") == "interstage"
     assert group_of("rd3") == "other"
 
 
