@@ -4,8 +4,8 @@ Brivane power-up transient: supply ramp, a -30 dBm 6 GHz tone, then a small inpu
 * Timeline:   0 - 100 ns     VDD ramps 0 -> vdd; IREF (50 uA, ideal, from VDD) ramps with it
 *           100 ns           D3 rises (mid-code 8 = 1000b) through 1 kOhm with a 100 ps edge
 *           900 - 1000 ns    idle supply current and power, averaged
-*          1000 - 1008 ns    -30 dBm available 6 GHz tone (48 cycles); Fourier over 1004 - 1008 ns
-*          1020 ns           2 mV EMF input step, 20 ps edges; output p-p over 1020-1022 and 1030-1040 ns
+*          1000 - 1004 ns    -30 dBm available 6 GHz tone (24 cycles); Fourier over 1002 - 1004 ns
+*          1010 ns           2 mV EMF input step, 20 ps edges; output p-p over 1010-1012 and 1020-1030 ns
 * The source is an EMF behind 50 ohm (available power P: peak EMF = sqrt(8*P*50)); RFOUT sees 50 ohm.
 * Both pads are estimated (50 fF of pad and wiring, ideal C, named Cpad*).
 
@@ -24,18 +24,20 @@ RD1   d1s D1 1k
 VD0s  d0s 0 0
 RD0   d0s D0 1k
 
-* Tone burst: the second source cancels the first from 1008 ns on (48 whole cycles later).
+* Tone burst: the second source cancels the first from 1004 ns on (24 whole cycles later).
 Vt1   n1 0  SIN(0 {amp} 6e9 1000n)
-Vt2   n2 n1 SIN(0 {-amp} 6e9 1008n)
-Vst   n3 n2 PULSE(0 2m 1020n 20p 20p 1 2)
+Vt2   n2 n1 SIN(0 {-amp} 6e9 1004n)
+Vst   n3 n2 PULSE(0 2m 1010n 20p 20p 1 2)
 Rsrc  n3 RFIN 50
-* Time steps: coarse (at most 100 ps) through the start-up, where no RF is measured; from 1000 ns on,
-* this isolated source (a 2.5 ps triangle repeated, into its own 1 kOhm, connected to nothing else)
-* puts a breakpoint every 2.5 ps, so the tone and the step are taken at fine steps. At tt, schematic:
-* 35 s against 110 s at 5 ps throughout; the gain read 8.367 dB against 8.327 dB (5 ps) and
-* 8.288 dB (no forced steps), so 2.5 ps is the finer answer.
-Vbrk  brk 0 PWL(0 0 1000n 0 1000.0025n 1m 1000.005n 0 r=1000n)
-Rbrk  brk 0 1k
+* Time steps: at most 500 ps through the quiet start-up, where no RF is measured; two isolated
+* pulse trains (into their own 1 kOhm, connected to nothing else), whose edges are breakpoints,
+* force a step every 2.5 ps over the tone (1000 - 1004 ns) and every 5 ps over the step's 20 ns.
+* At tt, schematic: gain 7.926 dB in 13 s, against 7.926 dB in 40 s with 2.5 ps over 1000-1040 ns;
+* 8.288 dB with no forced steps at 20 ps, so the forced steps carry the accuracy.
+Vbrk1 brk1 0 PULSE(0 1m 1000n 2.5p 2.5p 2.5p 10p 400)
+Rbrk1 brk1 0 1k
+Vbrk2 brk2 0 PULSE(0 1m 1010n 5p 5p 5p 20p 1000)
+Rbrk2 brk2 0 1k
 Cpad_in  RFIN 0 50f
 Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
 Cpad_out RFOUT 0 50f
@@ -44,7 +46,7 @@ Rload RFOUT 0 50
 .save v(RFOUT) v(VDD) i(Vdd)
 .control
 set num_threads=1
-tran 1p 1040n 0 100p
+tran 1p 1030n 0 500p
 * idle supply current (the IREF source hangs on VDD: counted in supply power)
 let idd = -i(Vdd)
 meas tran iavg avg idd from=900n to=1000n
@@ -58,18 +60,18 @@ let tsettle = (tlast - 95n)*1e9
 if tsettle lt 0
   let tsettle = 0
 end
-* fundamental of the tone at RFOUT by Fourier over 24 whole cycles
+* fundamental of the tone at RFOUT by Fourier over 12 whole cycles
 let ph = 2*pi*6e9*(time - 1000n)
 let vc = v(RFOUT)*cos(ph)
 let vs = v(RFOUT)*sin(ph)
-meas tran ic integ vc from=1004n to=1008n
-meas tran is integ vs from=1004n to=1008n
-let aout = 2/4n*sqrt(ic^2 + is^2)
+meas tran ic integ vc from=1002n to=1004n
+meas tran is integ vs from=1002n to=1004n
+let aout = 2/2n*sqrt(ic^2 + is^2)
 let amp = sqrt(8*1e-3*10^(-30/10)*50)
 let gdb = 20*log10(2*aout/amp)
 * ringing: output p-p 10 to 20 ns after the step against its first 2 ns
-meas tran pp1 pp v(RFOUT) from=1020n to=1022n
-meas tran pp2 pp v(RFOUT) from=1030n to=1040n
+meas tran pp1 pp v(RFOUT) from=1010n to=1012n
+meas tran pp2 pp v(RFOUT) from=1020n to=1030n
 let rdb = 20*log10(pp2/pp1)
 echo "pdc_mw = $&pdc"
 echo "gain_db = $&gdb"

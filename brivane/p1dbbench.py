@@ -8,8 +8,11 @@ fixture (brivane.rfbench.FIXTURE), so that one mismatch sample holds throughout:
   (b) at the corner's VDD and temperature, for mid-code 8 (the row) and for the held code: a 6 GHz
       tone from the fixture's EMF behind a noiseless 50 ohm (peak EMF sqrt(8 P 50) for an available
       power P), RFOUT into a noiseless 50 ohm, both pads 50 fF; input powers -40 dBm (the
-      small-signal gain) and a bracket of -26 to -5 dBm in 3 dB steps around the -20 dBm limit.
-      Each point: 8 ns to settle, then the fundamental at RFOUT over 12 whole cycles (8 to 10 ns).
+      small-signal gain) and a bracket of -26 to -5 dBm in 3 dB steps around the -20 dBm limit,
+      which stops at the first point compressed by 1 dB or more (the point before it and that
+      point give the interpolated P1dB). Each point: 3 ns to settle (the coupling capacitors' time
+      constants are under 1 ns; 8 ns of settling gave the same P1dB within 0.01 dB at tt, schematic),
+      then the fundamental at RFOUT over 12 whole cycles (3 to 5 ns).
 Prints ip1db_dbm (mid-code: the row p1db), ip1db_held_dbm, held_code, gain_ss_db and
 gain_ss_held_db. A sweep whose gain never falls by 1 dB prints its top input as a lower bound and
 says so. Any simulation or measurement failure exits non-zero (status 2).
@@ -31,8 +34,8 @@ from brivane.trim import TrimError
 F_TONE = 6e9
 MID_CODE = 8
 PIN_DBM = (-40, -26, -23, -20, -17, -14, -11, -8, -5)
-TRAN = "tran 1p 10n 0 5p"
-WINDOW = (8e-9, 10e-9)  # 12 whole cycles of 6 GHz after 8 ns of settling
+TRAN = "tran 1p 5n 0 5p"
+WINDOW = (3e-9, 5e-9)  # 12 whole cycles of 6 GHz after 3 ns of settling
 
 
 def emf_peak(pin_dbm, rs=50.0):
@@ -48,15 +51,18 @@ def pout_dbm(amplitude, rl=50.0):
 
 
 def sweep(bench, code, vdd, temp):
-    """(Pin list, Pout list) at one code."""
-    pout = []
-    for pin in PIN_DBM:
-        bench.point(temp, code=code, vdd=vdd, r_sp=R_OFF, r_nz=R_ON, amp=emf_peak(pin))
+    """(Pin list, Pout list) at one code, up to the first point compressed by 1 dB or more."""
+    pin, pout = [], []
+    for level in PIN_DBM:
+        bench.point(temp, code=code, vdd=vdd, r_sp=R_OFF, r_nz=R_ON, amp=emf_peak(level))
         plot = bench.s.pick(bench.s.run(TRAN), "rfout")
         time = bench.s.vector("time", plot).real
         vout = bench.s.vector("rfout", plot).real
+        pin.append(level)
         pout.append(pout_dbm(measure.fundamental(time, vout, F_TONE, *WINDOW)))
-    return list(PIN_DBM), pout
+        if len(pin) > 2 and (pout[0] - pin[0]) - (pout[-1] - pin[-1]) >= 1.0:
+            break
+    return pin, pout
 
 
 def compression(pin, pout):
