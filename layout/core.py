@@ -36,6 +36,9 @@ SIZES = {
     ('outstage', 'XM3'): (6.0, 0.13, 3, 12),
     ('outstage', 'XRf'): (1.0, 26.6),
     ('outstage', 'XCc2'): (51.64, 51.64),
+    ('outstage', 'XCf'): (40.0, 40.0),
+    ('outstage', 'XRB'): (0.5, 12.0),
+    ('outstage', 'XMU'): (40.0, 2.0, 1, 1),
     ('trim_dac', 'XP0'): (30.0, 0.15, 20, 1),
     ('trim_dac', 'XPB0'): (15.0, 0.15, 10, 1),
     ('trim_dac', 'XPB1'): (30.0, 0.15, 20, 1),
@@ -51,13 +54,15 @@ SIZES = {
     ('bias', 'XMN0'): (10.0, 1.0, 2, 1),
     ('bias', 'XMN1'): (10.0, 1.0, 2, 1),
     ('bias', 'XMN2'): (10.0, 1.0, 2, 1),
-    ('bias', 'XMPR'): (5.0, 0.5, 1, 1),
+    ('bias', 'XMN3'): (10.0, 1.0, 2, 1),
+    ('bias', 'XMN4'): (5.0, 1.0, 1, 1),
+    ('bias', 'XMPR'): (40.0, 1.0, 1, 1),
     ('bias', 'XMPD'): (1.5, 0.15, 1, 1),
-    ('bias', 'XMP5'): (35.0, 0.5, 7, 1),
+    ('bias', 'XMP5'): (320.0, 1.0, 8, 1),
+    ('bias', 'XRSH'): (1.0, 11.0),
     ('bias', 'XM2R'): (8.0, 0.13, 4, 1),
     ('bias', 'XM1R'): (18.0, 0.13, 10, 1),
-    ('bias', 'XMPC'): (10.0, 0.5, 2, 1),
-    ('bias', 'XMC'): (0.3, 1.5, 1, 1),
+    ('bias', 'XRC'): (1.0, 38.0),
     ('bias', 'XCCAS'): (40.0, 40.0),
     ('bias', 'XCBP'): (40.0, 40.0),
     ('bias', 'XCBPI'): (28.0, 28.0),
@@ -319,15 +324,18 @@ def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
 
 def tap(row, kind, net, yoff=0.0):
     """A 1 um x 1 um ntap1/ptap1 (NBL.a wants 1 um); yoff lifts it inside a tall NWell so that
-    the deck's generated buried layer covers the tap's own nBuLay."""
+    the deck's generated buried layer covers the tap's own nBuLay. A list of offsets stacks taps
+    in one column (LU.a: every P+ within 20 um of a tie in a tall row)."""
     cell = pcell(kind, w='1u', l='1u')
-    x0, y0 = row.x + 0.5, row.y0 + yoff
-    place(cell, x0, y0)
-    via(x0 + 0.5, y0 + 0.5, 'M1', 'M2', 0.6, 0.8)
-    cut('V2', x0 + 0.5, y0 + 0.5)
-    row.stub(net, x0 + 0.5, y0 + 0.5)
+    x0 = row.x + 0.5
+    for yo in (yoff if isinstance(yoff, (list, tuple)) else [yoff]):
+        y0 = row.y0 + yo
+        place(cell, x0, y0)
+        via(x0 + 0.5, y0 + 0.5, 'M1', 'M2', 0.6, 0.8)
+        cut('V2', x0 + 0.5, y0 + 0.5)
+        row.stub(net, x0 + 0.5, y0 + 0.5)
+        row.top = max(row.top, y0 + 1.3)
     row.x = x0 + 1.0 + 1.0
-    row.top = max(row.top, y0 + 1.3)
     row.last_tap = row.x
 
 
@@ -353,9 +361,10 @@ def cmim(row, w, plus, minus):
     row.top = max(row.top, y0 + w + 4.6)
 
 
-def rsil(row, w, l, a, b):
-    """rsil with b=0 and the PCell's own l (vertical body); a at the bottom head, b at the top."""
-    cell = pcell('rsil', w='%gu' % w, l='%gu' % l, b=0)
+def rsil(row, w, l, a, b, kind='rsil'):
+    """rsil (or rppd) with b=0 and the PCell's own l (vertical body); a at the bottom head, b at
+    the top."""
+    cell = pcell(kind, w='%gu' % w, l='%gu' % l, b=0)
     x0, y0 = row.x + 1.4, row.y0 + 0.6
     place(cell, x0, y0)
     hs = shapes_of(cell, 'M1')
@@ -507,7 +516,7 @@ def rf_region(replica=True):
     gA = band(*yAg, 'G', xl, xs, 'VB1' if replica else None, xrep)
     sA = band(*yAs, 'S', xl, xs, 'SR' if replica else None, xrep)
     dAB = band(*yAB, 'N1', xl, xs, 'DR' if replica else None, xrep)
-    dB = band(*yBd, 'X', xl, xs, 'VB1' if replica else None, xrep)
+    dB = band(*yBd, 'X', xl, xs, 'XR' if replica else None, xrep)
     gB = band(*yBg, 'VCAS', xl, None)
     BANDS[-1] = ('VCAS', yBg[0], yBg[1], xl, None, None)
     items = ([(c1, None)] if replica else []) + [(c1, ('S', 'N1', 'G'))] * m1
@@ -516,7 +525,7 @@ def rf_region(replica=True):
     rf_row(xA0, yA, items, 'bottom', sA, dAB, gA)
     items = [(c2, ('N1', 'X', 'VCAS'))] * m2
     if replica:
-        items += [(c2, None), (cr2, ('DR', 'VB1', 'VCAS')), (cr2, None)]
+        items += [(c2, None), (cr2, ('DR', 'XR', 'VCAS')), (cr2, None)]
     rf_row(xB0, yB, items, 'top', dAB, dB, gB)
     spine = xl - 1.5
     guard_tap(xA0 + 0.03, yA + 2.0, 2.0, spine)
@@ -585,7 +594,7 @@ def dac_rows(y0):
 def small_rows(y0):
     s = SIZES
     rp = Row('pmos', y0)
-    rp.tap_every, rp.tap_y = 12.0, 1.0
+    rp.tap_every, rp.tap_y = 12.0, [1.0, 19.5, 38.0]
     tap(rp, 'ntap1', 'VDD', rp.tap_y)
     x1 = rp.x
     for k in range(4):
@@ -595,9 +604,9 @@ def small_rows(y0):
         mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'DB%d' % k, 'VBP')
         w, l, ng, _ = s[('trim_dac', 'XU0')]
         mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VDD')
-    for inst, d, g in (('XMPR', 'VBPI', 'VBPI'), ('XMPD', 'VBP', 'VBP'), ('XMP5', 'VB1', 'VBPI'),
-                       ('XMPC', 'VCAS', 'VBPI')):
-        w, l, ng, _ = s[('bias', inst)]
+    for blk, inst, d, g in (('bias', 'XMPR', 'VBPI', 'VBPI'), ('bias', 'XMPD', 'VBP', 'VBP'),
+                            ('bias', 'XMP5', 'XR', 'VBPI'), ('outstage', 'XMU', 'GM', 'VBPI')):
+        w, l, ng, _ = s[(blk, inst)]
         mos(rp, 'pmos', w, l, ng, d, g, 'VDD')
     tap(rp, 'ntap1', 'VDD', rp.tap_y)
     rp.nwell = (x1 - 3.5, rp.x + 0.5)
@@ -614,7 +623,7 @@ def nmos_row(y0):
         w, l, ng, _ = s[('trim_dac', 'XT0N')]
         mos(rn, 'nmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VBP')
     for inst, d, g in (('XMN0', 'IREF', 'IREF'), ('XMN1', 'VBPI', 'IREF'), ('XMN2', 'VBP', 'IREF'),
-                       ('XMC', 'VCAS', 'VCAS')):
+                       ('XMN3', 'VB1', 'IREF'), ('XMN4', 'VCAS', 'IREF')):
         w, l, ng, _ = s[('bias', inst)]
         mos(rn, 'nmos', w, l, ng, d, g, 'VSS')
     tap(rn, 'ptap1', 'VSS')
@@ -627,7 +636,9 @@ def passive_rows(y0):
     ra = Row('signal', y0)
     ra.track_p = 2.0      # wider track pitch: less coupling between X, Y, GM and OD
     cmim(ra, s[('outstage', 'XCc2')][0], 'OD', 'RFOUT')
-    rsil(ra, *s[('outstage', 'XRf')], 'OD', 'GM')
+    rsil(ra, *s[('outstage', 'XRf')], 'OD', 'F')
+    cmim(ra, s[('outstage', 'XCf')][0], 'F', 'GM')
+    rsil(ra, *s[('outstage', 'XRB')], 'OD', 'GM', kind='rppd')
     cmim(ra, s[('outstage', 'XCc1')][0], 'Y', 'GM')
     rsil(ra, *s[('load', 'XRL')], 'X', 'P')     # nearest the risers: the shortest track on X
     return ra
@@ -640,6 +651,8 @@ def decap_rows(y0):
     cmim(rb, s[('trim_dac', 'XCbp')][0], 'VBP', 'VDD')
     cmim(rb, s[('bias', 'XCCAS')][0], 'VCAS', 'VSS')
     cmim(rb, s[('bias', 'XCBP')][0], 'VBP', 'VDD')
+    rsil(rb, *s[('bias', 'XRC')], 'VDD', 'VCAS')
+    rsil(rb, *s[('bias', 'XRSH')], 'XR', 'VB1', kind='rppd')
     return rb
 
 
