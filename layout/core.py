@@ -217,29 +217,40 @@ class Row:
         self.stubs.append((net, x, y))
 
     def channel(self, nets_order=None):
-        """Draw the channel above the row: one Metal4 track per net; returns {net: y}."""
+        """Draw the channel above the row: one Metal4 track per net; returns the channel's top.
+        A track runs to its net's riser: the RF column left of the rows for the RF nets (RFCOL),
+        none for a net local to the row (LOCAL), else the bias risers right of the rows."""
         nets = []
         for n, _, _ in self.stubs:
             if n not in nets:
                 nets.append(n)
         if nets_order:
             nets.sort(key=lambda n: nets_order.index(n) if n in nets_order else 99)
-        ybase = self.top + 1.0
+        y = self.top + 1.0
         self.tracks = {}
-        for i, n in enumerate(nets):
-            self.tracks[n] = ybase + i * self.track_p + TRACK_W / 2
+        for n in nets:
+            tw = TRACK_WIDE.get(n, TRACK_W)
+            self.tracks[n] = y + tw / 2
+            y += tw + self.track_p - TRACK_W
         xs = {}
-        for n, x, y in self.stubs:
+        for n, x, y0 in self.stubs:
             ty = self.tracks[n]
-            box('M3', x - STUB_W / 2, y - STUB_W / 2, x + STUB_W / 2, ty + STUB_W / 2)
-            via(x, ty, 'M3', 'M4', STUB_W, TRACK_W)
+            tw = TRACK_WIDE.get(n, TRACK_W)
+            box('M3', x - STUB_W / 2, y0 - STUB_W / 2, x + STUB_W / 2, ty + STUB_W / 2)
+            via(x, ty, 'M3', 'M4', STUB_W, tw)
             xs.setdefault(n, []).append(x)
         for n, ty in self.tracks.items():
-            self.track_x0 = min(min(v) for v in xs.values()) - 0.5
-            box('M4', min(xs[n]) - STUB_W / 2 - 0.05, ty - TRACK_W / 2, RISERS.x_of(n) + RISER_W / 2,
-                ty + TRACK_W / 2)
-            RISERS.tap(n, ty, TRACK_W)
-        self.ytop = ybase + len(nets) * self.track_p
+            tw = TRACK_WIDE.get(n, TRACK_W)
+            x1, x2 = min(xs[n]) - STUB_W / 2 - 0.05, max(xs[n]) + STUB_W / 2 + 0.05
+            if n in RFCOL.order:
+                box('M4', RFCOL.x_of(n) - RFCOL.w / 2, ty - tw / 2, x2, ty + tw / 2)
+                RFCOL.tap(n, ty, tw)
+            elif n in LOCAL:
+                box('M4', x1, ty - tw / 2, x2, ty + tw / 2)
+            else:
+                box('M4', x1, ty - tw / 2, RISERS.x_of(n) + RISER_W / 2, ty + tw / 2)
+                RISERS.tap(n, ty, tw)
+        self.ytop = y
         return self.ytop
 
 
@@ -254,23 +265,37 @@ class Risers:
     def x_of(self, net):
         if net not in self.order:
             self.order.append(net)
-        return self.x0 + self.order.index(net) * (RISER_W + RISER_GAP)
+        return self.x0 + self.step * self.order.index(net)
+
+    step = RISER_W + RISER_GAP
+    w = RISER_W
 
     def tap(self, net, y, h):
         x = self.x_of(net)
-        via(x, y, 'M4', 'M5', RISER_W, h)
+        via(x, y, 'M4', 'M5', self.w, h)
         self.ys.setdefault(net, []).append(y)
 
     def draw(self, ports):
         for net in self.order:
+            if net not in self.ys:
+                continue
             x = self.x_of(net)
             y1, y2 = min(self.ys[net]) - 0.6, max(self.ys[net]) + 0.6
-            box('M5', x - RISER_W / 2, y1, x + RISER_W / 2, y2)
+            box('M5', x - self.w / 2, y1, x + self.w / 2, y2)
             if net in ports:
                 label('M5', x, (y1 + y2) / 2 if len(self.ys[net]) > 1 else y1 + 0.6, net)
 
 
 RISERS = Risers()
+# The RF column: Metal5 risers of the output stage's RF nets just left of the rows (x < 0), where
+# M3's straps and every row's left end (the RF devices) are nearest.
+RFCOL = Risers()
+RFCOL.order = ['GM', 'OD']
+RFCOL.w = 2.0             # OD's riser carries the DAC's current into M3 (up to 8.5 mA)
+RFCOL.step = -(RFCOL.w + RISER_GAP)
+RFCOL.x0 = -4.0           # GM's riser; OD's left of it
+LOCAL = {'F'}             # nets joined inside one row's channel: no riser
+TRACK_WIDE = {'OD': 2.0}  # OD's track in the DAC channel: up to 8.5 mA (1 mA/um assumed for Metal4)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -339,24 +364,29 @@ def tap(row, kind, net, yoff=0.0):
     row.last_tap = row.x
 
 
-def cmim(row, w, plus, minus):
-    """cmim with its top plate (TopMetal1, the first terminal) on `plus`. Pins rise from the
-    top edge: the bottom plate (Metal5) through a via stack at its top left, the top plate
-    through TopMetal1 over the edge to a Metal5 island beside it."""
+def cmim_draw(x0, y0, w, top_side='right'):
+    """A cmim placed at (x0, y0); returns the Metal5 connection points of its bottom plate (a strip
+    above the plate's edge, at the corner away from the top plate's) and of its top plate
+    (TopMetal1 up and over the edge to a Metal5 island 1.0 um clear of the plate's Metal5)."""
     cell = pcell('cmim', w='%gu' % w, l='%gu' % w)
-    x0, y0 = row.x + 1.0, row.y0 + 0.6
     place(cell, x0, y0)
-    # bottom plate: Metal5 margin is 0.6 um; a strip of Metal5 1.2 um tall above the plate
-    box('M5', x0 + 0.5, y0 + w + 0.6, x0 + 3.5, y0 + w + 2.2)
-    via(x0 + 2.0, y0 + w + 1.5, 'M3', 'M5', 2.0, 1.0)
-    row.stub(minus, x0 + 2.0, y0 + w + 1.5)
-    # top plate: TopMetal1 up and over to a Metal5 island (1.0 um clear of the plate's Metal5)
-    xt = x0 + w - 3.0
+    xb, xt = (x0 + 2.0, x0 + w - 3.0) if top_side == 'right' else (x0 + w - 2.0, x0 + 3.0)
+    box('M5', xb - 1.5, y0 + w + 0.6, xb + 1.5, y0 + w + 2.2)
     box('TM1', xt - 1.5, y0 + w - 3.0, xt + 1.5, y0 + w + 4.5)
     box('M5', xt - 1.2, y0 + w + 2.6, xt + 1.2, y0 + w + 4.4)
     via(xt, y0 + w + 3.5, 'M5', 'TM1', 2.0, 1.6)
-    via(xt, y0 + w + 3.5, 'M3', 'M5', 2.0, 1.0)
-    row.stub(plus, xt, y0 + w + 3.5)
+    return (xb, y0 + w + 1.5), (xt, y0 + w + 3.5)
+
+
+def cmim(row, w, plus, minus, top_side='right'):
+    """cmim in a row with its top plate (TopMetal1, the first terminal) on `plus`; both plates
+    rise on stubs from the top edge."""
+    x0, y0 = row.x + 1.0, row.y0 + 0.6
+    (xb, yb), (xt, yt) = cmim_draw(x0, y0, w, top_side)
+    via(xb, yb, 'M3', 'M5', 2.0, 1.0)
+    row.stub(minus, xb, yb)
+    via(xt, yt, 'M3', 'M5', 2.0, 1.0)
+    row.stub(plus, xt, yt)
     row.x = x0 + w + 2.0
     row.top = max(row.top, y0 + w + 4.6)
 
@@ -463,28 +493,33 @@ def guard_tap(x, y, h, spine_x):
     via(spine_x, y + h / 2, 'M1', 'M3', 0.6, h)
 
 
-def band(y1, y2, main, x1, x_split, rep=None, x_rep=None):
-    """One strap level: `main` full height up to x_split then a 1.2 um lane to its riser;
-    `rep` (the replica's net) in a 1.0 um lane at the top from x_rep to its riser."""
-    BANDS.append((main, y1, y2, x1, x_split, y1 + 1.2))
-    if rep:
-        BANDS.append((rep, y2 - 1.4, y2, x_rep, None, None))
+def band(y1, y2, main, x1, x2, mode, rep=None, x_rep=None):
+    """One strap level (Metal4): `main` from x1 to x2, and `rep` (the replica's net) in a 1.4 um
+    lane at the top from x_rep to its bias riser. mode: 'plain' (the strap alone), 'lane' (a 1.2
+    um lane at the bottom on to its bias riser: the probe cell), 'bias' (the full strap on to its
+    bias riser, x2 unused), 'rf' (from its riser in the RF column, x1 unused, to x2)."""
+    BANDS.append((main, y1, y2, x1, x2, mode))
     d = {main: (y1, y2)}
     if rep:
+        BANDS.append((rep, y2 - 1.4, y2, x_rep, None, 'bias'))
         d[rep] = (y2 - 1.4, y2)
     return d
 
 
 def draw_bands():
-    for net, y1, y2, x1, xs, ylane in BANDS:
-        xr = RISERS.x_of(net) + RISER_W / 2
-        if xs is None:
-            box('M4', x1, y1, xr, y2)
+    for net, y1, y2, x1, x2, mode in BANDS:
+        if mode == 'plain':
+            box('M4', x1, y1, x2, y2)
+        elif mode == 'rf':
+            box('M4', RFCOL.x_of(net) - RFCOL.w / 2, y1, x2, y2)
+            RFCOL.tap(net, (y1 + y2) / 2, y2 - y1)
+        elif mode == 'bias':
+            box('M4', x1, y1, RISERS.x_of(net) + RISER_W / 2, y2)
             RISERS.tap(net, (y1 + y2) / 2, y2 - y1)
         else:
-            box('M4', x1, y1, xs, y2)
-            box('M4', xs - 1.0, y1, xr, ylane)
-            RISERS.tap(net, (y1 + ylane) / 2, ylane - y1)
+            box('M4', x1, y1, x2, y2)
+            box('M4', x2 - 1.0, y1, RISERS.x_of(net) + RISER_W / 2, y1 + 1.2)
+            RISERS.tap(net, y1 + 0.6, 1.2)
 
 
 def rf_region(replica=True):
@@ -513,12 +548,14 @@ def rf_region(replica=True):
     yB = yAB[1] + 0.4
     yBd = (yB + hB + 0.4, yB + hB + 3.4)
     yBg = (yBd[1] + 0.4, yBd[1] + 2.4)
-    gA = band(*yAg, 'G', xl, xs, 'VB1' if replica else None, xrep)
-    sA = band(*yAs, 'S', xl, xs, 'SR' if replica else None, xrep)
-    dAB = band(*yAB, 'N1', xl, xs, 'DR' if replica else None, xrep)
-    dB = band(*yBd, 'X', xl, xs, 'XR' if replica else None, xrep)
-    gB = band(*yBg, 'VCAS', xl, None)
-    BANDS[-1] = ('VCAS', yBg[0], yBg[1], xl, None, None)
+    # the core: G, S, the cascode node and X end at the main devices (their ports at the straps'
+    # left ends, R_L beside X's); the probe cell runs them to risers
+    mode = 'plain' if replica else 'lane'
+    gA = band(*yAg, 'G', xl, xs, mode, 'VB1' if replica else None, xrep)
+    sA = band(*yAs, 'S', xl, xs, mode, 'SR' if replica else None, xrep)
+    dAB = band(*yAB, 'N1', xl, xs, 'plain' if replica else 'lane', 'DR' if replica else None, xrep)
+    dB = band(*yBd, 'X', xl, xs, mode, 'XR' if replica else None, xrep)
+    gB = band(*yBg, 'VCAS', xl, None, 'bias')
     items = ([(c1, None)] if replica else []) + [(c1, ('S', 'N1', 'G'))] * m1
     if replica:
         items += [(c1, None), (c1, ('SR', 'DR', 'VB1')), (c1, None)]
@@ -540,12 +577,11 @@ def rf_region(replica=True):
         yCd = (yC + hC + 0.4, yC + hC + 2.4)
         yCg = (yCd[1] + 1.5, yCd[1] + 3.1)
         xC0 = xA0 + p1
-        sC = band(*yCs, 'VSS', spine - 0.5, None)
-        BANDS[-1] = ('VSS', yCs[0], yCs[1], spine - 0.5, None, None)
-        dC = band(*yCd, 'OD', xl, None)
-        BANDS[-1] = ('OD', yCd[0], yCd[1], xl, None, None)
-        gC = band(*yCg, 'GM', xl, None)
-        BANDS[-1] = ('GM', yCg[0], yCg[1], xl, None, None)
+        xC1 = xC0 + (m3 + 2) * p3 + 0.38
+        sC = band(*yCs, 'VSS', spine - 0.5, None, 'bias')
+        # OD and GM: from their risers in the RF column to M3's last cell, no further
+        dC = band(*yCd, 'OD', None, xC1, 'rf')
+        gC = band(*yCg, 'GM', None, xC1, 'rf')
         items = [(c3, None)] + [(c3, ('VSS', 'OD', 'GM'))] * m3 + [(c3, None)]
         rf_row(xC0, yC, items, 'top', sC, dC, gC)
         guard_tap(xC0 + 0.03, yC + 1.5, 1.5, spine)
@@ -555,11 +591,61 @@ def rf_region(replica=True):
     else:
         # probe: the spine joins a VSS strap above row B
         yv = (ytop + 0.4, ytop + 1.6)
-        BANDS.append(('VSS', yv[0], yv[1], spine - 0.5, None, None))
+        BANDS.append(('VSS', yv[0], yv[1], spine - 0.5, None, 'bias'))
         box('M3', spine - 0.3, yA + 2.0, spine + 0.3, yv[1] - 0.2)
         via(spine, (yv[0] + yv[1]) / 2, 'M3', 'M4', 0.6, yv[1] - yv[0] - 0.4)
         ytop = yv[1]
+    if replica:
+        rf_ports(xl, spine, yAg, yAs, yBd)
     return ytop, xr_main
+
+
+def rf_ports(xl, spine, yAg, yAs, yBd):
+    """The input stage's ports at the core's left edge: G and S on Metal5 pads over their straps'
+    left ends; R_L (vertical) left of the VSS spine with its top head level with X's strap, joined
+    to it by a Metal5 bar (X's port), its bottom head P's port."""
+    for net, (y1, y2) in (('G', yAg), ('S', yAs)):
+        via(xl + 1.0, (y1 + y2) / 2, 'M4', 'M5', 2.0, y2 - y1 - 0.2)
+        label('M5', xl + 1.0, (y1 + y2) / 2, net)
+    w, l = SIZES[('load', 'XRL')]
+    cell = pcell('rsil', w='%gu' % w, l='%gu' % l, b=0)
+    hs = shapes_of(cell, 'M1')
+    (x1, y1, x2, y2), (u1, v1, u2, v2) = hs[0], hs[1]
+    ymid = (yBd[0] + yBd[1]) / 2
+    xr = spine - 0.3 - 1.2 - x2               # 1.2 um clear of the spine
+    yr = ymid - (v1 + v2) / 2                 # top head level with X's strap
+    place(cell, xr, yr)
+    xc = xr + (x1 + x2) / 2
+    via(xc, yr + (v1 + v2) / 2, 'M1', 'M5', x2 - x1 - 0.1, v2 - v1)
+    via(xc, yr + (y1 + y2) / 2, 'M1', 'M5', x2 - x1 - 0.1, y2 - y1)
+    # X: Metal5 from R_L's top head over the spine onto the strap's left end (3 um: 6 mA DC)
+    box('M5', xr + x1, ymid - 1.5, xl + 2.0, ymid + 1.5)
+    via(xl + 1.0, ymid, 'M4', 'M5', 2.0, yBd[1] - yBd[0] - 0.2)
+    label('M5', xc, ymid, 'X')
+    box('M5', xr + x1, yr + y2 - 1.6, xr + x2, yr + y2)
+    label('M5', xc, yr + y2 - 0.8, 'P')
+
+
+def rf_column_caps(y):
+    """C_c2 and C_c1 left of the RF column, stacked above M3's row: C_c2's top plate joins OD's
+    riser on Metal5, RFOUT's port on its bottom plate's strip at the core's left edge; C_c1's
+    bottom plate joins GM's riser on Metal4 (under OD's riser), Y's port on its top plate's
+    island, at the core's left edge. Returns the top."""
+    xod = RFCOL.x_of('OD') - RFCOL.w / 2 - 2.1     # plates' Metal5 1.5 um clear of OD's riser
+    w2 = SIZES[('outstage', 'XCc2')][0]
+    x0, y0 = xod - 0.6 - w2, y + 0.6
+    (xb, yb), (xt, yt) = cmim_draw(x0, y0, w2, 'right')
+    label('M5', xb, yb, 'RFOUT')
+    box('M5', xt - 1.2, yt - 0.9, RFCOL.x_of('OD'), yt + 0.9)
+    RFCOL.ys.setdefault('OD', []).append(yt)
+    w1 = SIZES[('outstage', 'XCc1')][0]
+    x0, y0 = xod - 0.6 - w1, y0 + w2 + 4.5 + 2.0     # TM1.b: 1.64 um between TopMetal1s
+    (xb, yb), (xt, yt) = cmim_draw(x0, y0, w1, 'left')
+    label('M5', xt, yt, 'Y')
+    via(xb, yb, 'M4', 'M5', 2.0, 1.0)
+    box('M4', xb - 1.0, yb - 0.5, RFCOL.x_of('GM'), yb + 0.5)
+    RFCOL.tap('GM', yb, 1.0)
+    return y0 + w1 + 4.6
 
 
 # ---------------------------------------------------------------------------------------------
@@ -579,6 +665,7 @@ def dac_rows(y0):
         assert SIZES[('trim_dac', 'XPB%d' % k)][2] == DAC_UNIT_NG * bits
     assert SIZES[('trim_dac', 'XP0')][2] == 2 * DAC_UNIT_NG
     r = Row('dac', y0)
+    r.track_p = 2.0       # OD's track (2 um) 1.5 um clear of its neighbours
     tap(r, 'ntap1', 'VDD')
     x1 = r.x
     for i, u in enumerate(order):
@@ -605,7 +692,7 @@ def small_rows(y0):
         w, l, ng, _ = s[('trim_dac', 'XU0')]
         mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VDD')
     for blk, inst, d, g in (('bias', 'XMPR', 'VBPI', 'VBPI'), ('bias', 'XMPD', 'VBP', 'VBP'),
-                            ('bias', 'XMP5', 'XR', 'VBPI'), ('outstage', 'XMU', 'GM', 'VBPI')):
+                            ('bias', 'XMP5', 'XR', 'VBPI')):
         w, l, ng, _ = s[(blk, inst)]
         mos(rp, 'pmos', w, l, ng, d, g, 'VDD')
     tap(rp, 'ntap1', 'VDD', rp.tap_y)
@@ -631,16 +718,22 @@ def nmos_row(y0):
 
 
 def passive_rows(y0):
-    """R_L, Rf, C_c1 and C_c2: the signal path's passives, next to the RF rows."""
+    """The output stage's feedback parts in one row just above the DAC, at the RF column: XMU (in
+    its own NWell between stacked ties), R_B, Rf and C_f, so that GM's and OD's tracks to their
+    risers are short (F, between Rf and C_f, stays in the row)."""
     s = SIZES
     ra = Row('signal', y0)
-    ra.track_p = 2.0      # wider track pitch: less coupling between X, Y, GM and OD
-    cmim(ra, s[('outstage', 'XCc2')][0], 'OD', 'RFOUT')
-    rsil(ra, *s[('outstage', 'XRf')], 'OD', 'F')
-    cmim(ra, s[('outstage', 'XCf')][0], 'F', 'GM')
+    ra.track_p = 2.0      # wider track pitch: less coupling between GM, OD and F
+    x1 = ra.x
+    tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
+    w, l, ng, _ = s[('outstage', 'XMU')]
+    mos(ra, 'pmos', w, l, ng, 'GM', 'VBPI', 'VDD')
+    tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
+    ra.nwell = (x1 - 0.5, ra.x + 0.5)
+    ra.x += 2.0
     rsil(ra, *s[('outstage', 'XRB')], 'OD', 'GM', kind='rppd')
-    cmim(ra, s[('outstage', 'XCc1')][0], 'Y', 'GM')
-    rsil(ra, *s[('load', 'XRL')], 'X', 'P')     # nearest the risers: the shortest track on X
+    rsil(ra, *s[('outstage', 'XRf')], 'OD', 'F')
+    cmim(ra, s[('outstage', 'XCf')][0], 'F', 'GM', top_side='right')
     return ra
 
 
@@ -666,7 +759,8 @@ def decap_rows2(y0):
 
 
 def channel_height(row):
-    return len({n for n, _, _ in row.stubs}) * row.track_p + 1.0
+    nets = {n for n, _, _ in row.stubs}
+    return sum(TRACK_WIDE.get(n, TRACK_W) + row.track_p - TRACK_W for n in nets) + 1.0
 
 
 def build(name):
@@ -678,13 +772,13 @@ def build(name):
         draw_bands()
         RISERS.draw(['G', 'S', 'X', 'VCAS', 'VSS'])
         return
-    # risers nearest the rows for the signal nets (shortest Metal4 tracks on X, Y, GM, OD)
-    # and a supply riser between X and Y and between GM and OD
-    RISERS.order = ['X', 'VSS', 'Y', 'GM', 'VDD', 'OD', 'P', 'RFOUT', 'S', 'G', 'N1']
+    # Bias and code nets rise right of the rows; the RF nets never leave the RF column (left).
+    RISERS.order = ['VSS', 'VDD']
     ytop, xr = rf_region(replica=True)
+    rf_column_caps(ytop + 2.0)
     rows = []
     y = ytop + 2.0
-    for make in (passive_rows, dac_rows, small_rows, nmos_row, decap_rows, decap_rows2):
+    for make in (dac_rows, passive_rows, small_rows, nmos_row, decap_rows, decap_rows2):
         got = make(y)
         for r in (got if isinstance(got, list) else [got]):
             rows.append(r)
@@ -696,6 +790,7 @@ def build(name):
         r.channel(PORTS)
     draw_bands()
     RISERS.draw(PORTS)
+    RFCOL.draw(PORTS)
 
 
 def main():
