@@ -299,8 +299,10 @@ TRACK_WIDE = {'OD': 2.0}  # OD's track in the DAC channel: up to 8.5 mA (1 mA/um
 
 
 # ---------------------------------------------------------------------------------------------
-def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
-    """A plain nmos/pmos PCell at the row's next place; pins D, G, S rise as stubs."""
+def mos(row, kind, w, l, ng, d, g, s, gap=1.0, dbus='top'):
+    """A plain nmos/pmos PCell at the row's next place; pins D, G, S rise as stubs. With ng > 1
+    the drain strips join a Metal2 bus at the top (next to the gate bar) or, dbus='bottom', at
+    the bottom (away from the gate: the DAC's OD)."""
     if kind == 'pmos' and row.tap_every and row.x - row.last_tap > row.tap_every:
         tap(row, 'ntap1', 'VDD', row.tap_y)
     cell = pcell(kind, w='%gu' % w, l='%gu' % l, ng=ng)
@@ -333,6 +335,8 @@ def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
             row.stub(n, c, ym)
     else:
         ysb, ydb = y0 + 0.08, y0 + ws - 0.38      # S bus and D bus (Metal2, 0.30 tall)
+        if dbus == 'bottom':
+            ysb, ydb = ydb, ysb
         for k, c in enumerate(cx):
             yv = ysb if k % 2 == 0 else ydb
             box('M1', c - 0.105, yv + 0.005, c + 0.105, yv + 0.295)
@@ -671,7 +675,8 @@ def dac_rows(y0):
     for i, u in enumerate(order):
         if i in (3, 6, 9, 10, 13, 16):
             tap(r, 'ntap1', 'VDD')
-        mos(r, 'pmos', wu, lu, DAC_UNIT_NG, 'VDD' if u == 'DUM' else 'OD', gnet[u], 'VDD', gap=0.8)
+        mos(r, 'pmos', wu, lu, DAC_UNIT_NG, 'VDD' if u == 'DUM' else 'OD', gnet[u], 'VDD', gap=0.8,
+            dbus='bottom')
     tap(r, 'ntap1', 'VDD')
     r.nwell = (x1 - 2.3, r.x)
     rows.append(r)
