@@ -85,3 +85,69 @@ under /tmp) unless marked schematic. Script: `layout/core.py` (`make layout`), p
   C(OD) <= 150 fF with the devices); most of X's share is inside the kit's RF cells of M2 (the
   interleaved strips under the gate ring), so the re-centring has to come from the front end
   (M2's cell count, L_x, L_L) on the extracted netlist, as the architecture's "Extraction" says.
+
+## Second pass
+All figures extracted (Magic, C only) at the commits named, unless marked schematic.
+
+### Order of work
+1. The revised circuits drawn on the first pass's floorplan (commit e10ff1d): SIZES and the
+   drawing follow bias.spice (XM2R's drain on XR, XRSH rppd XR-VB1, XMN3, XMN4, XMPR 40u/1u,
+   XMP5 320u/1u ng=8, XRC rsil VDD-VCAS; XMC and XMPC gone) and outstage.spice (XCf on F, XRB
+   rppd OD-GM, XMU 40u/2u into GM). `rsil()` draws rppd too. DRC 0, LVS match. rf bench, tt:
+   s11 -8.64 dB, S21 least -1.60 dB, tilt -10.18 dB, NF mean 4.83 dB, code 15 (40 s).
+   Wiring C: X 112, GM 159, OD 188, G 163, S 213, Y 13, F 26, RFOUT 46 fF.
+2. RF floorplan (commit b936271): an RF column at the core's left edge. GM's and OD's Metal5
+   risers (OD 2 um wide for the DAC's current) stand just left of M3's straps, which now end at
+   M3's last cell; C_c2 and C_c1 sit left of the column, C_c2's top plate on OD's riser by a short
+   Metal5 bar and RFOUT's port on its bottom plate's strip, C_c1's bottom plate on GM's riser
+   (Metal4 under OD's riser) and Y's port on its top plate's island. G and S end at M1's cells
+   with their ports on Metal5 pads over the straps' left ends; the cascode node has no riser any
+   more; R_L stands left of the VSS spine, its top head level with X's strap and joined to it by a
+   3 um Metal5 bar that carries X's port, P's port on its bottom head. The DAC row sits right above
+   M3 (OD's 2 um track to the column), then the feedback row (XMU in its own NWell between stacked
+   ties, R_B, Rf, C_f; F stays in the row). Bias and code nets keep the risers on the right.
+3. The DAC units' drain bus at the bottom of each unit, away from the gate bars (OD 174 -> 173 fF).
+
+### Wiring C per net (Magic's Cw at the net)
+| net | first pass, old circuits | step 1 | step 2-3 | main parts now |
+|---|---|---|---|---|
+| G | 163 | 163 | 145 | 69 VSS, 58 S, 18 cascode node (inside M1's cells) |
+| S | 213 | 213 | 185 | 118 cascode node, 58 G (inside M1's cells) |
+| X | 115 | 112 | 88 | 50 cascode node, 30 VCAS (inside M2's cells), 7 VSS |
+| Y | 17 | 13 | 9 | C_c1's top-plate island |
+| GM | 103 | 159 | 120 | 72 VSS (C_c1's and C_f's bottom plates about 30, M3's gate strap and riser), 30 OD (M3's cells) |
+| F | - | 26 | 16 | |
+| OD | 180 | 188 | 173 | 62 VDD (DAC strips and buses over NWell), 51 VSS (M3's cells, track, riser), 30 GM, 10 G3 |
+| RFOUT | - | 46 | 30 | 24 VSS: C_c2's bottom plate |
+
+### Figures (commit after "the DAC units' drain bus ...")
+`signoff run signoff/core.toml`: **SIGNOFF PASS** (lock, drc, lvs, pex, spec, faults; 64 s wall).
+Area 84 315 um2 (278.8 x 302.4 um; first pass 64 430 um2). rf bench on the extracted core:
+| corner | s11 | S21 6 GHz | S21 least | tilt | NF mean | mu | code |
+|---|---|---|---|---|---|---|---|
+| tt | -8.82 dB | 8.78 dB | 3.23 dB | -5.55 dB | 4.48 dB | 1.022 | 15 |
+| ss_hot | -8.28 dB | 5.91 dB | -0.73 dB | -6.64 dB | 6.25 dB | 1.031 | 15 |
+| ff_cold | -9.33 dB | 9.64 dB | 4.71 dB | -4.93 dB | 3.50 dB | 1.015 | 15 |
+Schematic at tt (`signoff sim signoff/core.toml rf --corner tt --schematic`): s11 -10.17 dB,
+S21 least 5.62 dB, tilt -3.52 dB, NF mean 4.86 dB. One extracted rf run at tt: 46 s (560
+extracted MOS, 299 C); the three corners in parallel in the signoff run: 61 s.
+
+### Design failures
+- LU.a in the PMOS row: XMP5's and XMPR's 40 um fingers left P+ more than 20 um from the row's
+  ties (1 um taps at the row's foot): the ties are stacked three high (1, 19.5, 38 um).
+- TM1.b between C_c2's top-plate strip and C_c1's plate stacked above it (1.6 um): 2.0 um.
+
+### Open
+- The band top still falls on the extracted core (tilt -5.5 dB at tt against -3.5 dB on the
+  schematic): what is left on X, G, S, the cascode node and half of OD and GM sits inside the kit's
+  RF cells (strip-to-strip and gate-ring coupling) and the DAC's PMOS strips, which no floorplan
+  removes; the re-centring (M2's and M3's cell counts, L_x, L_L) belongs to the front end, on the
+  extracted netlist. X is 88 fF wiring, under C_X's 100 fF only before M2's own drain C is added.
+- GM carries both C_c1's and C_f's bottom plates (about 30 fF of its 72 fF to VSS): outstage.spice
+  puts C_f's top plate on F; with the top plate on GM, F would take that plate instead.
+- EM: the kit's current-density table is in a PDF that cannot be read on this machine; X's strap
+  (Metal4 3 um) and feed bar (Metal5 3 um), OD's track (Metal4 2 um) and riser (Metal5 2 um) were
+  sized with 1 mA/um assumed, which leaves OD's track at code 15 (8.5 mA) over it: to check.
+- The DAC stays a 1-D common-centroid row (OD's track about 150 um); a folded 2-D array with a
+  shared drain bus would halve that track (about 8 fF by hand estimate).
+- s11 at ss_hot is -8.28 dB (limit -8): 0.28 dB of margin.
