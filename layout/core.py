@@ -4,13 +4,17 @@ Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/core
 (`make layout` writes build/gds/core.gds, top cell `core`).
 
 Plan (y upwards, x to the right):
-  * the RF rows at the bottom: M1 (18 rfnmos cells) with the replica M1R beside it and dummies,
+  * the RF rows at the bottom: M1 (rfnmos cells) with the replica M1R beside it and dummies,
     M2 (rfnmos cells) abutting M1's drain strap, then M3 (rfnmos cells); each row's source/drain
-    strips join on Metal3 bars into wide Metal4 straps (S, D1, X, GM, OD, VSS);
-  * rows of plain MOS (DAC array in common centroid, switches, bias mirror) and of passives (rsil,
-    cmim); every pin of a row rises on a Metal3 stub into a channel of Metal4 tracks, one per net;
-  * Metal5 risers on the right, one per net that leaves its row, join the rows' tracks and
-    carry the port labels.
+    strips join on Metal3 bars into Metal4 straps (G, S, cascode node, X, VCAS, VSS, OD, GM);
+  * the input stage's ports at the core's left edge: G and S on their straps' left ends, R_L
+    beside X's strap with X's and P's ports on its heads;
+  * the RF column left of the rows: Metal5 risers of GM and OD beside M3's straps, C_c2 and C_c1
+    left of it (RFOUT's and Y's ports on their plates); the DAC row and the feedback row (XMU,
+    R_B, Rf, C_f) right above M3, their GM and OD tracks short to the column;
+  * rows of plain MOS (switches, bias) and of decaps above; every pin of a row rises on a Metal3
+    stub into a channel of Metal4 tracks, one per net; Metal5 risers on the right, one per bias
+    or code net, join the rows' tracks and carry those nets' port labels.
 Every device size comes from SIZES below, read off circuits/*.spice; check_sizes() compares the
 two and stops the run when a block was re-sized and this table was not.
 """
