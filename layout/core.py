@@ -4,13 +4,17 @@ Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/core
 (`make layout` writes build/gds/core.gds, top cell `core`).
 
 Plan (y upwards, x to the right):
-  * the RF rows at the bottom: M1 (18 rfnmos cells) with the replica M1R beside it and dummies,
+  * the RF rows at the bottom: M1 (rfnmos cells) with the replica M1R beside it and dummies,
     M2 (rfnmos cells) abutting M1's drain strap, then M3 (rfnmos cells); each row's source/drain
-    strips join on Metal3 bars into wide Metal4 straps (S, D1, X, GM, OD, VSS);
-  * rows of plain MOS (DAC array in common centroid, switches, bias mirror) and of passives (rsil,
-    cmim); every pin of a row rises on a Metal3 stub into a channel of Metal4 tracks, one per net;
-  * Metal5 risers on the right, one per net that leaves its row, join the rows' tracks and
-    carry the port labels.
+    strips join on Metal3 bars into Metal4 straps (G, S, cascode node, X, VCAS, VSS, OD, GM);
+  * the input stage's ports at the core's left edge: G and S on their straps' left ends, R_L
+    beside X's strap with X's and P's ports on its heads;
+  * the RF column left of the rows: Metal5 risers of GM and OD beside M3's straps, C_c2 and C_c1
+    left of it (RFOUT's and Y's ports on their plates); the DAC row and the feedback row (XMU,
+    R_B, Rf, C_f) right above M3, their GM and OD tracks short to the column;
+  * rows of plain MOS (switches, bias) and of decaps above; every pin of a row rises on a Metal3
+    stub into a channel of Metal4 tracks, one per net; Metal5 risers on the right, one per bias
+    or code net, join the rows' tracks and carry those nets' port labels.
 Every device size comes from SIZES below, read off circuits/*.spice; check_sizes() compares the
 two and stops the run when a block was re-sized and this table was not.
 """
@@ -36,6 +40,9 @@ SIZES = {
     ('outstage', 'XM3'): (6.0, 0.13, 3, 12),
     ('outstage', 'XRf'): (1.0, 26.6),
     ('outstage', 'XCc2'): (51.64, 51.64),
+    ('outstage', 'XCf'): (40.0, 40.0),
+    ('outstage', 'XRB'): (0.5, 12.0),
+    ('outstage', 'XMU'): (40.0, 2.0, 1, 1),
     ('trim_dac', 'XP0'): (30.0, 0.15, 20, 1),
     ('trim_dac', 'XPB0'): (15.0, 0.15, 10, 1),
     ('trim_dac', 'XPB1'): (30.0, 0.15, 20, 1),
@@ -51,13 +58,15 @@ SIZES = {
     ('bias', 'XMN0'): (10.0, 1.0, 2, 1),
     ('bias', 'XMN1'): (10.0, 1.0, 2, 1),
     ('bias', 'XMN2'): (10.0, 1.0, 2, 1),
-    ('bias', 'XMPR'): (5.0, 0.5, 1, 1),
+    ('bias', 'XMN3'): (10.0, 1.0, 2, 1),
+    ('bias', 'XMN4'): (5.0, 1.0, 1, 1),
+    ('bias', 'XMPR'): (40.0, 1.0, 1, 1),
     ('bias', 'XMPD'): (1.5, 0.15, 1, 1),
-    ('bias', 'XMP5'): (35.0, 0.5, 7, 1),
+    ('bias', 'XMP5'): (320.0, 1.0, 8, 1),
+    ('bias', 'XRSH'): (1.0, 11.0),
     ('bias', 'XM2R'): (8.0, 0.13, 4, 1),
     ('bias', 'XM1R'): (18.0, 0.13, 10, 1),
-    ('bias', 'XMPC'): (10.0, 0.5, 2, 1),
-    ('bias', 'XMC'): (0.3, 1.5, 1, 1),
+    ('bias', 'XRC'): (1.0, 38.0),
     ('bias', 'XCCAS'): (40.0, 40.0),
     ('bias', 'XCBP'): (40.0, 40.0),
     ('bias', 'XCBPI'): (28.0, 28.0),
@@ -212,29 +221,40 @@ class Row:
         self.stubs.append((net, x, y))
 
     def channel(self, nets_order=None):
-        """Draw the channel above the row: one Metal4 track per net; returns {net: y}."""
+        """Draw the channel above the row: one Metal4 track per net; returns the channel's top.
+        A track runs to its net's riser: the RF column left of the rows for the RF nets (RFCOL),
+        none for a net local to the row (LOCAL), else the bias risers right of the rows."""
         nets = []
         for n, _, _ in self.stubs:
             if n not in nets:
                 nets.append(n)
         if nets_order:
             nets.sort(key=lambda n: nets_order.index(n) if n in nets_order else 99)
-        ybase = self.top + 1.0
+        y = self.top + 1.0
         self.tracks = {}
-        for i, n in enumerate(nets):
-            self.tracks[n] = ybase + i * self.track_p + TRACK_W / 2
+        for n in nets:
+            tw = TRACK_WIDE.get(n, TRACK_W)
+            self.tracks[n] = y + tw / 2
+            y += tw + self.track_p - TRACK_W
         xs = {}
-        for n, x, y in self.stubs:
+        for n, x, y0 in self.stubs:
             ty = self.tracks[n]
-            box('M3', x - STUB_W / 2, y - STUB_W / 2, x + STUB_W / 2, ty + STUB_W / 2)
-            via(x, ty, 'M3', 'M4', STUB_W, TRACK_W)
+            tw = TRACK_WIDE.get(n, TRACK_W)
+            box('M3', x - STUB_W / 2, y0 - STUB_W / 2, x + STUB_W / 2, ty + STUB_W / 2)
+            via(x, ty, 'M3', 'M4', STUB_W, tw)
             xs.setdefault(n, []).append(x)
         for n, ty in self.tracks.items():
-            self.track_x0 = min(min(v) for v in xs.values()) - 0.5
-            box('M4', min(xs[n]) - STUB_W / 2 - 0.05, ty - TRACK_W / 2, RISERS.x_of(n) + RISER_W / 2,
-                ty + TRACK_W / 2)
-            RISERS.tap(n, ty, TRACK_W)
-        self.ytop = ybase + len(nets) * self.track_p
+            tw = TRACK_WIDE.get(n, TRACK_W)
+            x1, x2 = min(xs[n]) - STUB_W / 2 - 0.05, max(xs[n]) + STUB_W / 2 + 0.05
+            if n in RFCOL.order:
+                box('M4', RFCOL.x_of(n) - RFCOL.w / 2, ty - tw / 2, x2, ty + tw / 2)
+                RFCOL.tap(n, ty, tw)
+            elif n in LOCAL:
+                box('M4', x1, ty - tw / 2, x2, ty + tw / 2)
+            else:
+                box('M4', x1, ty - tw / 2, RISERS.x_of(n) + RISER_W / 2, ty + tw / 2)
+                RISERS.tap(n, ty, tw)
+        self.ytop = y
         return self.ytop
 
 
@@ -249,28 +269,44 @@ class Risers:
     def x_of(self, net):
         if net not in self.order:
             self.order.append(net)
-        return self.x0 + self.order.index(net) * (RISER_W + RISER_GAP)
+        return self.x0 + self.step * self.order.index(net)
+
+    step = RISER_W + RISER_GAP
+    w = RISER_W
 
     def tap(self, net, y, h):
         x = self.x_of(net)
-        via(x, y, 'M4', 'M5', RISER_W, h)
+        via(x, y, 'M4', 'M5', self.w, h)
         self.ys.setdefault(net, []).append(y)
 
     def draw(self, ports):
         for net in self.order:
+            if net not in self.ys:
+                continue
             x = self.x_of(net)
             y1, y2 = min(self.ys[net]) - 0.6, max(self.ys[net]) + 0.6
-            box('M5', x - RISER_W / 2, y1, x + RISER_W / 2, y2)
+            box('M5', x - self.w / 2, y1, x + self.w / 2, y2)
             if net in ports:
                 label('M5', x, (y1 + y2) / 2 if len(self.ys[net]) > 1 else y1 + 0.6, net)
 
 
 RISERS = Risers()
+# The RF column: Metal5 risers of the output stage's RF nets just left of the rows (x < 0), where
+# M3's straps and every row's left end (the RF devices) are nearest.
+RFCOL = Risers()
+RFCOL.order = ['GM', 'OD']
+RFCOL.w = 2.0             # OD's riser carries the DAC's current into M3 (up to 8.5 mA)
+RFCOL.step = -(RFCOL.w + RISER_GAP)
+RFCOL.x0 = -4.0           # GM's riser; OD's left of it
+LOCAL = {'F'}             # nets joined inside one row's channel: no riser
+TRACK_WIDE = {'OD': 2.0}  # OD's track in the DAC channel: up to 8.5 mA (1 mA/um assumed for Metal4)
 
 
 # ---------------------------------------------------------------------------------------------
-def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
-    """A plain nmos/pmos PCell at the row's next place; pins D, G, S rise as stubs."""
+def mos(row, kind, w, l, ng, d, g, s, gap=1.0, dbus='top'):
+    """A plain nmos/pmos PCell at the row's next place; pins D, G, S rise as stubs. With ng > 1
+    the drain strips join a Metal2 bus at the top (next to the gate bar) or, dbus='bottom', at
+    the bottom (away from the gate: the DAC's OD)."""
     if kind == 'pmos' and row.tap_every and row.x - row.last_tap > row.tap_every:
         tap(row, 'ntap1', 'VDD', row.tap_y)
     cell = pcell(kind, w='%gu' % w, l='%gu' % l, ng=ng)
@@ -303,6 +339,8 @@ def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
             row.stub(n, c, ym)
     else:
         ysb, ydb = y0 + 0.08, y0 + ws - 0.38      # S bus and D bus (Metal2, 0.30 tall)
+        if dbus == 'bottom':
+            ysb, ydb = ydb, ysb
         for k, c in enumerate(cx):
             yv = ysb if k % 2 == 0 else ydb
             box('M1', c - 0.105, yv + 0.005, c + 0.105, yv + 0.295)
@@ -319,43 +357,52 @@ def mos(row, kind, w, l, ng, d, g, s, gap=1.0):
 
 def tap(row, kind, net, yoff=0.0):
     """A 1 um x 1 um ntap1/ptap1 (NBL.a wants 1 um); yoff lifts it inside a tall NWell so that
-    the deck's generated buried layer covers the tap's own nBuLay."""
+    the deck's generated buried layer covers the tap's own nBuLay. A list of offsets stacks taps
+    in one column (LU.a: every P+ within 20 um of a tie in a tall row)."""
     cell = pcell(kind, w='1u', l='1u')
-    x0, y0 = row.x + 0.5, row.y0 + yoff
-    place(cell, x0, y0)
-    via(x0 + 0.5, y0 + 0.5, 'M1', 'M2', 0.6, 0.8)
-    cut('V2', x0 + 0.5, y0 + 0.5)
-    row.stub(net, x0 + 0.5, y0 + 0.5)
+    x0 = row.x + 0.5
+    for yo in (yoff if isinstance(yoff, (list, tuple)) else [yoff]):
+        y0 = row.y0 + yo
+        place(cell, x0, y0)
+        via(x0 + 0.5, y0 + 0.5, 'M1', 'M2', 0.6, 0.8)
+        cut('V2', x0 + 0.5, y0 + 0.5)
+        row.stub(net, x0 + 0.5, y0 + 0.5)
+        row.top = max(row.top, y0 + 1.3)
     row.x = x0 + 1.0 + 1.0
-    row.top = max(row.top, y0 + 1.3)
     row.last_tap = row.x
 
 
-def cmim(row, w, plus, minus):
-    """cmim with its top plate (TopMetal1, the first terminal) on `plus`. Pins rise from the
-    top edge: the bottom plate (Metal5) through a via stack at its top left, the top plate
-    through TopMetal1 over the edge to a Metal5 island beside it."""
+def cmim_draw(x0, y0, w, top_side='right'):
+    """A cmim placed at (x0, y0); returns the Metal5 connection points of its bottom plate (a strip
+    above the plate's edge, at the corner away from the top plate's) and of its top plate
+    (TopMetal1 up and over the edge to a Metal5 island 1.0 um clear of the plate's Metal5)."""
     cell = pcell('cmim', w='%gu' % w, l='%gu' % w)
-    x0, y0 = row.x + 1.0, row.y0 + 0.6
     place(cell, x0, y0)
-    # bottom plate: Metal5 margin is 0.6 um; a strip of Metal5 1.2 um tall above the plate
-    box('M5', x0 + 0.5, y0 + w + 0.6, x0 + 3.5, y0 + w + 2.2)
-    via(x0 + 2.0, y0 + w + 1.5, 'M3', 'M5', 2.0, 1.0)
-    row.stub(minus, x0 + 2.0, y0 + w + 1.5)
-    # top plate: TopMetal1 up and over to a Metal5 island (1.0 um clear of the plate's Metal5)
-    xt = x0 + w - 3.0
+    xb, xt = (x0 + 2.0, x0 + w - 3.0) if top_side == 'right' else (x0 + w - 2.0, x0 + 3.0)
+    box('M5', xb - 1.5, y0 + w + 0.6, xb + 1.5, y0 + w + 2.2)
     box('TM1', xt - 1.5, y0 + w - 3.0, xt + 1.5, y0 + w + 4.5)
     box('M5', xt - 1.2, y0 + w + 2.6, xt + 1.2, y0 + w + 4.4)
     via(xt, y0 + w + 3.5, 'M5', 'TM1', 2.0, 1.6)
-    via(xt, y0 + w + 3.5, 'M3', 'M5', 2.0, 1.0)
-    row.stub(plus, xt, y0 + w + 3.5)
+    return (xb, y0 + w + 1.5), (xt, y0 + w + 3.5)
+
+
+def cmim(row, w, plus, minus, top_side='right'):
+    """cmim in a row with its top plate (TopMetal1, the first terminal) on `plus`; both plates
+    rise on stubs from the top edge."""
+    x0, y0 = row.x + 1.0, row.y0 + 0.6
+    (xb, yb), (xt, yt) = cmim_draw(x0, y0, w, top_side)
+    via(xb, yb, 'M3', 'M5', 2.0, 1.0)
+    row.stub(minus, xb, yb)
+    via(xt, yt, 'M3', 'M5', 2.0, 1.0)
+    row.stub(plus, xt, yt)
     row.x = x0 + w + 2.0
     row.top = max(row.top, y0 + w + 4.6)
 
 
-def rsil(row, w, l, a, b):
-    """rsil with b=0 and the PCell's own l (vertical body); a at the bottom head, b at the top."""
-    cell = pcell('rsil', w='%gu' % w, l='%gu' % l, b=0)
+def rsil(row, w, l, a, b, kind='rsil'):
+    """rsil (or rppd) with b=0 and the PCell's own l (vertical body); a at the bottom head, b at
+    the top."""
+    cell = pcell(kind, w='%gu' % w, l='%gu' % l, b=0)
     x0, y0 = row.x + 1.4, row.y0 + 0.6
     place(cell, x0, y0)
     hs = shapes_of(cell, 'M1')
@@ -454,28 +501,33 @@ def guard_tap(x, y, h, spine_x):
     via(spine_x, y + h / 2, 'M1', 'M3', 0.6, h)
 
 
-def band(y1, y2, main, x1, x_split, rep=None, x_rep=None):
-    """One strap level: `main` full height up to x_split then a 1.2 um lane to its riser;
-    `rep` (the replica's net) in a 1.0 um lane at the top from x_rep to its riser."""
-    BANDS.append((main, y1, y2, x1, x_split, y1 + 1.2))
-    if rep:
-        BANDS.append((rep, y2 - 1.4, y2, x_rep, None, None))
+def band(y1, y2, main, x1, x2, mode, rep=None, x_rep=None):
+    """One strap level (Metal4): `main` from x1 to x2, and `rep` (the replica's net) in a 1.4 um
+    lane at the top from x_rep to its bias riser. mode: 'plain' (the strap alone), 'lane' (a 1.2
+    um lane at the bottom on to its bias riser: the probe cell), 'bias' (the full strap on to its
+    bias riser, x2 unused), 'rf' (from its riser in the RF column, x1 unused, to x2)."""
+    BANDS.append((main, y1, y2, x1, x2, mode))
     d = {main: (y1, y2)}
     if rep:
+        BANDS.append((rep, y2 - 1.4, y2, x_rep, None, 'bias'))
         d[rep] = (y2 - 1.4, y2)
     return d
 
 
 def draw_bands():
-    for net, y1, y2, x1, xs, ylane in BANDS:
-        xr = RISERS.x_of(net) + RISER_W / 2
-        if xs is None:
-            box('M4', x1, y1, xr, y2)
+    for net, y1, y2, x1, x2, mode in BANDS:
+        if mode == 'plain':
+            box('M4', x1, y1, x2, y2)
+        elif mode == 'rf':
+            box('M4', RFCOL.x_of(net) - RFCOL.w / 2, y1, x2, y2)
+            RFCOL.tap(net, (y1 + y2) / 2, y2 - y1)
+        elif mode == 'bias':
+            box('M4', x1, y1, RISERS.x_of(net) + RISER_W / 2, y2)
             RISERS.tap(net, (y1 + y2) / 2, y2 - y1)
         else:
-            box('M4', x1, y1, xs, y2)
-            box('M4', xs - 1.0, y1, xr, ylane)
-            RISERS.tap(net, (y1 + ylane) / 2, ylane - y1)
+            box('M4', x1, y1, x2, y2)
+            box('M4', x2 - 1.0, y1, RISERS.x_of(net) + RISER_W / 2, y1 + 1.2)
+            RISERS.tap(net, y1 + 0.6, 1.2)
 
 
 def rf_region(replica=True):
@@ -504,19 +556,21 @@ def rf_region(replica=True):
     yB = yAB[1] + 0.4
     yBd = (yB + hB + 0.4, yB + hB + 3.4)
     yBg = (yBd[1] + 0.4, yBd[1] + 2.4)
-    gA = band(*yAg, 'G', xl, xs, 'VB1' if replica else None, xrep)
-    sA = band(*yAs, 'S', xl, xs, 'SR' if replica else None, xrep)
-    dAB = band(*yAB, 'N1', xl, xs, 'DR' if replica else None, xrep)
-    dB = band(*yBd, 'X', xl, xs, 'VB1' if replica else None, xrep)
-    gB = band(*yBg, 'VCAS', xl, None)
-    BANDS[-1] = ('VCAS', yBg[0], yBg[1], xl, None, None)
+    # the core: G, S, the cascode node and X end at the main devices (their ports at the straps'
+    # left ends, R_L beside X's); the probe cell runs them to risers
+    mode = 'plain' if replica else 'lane'
+    gA = band(*yAg, 'G', xl, xs, mode, 'VB1' if replica else None, xrep)
+    sA = band(*yAs, 'S', xl, xs, mode, 'SR' if replica else None, xrep)
+    dAB = band(*yAB, 'N1', xl, xs, 'plain' if replica else 'lane', 'DR' if replica else None, xrep)
+    dB = band(*yBd, 'X', xl, xs, mode, 'XR' if replica else None, xrep)
+    gB = band(*yBg, 'VCAS', xl, None, 'bias')
     items = ([(c1, None)] if replica else []) + [(c1, ('S', 'N1', 'G'))] * m1
     if replica:
         items += [(c1, None), (c1, ('SR', 'DR', 'VB1')), (c1, None)]
     rf_row(xA0, yA, items, 'bottom', sA, dAB, gA)
     items = [(c2, ('N1', 'X', 'VCAS'))] * m2
     if replica:
-        items += [(c2, None), (cr2, ('DR', 'VB1', 'VCAS')), (cr2, None)]
+        items += [(c2, None), (cr2, ('DR', 'XR', 'VCAS')), (cr2, None)]
     rf_row(xB0, yB, items, 'top', dAB, dB, gB)
     spine = xl - 1.5
     guard_tap(xA0 + 0.03, yA + 2.0, 2.0, spine)
@@ -531,12 +585,11 @@ def rf_region(replica=True):
         yCd = (yC + hC + 0.4, yC + hC + 2.4)
         yCg = (yCd[1] + 1.5, yCd[1] + 3.1)
         xC0 = xA0 + p1
-        sC = band(*yCs, 'VSS', spine - 0.5, None)
-        BANDS[-1] = ('VSS', yCs[0], yCs[1], spine - 0.5, None, None)
-        dC = band(*yCd, 'OD', xl, None)
-        BANDS[-1] = ('OD', yCd[0], yCd[1], xl, None, None)
-        gC = band(*yCg, 'GM', xl, None)
-        BANDS[-1] = ('GM', yCg[0], yCg[1], xl, None, None)
+        xC1 = xC0 + (m3 + 2) * p3 + 0.38
+        sC = band(*yCs, 'VSS', spine - 0.5, None, 'bias')
+        # OD and GM: from their risers in the RF column to M3's last cell, no further
+        dC = band(*yCd, 'OD', None, xC1, 'rf')
+        gC = band(*yCg, 'GM', None, xC1, 'rf')
         items = [(c3, None)] + [(c3, ('VSS', 'OD', 'GM'))] * m3 + [(c3, None)]
         rf_row(xC0, yC, items, 'top', sC, dC, gC)
         guard_tap(xC0 + 0.03, yC + 1.5, 1.5, spine)
@@ -546,11 +599,61 @@ def rf_region(replica=True):
     else:
         # probe: the spine joins a VSS strap above row B
         yv = (ytop + 0.4, ytop + 1.6)
-        BANDS.append(('VSS', yv[0], yv[1], spine - 0.5, None, None))
+        BANDS.append(('VSS', yv[0], yv[1], spine - 0.5, None, 'bias'))
         box('M3', spine - 0.3, yA + 2.0, spine + 0.3, yv[1] - 0.2)
         via(spine, (yv[0] + yv[1]) / 2, 'M3', 'M4', 0.6, yv[1] - yv[0] - 0.4)
         ytop = yv[1]
+    if replica:
+        rf_ports(xl, spine, yAg, yAs, yBd)
     return ytop, xr_main
+
+
+def rf_ports(xl, spine, yAg, yAs, yBd):
+    """The input stage's ports at the core's left edge: G and S on Metal5 pads over their straps'
+    left ends; R_L (vertical) left of the VSS spine with its top head level with X's strap, joined
+    to it by a Metal5 bar (X's port), its bottom head P's port."""
+    for net, (y1, y2) in (('G', yAg), ('S', yAs)):
+        via(xl + 1.0, (y1 + y2) / 2, 'M4', 'M5', 2.0, y2 - y1 - 0.2)
+        label('M5', xl + 1.0, (y1 + y2) / 2, net)
+    w, l = SIZES[('load', 'XRL')]
+    cell = pcell('rsil', w='%gu' % w, l='%gu' % l, b=0)
+    hs = shapes_of(cell, 'M1')
+    (x1, y1, x2, y2), (u1, v1, u2, v2) = hs[0], hs[1]
+    ymid = (yBd[0] + yBd[1]) / 2
+    xr = spine - 0.3 - 1.2 - x2               # 1.2 um clear of the spine
+    yr = ymid - (v1 + v2) / 2                 # top head level with X's strap
+    place(cell, xr, yr)
+    xc = xr + (x1 + x2) / 2
+    via(xc, yr + (v1 + v2) / 2, 'M1', 'M5', x2 - x1 - 0.1, v2 - v1)
+    via(xc, yr + (y1 + y2) / 2, 'M1', 'M5', x2 - x1 - 0.1, y2 - y1)
+    # X: Metal5 from R_L's top head over the spine onto the strap's left end (3 um: 6 mA DC)
+    box('M5', xr + x1, ymid - 1.5, xl + 2.0, ymid + 1.5)
+    via(xl + 1.0, ymid, 'M4', 'M5', 2.0, yBd[1] - yBd[0] - 0.2)
+    label('M5', xc, ymid, 'X')
+    box('M5', xr + x1, yr + y2 - 1.6, xr + x2, yr + y2)
+    label('M5', xc, yr + y2 - 0.8, 'P')
+
+
+def rf_column_caps(y):
+    """C_c2 and C_c1 left of the RF column, stacked above M3's row: C_c2's top plate joins OD's
+    riser on Metal5, RFOUT's port on its bottom plate's strip at the core's left edge; C_c1's
+    bottom plate joins GM's riser on Metal4 (under OD's riser), Y's port on its top plate's
+    island, at the core's left edge. Returns the top."""
+    xod = RFCOL.x_of('OD') - RFCOL.w / 2 - 2.1     # plates' Metal5 1.5 um clear of OD's riser
+    w2 = SIZES[('outstage', 'XCc2')][0]
+    x0, y0 = xod - 0.6 - w2, y + 0.6
+    (xb, yb), (xt, yt) = cmim_draw(x0, y0, w2, 'right')
+    label('M5', xb, yb, 'RFOUT')
+    box('M5', xt - 1.2, yt - 0.9, RFCOL.x_of('OD'), yt + 0.9)
+    RFCOL.ys.setdefault('OD', []).append(yt)
+    w1 = SIZES[('outstage', 'XCc1')][0]
+    x0, y0 = xod - 0.6 - w1, y0 + w2 + 4.5 + 2.0     # TM1.b: 1.64 um between TopMetal1s
+    (xb, yb), (xt, yt) = cmim_draw(x0, y0, w1, 'left')
+    label('M5', xt, yt, 'Y')
+    via(xb, yb, 'M4', 'M5', 2.0, 1.0)
+    box('M4', xb - 1.0, yb - 0.5, RFCOL.x_of('GM'), yb + 0.5)
+    RFCOL.tap('GM', yb, 1.0)
+    return y0 + w1 + 4.6
 
 
 # ---------------------------------------------------------------------------------------------
@@ -570,12 +673,14 @@ def dac_rows(y0):
         assert SIZES[('trim_dac', 'XPB%d' % k)][2] == DAC_UNIT_NG * bits
     assert SIZES[('trim_dac', 'XP0')][2] == 2 * DAC_UNIT_NG
     r = Row('dac', y0)
+    r.track_p = 2.0       # OD's track (2 um) 1.5 um clear of its neighbours
     tap(r, 'ntap1', 'VDD')
     x1 = r.x
     for i, u in enumerate(order):
         if i in (3, 6, 9, 10, 13, 16):
             tap(r, 'ntap1', 'VDD')
-        mos(r, 'pmos', wu, lu, DAC_UNIT_NG, 'VDD' if u == 'DUM' else 'OD', gnet[u], 'VDD', gap=0.8)
+        mos(r, 'pmos', wu, lu, DAC_UNIT_NG, 'VDD' if u == 'DUM' else 'OD', gnet[u], 'VDD', gap=0.8,
+            dbus='bottom')
     tap(r, 'ntap1', 'VDD')
     r.nwell = (x1 - 2.3, r.x)
     rows.append(r)
@@ -585,7 +690,7 @@ def dac_rows(y0):
 def small_rows(y0):
     s = SIZES
     rp = Row('pmos', y0)
-    rp.tap_every, rp.tap_y = 12.0, 1.0
+    rp.tap_every, rp.tap_y = 12.0, [1.0, 19.5, 38.0]
     tap(rp, 'ntap1', 'VDD', rp.tap_y)
     x1 = rp.x
     for k in range(4):
@@ -595,9 +700,9 @@ def small_rows(y0):
         mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'DB%d' % k, 'VBP')
         w, l, ng, _ = s[('trim_dac', 'XU0')]
         mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VDD')
-    for inst, d, g in (('XMPR', 'VBPI', 'VBPI'), ('XMPD', 'VBP', 'VBP'), ('XMP5', 'VB1', 'VBPI'),
-                       ('XMPC', 'VCAS', 'VBPI')):
-        w, l, ng, _ = s[('bias', inst)]
+    for blk, inst, d, g in (('bias', 'XMPR', 'VBPI', 'VBPI'), ('bias', 'XMPD', 'VBP', 'VBP'),
+                            ('bias', 'XMP5', 'XR', 'VBPI')):
+        w, l, ng, _ = s[(blk, inst)]
         mos(rp, 'pmos', w, l, ng, d, g, 'VDD')
     tap(rp, 'ntap1', 'VDD', rp.tap_y)
     rp.nwell = (x1 - 3.5, rp.x + 0.5)
@@ -614,7 +719,7 @@ def nmos_row(y0):
         w, l, ng, _ = s[('trim_dac', 'XT0N')]
         mos(rn, 'nmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VBP')
     for inst, d, g in (('XMN0', 'IREF', 'IREF'), ('XMN1', 'VBPI', 'IREF'), ('XMN2', 'VBP', 'IREF'),
-                       ('XMC', 'VCAS', 'VCAS')):
+                       ('XMN3', 'VB1', 'IREF'), ('XMN4', 'VCAS', 'IREF')):
         w, l, ng, _ = s[('bias', inst)]
         mos(rn, 'nmos', w, l, ng, d, g, 'VSS')
     tap(rn, 'ptap1', 'VSS')
@@ -622,14 +727,22 @@ def nmos_row(y0):
 
 
 def passive_rows(y0):
-    """R_L, Rf, C_c1 and C_c2: the signal path's passives, next to the RF rows."""
+    """The output stage's feedback parts in one row just above the DAC, at the RF column: XMU (in
+    its own NWell between stacked ties), R_B, Rf and C_f, so that GM's and OD's tracks to their
+    risers are short (F, between Rf and C_f, stays in the row)."""
     s = SIZES
     ra = Row('signal', y0)
-    ra.track_p = 2.0      # wider track pitch: less coupling between X, Y, GM and OD
-    cmim(ra, s[('outstage', 'XCc2')][0], 'OD', 'RFOUT')
-    rsil(ra, *s[('outstage', 'XRf')], 'OD', 'GM')
-    cmim(ra, s[('outstage', 'XCc1')][0], 'Y', 'GM')
-    rsil(ra, *s[('load', 'XRL')], 'X', 'P')     # nearest the risers: the shortest track on X
+    ra.track_p = 2.0      # wider track pitch: less coupling between GM, OD and F
+    x1 = ra.x
+    tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
+    w, l, ng, _ = s[('outstage', 'XMU')]
+    mos(ra, 'pmos', w, l, ng, 'GM', 'VBPI', 'VDD')
+    tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
+    ra.nwell = (x1 - 0.5, ra.x + 0.5)
+    ra.x += 2.0
+    rsil(ra, *s[('outstage', 'XRB')], 'OD', 'GM', kind='rppd')
+    rsil(ra, *s[('outstage', 'XRf')], 'OD', 'F')
+    cmim(ra, s[('outstage', 'XCf')][0], 'F', 'GM', top_side='right')
     return ra
 
 
@@ -640,6 +753,8 @@ def decap_rows(y0):
     cmim(rb, s[('trim_dac', 'XCbp')][0], 'VBP', 'VDD')
     cmim(rb, s[('bias', 'XCCAS')][0], 'VCAS', 'VSS')
     cmim(rb, s[('bias', 'XCBP')][0], 'VBP', 'VDD')
+    rsil(rb, *s[('bias', 'XRC')], 'VDD', 'VCAS')
+    rsil(rb, *s[('bias', 'XRSH')], 'XR', 'VB1', kind='rppd')
     return rb
 
 
@@ -653,7 +768,8 @@ def decap_rows2(y0):
 
 
 def channel_height(row):
-    return len({n for n, _, _ in row.stubs}) * row.track_p + 1.0
+    nets = {n for n, _, _ in row.stubs}
+    return sum(TRACK_WIDE.get(n, TRACK_W) + row.track_p - TRACK_W for n in nets) + 1.0
 
 
 def build(name):
@@ -665,13 +781,13 @@ def build(name):
         draw_bands()
         RISERS.draw(['G', 'S', 'X', 'VCAS', 'VSS'])
         return
-    # risers nearest the rows for the signal nets (shortest Metal4 tracks on X, Y, GM, OD)
-    # and a supply riser between X and Y and between GM and OD
-    RISERS.order = ['X', 'VSS', 'Y', 'GM', 'VDD', 'OD', 'P', 'RFOUT', 'S', 'G', 'N1']
+    # Bias and code nets rise right of the rows; the RF nets never leave the RF column (left).
+    RISERS.order = ['VSS', 'VDD']
     ytop, xr = rf_region(replica=True)
+    rf_column_caps(ytop + 2.0)
     rows = []
     y = ytop + 2.0
-    for make in (passive_rows, dac_rows, small_rows, nmos_row, decap_rows, decap_rows2):
+    for make in (dac_rows, passive_rows, small_rows, nmos_row, decap_rows, decap_rows2):
         got = make(y)
         for r in (got if isinstance(got, list) else [got]):
             rows.append(r)
@@ -683,6 +799,7 @@ def build(name):
         r.channel(PORTS)
     draw_bands()
     RISERS.draw(PORTS)
+    RFCOL.draw(PORTS)
 
 
 def main():
