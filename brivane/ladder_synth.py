@@ -1,85 +1,154 @@
-"""Synthesis of Brivane's input ladder (circuits/ladder.spice).
+"""Synthesis of Brivane's input ladder (circuits/ladder.spice), centred for noise.
 
-Generates the values L1, C1, L2, C2, Lg of the three-section band-pass Chebyshev T ladder and the
-source inductor Ls (circuits/brivane.spice, XLs), after "An Ultrawideband CMOS Low-Noise Amplifier
-for 3.1-10.6-GHz Wireless Receivers" (Bevilacqua and Niknejad), section IV and Table I, with what
-Table I leaves out: the 50 fF RFIN pad as a shunt element, the VB1 decap (100 pF cmim) in series
-with the L2 || C2 tank, Q = 8 inductors (circuits/ind_q8.spice: Rs 1.88 ohm/nH, Rp 689 ohm/nH) and
-M1 as the kit simulates it (its gate-drain capacitance, through the cascode, is a shunt at G).
+Generates the values L1, C1, L2, C2, Lg of the three-section band-pass Chebyshev T ladder after "An
+Ultrawideband CMOS Low-Noise Amplifier for 3.1-10.6-GHz Wireless Receivers" (Bevilacqua and
+Niknejad), section IV and Table I, with what Table I leaves out: the 50 fF RFIN pad as a shunt
+element, the VB1 decap (100 pF cmim) in series with the L2 || C2 tank and Q = 8 inductors
+(circuits/ind_q8.spice: Rs 1.88 ohm/nH, Rp 689 ohm/nH).
 
-M1 enters as its two-port Y parameters between G and S (X on a 60 ohm stand-in load, bias from
-circuits/bias.spice), simulated by ngspice at each corner header given; Ls is then added
-analytically. The cost is a smooth minimax (12-norm) of |Gamma| over 3.1-10.6 GHz at every corner
-plus the tt ripple over 2.94-11.2 GHz; numpy Nelder-Mead with random restarts, bounded values.
+The amplifier behind the ladder is simulated whole, not as M1 alone: circuits/brivane.spice with its
+ladder taken out (Ls at the value given, core, L_L, L_x, the Fig. 19 gate-noise model) as a two-port
+from M1's gate G to RFOUT, at code 8, at each corner of signoff/brivane.limits.toml (or those named).
+ngspice's `sp ... 1` gives its S11 at G (so its input impedance, with the Miller load of M1's Cgd
+through the cascode and the real back end) and its noise parameters (NFmin, SOpt, Rn). The ladder
+is then a passive lossy two-port at the corner's temperature in front of it, so that
 
-Usage: python3 -m brivane.ladder_synth HEADER_TT [HEADER_CORNER ...]
-  each HEADER is a file with the corner's .lib/.temp/.param vdd lines (the first is tt).
-Prints the values and |Gamma| per corner. Run from the repository root.
+    F = 1 + (T/T0)(1/Ga - 1) + (F_amp(Ys) - 1)/Ga,   F_amp = Fmin + (Rn/Gs)|Ys - Yopt|^2
+
+with Ga the ladder's available gain from 50 ohm and Ys the admittance it presents at G. The cost is
+the band-mean NF in dB (3.1-10.6 GHz, the rf bench's 76 points) at the hot corners (.temp >= 100 C;
+weight 0.1 elsewhere) plus a penalty where the smooth maximum (12-norm) of |Gamma| over 3.1-10.6 GHz
+at any corner passes GAMMA_MAX (-10.5 dB, a margin on the -10 dB design target), or the tt ripple over
+2.94-11.2 GHz passes 0.25 (design review R8). numpy Nelder-Mead with random restarts, bounded values.
+A ladder centred on |Gamma| alone sits nearer the power match and gives 0.3 to 0.4 dB of NF away.
+
+Usage (from the repository root):  python3 -m brivane.ladder_synth --ls 0.35 [CORNER ...]
+Prints the values, then per corner the predicted S11 maximum and band-mean NF (schematic). Ls is an
+input, not a variable: the two-port's noise parameters are simulated with it in place.
 """
+import argparse
 import os
+import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 
 import numpy as np
 
 CPAD = 50e-15      # RFIN pad and wiring (bench Cpad)
 CDEC = 100e-12     # VB1 decap in the ladder (cmim)
 RCMIM = 0.055      # cap_cmim series resistance (kit subcircuit)
-# bounds: L1 nH, C1 fF, L2 nH, C2 fF, Lg nH, Ls nH
-LO = np.array([0.5, 200, 0.5, 100, 0.3, 0.2])
-HI = np.array([2.5, 1500, 3.0, 1000, 2.5, 1.0])
+GAMMA_MAX = 10 ** (-10.5 / 20)
+RIPPLE_TT = 0.25
+T0 = 290.0
+# bounds: L1 nH, C1 fF, L2 nH, C2 fF, Lg nH
+LO = np.array([0.3, 200, 0.5, 100, 0.2])
+HI = np.array([2.5, 3000, 3.0, 1500, 2.5])
+UNITS = np.array([1e-9, 1e-15, 1e-9, 1e-15, 1e-9])
+NAMES = ("L1", "C1", "L2", "C2", "Lg")
+F_LO, F_HI, F_POINTS = 2.9e9, 11.3e9, 85          # 0.1 GHz steps: 3.1 and 10.6 GHz are points
+MODELS = "/ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
-DECK = """* M1 two-port Y (G, S) for the ladder synthesis
-.include {hdr}
-.include {root}/circuits/lna_in.spice
-.include {root}/circuits/bias.spice
-VDD VDD 0 {{vdd}}
-IREF VDD IREF 50u
-Xb IREF VB1 VCAS VBP VDD 0 bias
-CVB1 VB1 0 1
-VGAC G VB1 dc 0 ac {ag}
-Xin G S X VCAS 0 lna_in
-VSAC S SG dc 0 ac {as_}
-RSG SG 0 1.5
-CSG SG 0 1
-XRL X VDD 0 rsil w=4u l=34u b=0
+FIXTURE = """
+* ---- two-port fixture: M1's gate G (port 1, DC-blocked, biased from VB1) to RFOUT (port 2) ----
+.param code=8
+Xamp G RFOUT IREF VDD 0 amp
+Vdd VDD 0 {{vdd}}
+Iref VDD IREF 50u
+Vp1 P1 0 dc 0 ac 1 portnum 1 z0 50
+Cb1 P1 G 1
+Vp2 P2 0 dc 0 ac 0 portnum 2 z0 50
+Cb2 P2 RFOUT 1
+Cpad_out RFOUT 0 50f
 .control
 set num_threads=1
-ac lin 141 1e9 15e9
-let ig = -i(VGAC)
-let is = -i(VSAC)
-wrdata {out} real(ig) imag(ig) real(is) imag(is)
+sp lin {n} {flo} {fhi} 1
+wrdata {out} S_1_1 NFmin SOpt Rn
 .endc
 .end
 """
 
 
-def device_y(header, work):
-    """Y(f) of lna_in between G and S at the corner in `header` (2x2 per frequency)."""
-    cols = {}
-    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+def corners(names=None, limits="signoff/brivane.limits.toml"):
+    """[(name, header text, temperature)] from the limits file's corners."""
+    with open(limits, "rb") as fh:
+        table = tomllib.load(fh)
+    root = os.environ.get("PDK_ROOT", "/opt/pdk") + MODELS
+    out = []
+    for c in table["corner"]:
+        if names and c["name"] not in names:
+            continue
+        proc = c["process"]
+        libs = [("cornerMOSlv", f"mos_{proc}"), ("cornerMOShv", f"mos_{proc}"),
+                ("cornerRES", f"res_{c.get('res', 'typ')}"), ("cornerCAP", f"cap_{c.get('cap', 'typ')}"),
+                ("cornerHBT", f"hbt_{c.get('hbt', 'typ')}"), ("cornerDIO", f"dio_{proc}")]
+        text = "".join(f".lib {root}/{lib}.lib {sect}\n" for lib, sect in libs)
+        text += f".include {root}/sg13g2_bondpad.lib\n.option method=gear reltol=1e-4\n"
+        text += f".temp {c['temp']}\n.param vdd={c['vdd']}\n"
+        out.append((c["name"], text, float(c["temp"])))
+    if names and len(out) != len(names):
+        raise SystemExit(f"unknown corner among {names}")
+    return out
+
+
+def amp_subckt(ls_nh, top="circuits/brivane.spice"):
+    """circuits/brivane.spice without its ladder, as subcircuit `amp` (G RFOUT IREF VDD VSS), Ls set."""
+    text = open(top).read()
+    body = re.search(r"^\.subckt brivane .*?^\.ends", text, re.S | re.M)
+    if not body:
+        raise RuntimeError(f"{top}: no brivane subcircuit")
+    lines = body.group(0).splitlines()[1:-1]
+    kept, seen = [], {"lad": False, "ls": False}
+    for line in lines:
+        word = line.split()[0].lower() if line.split() else ""
+        if word == "xlad":
+            seen["lad"] = True
+            # the ladder's VB1 decap stays, as the DC feed of the gate
+            kept += ["Lfeed VB1 G 1", "Cdec VB1 VSS 1"]
+            continue
+        if word == "xls":
+            seen["ls"] = True
+            line = re.sub(r"\bl=\S+", f"l={ls_nh}n", line.split("$")[0])
+        kept.append(line)
+    if not all(seen.values()):
+        raise RuntimeError(f"{top}: Xlad or XLs not found")
+    # code pins at code 8 (D3 = MSB high), as in the rf and noise benches
+    pins = ["Rd3 D3 VDD 1k", "Rd2 D2 VSS 1k", "Rd1 D1 VSS 1k", "Rd0 D0 VSS 1k"]
+    return "\n".join([".subckt amp G RFOUT IREF VDD VSS"] + pins + [k.replace("RFIN", "NC_RFIN") for k in kept]
+                     + [".ends amp"])
+
+
+def amp_noise(header, ls_nh, work):
+    """(f, S11 at G, NFmin dB, SOpt, Rn ohm) of the amplifier behind the ladder at one corner."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice/osdi"
     with open(os.path.join(work, ".spiceinit"), "w") as fh:
         fh.write("set num_threads=1\nset ng_nomodcheck\n")
-        for lib in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
-            fh.write(f"osdi {osdi}/{lib}.osdi\n")
-    for port, (ag, as_) in (("g", (1, 0)), ("s", (0, 1))):
-        out = os.path.join(work, f"y{port}.dat")
-        deck = os.path.join(work, f"y{port}.sp")
-        with open(deck, "w") as fh:
-            fh.write(DECK.format(hdr=os.path.abspath(header), root=os.getcwd(), ag=ag, as_=as_, out=out))
-        run = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True, cwd=work)
-        if run.returncode != 0 or not os.path.exists(out):
-            raise RuntimeError(f"ngspice failed on {deck}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-        cols[port] = np.loadtxt(out)
-    g, s = cols["g"], cols["s"]
-    f = g[:, 0]
-    y = np.zeros((len(f), 2, 2), complex)
-    y[:, 0, 0] = g[:, 1] + 1j * g[:, 3]
-    y[:, 1, 0] = g[:, 5] + 1j * g[:, 7]
-    y[:, 0, 1] = s[:, 1] + 1j * s[:, 3]
-    y[:, 1, 1] = s[:, 5] + 1j * s[:, 7]
-    return f, y
+        fh.write("".join(f"osdi {pdk}/{lib}.osdi\n" for lib in OSDI))
+    out = os.path.join(work, "amp.dat")
+    if os.path.exists(out):
+        os.remove(out)
+    root = os.getcwd()
+    deck = "* amplifier behind the ladder: two-port noise parameters\n" + header
+    deck += "".join(f".include {root}/circuits/{cell}.spice\n" for cell in ("ind_q8", "igate_fig19", "core"))
+    deck += amp_subckt(ls_nh) + FIXTURE.format(n=F_POINTS, flo=F_LO, fhi=F_HI, out=out)
+    path = os.path.join(work, "amp.sp")
+    with open(path, "w") as fh:
+        fh.write(deck)
+    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=os.path.join(root, "circuits"))
+    if run.returncode != 0 or not os.path.exists(out) or re.search(r"^\s*Error", run.stdout + run.stderr, re.M):
+        raise RuntimeError(f"ngspice failed on {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    d = np.loadtxt(out)
+    if d.shape[0] != F_POINTS:
+        raise RuntimeError(f"{out}: {d.shape[0]} points, expected {F_POINTS}")
+    # wrdata columns: f, re/im S11, f, NFmin (re, im), f, SOpt (re, im), f, Rn (re, im)
+    f = d[:, 0]
+    s11 = d[:, 1] + 1j * d[:, 2]
+    nfmin = d[:, 4]
+    sopt = d[:, 7] + 1j * d[:, 8]
+    rn = d[:, 10]
+    return f, s11, nfmin, sopt, rn
 
 
 def z_ind(f, l):
@@ -93,37 +162,60 @@ def z_cap(f, c):
     return 1 / (1j * 2 * np.pi * f * c)
 
 
-def z_gate(f, y, ls):
-    """Impedance into G with Ls from S to ground."""
-    yl = 1 / z_ind(f, ls)
-    return 1 / (y[:, 0, 0] - y[:, 0, 1] * y[:, 1, 0] / (y[:, 1, 1] + yl))
+def abcd_ladder(f, v):
+    """ABCD of the ladder from RFIN (pad included) to G, per frequency (n, 2, 2)."""
+    l1, c1, l2, c2, lg = v
+    one, zero = np.ones_like(f, complex), np.zeros_like(f, complex)
 
+    def series(z):
+        return np.moveaxis(np.array([[one, z], [zero, one]]), -1, 0)
 
-def gamma(f, y, v):
-    l1, c1, l2, c2, lg, ls = v
-    z = z_gate(f, y, ls) + z_ind(f, lg)
+    def shunt(y):
+        return np.moveaxis(np.array([[one, zero], [y, one]]), -1, 0)
+
     tank = 1 / (1 / z_ind(f, l2) + 1 / z_cap(f, c2)) + z_cap(f, CDEC) + RCMIM
-    z = 1 / (1 / z + 1 / tank)
-    z = z + z_ind(f, l1) + z_cap(f, c1)
-    z = 1 / (1 / z + 1j * 2 * np.pi * f * CPAD)
-    return (z - 50) / (z + 50)
+    m = shunt(1j * 2 * np.pi * f * CPAD)
+    for step in (series(z_ind(f, l1) + z_cap(f, c1)), shunt(1 / tank), series(z_ind(f, lg))):
+        m = m @ step
+    return m
+
+
+def response(f, amp, v, temp, rs=50.0):
+    """(|Gamma| at RFIN, NF in dB) of the ladder in front of the amplifier at one corner."""
+    s11, nfmin, sopt, rn = amp
+    zin = 50 * (1 + s11) / (1 - s11)
+    m = abcd_ladder(f, v)
+    a, b, c, d = m[:, 0, 0], m[:, 0, 1], m[:, 1, 0], m[:, 1, 1]
+    z1 = (a * zin + b) / (c * zin + d)
+    gamma = (z1 - rs) / (z1 + rs)
+    zout = (d * rs + b) / (a + c * rs)
+    ga = rs * np.abs(1 / (a + c * rs)) ** 2 / zout.real
+    ys = 1 / zout
+    yopt = (1 - sopt) / (1 + sopt) / 50
+    famp = 10 ** (nfmin / 10) + rn / ys.real * np.abs(ys - yopt) ** 2
+    f_tot = 1 + (temp + 273.15) / T0 * (1 / ga - 1) + (famp - 1) / ga
+    return np.abs(gamma), 10 * np.log10(f_tot)
 
 
 def values(u):
-    q = LO + (HI - LO) / (1 + np.exp(-u))
-    return q * np.array([1e-9, 1e-15, 1e-9, 1e-15, 1e-9, 1e-9])
+    return (LO + (HI - LO) / (1 + np.exp(-u))) * UNITS
 
 
-def cost(u, corners):
+def smooth_max(x):
+    return np.mean(x ** 12) ** (1 / 12)
+
+
+def cost(u, data):
     v = values(u)
     total = 0.0
-    for i, (f, y) in enumerate(corners):
-        g = np.abs(gamma(f, y, v))
-        band = (f >= 3.1e9) & (f <= 10.6e9)
-        total += np.mean(g[band] ** 12) ** (1 / 12)
-        if i == 0:
+    for name, temp, f, amp in data:
+        g, nf = response(f, amp, v, temp)
+        band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
+        total += (1.0 if temp >= 100 else 0.1) * np.mean(nf[band])
+        total += 40 * max(0.0, smooth_max(g[band]) - GAMMA_MAX)
+        if name == "tt":
             wide = (f >= 2.94e9) & (f <= 11.2e9)
-            total += np.mean(g[wide] ** 12) ** (1 / 12)
+            total += 40 * max(0.0, smooth_max(g[wide]) - RIPPLE_TT)
     return total
 
 
@@ -156,32 +248,51 @@ def nelder_mead(fun, u, iters):
     return simp[0], cs[0]
 
 
-def main(headers, restarts=16, seed=2):
+def report(data, v):
+    for n, x, s in zip(NAMES, v, UNITS):
+        print(f"{n} = {x / s:.3f} {'nH' if s == 1e-9 else 'fF'}")
+    for name, temp, f, amp in data:
+        g, nf = response(f, amp, v, temp)
+        band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
+        wide = (f >= 2.94e9) & (f <= 11.2e9)
+        nfmin = np.mean(amp[1][band])
+        print(f"{name}: s11_max_db = {20 * np.log10(g[band].max()):.2f}  gamma_max_2p94_11p2 = {g[wide].max():.3f}"
+              f"  nf_mean_db = {np.mean(nf[band]):.3f}  (amplifier NFmin at G, mean {nfmin:.3f} dB)")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--ls", type=float, required=True, help="Ls in nH (circuits/brivane.spice, XLs)")
+    ap.add_argument("--restarts", type=int, default=12)
+    ap.add_argument("--seed", type=int, default=2)
+    ap.add_argument("--start", type=str, default="", help="L1,C1,L2,C2,Lg (nH, fF) to start from")
+    ap.add_argument("corner", nargs="*")
+    args = ap.parse_args(argv)
+    data = []
     with tempfile.TemporaryDirectory() as work:
-        corners = [device_y(h, work) for h in headers]
-    fun = lambda u: cost(u, corners)  # noqa: E731
-    rng = np.random.default_rng(seed)
+        for name, header, temp in corners(args.corner or None):
+            f, *amp = amp_noise(header, args.ls, work)
+            data.append((name, temp, f, amp))
+    if data[0][0] != "tt":
+        raise SystemExit("the first corner must be tt (its ripple is constrained)")
+    fun = lambda u: cost(u, data)  # noqa: E731
+    rng = np.random.default_rng(args.seed)
+    starts = [rng.uniform(-2, 2, 5) for _ in range(args.restarts)]
+    if args.start:
+        q = np.array([float(x) for x in args.start.split(",")])
+        p = np.clip((q - LO) / (HI - LO), 1e-3, 1 - 1e-3)
+        starts.insert(0, np.log(p / (1 - p)))
     best = None
-    for _ in range(restarts):
-        u, c = nelder_mead(fun, rng.uniform(-2, 2, 6), 2000)
+    for u0 in starts:
+        u, c = nelder_mead(fun, u0, 1500)
         if best is None or c < best[1]:
             best = (u, c)
-    u, _ = nelder_mead(fun, best[0], 3000)
+    u, c = nelder_mead(fun, best[0], 3000)
     v = values(u)
-    names = ["L1", "C1", "L2", "C2", "Lg", "Ls"]
-    units = [1e-9, 1e-15, 1e-9, 1e-15, 1e-9, 1e-9]
-    for n, x, s in zip(names, v, units):
-        print(f"{n} = {x / s:.3f} {'nH' if s == 1e-9 else 'fF'}")
-    for h, (f, y) in zip(headers, corners):
-        g = np.abs(gamma(f, y, v))
-        band = (f >= 3.1e9) & (f <= 10.6e9)
-        wide = (f >= 2.94e9) & (f <= 11.2e9)
-        print(f"{os.path.basename(h)}: s11_max_db = {20 * np.log10(g[band].max()):.2f}"
-              f"  gamma_max_2p94_11p2 = {g[wide].max():.3f}")
+    print(f"ladder synthesis, Ls = {args.ls} nH, cost {c:.4f}")
+    report(data, v)
     return v
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
-        sys.exit(__doc__)
-    main(sys.argv[1:])
+    sys.exit(0 if main() is not None else 1)
