@@ -42,6 +42,7 @@ RCMIM = 0.055      # cap_cmim series resistance (kit subcircuit)
 GAMMA_MAX = 10 ** (-10.5 / 20)
 RIPPLE_TT = 0.25
 T0 = 290.0
+CAP_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}   # cap_cmim area capacitance (cornerCAP.lib)
 # bounds: L1 nH, C1 fF, L2 nH, C2 fF, Lg nH
 LO = np.array([0.3, 200, 0.5, 100, 0.2])
 HI = np.array([2.5, 3000, 3.0, 1500, 2.5])
@@ -59,8 +60,7 @@ Vdd VDD 0 {{vdd}}
 Iref VDD IREF 50u
 Vp1 P1 0 dc 0 ac 1 portnum 1 z0 50
 Cb1 P1 G 1
-Vp2 P2 0 dc 0 ac 0 portnum 2 z0 50
-Cb2 P2 RFOUT 1
+Vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
 Cpad_out RFOUT 0 50f
 .control
 set num_threads=1
@@ -87,7 +87,7 @@ def corners(names=None, limits="signoff/brivane.limits.toml"):
         text = "".join(f".lib {root}/{lib}.lib {sect}\n" for lib, sect in libs)
         text += f".include {root}/sg13g2_bondpad.lib\n.option method=gear reltol=1e-4\n"
         text += f".temp {c['temp']}\n.param vdd={c['vdd']}\n"
-        out.append((c["name"], text, float(c["temp"])))
+        out.append((c["name"], text, float(c["temp"]), CAP_CORNER[c.get("cap", "typ")]))
     if names and len(out) != len(names):
         raise SystemExit(f"unknown corner among {names}")
     return out
@@ -137,7 +137,7 @@ def amp_noise(header, ls_nh, work):
     with open(path, "w") as fh:
         fh.write(deck)
     run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=os.path.join(root, "circuits"))
-    if run.returncode != 0 or not os.path.exists(out) or re.search(r"^\s*Error", run.stdout + run.stderr, re.M):
+    if run.returncode != 0 or not os.path.exists(out) or re.search(r"^\s*Error|gmin stepping failed|source stepping failed", run.stdout + run.stderr, re.M):
         raise RuntimeError(f"ngspice failed on {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     d = np.loadtxt(out)
     if d.shape[0] != F_POINTS:
@@ -162,9 +162,10 @@ def z_cap(f, c):
     return 1 / (1j * 2 * np.pi * f * c)
 
 
-def abcd_ladder(f, v):
-    """ABCD of the ladder from RFIN (pad included) to G, per frequency (n, 2, 2)."""
+def abcd_ladder(f, v, cap=1.0):
+    """ABCD of the ladder from RFIN (pad included) to G, per frequency (n, 2, 2); cap scales the cmims."""
     l1, c1, l2, c2, lg = v
+    c1, c2 = c1 * cap, c2 * cap
     one, zero = np.ones_like(f, complex), np.zeros_like(f, complex)
 
     def series(z):
@@ -173,18 +174,23 @@ def abcd_ladder(f, v):
     def shunt(y):
         return np.moveaxis(np.array([[one, zero], [y, one]]), -1, 0)
 
-    tank = 1 / (1 / z_ind(f, l2) + 1 / z_cap(f, c2)) + z_cap(f, CDEC) + RCMIM
+    tank = 1 / (1 / z_ind(f, l2) + 1 / z_cap(f, c2)) + z_cap(f, CDEC * cap) + RCMIM
     m = shunt(1j * 2 * np.pi * f * CPAD)
     for step in (series(z_ind(f, l1) + z_cap(f, c1)), shunt(1 / tank), series(z_ind(f, lg))):
         m = m @ step
     return m
 
 
-def response(f, amp, v, temp, rs=50.0):
-    """(|Gamma| at RFIN, NF in dB) of the ladder in front of the amplifier at one corner."""
+def response(f, amp, v, temp, cap=1.0, rs=50.0):
+    """(|Gamma| at RFIN, NF in dB) of the ladder in front of the amplifier at one corner.
+
+    ngspice's `sp` noise takes its source at the circuit's temperature (a 6.02 dB pad reads 6.00 dB
+    at 27 and at 105 C), so Fmin - 1 and Rn are scaled by T/290 K to the IEEE reference.
+    """
     s11, nfmin, sopt, rn = amp
+    tk = temp + 273.15
     zin = 50 * (1 + s11) / (1 - s11)
-    m = abcd_ladder(f, v)
+    m = abcd_ladder(f, v, cap)
     a, b, c, d = m[:, 0, 0], m[:, 0, 1], m[:, 1, 0], m[:, 1, 1]
     z1 = (a * zin + b) / (c * zin + d)
     gamma = (z1 - rs) / (z1 + rs)
@@ -192,8 +198,8 @@ def response(f, amp, v, temp, rs=50.0):
     ga = rs * np.abs(1 / (a + c * rs)) ** 2 / zout.real
     ys = 1 / zout
     yopt = (1 - sopt) / (1 + sopt) / 50
-    famp = 10 ** (nfmin / 10) + rn / ys.real * np.abs(ys - yopt) ** 2
-    f_tot = 1 + (temp + 273.15) / T0 * (1 / ga - 1) + (famp - 1) / ga
+    famp = 1 + (10 ** (nfmin / 10) - 1) * tk / T0 + rn * tk / T0 / ys.real * np.abs(ys - yopt) ** 2
+    f_tot = 1 + tk / T0 * (1 / ga - 1) + (famp - 1) / ga
     return np.abs(gamma), 10 * np.log10(f_tot)
 
 
@@ -208,8 +214,8 @@ def smooth_max(x):
 def cost(u, data):
     v = values(u)
     total = 0.0
-    for name, temp, f, amp in data:
-        g, nf = response(f, amp, v, temp)
+    for name, temp, cap, f, amp in data:
+        g, nf = response(f, amp, v, temp, cap)
         band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
         total += (1.0 if temp >= 100 else 0.1) * np.mean(nf[band])
         total += 40 * max(0.0, smooth_max(g[band]) - GAMMA_MAX)
@@ -251,8 +257,8 @@ def nelder_mead(fun, u, iters):
 def report(data, v):
     for n, x, s in zip(NAMES, v, UNITS):
         print(f"{n} = {x / s:.3f} {'nH' if s == 1e-9 else 'fF'}")
-    for name, temp, f, amp in data:
-        g, nf = response(f, amp, v, temp)
+    for name, temp, cap, f, amp in data:
+        g, nf = response(f, amp, v, temp, cap)
         band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
         wide = (f >= 2.94e9) & (f <= 11.2e9)
         nfmin = np.mean(amp[1][band])
@@ -266,13 +272,14 @@ def main(argv=None):
     ap.add_argument("--restarts", type=int, default=12)
     ap.add_argument("--seed", type=int, default=2)
     ap.add_argument("--start", type=str, default="", help="L1,C1,L2,C2,Lg (nH, fF) to start from")
+    ap.add_argument("--eval", action="store_true", help="only report the --start values")
     ap.add_argument("corner", nargs="*")
     args = ap.parse_args(argv)
     data = []
     with tempfile.TemporaryDirectory() as work:
-        for name, header, temp in corners(args.corner or None):
+        for name, header, temp, cap in corners(args.corner or None):
             f, *amp = amp_noise(header, args.ls, work)
-            data.append((name, temp, f, amp))
+            data.append((name, temp, cap, f, amp))
     if data[0][0] != "tt":
         raise SystemExit("the first corner must be tt (its ripple is constrained)")
     fun = lambda u: cost(u, data)  # noqa: E731
@@ -282,6 +289,11 @@ def main(argv=None):
         q = np.array([float(x) for x in args.start.split(",")])
         p = np.clip((q - LO) / (HI - LO), 1e-3, 1 - 1e-3)
         starts.insert(0, np.log(p / (1 - p)))
+    if args.eval:
+        v = (LO + (HI - LO) * p) * UNITS
+        print(f"ladder as given, Ls = {args.ls} nH")
+        report(data, v)
+        return v
     best = None
     for u0 in starts:
         u, c = nelder_mead(fun, u0, 1500)

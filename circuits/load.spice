@@ -10,7 +10,7 @@
 .subckt load X P VDD VSS
 * R_L = 30 ohm at 27 C typ: 7 ohm/sq * 20.24/5 + the heads. w = 5 um for 6 mA DC
 * (1.2 mA/um); the narrowest width that keeps its body capacitance (about 5 fF at X) small.
-XRL  X P VSS rsil w=5u l=20.24u b=0
+XRL  X P VSS rsil w=5u l=10u b=0
 * X wiring: M2 drain strap to R_L and to C_c1, about 60 um of wide M5 over substrate (~0.1 fF/um)
 * plus via stacks: 10 fF, removed when drawn.
 CwX  X VSS 10f

@@ -20,7 +20,7 @@ XCc1 Y GM cap_cmim w=36.51u l=36.51u
 XM3  OD GM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=12 rfmode=1
 * Rf about 190 ohm (rsil 1 um wide, 26.6 um, no DC): Zout = (Z_f + Z_X)/(1 + gm3*Z_X) near 50 ohm
 * at mid-band; with Lf it sets the stage's input load on X (about 4 mS at tt).
-XRf  OD GM VSS rsil w=1u l=26.6u b=0
+XRf  OD GM VSS rsil w=1u l=40u b=0
 * Lf = 6.2 nH series peaking (ind_q8, modelled: not drawn in the core, as the other inductors;
 * it is inside this block's netlist until the core's layout gives it ports of its own).
 * C_c2 = 4.0 pF (51.64 um square): 13 ohm at 3.1 GHz in series with the 50 ohm load.
