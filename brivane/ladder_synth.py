@@ -17,7 +17,7 @@ is then a passive lossy two-port at the corner's temperature in front of it, so 
 
 with Ga the ladder's available gain from 50 ohm and Ys the admittance it presents at G. The cost is
 the band-mean NF in dB (3.1-10.6 GHz, the rf bench's 76 points) at the hot corners (.temp >= 100 C;
-weight 0.1 elsewhere) plus a penalty where the smooth maximum (12-norm) of |Gamma| over 3.1-10.6 GHz
+weight 0.1 elsewhere) plus a penalty where the maximum of |Gamma| over 3.1-10.6 GHz
 at any corner passes GAMMA_MAX (-10.5 dB, a margin on the -10 dB design target), or the tt ripple over
 2.94-11.2 GHz passes 0.25 (design review R8). numpy Nelder-Mead with random restarts, bounded values.
 A ladder centred on |Gamma| alone sits nearer the power match and gives 0.3 to 0.4 dB of NF away.
@@ -44,7 +44,7 @@ RIPPLE_TT = 0.25
 T0 = 290.0
 CAP_CORNER = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}   # cap_cmim area capacitance (cornerCAP.lib)
 # bounds: L1 nH, C1 fF, L2 nH, C2 fF, Lg nH
-LO = np.array([0.3, 200, 0.5, 100, 0.2])
+LO = np.array([0.1, 200, 0.5, 100, 0.2])
 HI = np.array([2.5, 3000, 3.0, 1500, 2.5])
 UNITS = np.array([1e-9, 1e-15, 1e-9, 1e-15, 1e-9])
 NAMES = ("L1", "C1", "L2", "C2", "Lg")
@@ -218,10 +218,10 @@ def cost(u, data):
         g, nf = response(f, amp, v, temp, cap)
         band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
         total += (1.0 if temp >= 100 else 0.1) * np.mean(nf[band])
-        total += 40 * max(0.0, smooth_max(g[band]) - GAMMA_MAX)
+        total += 400 * max(0.0, g[band].max() - GAMMA_MAX)
         if name == "tt":
             wide = (f >= 2.94e9) & (f <= 11.2e9)
-            total += 40 * max(0.0, smooth_max(g[wide]) - RIPPLE_TT)
+            total += 400 * max(0.0, g[wide].max() - RIPPLE_TT)
     return total
 
 
