@@ -17,7 +17,7 @@ XCc1 Y GM cap_cmim w=36.51u l=36.51u
 * Small for least C on X (96 um cost 0.5 dB more band tilt); W sets VGS = V(OD), about 0.75 V at
 * tt and 5 mA, which is what the DAC's compliance must leave room for (see trim_dac; op bench).
 * S21 follows gm3, the trim's handle.
-XM3  OD GM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=12 rfmode=1
+XM3  OD GM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=14 rfmode=1
 * Rf about 190 ohm (rsil 1 um wide, 26.6 um, no DC): Zout = (Z_f + Z_X)/(1 + gm3*Z_X) near 50 ohm
 * at mid-band; with Lf it sets the stage's input load on X (about 4 mS at tt).
 XRf  OD GM VSS rsil w=1u l=40u b=0

@@ -39,3 +39,15 @@ network 12 %.
    at 10.6 GHz, tt, code 8): gm3 is 25 mS at code 8 at ss_drop (72 um at 4 mA, Vgs 0.74 V, scratch
    op), so (gm3·Rf - 1)·50/(Rf + 50) is about 0.8 with Rf 190 ohm. Rf's own noise then leads the
    noise figure (noise bench).
+4. **The ladder as synthesised for |Gamma| alone sat 0.3 to 0.4 dB of NF from the best one**
+   (ladder_synth, the whole amplifier's noise parameters behind the ladder: first cut's ladder with
+   Ls 0.35 nH predicts 5.62 dB at ss_hot, rf bench 5.60 dB). The NF-centred synthesis with S11
+   <= -10.5 dB at every corner and the tt ripple <= 0.25 picks Ls 0.45 nH (predicted band-mean NF
+   at ss_hot 5.44 / 5.32 / 5.43 / 5.64 dB for Ls 0.35 / 0.45 / 0.55 / 0.65 nH). rf bench sequence
+   (sweep) with it: ss_hot NF 5.26 dB, S11 -11.1 dB worst.
+5. **ngspice's `sp ... 1` reads the noise figure against a source at the circuit's temperature**:
+   a 6.02 dB resistive pad gives NF = NFmin = 6.00 dB at 27 and at 105 C (scratch deck), where
+   the IEEE figure at 105 C is 6.91 dB. ladder_synth scales Fmin - 1 and Rn by T/290 K; its
+   prediction then agrees with the rf bench within 0.06 dB at ss_hot (5.32 predicted, 5.26 rf).
+   The synthesis's two-port is at code 8, so at corners whose part trims far from code 8 it reads
+   0.2 to 0.3 dB low (tt, code 4-5: 4.30 predicted, 4.48 rf).
