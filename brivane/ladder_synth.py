@@ -22,7 +22,10 @@ at any corner passes GAMMA_MAX (-10.5 dB, a margin on the -10 dB design target),
 2.94-11.2 GHz passes 0.25 (design review R8). numpy Nelder-Mead with random restarts, bounded values.
 A ladder centred on |Gamma| alone sits nearer the power match and gives 0.3 to 0.4 dB of NF away.
 
-Usage (from the repository root):  python3 -m brivane.ladder_synth --ls 0.35 [CORNER ...]
+Usage (from the repository root):  python3 -m brivane.ladder_synth --ls 0.45 [--extracted | --both] [CORNER ...]
+--extracted adds the drawn M1 and M2's wiring capacitance (EXTRACTED_M1M2) to the synthesis's copy
+of lna_in, so that the ladder and Ls are centred on the drawn input devices (architecture,
+"Extraction"); --both centres on the schematic and the drawn devices together (corners "+drawn").
 Prints the values, then per corner the predicted S11 maximum and band-mean NF (schematic). Ls is an
 input, not a variable: the two-port's noise parameters are simulated with it in place.
 """
@@ -51,6 +54,16 @@ NAMES = ("L1", "C1", "L2", "C2", "Lg")
 F_LO, F_HI, F_POINTS = 2.9e9, 11.3e9, 85          # 0.1 GHz steps: 3.1 and 10.6 GHz are points
 MODELS = "/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+# Wiring capacitance of the drawn M1 and M2 (Magic, capacitance only, per node pair, fF), from the
+# first extraction of lna_in alone (layout/core.py --cell lna_in, 18 rfnmos cells of 18 um and 14 of
+# 10 um, tt). With --extracted they are added to lna_in's copy in the synthesis (its Cw* estimates
+# removed), so that the ladder and Ls are centred on the drawn input devices. The extracted
+# finger-by-finger devices carry less intrinsic gate capacitance than the rfmode=1 instances: the
+# extraction reads Cgg 564 fF against 473 fF (+19 %), where these wires alone add 144 fF, so a
+# G-S term of -53 fF stands for the difference (the intrinsic Cgs returns through S).
+EXTRACTED_M1M2 = (("G", "S", 57 - 53), ("G", "VSS", 69), ("G", "D1", 18), ("S", "D1", 118), ("S", "VSS", 9),
+                  ("X", "D1", 50), ("X", "VCAS", 29), ("X", "VSS", 5))
 
 FIXTURE = """
 * ---- two-port fixture: M1's gate G (port 1, DC-blocked, biased from VB1) to RFOUT (port 2) ----
@@ -120,7 +133,24 @@ def amp_subckt(ls_nh, top="circuits/brivane.spice"):
                      + [".ends amp"])
 
 
-def amp_noise(header, ls_nh, work):
+def circuits_copy(work, extracted):
+    """The circuits folder copied into work; with extracted, lna_in carries the drawn wiring C."""
+    folder = os.path.join(work, "circuits")
+    os.makedirs(folder, exist_ok=True)
+    for name in os.listdir("circuits"):
+        if name.endswith(".spice"):
+            text = open(os.path.join("circuits", name)).read()
+            if extracted and name == "lna_in.spice":
+                lines = [ln for ln in text.splitlines() if not ln.split() or not ln.split()[0].lower().startswith("cw")]
+                text = "\n".join(lines)
+                adds = "".join(f"Cx{i} {a} {b} {c}f\n" for i, (a, b, c) in enumerate(extracted))
+                text = text.replace(".ends lna_in", adds + ".ends lna_in")
+            with open(os.path.join(folder, name), "w") as fh:
+                fh.write(text)
+    return folder
+
+
+def amp_noise(header, ls_nh, work, extracted=()):
     """(f, S11 at G, NFmin dB, SOpt, Rn ohm) of the amplifier behind the ladder at one corner."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice/osdi"
     with open(os.path.join(work, ".spiceinit"), "w") as fh:
@@ -129,14 +159,14 @@ def amp_noise(header, ls_nh, work):
     out = os.path.join(work, "amp.dat")
     if os.path.exists(out):
         os.remove(out)
-    root = os.getcwd()
+    folder = circuits_copy(work, extracted)
     deck = "* amplifier behind the ladder: two-port noise parameters\n" + header
-    deck += "".join(f".include {root}/circuits/{cell}.spice\n" for cell in ("ind_q8", "igate_fig19", "core"))
+    deck += "".join(f".include {folder}/{cell}.spice\n" for cell in ("ind_q8", "igate_fig19", "core"))
     deck += amp_subckt(ls_nh) + FIXTURE.format(n=F_POINTS, flo=F_LO, fhi=F_HI, out=out)
     path = os.path.join(work, "amp.sp")
     with open(path, "w") as fh:
         fh.write(deck)
-    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=os.path.join(root, "circuits"))
+    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
     if run.returncode != 0 or not os.path.exists(out) or re.search(r"^\s*Error|gmin stepping failed|source stepping failed", run.stdout + run.stderr, re.M):
         raise RuntimeError(f"ngspice failed on {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     d = np.loadtxt(out)
@@ -219,7 +249,7 @@ def cost(u, data):
         band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
         total += (1.0 if temp >= 100 else 0.1) * np.mean(nf[band])
         total += 400 * max(0.0, g[band].max() - GAMMA_MAX)
-        if name == "tt":
+        if name.split("+")[0] == "tt":
             wide = (f >= 2.94e9) & (f <= 11.2e9)
             total += 400 * max(0.0, g[wide].max() - RIPPLE_TT)
     return total
@@ -272,26 +302,34 @@ def main(argv=None):
     ap.add_argument("--restarts", type=int, default=12)
     ap.add_argument("--seed", type=int, default=2)
     ap.add_argument("--start", type=str, default="", help="L1,C1,L2,C2,Lg (nH, fF) to start from")
+    ap.add_argument("--s11-max", type=float, default=-10.5, help="S11 limit of the synthesis, dB (every corner)")
     ap.add_argument("--eval", action="store_true", help="only report the --start values")
+    ap.add_argument("--extracted", action="store_true", help="add the drawn M1/M2 wiring C (EXTRACTED_M1M2)")
+    ap.add_argument("--both", action="store_true", help="centre on the schematic and the drawn M1/M2 together")
     ap.add_argument("corner", nargs="*")
     args = ap.parse_args(argv)
+    global GAMMA_MAX
+    GAMMA_MAX = 10 ** (args.s11_max / 20)
     data = []
     with tempfile.TemporaryDirectory() as work:
-        for name, header, temp, cap in corners(args.corner or None):
-            f, *amp = amp_noise(header, args.ls, work)
-            data.append((name, temp, cap, f, amp))
-    if data[0][0] != "tt":
+        forms = [((), ""), (EXTRACTED_M1M2, "+drawn")] if args.both else \
+            [(EXTRACTED_M1M2, "+drawn")] if args.extracted else [((), "")]
+        for parasitics, tag in forms:
+            for name, header, temp, cap in corners(args.corner or None):
+                f, *amp = amp_noise(header, args.ls, work, parasitics)
+                data.append((name + tag, temp, cap, f, amp))
+    if data[0][0].split("+")[0] != "tt":
         raise SystemExit("the first corner must be tt (its ripple is constrained)")
     fun = lambda u: cost(u, data)  # noqa: E731
     rng = np.random.default_rng(args.seed)
     starts = [rng.uniform(-2, 2, 5) for _ in range(args.restarts)]
     if args.start:
         q = np.array([float(x) for x in args.start.split(",")])
-        p = np.clip((q - LO) / (HI - LO), 1e-3, 1 - 1e-3)
+        p = np.clip((q - LO) / (HI - LO), 1e-6, 1 - 1e-6)
         starts.insert(0, np.log(p / (1 - p)))
     if args.eval:
         v = (LO + (HI - LO) * p) * UNITS
-        print(f"ladder as given, Ls = {args.ls} nH")
+        print(f"ladder as given, Ls = {args.ls} nH{', drawn M1/M2 wiring' if args.extracted else ''}")
         report(data, v)
         return v
     best = None
@@ -301,7 +339,7 @@ def main(argv=None):
             best = (u, c)
     u, c = nelder_mead(fun, best[0], 3000)
     v = values(u)
-    print(f"ladder synthesis, Ls = {args.ls} nH, cost {c:.4f}")
+    print(f"ladder synthesis, Ls = {args.ls} nH{', drawn M1/M2 wiring' if args.extracted else ''}, cost {c:.4f}")
     report(data, v)
     return v
 

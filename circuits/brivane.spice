@@ -4,18 +4,19 @@
 * Ports: RFIN, RFOUT (50 ohm, AC-coupled), IREF (50 uA sunk), D3..D0 (trim code), VDD, VSS.
 .subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS
 Xlad  RFIN G VB1 VSS ladder
-* Ls 0.45 nH: chosen with the ladder by brivane/ladder_synth.py for the least band-mean NF at the
-* hot corners with S11 <= -10.5 dB (predicted NF at ss_hot 5.44 / 5.32 / 5.43 / 5.64 dB for
-* 0.35 / 0.45 / 0.55 / 0.65 nH; doc/notes-front.md). Re{Zin} sits below the power match: S11 -11.1 dB
-* worst (rf bench, ss_hot).
-XLs   S VSS  ind_q8 l=0.45n  $ Ls: source degeneration of M1, centred for NF (ladder_synth run)
-* L_L 3.0 nH and L_x 3.6 nH from sweeps of the rf bench sequence at tt, ss_hot and ss_drop with the
+* Ls 0.55 nH: chosen with the ladder by brivane/ladder_synth.py --extracted for the least band-mean
+* NF at the hot corners with S11 <= -10 dB on the drawn M1 and M2 (predicted NF at ss_hot with their
+* wiring 6.00 / 5.59 / 5.63 / 5.74 dB for Ls 0.45 / 0.55 / 0.65 / 0.75 nH; doc/notes-front.md).
+* Re{Zin} sits below the power match.
+XLs   S VSS  ind_q8 l=0.55n  $ Ls: source degeneration of M1, centred for NF (ladder_synth run)
+* L_L 3.3 nH and L_x 3.6 nH from sweeps of the rf bench sequence at tt, ss_hot and ss_drop with the
 * code held (doc/notes-front.md): L_x peaks Y near 7 GHz against C_Y (about 110 fF) damped by the
 * output stage's input (about 150 ohm); a larger L_x (4.5 nH) loses the band top into that
 * resistance (tilt -3.9 dB at tt against -3.3 dB at 3 nH, first sweep), a smaller one (2.2 nH)
-* merges C_Y into X. L_L 3.0 nH: 3.4 nH gives 0.5 dB more reach but 0.3 dB more tilt; 2.6 nH loses
-* 0.7 dB of reach at ss_hot (slow part, code 15: 9.8 dB against 10.5).
-XLL   P VDD  ind_q8 l=3.0n   $ L_L: shunt peak of the load (sweep, see above)
+* merges C_Y into X. L_L 3.3 nH (3.0 nH before the ladder moved to Ls 0.55 nH): gives the slow part
+* its reach back (10.31 dB at code 15 against 9.83 dB with 3.0 nH, ss_hot trim table, sweep) at
+* 0.15 dB more tilt; 2.6 nH loses 0.7 dB of reach (sweep).
+XLL   P VDD  ind_q8 l=3.3n   $ L_L: shunt peak of the load (sweep, see above)
 XLx   X Y    ind_q8 l=3.6n   $ L_x: inter-stage series peaking, X to Y (sweep, see above)
 * Replica source resistor: N = 18 times Ls's DC resistance (1.88 ohm/nH x 0.35 nH = 0.66 ohm),
 * about 12 ohm, so that the replica's VGS drop matches M1's (rsil, 1 um wide).
