@@ -9,12 +9,12 @@
 *   block's (budget about 6 mA); the 0.9 mA more of the feasibility run bought under 0.1 dB of NF.
 *   W = 18 x 18 um = 324 um (first cut 432 um): the smaller Ct raises the first stage's current
 *   gain at the band top, where M2 and the back end make most of F - 1; gm 67 mS at tt (57.7 mS
-*   ss_drop, 76.1 mS ff_cold; scratch op at code 8). Band-mean NF at ss_hot 5.2 dB with the
-*   NF-centred ladder (rf bench, ss_hot), against 6.9 dB for the first cut's 24 cells.
-*   Ls = 0.45 nH (brivane.spice, XLs) and the ladder are centred on this M1 for noise by
-*   brivane/ladder_synth.py (whole amplifier simulated behind the ladder).
+*   ss_drop, 76.1 mS ff_cold; scratch op at code 8, Ls 0.45 nH). Band-mean NF at ss_hot 5.40 dB
+*   with the NF-centred ladder (rf bench, ss_hot), against 6.9 dB for the first cut's 24 cells.
+*   Ls = 0.55 nH (brivane.spice, XLs) and the ladder are centred for noise on this M1 as drawn
+*   (first extraction's wiring C) by brivane/ladder_synth.py --extracted.
 *   Headroom: Vds - Vdsat = 230 / 105 / 98 / 340 mV at tt / ss_drop / ss_cold / ff_cold (scratch op,
-*   code 8, no tone), above the 50 mV floor; VCAS is the bias block's.
+*   code 8, no tone, Ls 0.45 nH), above the 50 mV floor; VCAS is the bias block's.
 *   rfmode=1 as 18 copies (m=18): the kit's fixed RGO = 40 ohm per instance divides by m to
 *   2.2 ohm, plus the distributed finger resistance (18 um in 10 fingers of 1.8 um). One instance
 *   with rfmode=1 would carry the whole 40 ohm in series with the gate (R2 of the design review).

@@ -3,8 +3,9 @@
 * gate's DC at M3's VGS (Rf carries no DC) and the output impedance; C_c2 couples OD to RFOUT.
 * No Lf: the revision drops the series peaking inductor in Rf's branch (it would need two more core
 * ports, F and GM). Its effect, measured on this design (rf bench sequence, sweep, five corners,
-* doc/notes-front.md): Lf 4 nH with Rf 190 ohm, M3 72 um, L_x 3 nH, L_L 2.6 nH gives tilt -0.4 dB at tt and a
-* band minimum >= 5.97 dB at every corner, against -4.0 dB and 4.41 dB (ss_drop) without it.
+* doc/notes-front.md): Lf 4 nH with Rf 190 ohm, L_x 3 nH, L_L 2.6 nH gives tilt -1.5 dB at tt and
+* a band minimum >= 5.54 dB at every corner (ss_drop least), against -4.1 dB and 4.08 dB without
+* it (rf bench, tt and ss_drop); with the previous ladder (Ls 0.45 nH, M3 72 um), >= 5.97 dB.
 * Figures (schematic, scratch AC drive of this block at Y with the DAC at code 8 and RFOUT on
 * 50 ohm, tt): input 6.6 mS (about 150 ohm) and C_Y = 134 / 129 fF at 6.85 / 10.6 GHz, over the
 * 100 fF target (M3's Cgs and its Miller Cgd). The gain from GM to RFOUT is about 0.8 to 0.9
@@ -20,8 +21,8 @@
 XCc1 Y GM cap_cmim w=36.51u l=36.51u
 * M3: 84 um / 0.13 um as m=14 RF copies of 6 um (ng=3), rfmode=1: RGO 40/14 = 2.9 ohm.
 * 84 um rather than 72 um for the slow part's reach: 10.59 dB at code 15 against 10.24 dB (ss_hot
-* process at 1.2 V, 27 C, rf bench trim table), at 0.1 dB of band minimum; 120 um adds C_Y and
-* tilt (sweep). W sets VGS = V(OD): 0.72 V at ss_drop and 0.76 V at ss_cold at code 8, 21 mV below
+* process at 1.2 V, 27 C, trim table, sweep with the Ls 0.45 nH ladder; 10.35 dB now, rf bench
+* ss_hot), at 0.1 dB of band minimum; 96-120 um add C_Y and tilt (sweeps). W sets VGS = V(OD): 0.72 V at ss_drop and 0.76 V at ss_cold at code 8, 21 mV below
 * the 72 um device, which the DAC's compliance gains (scratch op). gm3 33 mS at tt, code 8.
 * S21 follows gm3, the trim's handle.
 XM3  OD GM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=14 rfmode=1
