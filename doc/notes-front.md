@@ -161,8 +161,11 @@ of the s21 target; the typical part lands at code 5, not mid-code, for the same 
 spread from the rsil corner is about 2 dB at 1.2 V, 27 C, and codes 8 to 15 add only 1 dB).
 
 **P1dB at the held code >= -20 dBm** (-19.96 / -20.51 / -20.05 dBm at ss_drop / ss_cold / ff_cold,
-held codes 4, 4, 3): measured once at the end, no design attempt yet. Cause: M3's current at
-those codes (about 3 mA). Mid-code meets it at every corner (-16.3 to -17.6 dBm).
+held codes 4, 4, 3). (a) M3 72 / 96 um instead of 84 um (same held codes): -20.49 / -20.43 dBm at
+ss_cold, -20.10 / -19.96 dBm at ff_cold (scratch copy of the p1db deck): M3's width moves it by
+0.1 dB. Cause: the parts that trim to codes 3 and 4 run M3 at about 3 mA; the fix is the same as
+for the band minimum (parts landing higher, or Lf). One attempt; mid-code meets the row at every
+corner (-16.3 to -17.6 dBm, p1db bench).
 
 ## For the lead
 
