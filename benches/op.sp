@@ -62,7 +62,8 @@ Cgd   gsrc Gb 1
 Xin2  Gb Sb Xb VCASb 0 lna_in
 XLs2  Sb 0 ind_q8 l={lsv}
 Xld2  Xb VDD VDD 0 load
-Xo2   Xb ODb RFOUTb VBPIb VDD 0 outstage
+XLf2  Fb GMb ind_q8 l=4n
+Xo2   Xb ODb RFOUTb Fb GMb VBPIb VDD 0 outstage
 Rl2   RFOUTb 0 50
 Xd2   ODb D3 D2 D1 D0 VBPb VDD 0 trim_dac
 Ixi   0 Xb dc 0 ac 0

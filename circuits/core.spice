@@ -3,7 +3,8 @@
 * inter-stage L_x (from X to Y) and the input ladder are in circuits/brivane.spice, and so is the
 * replica's source resistor (at SR), which stands for N times Ls's DC resistance beside Ls.
 * Ports: G gate of M1, S source of M1 (to Ls), X cascode drain (to L_x), Y output-stage input (from
-* L_x), P load tap (to L_L), OD M3's drain, RFOUT output (AC-coupled), VB1 gate bias (through the
+* L_x), P load tap (to L_L), OD M3's drain, RFOUT output (AC-coupled), F and GM the ends of the
+* output stage's feedback inductor Lf (F on Rf, GM M3's gate), VB1 gate bias (through the
 * ladder's L2 arm), SR the replica's source (to its resistor), IREF bench reference, D3..D0 trim
 * code (D3 = MSB), VDD, VSS.
 * The blocks' files are included here, so that the configuration lists core as one cell (its
@@ -13,10 +14,10 @@
 .include outstage.spice
 .include trim_dac.spice
 .include bias.spice
-.subckt core G S X Y P OD RFOUT VB1 SR IREF D3 D2 D1 D0 VDD VSS
+.subckt core G S X Y P OD RFOUT F GM VB1 SR IREF D3 D2 D1 D0 VDD VSS
 Xin   G S X VCAS VSS                lna_in
 Xload X P VDD VSS                   load
-Xout  Y OD RFOUT VBPI VDD VSS       outstage
+Xout  Y OD RFOUT F GM VBPI VDD VSS  outstage
 Xdac  OD D3 D2 D1 D0 VBP VDD VSS    trim_dac
 Xbias IREF VB1 VCAS VBP VBPI SR VDD VSS  bias
 .ends core

@@ -1,29 +1,38 @@
 * outstage: output stage of Brivane. C_c1 couples Y (the far end of L_x from X) to M3's gate GM;
-* M3 is a common-source stage whose drain OD is fed by the trim DAC (5 mA at mid-code); Rf with
-* C_f in series from OD to GM is the RF shunt feedback (Zout near 50 ohm, the stage's gain); C_c2
-* couples OD to RFOUT (50 ohm).
-* DC level of OD (design review W2): R_B from OD to GM is the stage's DC feedback, and a small
-* PMOS source (XMU, from the bias block's replica-feed reference VBPI) pushes I_U into GM, which
-* flows out through R_B into OD, so
+* M3 is a common-source stage whose drain OD is fed by the trim DAC (5 mA at mid-code nominal); the
+* RF shunt feedback runs from OD through C_f and Rf to the port F, through the series-peaking
+* inductor Lf (an ind_q8 at the top level, outside the drawn core) and back in at the port GM;
+* C_c2 couples OD to RFOUT (50 ohm).
+* Lf (design review R5's recorded fix, kept after the revision): without it the output stage's
+* input resistance (the Miller image of Rf, about 150 ohm) damps the X - L_x - Y section, and the
+* band top fell: S21 band minimum 4.08 dB at ss_drop and tilt -4.1 dB at tt on the schematic
+* (doc/design-notes.md); Lf lifts the feedback branch's impedance at the band top, so the stage's
+* input resistance rises there and L_x's section peaks. Its two ports F and GM sit beside M3.
+* DC level of OD (design review W2): R_B from OD to GM is the stage's DC feedback, and a small PMOS
+* source (XMU, from the bias block's replica-feed reference VBPI) pushes I_U into GM, which flows
+* out through R_B into OD, so
 *   V(OD) = VGS3 - I_U x R_B    (about 32 uA x 6.3 kOhm = 0.2 V, at every corner)
 * The DAC's PMOS then keep Vsd - Vsdsat >= 0 at the trough of OD's swing at -20 dBm at the slow
-* corners (swing bench), where with Rf alone V(OD) = VGS3 (0.74 to 0.78 V at 1.08 V) left them
-* 40 to 135 mV into triode; M3 keeps its own margin at ff_cold, where its VGS is least. C_f blocks
-* the DC from Rf.
-* Ports: Y (from L_x), OD (M3's drain, DAC output), RFOUT, VBPI (PMOS reference of the bias block),
-* VDD, VSS.
-.subckt outstage Y OD RFOUT VBPI VDD VSS
+* corners (swing bench), where with the feedback's DC through Rf V(OD) = VGS3 (0.74 to 0.78 V at
+* 1.08 V) left them 40 to 135 mV into triode; M3 keeps its own margin at ff_cold, where its VGS is
+* least. C_f blocks the DC from Rf and Lf.
+* Ports: Y (from L_x), OD (M3's drain, DAC output), RFOUT, F (Rf's far end, to Lf), GM (M3's gate,
+* from Lf), VBPI (PMOS reference of the bias block), VDD, VSS.
+.subckt outstage Y OD RFOUT F GM VBPI VDD VSS
 * C_c1 = 2.0 pF (36.51 um square, 1.5 fF/um2): 26 ohm at 3.1 GHz against the gate node's
-* ~150 ohm level; costs < 0.2 dB at the band bottom. Top plate (PLUS) on Y.
+* ~150 ohm level; 1.5 pF and 2.5 pF moved the band minimum by under 0.05 dB (schematic sweep).
+* Top plate (PLUS) on Y.
 XCc1 Y GM cap_cmim w=36.51u l=36.51u
-* M3: 72 um / 0.13 um as m=12 RF copies of 6 um (ng=3), rfmode=1: RGO 40/12 = 3.3 ohm.
-* S21 follows gm3, the trim's handle.
-XM3  OD GM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=12 rfmode=1
-* Rf (rsil 1 um wide): the RF feedback; in series with C_f.
-XRf  OD F VSS rsil w=1u l=26.6u b=0
-* C_f = 2.4 pF (40 um square): 21 ohm at 3.1 GHz in series with Rf; blocks Rf's DC path so that
-* R_B sets OD's level. Top plate (PLUS) on F, the Rf side.
-XCf  F GM cap_cmim w=40u l=40u
+* M3: 84 um / 0.13 um as m=14 RF copies of 6 um (ng=3), rfmode=1: RGO 40/14 = 2.9 ohm.
+* 84 um rather than 72 um for the slow part's reach (ss_hot process at 1.2 V, 27 C: 10.59 dB at
+* code 15 against 10.24 dB, schematic sweep); 96-120 um add C_Y and tilt. S21 follows gm3, the
+* trim's handle.
+XM3  OD GM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=14 rfmode=1
+* C_f = 2.4 pF (40 um square): 21 ohm at 3.1 GHz in series with Rf; blocks the DC of the RF
+* feedback so that R_B sets OD's level. Top plate (PLUS) on OD, the bottom plate on FC.
+XCf  OD FC cap_cmim w=40u l=40u
+* Rf (rsil 1 um wide): the RF feedback with Lf.
+XRf  FC F VSS rsil w=1u l=26.6u b=0
 * R_B = 6.3 kOhm (rppd 260 ohm/sq, 0.5 um x 12 um, +170 ppm/K): the DC feedback, about 25 x Rf,
 * so its noise current is a few % of Rf's and it barely loads the RF feedback.
 XRB  OD GM VSS rppd w=0.5u l=12u b=0

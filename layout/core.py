@@ -35,9 +35,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZES = {
     ('lna_in', 'XM1'): (18.0, 0.13, 10, 18),
     ('lna_in', 'XM2'): (10.0, 0.13, 4, 14),
-    ('load', 'XRL'): (5.0, 20.24),
+    ('load', 'XRL'): (5.0, 10.0),
     ('outstage', 'XCc1'): (36.51, 36.51),
-    ('outstage', 'XM3'): (6.0, 0.13, 3, 12),
+    ('outstage', 'XM3'): (6.0, 0.13, 3, 14),
     ('outstage', 'XRf'): (1.0, 26.6),
     ('outstage', 'XCc2'): (51.64, 51.64),
     ('outstage', 'XCf'): (40.0, 40.0),
@@ -298,7 +298,7 @@ RFCOL.order = ['GM', 'OD']
 RFCOL.w = 2.0             # OD's riser carries the DAC's current into M3 (up to 8.5 mA)
 RFCOL.step = -(RFCOL.w + RISER_GAP)
 RFCOL.x0 = -4.0           # GM's riser; OD's left of it
-LOCAL = {'F'}             # nets joined inside one row's channel: no riser
+LOCAL = {'FC'}            # nets joined inside one row's channel: no riser
 TRACK_WIDE = {'OD': 2.0}  # OD's track in the DAC channel: up to 8.5 mA (1 mA/um assumed for Metal4)
 
 
@@ -657,7 +657,7 @@ def rf_column_caps(y):
 
 
 # ---------------------------------------------------------------------------------------------
-PORTS = 'G S X Y P OD RFOUT VB1 SR IREF D3 D2 D1 D0 VDD VSS'.split()
+PORTS = 'G S X Y P OD RFOUT F GM VB1 SR IREF D3 D2 D1 D0 VDD VSS'.split()
 
 
 def dac_rows(y0):
@@ -741,8 +741,8 @@ def passive_rows(y0):
     ra.nwell = (x1 - 0.5, ra.x + 0.5)
     ra.x += 2.0
     rsil(ra, *s[('outstage', 'XRB')], 'OD', 'GM', kind='rppd')
-    rsil(ra, *s[('outstage', 'XRf')], 'OD', 'F')
-    cmim(ra, s[('outstage', 'XCf')][0], 'F', 'GM', top_side='right')
+    cmim(ra, s[('outstage', 'XCf')][0], 'OD', 'FC', top_side='right')
+    rsil(ra, *s[('outstage', 'XRf')], 'FC', 'F')
     return ra
 
 
