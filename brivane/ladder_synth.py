@@ -22,7 +22,9 @@ at any corner passes GAMMA_MAX (-10.5 dB, a margin on the -10 dB design target),
 2.94-11.2 GHz passes 0.25 (design review R8). numpy Nelder-Mead with random restarts, bounded values.
 A ladder centred on |Gamma| alone sits nearer the power match and gives 0.3 to 0.4 dB of NF away.
 
-Usage (from the repository root):  python3 -m brivane.ladder_synth --ls 0.45 [--extracted | --both] [CORNER ...]
+Usage (from the repository root):  python3 -m brivane.ladder_synth --ls 0.45 [--extracted | --both | --core FILE] [CORNER ...]
+--core build/extracted/core.spice centres the ladder and Ls on the extracted core itself (after
+`make layout` and `signoff extract signoff/core.toml core`): design review W4.
 --extracted adds the drawn M1 and M2's wiring capacitance (EXTRACTED_M1M2) to the synthesis's copy
 of lna_in, so that the ladder and Ls are centred on the drawn input devices (architecture,
 "Extraction"); --both centres on the schematic and the drawn devices together (corners "+drawn").
@@ -150,8 +152,9 @@ def circuits_copy(work, extracted):
     return folder
 
 
-def amp_noise(header, ls_nh, work, extracted=()):
-    """(f, S11 at G, NFmin dB, SOpt, Rn ohm) of the amplifier behind the ladder at one corner."""
+def amp_noise(header, ls_nh, work, extracted=(), core=None):
+    """(f, S11 at G, NFmin dB, SOpt, Rn ohm) of the amplifier behind the ladder at one corner; core
+    names a netlist of the core to use in place of circuits/core.spice (the extracted one)."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice/osdi"
     with open(os.path.join(work, ".spiceinit"), "w") as fh:
         fh.write("set num_threads=1\nset ng_nomodcheck\n")
@@ -161,7 +164,7 @@ def amp_noise(header, ls_nh, work, extracted=()):
         os.remove(out)
     folder = circuits_copy(work, extracted)
     deck = "* amplifier behind the ladder: two-port noise parameters\n" + header
-    deck += "".join(f".include {folder}/{cell}.spice\n" for cell in ("ind_q8", "igate_fig19", "core"))
+    deck += f".include {folder}/ind_q8.spice\n.include {os.path.abspath(core) if core else folder + '/core.spice'}\n"
     deck += amp_subckt(ls_nh) + FIXTURE.format(n=F_POINTS, flo=F_LO, fhi=F_HI, out=out)
     path = os.path.join(work, "amp.sp")
     with open(path, "w") as fh:
@@ -306,6 +309,7 @@ def main(argv=None):
     ap.add_argument("--eval", action="store_true", help="only report the --start values")
     ap.add_argument("--extracted", action="store_true", help="add the drawn M1/M2 wiring C (EXTRACTED_M1M2)")
     ap.add_argument("--both", action="store_true", help="centre on the schematic and the drawn M1/M2 together")
+    ap.add_argument("--core", type=str, default="", help="the core's netlist to centre on (build/extracted/core.spice)")
     ap.add_argument("corner", nargs="*")
     args = ap.parse_args(argv)
     global GAMMA_MAX
@@ -316,7 +320,7 @@ def main(argv=None):
             [(EXTRACTED_M1M2, "+drawn")] if args.extracted else [((), "")]
         for parasitics, tag in forms:
             for name, header, temp, cap in corners(args.corner or None):
-                f, *amp = amp_noise(header, args.ls, work, parasitics)
+                f, *amp = amp_noise(header, args.ls, work, parasitics, args.core or None)
                 data.append((name + tag, temp, cap, f, amp))
     if data[0][0].split("+")[0] != "tt":
         raise SystemExit("the first corner must be tt (its ripple is constrained)")

@@ -18,7 +18,7 @@ XLs   S VSS  ind_q8 l=0.55n  $ Ls: source degeneration of M1, centred for NF (la
 * 0.15 dB more tilt; 2.6 nH loses 0.7 dB of reach (sweep).
 XLL   P VDD  ind_q8 l=4n     $ L_L: shunt peak of the load (sweep, see above)
 XLx   X Y    ind_q8 l=3.5n   $ L_x: inter-stage series peaking, X to Y (sweep, see above)
-XLf   F GM   ind_q8 l=3n     $ Lf: series peaking in the output stage's feedback branch (see outstage)
+XLf   F GM   ind_q8 l=2.5n   $ Lf: series peaking in the output stage's feedback branch (see outstage)
 * Replica source resistor: N = 18 times Ls's DC resistance (1.88 ohm/nH x 0.55 nH = 1.03 ohm),
 * 18.6 ohm at 27 C typ (rsil 4 um x 9.35 um: 16.4 ohm of body + 2 x 1.1 ohm of heads), so that the
 * replica's source drop matches M1's. rsil's +3100 ppm/K against ind_q8's temperature-free Rs
