@@ -20,8 +20,12 @@ Brivane operating point and trim step for the design review (no row of its own)
 *   the trim table: S21 at 6 GHz for all 16 codes, as text lines "trim table: code N s21_6g_db X"
 *   re_zin_6g_ohm, re_zin_6g_ls85_ohm, re_zin_6g_ls115_ohm   Re{Zin} at M1's gate at 6 GHz (M1 + Ls
 *                       alone, Lg and the ladder left out), with Ls as drawn and at -15% / +15% (R8)
-*   cx_6g_ff, cx_10g6_ff  C_X = Im(Y)/w at X with M2, the output stage (DAC and 50 ohm on it), the load
-*                       resistor and wires attached, L_L left out (P held at VDD) (R5)
+*   cx_6g_ff, cx_10g6_ff  C_X = Im(Y)/w at X with M2 and the load resistor (P held at VDD; L_x, and
+*                       so the output stage, apart) (R5; the revision's budget, C_X <= 100 fF)
+*   cy_6g_ff, cy_10g6_ff, gy_6g_ms, gy_10g6_ms  C_Y and G_Y at the output stage's input Y (the DAC
+*                       at the code, RFOUT on 50 ohm and its pad, Lf in the feedback) (C_Y <= 100 fF)
+* Every figure here is the schematic's (devices probed by name: run with --schematic); the drawn
+* core's wiring on X and Y is in layout/core.py's notes (doc/design-notes.md).
 *   cod_c0_ff, cod_c7_ff, cod_c8_ff, cod_c15_ff   C(OD) of trim_dac alone at 6 GHz, OD held at 0.75 V (R6)
 * The operating points are .op runs; the idle current and start-up come from the tran bench.
 * The second fixture builds the core's blocks at the deck's top level (its nets are reachable there):
@@ -52,7 +56,7 @@ Cpad_out RFOUT 0 50f
 Rload RFOUT 0 50
 
 * ---- block fixture (R5, R6, R8) ----
-.param lsv=0.35n
+.param lsv=0.55n
 Iref2 VDD IREFb 50u
 Xb2   IREFb VB1b VCASb VBPb VBPIb SRb VDD 0 bias
 XRSR2 SRb 0 0 rsil w=4u l=5.5u b=0
@@ -62,8 +66,10 @@ Cgd   gsrc Gb 1
 Xin2  Gb Sb Xb VCASb 0 lna_in
 XLs2  Sb 0 ind_q8 l={lsv}
 Xld2  Xb VDD VDD 0 load
-XLf2  Fb GMb ind_q8 l=4n
-Xo2   Xb ODb RFOUTb Fb GMb VBPIb VDD 0 outstage
+XLf2  Fb GMb ind_q8 l=2.5n
+Xo2   Yb ODb RFOUTb Fb GMb VBPIb VDD 0 outstage
+Cpad2 RFOUTb 0 50f
+Vy2   Yb 0 dc 0 ac 0
 Rl2   RFOUTb 0 50
 Xd2   ODb D3 D2 D1 D0 VBPb VDD 0 trim_dac
 Ixi   0 Xb dc 0 ac 0
@@ -241,20 +247,34 @@ echo "cx_6g_ff = $&cx6"
 ac lin 1 10.6e9 10.6e9
 let cx106 = imag(1/v(xb))/(2*pi*10.6e9)*1e15
 echo "cx_10g6_ff = $&cx106"
+* C_Y and G_Y at mid-code: the output stage's input (Y) driven by 1 V, X's side (L_x) apart
+alter Ixi ac = 0
+alter Vy2 ac = 1
+ac lin 1 6e9 6e9
+let cy6 = abs(imag(i(vy2)))/(2*pi*6e9)*1e15
+let gy6 = abs(real(i(vy2)))*1e3
+echo "cy_6g_ff = $&cy6"
+echo "gy_6g_ms = $&gy6"
+ac lin 1 10.6e9 10.6e9
+let cy106 = abs(imag(i(vy2)))/(2*pi*10.6e9)*1e15
+let gy106 = abs(real(i(vy2)))*1e3
+echo "cy_10g6_ff = $&cy106"
+echo "gy_10g6_ms = $&gy106"
+alter Vy2 ac = 0
 * Re{Zin} at M1's gate, 6 GHz, Ls as drawn and at -15% / +15%
 alter Ixi ac = 0
 alter Vgd ac = 1
 ac lin 1 6e9 6e9
 let z0 = real(v(gb)/(-i(vgd)))
 echo "re_zin_6g_ohm = $&z0"
-alterparam lsv=0.2975n
+alterparam lsv=0.4675n
 reset
 alter Vin ac = 0
 alter Vgd ac = 1
 ac lin 1 6e9 6e9
 let z1 = real(v(gb)/(-i(vgd)))
 echo "re_zin_6g_ls85_ohm = $&z1"
-alterparam lsv=0.4025n
+alterparam lsv=0.6325n
 reset
 alter Vin ac = 0
 alter Vgd ac = 1
