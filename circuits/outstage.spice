@@ -11,7 +11,7 @@
 * DC level of OD (design review W2): R_B from OD to GM is the stage's DC feedback, and a small PMOS
 * source (XMU, from the bias block's replica-feed reference VBPI) pushes I_U into GM, which flows
 * out through R_B into OD, so
-*   V(OD) = VGS3 - I_U x R_B    (about 32 uA x 6.3 kOhm = 0.2 V, at every corner)
+*   V(OD) = VGS3 - I_U x R_B    (about 32 uA x 4.5 kOhm = 0.14 V, at every corner)
 * The DAC's PMOS then keep Vsd - Vsdsat >= 0 at the trough of OD's swing at -20 dBm at the slow
 * corners (swing bench), where with the feedback's DC through Rf V(OD) = VGS3 (0.74 to 0.78 V at
 * 1.08 V) left them 40 to 135 mV into triode; M3 keeps its own margin at ff_cold, where its VGS is
@@ -33,9 +33,9 @@ XM3  OD GM VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=14 rfmode=1
 XCf  OD FC cap_cmim w=40u l=40u
 * Rf (rsil 1 um wide): the RF feedback with Lf.
 XRf  FC F VSS rsil w=1u l=26.6u b=0
-* R_B = 6.3 kOhm (rppd 260 ohm/sq, 0.5 um x 12 um, +170 ppm/K): the DC feedback, about 25 x Rf,
+* R_B = 4.5 kOhm (rppd 260 ohm/sq, 0.5 um x 8.5 um, +170 ppm/K): the DC feedback, about 24 x Rf,
 * so its noise current is a few % of Rf's and it barely loads the RF feedback.
-XRB  OD GM VSS rppd w=0.5u l=12u b=0
+XRB  OD GM VSS rppd w=0.5u l=8.5u b=0
 * I_U about 32 uA (ss_drop): the replica-feed unit's width (40 um) at twice its length, so that the
 * model's width dependence is the reference's (a 20 um / 1 um device read 64 uA and a 5 um one
 * 20 uA against the 40 um reference's 47 uA at ss_drop, dev run); Vsdsat about 0.2 V, saturated

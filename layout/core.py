@@ -41,7 +41,7 @@ SIZES = {
     ('outstage', 'XRf'): (1.0, 26.6),
     ('outstage', 'XCc2'): (51.64, 51.64),
     ('outstage', 'XCf'): (40.0, 40.0),
-    ('outstage', 'XRB'): (0.5, 12.0),
+    ('outstage', 'XRB'): (0.5, 8.5),
     ('outstage', 'XMU'): (40.0, 2.0, 1, 1),
     ('trim_dac', 'XP0'): (30.0, 0.15, 20, 1),
     ('trim_dac', 'XPB0'): (15.0, 0.15, 10, 1),
