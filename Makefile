@@ -11,7 +11,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
-CONFIGS := signoff/brivane.toml signoff/core.toml
+CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
 
 .PHONY: all tt test layout layout-png check signoff review crossings clean
 
