@@ -43,6 +43,7 @@ review:
 	@mkdir -p build/review
 	@for b in op swing igate noise; do for c in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$b --corner $$c --schematic --samples 0 > build/review/$$b.$$c.txt 2>&1 || exit 1; \
+	  cat build/signoff/brivane.sim.$$b/spec/$$b/$$c/*.log > build/review/$$b.$$c.log; \
 	  grep "^$$b " build/review/$$b.$$c.txt | head -1; done; done
 
 crossings: layout

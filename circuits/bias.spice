@@ -60,5 +60,4 @@ XMPD VBP VBP VDD VDD   sg13_lv_pmos w=1.5u l=0.15u ng=1    $ DAC reference unit
 XCCAS VCAS VSS cap_cmim w=40u l=40u   $ 2.4 pF: AC ground for M2's gate (R_C x 2.4 pF: 240 MHz)
 XCBP  VBP VDD cap_cmim w=40u l=40u    $ 2.4 pF to VDD: VBP follows VDD for the DAC's PMOS
 XCBPI VBPI VDD cap_cmim w=28u l=28u   $ 1.2 pF to VDD: filters the reference's noise into the replica
-* Wire loads (estimates until drawn): VB1 and VCAS run about 150 um to the RF cells.
 .ends bias

@@ -4,21 +4,24 @@
 * Ports: RFIN, RFOUT (50 ohm, AC-coupled), IREF (50 uA sunk), D3..D0 (trim code), VDD, VSS.
 .subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS
 Xlad  RFIN G VB1 VSS ladder
-* Ls 0.55 nH: chosen with the ladder by brivane/ladder_synth.py --extracted for the least band-mean
-* NF at the hot corners with S11 <= -10 dB on the drawn M1 and M2 (predicted NF at ss_hot with their
-* wiring 6.00 / 5.59 / 5.63 / 5.74 dB for Ls 0.45 / 0.55 / 0.65 / 0.75 nH; doc/notes-front.md).
-* Re{Zin} sits below the power match.
+* Ls 0.55 nH: chosen with the ladder for the least band-mean NF at the hot corners with S11 <=
+* -10 dB on the drawn M1 and M2 (brivane/ladder_synth.py; predicted NF at ss_hot 6.00 / 5.59 / 5.63
+* / 5.74 dB for Ls 0.45 / 0.55 / 0.65 / 0.75 nH with the first extraction's M1/M2 wiring,
+* doc/design-notes.md); the ladder was then re-centred on the whole extracted core at this Ls.
+* Re{Zin} at M1's gate sits below the power match (40.7 ohm at 6 GHz, op bench, tt, schematic).
 XLs   S VSS  ind_q8 l=0.55n  $ Ls: source degeneration of M1, centred for NF (ladder_synth run)
-* L_L 3.3 nH and L_x 3.6 nH from sweeps of the rf bench sequence at tt, ss_hot and ss_drop with the
-* code held (doc/notes-front.md): L_x peaks Y near 7 GHz against C_Y (about 110 fF) damped by the
-* output stage's input (about 150 ohm); a larger L_x (4.5 nH) loses the band top into that
-* resistance (tilt -3.9 dB at tt against -3.3 dB at 3 nH, first sweep), a smaller one (2.2 nH)
-* merges C_Y into X. L_L 3.3 nH (3.0 nH before the ladder moved to Ls 0.55 nH): gives the slow part
-* its reach back (10.31 dB at code 15 against 9.83 dB with 3.0 nH, ss_hot trim table, sweep) at
-* 0.15 dB more tilt; 2.6 nH loses 0.7 dB of reach (sweep).
-XLL   P VDD  ind_q8 l=4n     $ L_L: shunt peak of the load (sweep, see above)
-XLx   X Y    ind_q8 l=3.5n   $ L_x: inter-stage series peaking, X to Y (sweep, see above)
-XLf   F GM   ind_q8 l=2.5n   $ Lf: series peaking in the output stage's feedback branch (see outstage)
+* L_L 4 nH, L_x 3.5 nH and Lf 2.5 nH: centred on the extracted core (sweeps of the rf bench
+* sequence on build/extracted/core.spice, doc/design-notes.md). L_x splits X's capacitance from Y's;
+* on its own it lost the band top into the output stage's Miller input (about 150 ohm): Lf in the
+* feedback branch raises that input resistance at the band top, so X - L_x - Y peaks there (tilt
+* -1.84 dB at tt against -5.5 dB without Lf, extracted). L_L 4 nH: more of the load's peak and
+* 0.3 dB less NF at ss_drop than 3.3 nH (sweep); L_x 3.5 nH against 4.5 / 5.5 nH, which tilted the
+* hot corners by 2 to 4 dB more (sweep); Lf 2.5 nH rather than 3 nH leaves 0.7 dB less gain ahead
+* of the DAC, so the parts trim to codes 5 to 9, where M3's current holds P1dB at the held code
+* (-19.6 dBm worst, p1db bench) and the trim steps are 0.3 to 0.55 dB.
+XLL   P VDD  ind_q8 l=4n     $ L_L: shunt peak of the load (see above)
+XLx   X Y    ind_q8 l=3.5n   $ L_x: inter-stage series peaking, X to Y (see above)
+XLf   F GM   ind_q8 l=2.5n   $ Lf: series peaking in the output stage's feedback, core ports F to GM (see above)
 * Replica source resistor: N = 18 times Ls's DC resistance (1.88 ohm/nH x 0.55 nH = 1.03 ohm),
 * 18.6 ohm at 27 C typ (rsil 4 um x 9.35 um: 16.4 ohm of body + 2 x 1.1 ohm of heads), so that the
 * replica's source drop matches M1's. rsil's +3100 ppm/K against ind_q8's temperature-free Rs

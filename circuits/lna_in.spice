@@ -28,7 +28,7 @@
 *   tt), over the 100 fF target; 100 um (m=10) gives 98 fF but costs 0.4 dB of NF and 0.8 dB of
 *   the slow part's reach at ss_hot (gm2 16 % lower: M1's drain node loses more current into its
 *   capacitance; M1's margin falls to 69 mV) and did not improve the band top (sweeps,
-*   doc/notes-front.md). Headroom: M2 keeps >= 353 mV over Vdsat at code 8 (scratch op, ss_drop).
+*   doc/design-notes.md). Headroom: M2 keeps >= 353 mV over Vdsat at code 8 (scratch op, ss_drop).
 *   Even ng (4) puts the drain strips inside: least drain-bulk C on X.
 * No Cp: Cgg of M1 alone sets Ct (the optional Cp G-S cmim is not fitted).
 * Drawn (layout/core.py): the wiring capacitance of G, S, the cascode node and X is in the extracted

@@ -7,13 +7,15 @@
 * junction and overlap capacitances), over the 150 fF budget; the 1.5/0.15 unit gives C(OD) of
 * 136 / 144 / 143 / 151 fF at codes 0 / 7 / 8 / 15 (op bench, tt, 6 GHz; 141 to 157 fF at ss_cold)
 * at Vsg 0.75 V, Vov 0.34 V (>= 0.25 V), Vsdsat 0.31 V at tt. The bias block's VBP diode is this
-* same unit at 50 uA. Compliance (W2), open: at DC the units keep 166 / 11 / 11 / 48 mV above
-* Vsdsat at mid-code and 89 / -64 / -64 / -14 mV at code 15 (tt / ss_hot / ss_drop / ss_cold, op
-* bench); at the trough of OD's swing at -20 dBm (158 mV p-p at ss_drop) -40 / -50 / -1 mV at
-* mid-code and -123 / -135 / -74 mV at the held code 15 (ss_hot / ss_drop / ss_cold, swing bench,
-* schematic). Units twice as wide gain only 50 to 54 mV and double C(OD) (275 to 296 fF, op bench,
-* ss_drop): the room has to come from OD's DC level (M3's VGS, outstage), not from this unit.
-* Fingers of one bit are one ng instance (shared mismatch draw within a bit is not an issue:
+* same unit at 50 uA. Compliance (design review W2): with V(OD) at M3's VGS the units sat 40 to
+* 135 mV into triode at the trough of OD's swing at -20 dBm at the slow corners (swing bench,
+* schematic), and units twice as wide gained only 50 to 54 mV for twice C(OD) (275 to 296 fF). The
+* room comes from OD's DC level instead: the output stage sets V(OD) about 0.15 V below M3's VGS
+* (outstage: R_B and a PMOS source into GM), and the units keep 77 / 92 / 140 mV at mid-code and
+* 77 / 191 / 231 mV at the held code at the trough at ss_hot / ss_drop / ss_cold (swing bench,
+* schematic). C(OD) of the DAC: 131 to 146 fF at tt, up to 158 fF at code 15 at the slow corners
+* (op bench, schematic), over the 150 fF budget at code 15 (design_review.rst, open budgets).
+* Fingers of one bit are one ng instance (shared mismatch draw within a bit does not arise:
 * ng fingers are separate drawn gates, not m copies).
 * Ports: OD (output, M3's drain), D3..D0 (code pins, D3 = MSB), VBP (PMOS reference from bias),
 * VDD, VSS.
@@ -67,6 +69,6 @@ XT3P G3 DB3 VBP VDD sg13_lv_pmos w=1u l=0.13u     $ gate switch to VBP (PMOS hal
 XU3  G3 D3 VDD VDD sg13_lv_pmos w=1u l=0.13u      $ pull-up: ties the bit's gate to VDD (off) when its pin is low
 * G3 decap to VDD, 0.6 pF (20 um square): holds the bit's gate against OD's swing through Cgd.
 XCg3 G3 VDD cap_cmim w=20u l=20u
-* OD wiring inside the DAC array (common-centroid array of 170 units plus dummies, ~60 um
-* of drain bus on M2/M3, 0.08 fF/um): 5 fF, removed when drawn.
+* Drawn as a common-centroid row of 17 units plus dummies (layout/core.py); OD's wiring is in the
+* extracted netlist.
 .ends trim_dac

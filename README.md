@@ -4,79 +4,109 @@ Brivane is a 3.1 to 10.6 GHz low-noise amplifier hard macro for the receive path
 UWB radar sensor on IHP SG13G2 (1.08 to 1.32 V, -40 to 105 C). An inductively degenerated cascode
 sits inside a doubly terminated three-section band-pass Chebyshev input ladder ("An Ultrawideband
 CMOS Low-Noise Amplifier for 3.1-10.6-GHz Wireless Receivers", Bevilacqua and Niknejad, sections III
-and IV), followed by a shunt-peaked rsil load, a resistive-feedback common-source output stage into
-50 ohm, a cascode bias mirror from a 50 uA reference and a 4-bit PMOS trim DAC on pins D3..D0. A
-Python production trim sets S21 at 6 GHz to 10 dB at 1.2 V, 27 C; the code is then held.
+and IV), followed by a shunt-peaked rsil load, an inter-stage series inductor L_x ("A CMOS Broadband
+Low-Noise Amplifier with Flat Gain Response for Ultra-Wideband Applications", Wang and Yen,
+section II), a resistive-feedback common-source output stage into 50 ohm with series peaking Lf in
+its feedback, a cascode bias mirror from a 50 uA reference and a 4-bit PMOS trim DAC on pins
+D3..D0. A Python production trim sets S21 at 6 GHz to 10 dB at 1.2 V, 27 C; the code is then held.
 
 ```
            pad        ladder (3-section band-pass Chebyshev, T form, pad included)
- RFIN o--+--[L1]--[C1]--+--[Lg]--+-------- G ---------+
-         |              |        |                    |        core (circuits/core.spice)
-        ===       [L2] || [C2]   Fig. 19 noise model  M1  (24 RF copies, inductively degenerated)
-                        |                             |   S o--[Ls]--VSS
-               VB1 o----+ (100 pF decap)              M2  cascode, gate VCAS
-                                                      |
-                            X (cascode drain) --[R_L rsil]-- P --[L_L]-- VDD
-                                                      |
-                                               C_c1 cmim
-                                                      |
-                                                      M3  CS; Rf (rsil) + Lf from OD to its gate
-  IREF o--> bias (cascode mirror) --> VB1, VCAS, VBP  |
-  D3..D0 o--> trim_dac (4-bit binary PMOS) ------> OD (M3's drain) --C_c2 cmim-- RFOUT o (50 ohm)
+ RFIN o--+--[L1]--[C1]--+--[Lg]--+------- G ---------+
+         |              |                            |       core (drawn: layout/core.py)
+        ===       [L2] || [C2]                      M1  18 RF cells, inductively degenerated
+                        |                            |   S o--[Ls]--VSS
+               VB1 o----+ (101 pF decap)            M2  cascode, gate VCAS (VDD - 8 mV)
+                                                     |
+                             X (cascode drain) --[R_L rsil]-- P --[L_L]-- VDD
+                                                     |
+                                                  [L_x]
+                                                     |
+                                                     Y --C_c1-- GM --M3 (CS)-- OD --C_c2-- RFOUT o
+                                                                 |             |
+                                                 F o--[Lf]--o GM   OD --C_f--Rf-- F
+                                                     R_B (OD-GM) and a PMOS source into GM set OD
+  IREF o--> bias (cascode mirror, replica at 1/18) --> VB1, VCAS, VBP, VBPI
+  D3..D0 o--> trim_dac (4-bit binary PMOS) -----------> OD (M3's drain)
 ```
 
 Blocks, one hand-written SPICE subcircuit each, in `circuits/`: `ind_q8` (Q = 8 lumped inductor
-model), `ladder`, `lna_in`, `load`, `outstage`, `trim_dac`, `bias`, `igate_fig19` (the reference's
-Fig. 19 induced-gate-noise model, added because the kit's PSP model reads delta = 0.69), `core` and
-the top level `brivane`. Benches in `benches/` (plain ngspice decks) and `brivane/` (Python: the
-production trim `trim.py`, measurements `measure.py`, the libngspice session and the rf and noise
-command benches). The typical corner in detail (operating points, band table, trim table):
-`docs/typical.md`. Design failures and open rows: `docs/design-notes.md`; the review table:
-`docs/review.md`; the second review's cases: `doc/design_review.rst`.
+model), `ladder`, `lna_in`, `load`, `outstage`, `trim_dac`, `bias`, `core` (the drawn block, which
+includes its blocks' files) and the top level `brivane` (ladder, the inductors Ls, L_L, L_x and Lf
+outside the core, and the replica's source resistor). The core is drawn by `layout/core.py` from the
+kit's PCells (`doc/core-layout.png`). Benches in `benches/` (plain ngspice decks: tran, op, swing,
+igate) and `brivane/` (Python: the production trim `trim.py`, measurements `measure.py`, the
+libngspice session, the rf, p1db and noise command benches, and the ladder synthesis
+`ladder_synth.py`). The typical corner in detail: `doc/typical.md`; design failures, attempts and
+open budgets: `doc/design-notes.md`; the review table (every finding, its run and figure, and the
+crossings): `doc/design_review.rst`.
 
 ## Results
 
-From the last CI run (`make check`, whose `signoff run signoff/brivane.toml` made every figure here).
-All figures are **schematic** (no layout is drawn yet); NF figures are **with added gate noise**.
-Worst over the five corners unless a corner is named; the limits are the specification's.
+From the CI run (`.ci/run` in a fresh clone: `make check`, whose `signoff run` on each
+configuration made every figure here). Every row runs on the drawn core's **extracted** netlist
+(Magic, capacitance only) inside the schematic top level (ladder and lumped inductors); signoff's
+own table labels these rows "on the schematic" because the top level is a schematic, while each
+run's netlist holds the extracted core. NF figures are with the **kit model's gate noise** (the
+igate bench reads delta 2.55 to 2.64 against the intrinsic Cgs at every corner, so no top-up is
+added). Worst over the five corners unless a corner is named; the limits are the specification's.
 
-| row | limit | worst (corner) | typical | status |
-|---|---|---|---|---|
-| s11, S11 3.1-10.6 GHz after trim | <= -8 dB | -15.2 dB (ss_hot) | -19.6 dB | met |
-| s21, S21 3.1-10.6 GHz after trim | >= 5 dB | 2.64 dB (ss_drop) | 5.59 dB | missed at ss_hot (3.43), ss_drop |
-| nf, band-mean NF | <= 6 dB | 6.93 dB (ss_drop) | 5.36 dB | missed at ss_hot (6.88), ss_drop |
-| p1db, input P1dB at 6 GHz, mid-code | >= -20 dBm | -17.6 dBm (ss_cold) | -16.6 dBm | met |
-| mu, 0.1-30 GHz | > 1 | 1.0095 (ff_cold) | 1.0137 | met |
-| trim_yield, 30 samples of the slow part at 1.2 V, 27 C | >= 0.93 | 1.00 | - | met |
-| power at mid-code | <= 28 mW | - | 13.6 mW | met |
-| function_tt, tone gain at mid-code | 8.5 to 12.5 dB | - | 11.56 dB | met |
-| function, tone gain at mid-code | >= 5 dB | 8.68 dB (ss_drop) | 11.56 dB | met |
-| startup | <= 1000 ns | 437 ns (ss_cold) | 329 ns | met |
-| ring | <= -40 dB | -115.7 dB (ss_cold) | -126.0 dB | met |
-| model_s21 | <= 0.5 dB | - | - | not built |
-| nf_stretch (stretch) | <= 5 dB | 6.93 dB (ss_drop) | 5.36 dB | missed (gates nothing) |
-| s11_stretch (stretch) | <= -10 dB | -15.2 dB (ss_hot) | -19.6 dB | met |
+| row | limit | worst (corner) | typical | source | status |
+|---|---|---|---|---|---|
+| s11, S11 3.1-10.6 GHz after trim | <= -8 dB | -11.27 dB (ff_cold) | -11.97 dB | extracted | met |
+| s21, S21 3.1-10.6 GHz after trim | >= 5 dB | 5.45 dB (ss_drop) | 8.37 dB | extracted | met |
+| nf, band-mean NF | <= 6 dB | 5.12 dB (ss_hot) | 3.87 dB | extracted | met |
+| p1db, input P1dB at 6 GHz, mid-code | >= -20 dBm | -18.54 dBm (ss_cold) | -17.49 dBm | extracted | met |
+| mu, 0.1-30 GHz | > 1 | 1.0145 (ff_cold) | 1.021 | extracted | met |
+| trim_yield, 30 samples of the slow part at 1.2 V, 27 C | >= 0.93 | 1.00 (30 of 30) | - | extracted | met |
+| power at mid-code | <= 28 mW | - | 14.37 mW | extracted | met |
+| function_tt, tone gain at mid-code | 8.5 to 12.5 dB | - | 10.34 dB | extracted | met |
+| function, tone gain at mid-code | >= 5 dB | 8.06 dB (ss_hot) | 10.34 dB | extracted | met |
+| startup | <= 1000 ns | 657 ns (ss_cold) | 356 ns | extracted | met |
+| ring | <= -40 dB | -71.6 dB (ss_cold) | -72.4 dB | extracted | met |
+| model_s21 | <= 0.5 dB | - | - | - | not built |
+| nf_stretch (stretch) | <= 5 dB | 5.12 dB (ss_hot) | 3.87 dB | extracted | missed at ss_hot (gates nothing) |
+| s11_stretch (stretch) | <= -10 dB | -11.27 dB (ff_cold) | -11.97 dB | extracted | met |
+| core: s11 on the drawn core (tt, ss_hot, ff_cold) | <= -8 dB | -11.27 dB (ff_cold) | -11.97 dB | extracted | met |
 
-What is not met or not built stands in `signoff/pending`, which CI prints: the s21 and nf rows at the
-hot corners (with three recorded attempts), the Verilog-A model and its row, the drawn core and its
-extracted reruns, the datasheet and the three planted faults.
+The drawn core (`signoff run signoff/core.toml`, CI): DRC 0 errors (the kit's KLayout deck), LVS
+match (Magic and netgen, 18 ports), extraction capacitance only; area 85 695 um2 (281.5 x
+304.4 um); the layout fault is caught by lvs. The crossings beyond the five corners
+(`signoff/crossings.toml`, CI, extracted) meet S11, S21, NF and mu: worst S21 5.61 dB at ff, 1.08 V,
+105 C. Also in the CI run: P1dB at the held code -19.6 dBm worst (ff_cold, code 5); held codes 5 to
+8 at the corners; the slow part reaches 11.17 dB at code 15 and the fast part 2.91 dB at code 0
+(1.2 V, 27 C); I(M1) / (18 I(replica)) 0.997 to 1.030. The planted DAC fault (MSB and LSB
+swapped, schematic and layout alike) fails function_tt. CI took 25 min wall on 8 cores (2 h 9 min of
+CPU time).
+
+What is not met or not built stands in `signoff/pending`, which CI prints: the Verilog-A model and
+its row model_s21, the model's circuit fault and the datasheet. Open budgets with no row behind
+them (C_X, C(OD), the straps' electromigration check) are in `doc/design_review.rst`.
 
 ## Commands
 
-- `make` simulates the typical corner (rf, p1db and tran benches) and prints their figures.
-- `make check` is what CI runs: the unit tests (`make test`, pytest), then `signoff run
-  signoff/brivane.toml`, whole.
-- `make review` runs the design-review benches (op, igate, noise) at every corner.
+- `make` draws the core and simulates the typical corner (rf, p1db and tran benches) on it.
+- `make check` is what CI runs: the unit tests (`make test`, pytest), `make layout`, then
+  `signoff run` on `signoff/brivane.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
+- `make layout` draws the core into `build/gds/core.gds` (never committed); `make layout-png`
+  plots it into `doc/core-layout.png`.
+- `make review` runs the design-review benches (op, swing, igate, noise) at every corner on the
+  schematic, into `build/review/`.
+- `make crossings` runs the crossings configuration alone.
+- `python3 -m brivane.ladder_synth --ls 0.55 --core build/extracted/core.spice tt ss_hot ss_drop
+  ss_cold ff_cold` re-centres the input ladder on the extracted core (after `make layout` and
+  `signoff extract signoff/core.toml core`).
 
 `.ci/run` installs what these use and runs `make check`, then prints `signoff/pending`.
 
 ## Sign-off
 
 The project needs the `signoff` command (on the machine's PATH; `signoff help`), which runs the
-benches at the corners and mismatch samples of `signoff/brivane.limits.toml` (an unchanged copy of
-the locked limits) and judges every row. Its last line is the verdict: only **SIGNOFF PASS** is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list; it is not a
-sign-off. The project writes no check of its own for what `signoff` judges.
+benches at the corners and mismatch samples of `signoff/brivane.limits.toml` and
+`signoff/core.limits.toml` (unchanged copies of the locked limits), checks the drawn core's DRC,
+LVS and extraction, plants the faults, and judges every row. Its last line is the verdict: only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list; it is not a sign-off. The project writes no check of its own for what `signoff` judges.
 
-Also needed: ngspice 45 (with libngspice), the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`,
-Python 3 with numpy and pytest.
+Also needed: ngspice 45 (with libngspice), KLayout (with its Python module), Magic and Netgen, the
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, pytest and matplotlib.
