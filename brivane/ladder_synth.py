@@ -7,7 +7,7 @@ element, the VB1 decap (100 pF cmim) in series with the L2 || C2 tank and Q = 8 
 (circuits/ind_q8.spice: Rs 1.88 ohm/nH, Rp 689 ohm/nH).
 
 The amplifier behind the ladder is simulated whole, not as M1 alone: circuits/brivane.spice with its
-ladder taken out (Ls at the value given, core, L_L, L_x, the Fig. 19 gate-noise model) as a two-port
+ladder taken out (Ls at the value given, core, L_L, L_x, Lf) as a two-port
 from M1's gate G to RFOUT, at code 8, at each corner of signoff/brivane.limits.toml (or those named).
 ngspice's `sp ... 1` gives its S11 at G (so its input impedance, with the Miller load of M1's Cgd
 through the cascode and the real back end) and its noise parameters (NFmin, SOpt, Rn). The ladder

@@ -5,7 +5,7 @@ code that the rf bench holds (the same trim search at 1.2 V, 27 C first: design 
 the corner's VDD and temperature the rf bench's noise fixture (EMF with a noiseless 50 ohm whose
 290 K noise is added in the measurement, RFOUT into a noiseless 50 ohm), .noise from 6 to 10.6 GHz
 with ngspice's per-device output noise. Each device's output noise power is put in one group
-(M1, M2, back end = M3 + DAC + Rf and the output stage's bias, R_L + L_L, L_x, input network = ladder + Ls,
+(M1, M2, back end = M3 + DAC + Rf + Lf and the output stage's bias, R_L + L_L, L_x, input network = ladder + Ls,
 bias, other) and printed as its share of all the devices' noise, which is F - 1 in proportion:
     nshare_<group>_6g_pct, nshare_<group>_10g6_pct, and nf_6g_db, nf_10g6_db.
 The ten largest single devices are listed as text. A failed run exits non-zero (status 2).
@@ -26,7 +26,7 @@ from brivane.trim import TrimError
 GROUPS = (  # (group, substrings of the device path); first match wins
     ("m1", (".xin.xm1.",)),
     ("m2", (".xin.xm2.",)),
-    ("backend", (".xout.", ".xdac.")),
+    ("backend", (".xout.", ".xdac.", ".xlf.")),
     ("load", (".xload.", ".xll.")),
     ("interstage", (".xlx.",)),
     ("input", (".xlad.", ".xls.")),
