@@ -76,8 +76,8 @@ match (Magic and netgen, 18 ports), extraction capacitance only; area 85 695 um2
 105 C. Also in the CI run: P1dB at the held code -19.6 dBm worst (ff_cold, code 5); held codes 5 to
 8 at the corners; the slow part reaches 11.17 dB at code 15 and the fast part 2.91 dB at code 0
 (1.2 V, 27 C); I(M1) / (18 I(replica)) 0.997 to 1.030. The planted DAC fault (MSB and LSB
-swapped, schematic and layout alike) fails function_tt. CI took 25 min wall on 8 cores (2 h 9 min of
-CPU time).
+swapped, schematic and layout alike) fails function_tt. The last CI run took 32 min wall on 8 cores
+(2 h 46 min of CPU time; on 2 cores that is about 85 to 95 min, inside the 120 min limit).
 
 What is not met or not built stands in `signoff/pending`, which CI prints: the Verilog-A model and
 its row model_s21, the model's circuit fault and the datasheet. Open budgets with no row behind
