@@ -3,9 +3,9 @@
 * Niknejad), section IV and Table I, re-synthesised for the revision's 18-cell M1 with:
 *   - the 50 fF RFIN pad (bench Cpad) as a shunt element at the source end,
 *   - the amplifier behind it as ngspice simulates it (Ls, M1 with its Cgd through the cascode, the
-*     back end at code 8, the Fig. 19 gate-noise model), which Table I's series-RLC termination
+*     back end at code 8, the kit model's gate noise), which Table I's series-RLC termination
 *     does not have: it is why the values differ from Table I,
-*   - the VB1 decap (100 pF cmim) in series with the L2 || C2 tank, and Q = 8 inductors (ind_q8).
+*   - the VB1 decap (101 pF cmim) in series with the L2 || C2 tank, and Q = 8 inductors (ind_q8).
 * Centred for noise on the extracted core (design review W4), not for the match: values from
 * `python3 -m brivane.ladder_synth --ls 0.55 --core build/extracted/core.spice --start
 * 0.311,2570,2.073,275,0.94 --restarts 6 tt ss_hot ss_drop ss_cold ff_cold` (after `make layout`
