@@ -1,6 +1,7 @@
 # Brivane build and checks.
 #   make            simulate the typical corner (rf, p1db and tran benches) and print their figures
 #   make test       unit tests of the trim procedure, the measurements and the benches (pytest)
+#   make model      compile the behavioural model model/brivane.va (OpenVAF) -> build/model/brivane.osdi
 #   make layout     draw the core: layout/core.py (the kit's PCells) -> build/gds/core.gds (never committed)
 #   make layout-png plot the drawn core into doc/core-layout.png
 #   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
@@ -13,15 +14,21 @@ SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
 
-.PHONY: all tt test layout layout-png check signoff review crossings clean
+.PHONY: all tt test model layout layout-png check signoff review crossings clean
 
 all: tt
 
-tt: layout
-	@for b in rf p1db tran; do $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
+tt: layout model
+	@for b in rf p1db tran model; do $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+OPENVAF ?= openvaf
+model: build/model/brivane.osdi
+build/model/brivane.osdi: model/brivane.va
+	@mkdir -p build/model
+	$(OPENVAF) model/brivane.va -o $@
 
 # KLayout's Python (the kit's PCells need its pya): $PYTHON_EXE where the machine sets it.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -33,7 +40,7 @@ layout:
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
 
-signoff: layout
+signoff: layout model
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 check: test signoff
@@ -46,7 +53,7 @@ review:
 	  cat build/signoff/brivane.sim.$$b/spec/$$b/$$c/*.log > build/review/$$b.$$c.log; \
 	  grep "^$$b " build/review/$$b.$$c.txt | head -1; done; done
 
-crossings: layout
+crossings: layout model
 	@mkdir -p build/crossings
 	$(SIGNOFF) run signoff/crossings.toml 2>&1 | tee build/crossings/run.txt
 

@@ -50,16 +50,17 @@ def pout_dbm(amplitude, rl=50.0):
     return 10 * math.log10(amplitude ** 2 / (2 * rl) / 1e-3)
 
 
-def sweep(bench, code, vdd, temp):
-    """(Pin list, Pout list) at one code, up to the first point compressed by 1 dB or more."""
+def sweep(bench, code, vdd, temp, levels=PIN_DBM, tran=TRAN, window=WINDOW):
+    """(Pin list, Pout list) at one code, up to the first point compressed by 1 dB or more
+    (levels: the small-signal level first, then rising)."""
     pin, pout = [], []
-    for level in PIN_DBM:
+    for level in levels:
         bench.point(temp, code=code, vdd=vdd, r_sp=R_OFF, r_nz=R_ON, amp=emf_peak(level))
-        plot = bench.s.pick(bench.s.run(TRAN), "rfout")
+        plot = bench.s.pick(bench.s.run(tran), "rfout")
         time = bench.s.vector("time", plot).real
         vout = bench.s.vector("rfout", plot).real
         pin.append(level)
-        pout.append(pout_dbm(measure.fundamental(time, vout, F_TONE, *WINDOW)))
+        pout.append(pout_dbm(measure.fundamental(time, vout, F_TONE, *window)))
         if len(pin) > 2 and (pout[0] - pin[0]) - (pout[-1] - pin[-1]) >= 1.0:
             break
     return pin, pout

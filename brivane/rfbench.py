@@ -62,7 +62,7 @@ NOISE_SWEEP = "noise v(rfout) vns lin 76 3.1e9 10.6e9"  # 0.1 GHz steps; lower c
 R_ON, R_OFF = 1e-3, 1e12
 TOPS = ("circuits/brivane.spice",)  # the core comes from the configuration's cells
 
-FIXTURE = """\
+FIXTURE_DUT = """\
 * ---- rf bench fixture ----
 .param code=8 r_sp=1e-3 r_nz=1e12 amp=0
 Xdut RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS brivane
@@ -82,6 +82,10 @@ Rd0 D0s D0 1k
 * Pads and their wiring, estimated: 50 fF each side (ideal C)
 Cpad_in RFIN 0 50f
 Cpad_out RFOUT 0 50f
+"""
+
+# The ports, the noise pair and the tone source, shared with the model bench's fixture (brivane/modelbench.py).
+FIXTURE_PORTS = """\
 * S-parameter ports (each holds its own 50 ohm; DC-free, the macro is AC-coupled)
 Vp1 P1 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 P2 0 dc 0 ac 0 portnum 2 z0 50
@@ -97,6 +101,7 @@ Rsel_ns NSR RFIN {r_nz} noisy=0
 Rnl NL 0 50 noisy=0
 Rsel_nl RFOUT NL {r_nz} noisy=0
 """
+FIXTURE = FIXTURE_DUT + FIXTURE_PORTS
 
 
 class BenchError(RuntimeError):
