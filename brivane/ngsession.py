@@ -136,6 +136,7 @@ class Session:
         self._log = open(log_path, "a") if log_path else None
         self._lib.log = self._log
         self.loaded = False
+        self.temp = None  # the temperature of the last set_point, which run() checks
         osdi = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
         self.command("set num_threads=1")
         self.command("set ng_nomodcheck")
@@ -227,9 +228,16 @@ class Session:
         return names
 
     def run(self, analysis):
-        """Run one analysis command (e.g. 'sp lin 300 0.1e9 30e9'); return the name of the plot it made."""
+        """Run one analysis command (e.g. 'sp lin 300 0.1e9 30e9'); return the name of the plot it made.
+
+        After set_point(temp=T), the analysis must say that it ran at T ("Doing analysis at TEMP"):
+        a reset puts the deck's .temp back, so a point whose temperature did not take fails here."""
         before = set(self.plots())
-        self.command(analysis)
+        said = self.command(analysis)
+        if self.temp is not None:
+            ran = [float(value) for line in said for value in re.findall(r"Doing analysis at TEMP = (\S+)", line)]
+            if not ran or abs(ran[-1] - self.temp) > 1e-6:
+                raise NgspiceError(f"'{analysis}' ran at {ran[-1:] or 'no stated'} C, not at {self.temp} C")
         made = [name for name in self.plots() if name not in before]
         if not made:
             raise NgspiceError(f"'{analysis}' made no plot")
@@ -266,15 +274,13 @@ class Session:
         return values
 
     def set_point(self, temp=None, **params):
-        """Change top-level .param values (alterparam + reset) and then the temperature."""
+        """Change top-level .param values (alterparam + reset) and then the temperature.
+
+        No analysis is run here: each later analysis (run) checks the temperature it ran at."""
         for name, value in params.items():
             self.command(f"alterparam {name}={value!r}" if isinstance(value, str) else f"alterparam {name}={value:.12g}")
         if params:
             self.command("reset")
         if temp is not None:
             self.command(f"option temp={temp:.12g}")
-        said = self.command("op")
-        ran = [float(value) for line in said for value in re.findall(r"Doing analysis at TEMP = (\S+)", line)]
-        if temp is not None and (not ran or abs(ran[-1] - temp) > 1e-6):
-            raise NgspiceError(f"the operating point ran at {ran[-1:] or 'no'} C, not at {temp} C")
-        return said
+            self.temp = float(temp)

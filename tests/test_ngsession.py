@@ -98,3 +98,17 @@ def test_singular_matrix_counts_unless_stepping_recovered():
     assert errors([warn, "Note: Starting dynamic gmin stepping"]) == [warn]
     assert errors([warn, "Warning: Dynamic gmin stepping failed"]) == [warn, "Warning: Dynamic gmin stepping failed"]
     assert errors(["Error: no such vector"]) == ["Error: no such vector"]
+
+
+def test_an_analysis_at_the_wrong_temperature_fails(tmp_path):
+    """A reset puts the deck's .temp (27 C here) back: an analysis after it, with no new set_point,
+    must fail rather than run at the wrong temperature."""
+    session, bench = _probe_session(tmp_path, seed=None)
+    try:
+        bench.point(105.0, code=3, vdd=1.2)
+        session.run("op")                       # at 105 C: passes
+        session.command("reset")
+        with pytest.raises(NgspiceError, match="not at 105"):
+            session.run("op")
+    finally:
+        session.close()
