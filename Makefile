@@ -8,12 +8,15 @@
 #                   schematic; printed and kept in build/review/ (doc/design_review.rst quotes them)
 #   make crossings  the crossings of process, supply, temperature and passives beyond the five
 #                   corners (signoff/crossings.toml); kept in build/crossings/
+#   make s2p        the s2p bench at the five corners on the extracted core: Touchstone and JSON
+#                   files in build/s2p/ (never committed)
+#   make plots      the datasheet's plots in doc/ from build/s2p/ (brivane/plots.py), and layout-png
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
 
-.PHONY: all tt test layout layout-png check signoff review crossings clean
+.PHONY: all tt test layout layout-png check signoff review crossings s2p plots clean
 
 all: tt
 
@@ -49,6 +52,19 @@ review:
 crossings: layout
 	@mkdir -p build/crossings
 	$(SIGNOFF) run signoff/crossings.toml 2>&1 | tee build/crossings/run.txt
+
+# One corner after another (the machine's cores are shared); a corner's old files go first, so a
+# failed run leaves none behind for the plots.
+S2P_RUN := build/signoff/brivane.sim.s2p/spec/s2p
+s2p: layout
+	@mkdir -p build/s2p
+	@for c in $(CORNERS); do rm -f build/s2p/brivane_$$c.s2p build/s2p/brivane_$$c.json; \
+	  $(SIGNOFF) sim $(CONFIG) s2p --corner $$c --samples 0 || exit 1; \
+	  cp $(S2P_RUN)/$$c/brivane_$$c.s2p $(S2P_RUN)/$$c/brivane_$$c.json build/s2p/ || exit 1; done
+
+# doc/*.png other than the core's are generated files (make s2p, then make plots), committed for the datasheet.
+plots: layout-png
+	$(PYTHON) -m brivane.plots build/s2p doc
 
 clean:
 	rm -rf build .pytest_cache

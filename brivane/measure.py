@@ -228,3 +228,30 @@ def fundamental(time, values, f0, start, stop):
     c = np.trapezoid(vw * np.cos(phase), tw) * 2 / width
     s = np.trapezoid(vw * np.sin(phase), tw) * 2 / width
     return float(math.hypot(c, s))
+
+
+def group_delay(freq, s21, max_step=math.pi / 2):
+    """Group delay tau(f) = -d(arg S21)/d(omega) in s, from S21's phase over a sweep.
+
+    The phase is unwrapped by the phase of S21(k+1)/S21(k) between neighbours, which must stay
+    under max_step in magnitude (pi/2: a sweep too coarse for the phase to be unwrapped without
+    doubt fails rather than gain or lose a turn); the derivative is taken by central differences
+    on the sweep's own points (one-sided at the ends), so a linear phase gives its delay exactly.
+    Frequencies must rise strictly; fewer than two points, a zero S21 or NaN fail."""
+    f = _real_array(freq, "frequency")
+    s = _complex_array(np.atleast_1d(s21), "S21")
+    if f.size != s.size:
+        raise MeasureError(f"{f.size} frequencies but {s.size} S21 values")
+    if f.size < 2:
+        raise MeasureError("group delay needs two sweep points or more")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("group delay: frequencies must rise strictly")
+    if np.any(np.abs(s) == 0):
+        raise MeasureError("group delay: S21 is zero at a sweep point (no phase)")
+    step = np.angle(s[1:] / s[:-1])
+    if np.any(np.abs(step) >= max_step):
+        worst = int(np.argmax(np.abs(step)))
+        raise MeasureError(f"group delay: S21's phase moves {np.degrees(step[worst]):.1f} degrees between "
+                           f"{f[worst]:g} and {f[worst + 1]:g} Hz; the sweep is too coarse to unwrap it")
+    phase = np.angle(s[0]) + np.concatenate(([0.0], np.cumsum(step)))
+    return -np.gradient(phase, 2 * np.pi * f)
