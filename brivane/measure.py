@@ -236,7 +236,8 @@ def group_delay(freq, s21, max_step=math.pi / 2):
     The phase is unwrapped by the phase of S21(k+1)/S21(k) between neighbours, which must stay
     under max_step in magnitude (pi/2: a sweep too coarse for the phase to be unwrapped without
     doubt fails rather than gain or lose a turn); the derivative is taken by central differences
-    on the sweep's own points (one-sided at the ends), so a linear phase gives its delay exactly.
+    on the sweep's own points (second-order one-sided at the ends), so a linear or quadratic phase
+    gives its delay exactly.
     Frequencies must rise strictly; fewer than two points, a zero S21 or NaN fail."""
     f = _real_array(freq, "frequency")
     s = _complex_array(np.atleast_1d(s21), "S21")
@@ -254,4 +255,4 @@ def group_delay(freq, s21, max_step=math.pi / 2):
         raise MeasureError(f"group delay: S21's phase moves {np.degrees(step[worst]):.1f} degrees between "
                            f"{f[worst]:g} and {f[worst + 1]:g} Hz; the sweep is too coarse to unwrap it")
     phase = np.angle(s[0]) + np.concatenate(([0.0], np.cumsum(step)))
-    return -np.gradient(phase, 2 * np.pi * f)
+    return -np.gradient(phase, 2 * np.pi * f, edge_order=2 if f.size > 2 else 1)

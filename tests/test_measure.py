@@ -257,3 +257,42 @@ def test_ind_q8_q_from_ngspice(tmp_path):
     q = measure.q_factor(z_edges)
     assert q[0] == pytest.approx(8.0, abs=0.05) and q[2] == pytest.approx(8.0, abs=0.05)
     assert measure.q_factor(z_mid)[0] == pytest.approx(9.57, abs=0.05)
+
+
+# ---------------------------------------------------------------- group delay
+
+TAU = 100e-12
+
+
+def test_group_delay_of_a_pure_delay():
+    """exp(-j w 100 ps) on the s2p bench's band grid: 100 ps at every point (a factor 2 or a swapped
+    sign would read 200 or -100 ps)."""
+    f = np.linspace(3.1e9, 10.6e9, 76)
+    tau = measure.group_delay(f, 0.8 * np.exp(-2j * np.pi * f * TAU))
+    assert np.all(np.abs(tau - TAU) < 0.1e-12)
+
+
+def test_group_delay_on_an_uneven_grid_and_a_phase_offset():
+    f = np.array([3.1e9, 3.15e9, 3.4e9, 4.0e9, 4.05e9, 5.0e9])  # phase steps up to 0.6 rad
+    tau = measure.group_delay(f, np.exp(1j * (2.5 - 2 * np.pi * f * TAU)))
+    assert np.all(np.abs(tau - TAU) < 0.1e-12)
+
+
+def test_group_delay_follows_a_quadratic_phase():
+    """phase = -w tau0 - w^2 b: tau = tau0 + 2 b w, exact by second-order differences, ends included."""
+    f = np.linspace(3.1e9, 10.6e9, 76)
+    w = 2 * np.pi * f
+    b = 1e-22
+    tau = measure.group_delay(f, np.exp(-1j * (w * TAU + b * w ** 2)))
+    assert np.all(np.abs(tau - (TAU + 2 * b * w)) < 0.1e-12)
+
+
+@pytest.mark.parametrize("case", ["coarse", "unsorted", "zero", "nan", "length", "one"])
+def test_group_delay_garbled_fails(case):
+    f = np.linspace(3.1e9, 10.6e9, 76)
+    s = np.exp(-2j * np.pi * f * TAU)
+    args = {"coarse": (f, np.exp(-2j * np.pi * f * 2.6e-9)),   # 2.6 ns: over 90 degrees a 0.1 GHz step
+            "unsorted": (f[::-1], s[::-1]), "zero": (f, np.where(f > 6e9, 0, s)),
+            "nan": (f, np.where(f > 6e9, np.nan, s)), "length": (f, s[:-1]), "one": (f[:1], s[:1])}[case]
+    with pytest.raises(MeasureError):
+        measure.group_delay(*args)
