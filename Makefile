@@ -62,7 +62,7 @@ s2p: layout
 	  $(SIGNOFF) sim $(CONFIG) s2p --corner $$c --samples 0 || exit 1; \
 	  cp $(S2P_RUN)/$$c/brivane_$$c.s2p $(S2P_RUN)/$$c/brivane_$$c.json build/s2p/ || exit 1; done
 
-# doc/*.png other than the core's are generated files (make s2p, then make plots), committed for the datasheet.
+# The PNGs in doc/ are generated files (brivane/plots.py from make s2p's files; the core's by layout-png), committed.
 plots: layout-png
 	$(PYTHON) -m brivane.plots build/s2p doc
 

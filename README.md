@@ -36,10 +36,11 @@ includes its blocks' files) and the top level `brivane` (ladder, the inductors L
 outside the core, and the replica's source resistor). The core is drawn by `layout/core.py` from the
 kit's PCells (`doc/core-layout.png`). Benches in `benches/` (plain ngspice decks: tran, op, swing,
 igate) and `brivane/` (Python: the production trim `trim.py`, measurements `measure.py`, the
-libngspice session, the rf, p1db and noise command benches, and the ladder synthesis
-`ladder_synth.py`). The typical corner in detail: `doc/typical.md`; design failures, attempts and
-open budgets: `doc/design-notes.md`; the review table (every finding, its run and figure, and the
-crossings): `doc/design_review.rst`.
+libngspice session, the rf, p1db, noise and s2p command benches, the Touchstone writer
+`touchstone.py`, the datasheet's plots `plots.py`, and the ladder synthesis `ladder_synth.py`).
+The typical corner in detail: `doc/typical.md`; design failures, attempts and open budgets:
+`doc/design-notes.md`; the review table (every finding, its run and figure, and the crossings):
+`doc/design_review.rst`.
 
 ## Results
 
@@ -93,6 +94,16 @@ them (C_X, C(OD), the straps' electromigration check) are in `doc/design_review.
 - `make review` runs the design-review benches (op, swing, igate, noise) at every corner on the
   schematic, into `build/review/`.
 - `make crossings` runs the crossings configuration alone.
+- `make s2p` runs the s2p bench (`brivane/s2pbench.py`) at the five corners, one after another, on
+  the extracted core in the schematic top level: trim at 1.2 V, 27 C, then at the corner the
+  S-parameters 0.1 to 30 GHz, NF, group delay and compression at 6 GHz at the held code. It copies
+  `brivane_<corner>.s2p` (Touchstone v1, `# Hz S RI R 50`, reference planes at the pads with 50 fF
+  each) and `brivane_<corner>.json` (NF(f), the trim table, the compression sweep, the group delay)
+  into `build/s2p/` (never committed).
+- `make plots` draws the datasheet's plots from `build/s2p/` into `doc/` (`brivane/plots.py`:
+  `s11.png`, `s21.png`, `s22.png`, `nf.png`, `trim.png`, `compression.png`, `group-delay.png`) and
+  runs `make layout-png`. The PNGs are generated files, committed; it fails if `build/s2p/` is
+  missing or a file is garbled.
 - `python3 -m brivane.ladder_synth --ls 0.55 --core build/extracted/core.spice tt ss_hot ss_drop
   ss_cold ff_cold` re-centres the input ladder on the extracted core (after `make layout` and
   `signoff extract signoff/core.toml core`).
