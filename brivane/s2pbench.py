@@ -26,7 +26,7 @@ Prints `name = number`: held_code, s21_6g_db, s11_max_db, s21_min_db, s22_max_db
 and gd_spread_ps (mean and max - min of the group delay, 3.1 to 10.6 GHz), gain_ss_held_db and
 ip1db_held_dbm (a sweep that never compresses prints its top input as a lower bound and says so).
 No row judges them (like the noise bench). Any simulation or measurement failure exits non-zero
-(status 2) and writes no file.
+(status 2) and writes no .s2p or JSON file (the deck s2p.sp and the log s2p.log stay).
 
 The source line says what SIGNOFF_NETLIST held: the core as Magic extracted it (the sign-off
 configuration's `layout` key) or its schematic (`signoff sim --schematic`). For the project's tests

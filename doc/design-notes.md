@@ -521,6 +521,40 @@ tilt most (-2.9 dB).
   2.5 nH for the P1dB at the held code. Three attempts: the aim stays missed with 0.45 dB on
   the row's limit.
 
+## Datasheet data: the s2p bench and the plots (extracted)
+
+Run: `make s2p` (the s2p bench, `signoff sim signoff/brivane.toml s2p --corner C --samples 0`, the
+five corners one after another, about 6 min each on the extracted core), then `make plots`. The
+trim, S-parameters, NF and held-code P1dB agree with the rf and p1db benches of the CI run to the
+digits printed in the table above. Figures at the held code, the corner's VDD and temperature;
+worst over 3.1 to 10.6 GHz (S22, S12: the largest |S|), group delay mean and max - min:
+
+| corner | code | S21(6) | S22 worst | S12 worst | GD mean / spread | P1dB held |
+|---|---|---|---|---|---|---|
+| tt | 7 | 10.21 | -3.62 | -37.27 | 134 / 104 ps | -18.18 |
+| ss_hot | 8 | 8.15 | -3.52 | -37.08 | 137 / 112 ps | -16.90 |
+| ss_drop | 7 | 8.34 | -3.11 | -36.92 | 138 / 130 ps | -17.35 |
+| ss_cold | 7 | 9.47 | -3.35 | -37.35 | 135 / 94 ps | -19.05 |
+| ff_cold | 5 | 10.59 | -3.63 | -37.35 | 133 / 99 ps | -19.57 |
+
+dB, dBm. What the curves show beyond the rows (none of these has a row):
+- S22 is worst at 10.0 to 10.3 GHz, -3.1 dB at ss_drop: the output stage matches 50 ohm near 5 GHz
+  only (-11 to -15 dB there). A receiver after this macro sees a reflective source at the top of the
+  band.
+- The spot NF passes 6 dB above about 10.1 GHz at ss_hot and ss_drop (6.41 and 6.46 dB at 10.6 GHz);
+  the row judges the band mean (5.12 dB worst).
+- The group delay is 102 to 231 ps, highest at the band edges (the ladder's and the load's edges),
+  least near 7.7 GHz: 94 to 130 ps of spread for an impulse through the whole band.
+- ss_drop and ss_cold load the same model sections, so their trim tables at 1.2 V, 27 C are the same
+  (0 dB apart) and share a curve in doc/trim.png.
+
+Failure met:
+1. **The group delay's end points read high** (first tt run: 209 ps at 3.1 GHz, a kink in the plot
+   against the curve's trend). Cause: numpy's gradient took first-order one-sided differences at
+   the sweep's ends. Fix: second-order one-sided ends (measure.group_delay), exact for a quadratic
+   phase (tests/test_measure.py); tt's spread moved from 99.9 to 103.6 ps. The corners were then
+   all run again with the same code.
+
 # First cut
 
 ## The whole amplifier at typical
