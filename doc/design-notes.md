@@ -543,8 +543,8 @@ dB, dBm. What the curves show beyond the rows (none of these has a row):
   band.
 - The spot NF passes 6 dB above about 10.1 GHz at ss_hot and ss_drop (6.41 and 6.46 dB at 10.6 GHz);
   the row judges the band mean (5.12 dB worst).
-- The group delay is 102 to 231 ps, highest at the band edges (the ladder's and the load's edges),
-  least near 7.7 GHz: 94 to 130 ps of spread for an impulse through the whole band.
+- The group delay is 102 to 232 ps, highest at the band edges (the ladder's and the load's edges),
+  least at 7.6 to 7.9 GHz: 94 to 130 ps of spread for an impulse through the whole band.
 - ss_drop and ss_cold load the same model sections, so their trim tables at 1.2 V, 27 C are the same
   (0 dB apart) and share a curve in doc/trim.png.
 
