@@ -1,6 +1,6 @@
 """The rf bench of Brivane: trim, S-parameters, stability and noise in one ngspice session.
 
-Run by signoff as `python3 -m brivane.rfbench` from the project root (command bench, cell brivane),
+Run by signoff as `python3 -m brivane.rfbench` from the project root (command bench; its cells are ind_q8, ladder and core),
 with SIGNOFF_HEADER (models, .option seed, .temp, .param vdd), SIGNOFF_NETLIST (the leaf cells),
 SIGNOFF_VDD, SIGNOFF_TEMP (the measurement point) and SIGNOFF_DIR (where the deck and log go).
 
@@ -42,8 +42,8 @@ from brivane.ngsession import NgspiceError, Session
 from brivane.trim import TrimError
 
 BAND = (3.1e9, 10.6e9)
-BAND_EDGE_LOW = (2.9e9, 3.5e9)
-TABLE_GHZ = (3.1, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 10.6)  # the band table printed as text  # design review R4: the ladder's low edge with the VB1 decap
+BAND_EDGE_LOW = (2.9e9, 3.5e9)  # design review R4: the ladder's low edge with the VB1 decap
+TABLE_GHZ = (3.1, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0, 10.0, 10.6)  # the band table printed as text
 # M1's current is the DC current of Ls (series and shunt resistor of its ind_q8, outside the core), and
 # the replica's current that of its source resistor at the top level (XRSR, beside Ls): probes outside
 # the core, so that they read the same on the schematic and on the extracted core, whose devices are
