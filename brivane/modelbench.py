@@ -39,9 +39,8 @@ from brivane.trim import TrimError
 
 OSDI = Path("build/model/brivane.osdi")
 CARD_NAME = "brivane_fit"
-# Core compression: the small-signal level, then a bracket from -23 dBm (every corner's held-code
-# P1dB lies above -20 dBm in CI, so -23 dBm is compressed by well under 1 dB) in 3 dB steps.
-CORE_LEVELS = (-40, -23, -20, -17, -14, -11, -8, -5)
+# Core compression: the p1db bench's levels (the small-signal level, then a bracket from -23 dBm).
+CORE_LEVELS = p1dbbench.PIN_DBM
 # Model compression: the model is cheap, so 1 dB steps.
 MODEL_LEVELS = (-40, *range(-30, 1))
 
@@ -63,9 +62,7 @@ def model_deck(card_text, vdd):
 def compression(bench, code, vdd, temp, levels):
     """(small-signal gain dB, input P1dB dBm) from a tone sweep; a sweep that never compresses fails."""
     pin, pout = p1dbbench.sweep(bench, code, vdd, temp, levels=levels)
-    if len(pin) > 1 and (pout[0] - pin[0]) - (pout[1] - pin[1]) >= 1.0:
-        # the bracket's first point is already compressed by 1 dB: nothing to interpolate from below
-        raise MeasureError(f"already compressed by 1 dB at {pin[1]} dBm: the bracket starts too high")
+    p1dbbench.check_bracket(pin, pout)
     return pout[0] - pin[0], measure.p1db(pin, pout, small_signal_points=1), list(zip(pin, pout))
 
 

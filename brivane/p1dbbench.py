@@ -8,9 +8,10 @@ fixture (brivane.rfbench.FIXTURE), so that one mismatch sample holds throughout:
   (b) at the corner's VDD and temperature, for mid-code 8 (the row) and for the held code: a 6 GHz
       tone from the fixture's EMF behind a noiseless 50 ohm (peak EMF sqrt(8 P 50) for an available
       power P), RFOUT into a noiseless 50 ohm, both pads 50 fF; input powers -40 dBm (the
-      small-signal gain) and a bracket of -26 to -5 dBm in 3 dB steps around the -20 dBm limit,
+      small-signal gain) and a bracket of -23 to -5 dBm in 3 dB steps around the -20 dBm limit,
       which stops at the first point compressed by 1 dB or more (the point before it and that
-      point give the interpolated P1dB). Each point: 3 ns to settle (the coupling capacitors' time
+      point give the interpolated P1dB; a bracket whose first point is already compressed by
+      1 dB fails rather than interpolate from -40 dBm). Each point: 3 ns to settle (the coupling capacitors' time
       constants are under 1 ns; 8 ns of settling gave the same P1dB within 0.01 dB at tt, schematic),
       then the fundamental at RFOUT over 12 whole cycles (3 to 5 ns).
 Prints ip1db_dbm (mid-code: the row p1db), ip1db_held_dbm, held_code, gain_ss_db and
@@ -33,7 +34,7 @@ from brivane.trim import TrimError
 
 F_TONE = 6e9
 MID_CODE = 8
-PIN_DBM = (-40, -26, -23, -20, -17, -14, -11, -8, -5)
+PIN_DBM = (-40, -23, -20, -17, -14, -11, -8, -5)
 TRAN = "tran 1p 5n 0 5p"
 WINDOW = (3e-9, 5e-9)  # 12 whole cycles of 6 GHz after 3 ns of settling
 
@@ -66,8 +67,16 @@ def sweep(bench, code, vdd, temp, levels=PIN_DBM, tran=TRAN, window=WINDOW):
     return pin, pout
 
 
+def check_bracket(pin, pout):
+    """Fail when the bracket's first point (after the small-signal one) is already compressed by 1 dB:
+    the interpolation would then run from the small-signal level and misplace P1dB."""
+    if len(pin) > 1 and (pout[0] - pin[0]) - (pout[1] - pin[1]) >= 1.0:
+        raise MeasureError(f"already compressed by 1 dB at {pin[1]} dBm: the bracket starts too high")
+
+
 def compression(pin, pout):
     """(ip1db, lower_bound?) from a sweep."""
+    check_bracket(pin, pout)
     try:
         return measure.p1db(pin, pout, small_signal_points=1), False
     except MeasureError as error:

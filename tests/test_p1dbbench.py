@@ -71,3 +71,11 @@ def test_failing_simulation_exits_nonzero(tmp_path):
 def test_missing_netlist_exits_nonzero(tmp_path):
     done = run(tmp_path, netlist=tmp_path / "absent.spice")
     assert done.returncode != 0 and "p1db bench failed" in done.stderr
+
+
+def test_a_bracket_that_starts_compressed_fails():
+    # small-signal gain 10 dB; -23 dBm already 1.5 dB down: no point below P1dB to interpolate from
+    with pytest.raises(MeasureError, match="bracket starts too high"):
+        p1dbbench.compression([-40, -23, -20], [-30, -14.5, -12.0])
+    # 0.5 dB down at -23 dBm and 1.5 dB at -20 dBm: P1dB halfway, -21.5 dBm
+    assert p1dbbench.compression([-40, -23, -20], [-30, -13.5, -11.5]) == (pytest.approx(-21.5), False)
