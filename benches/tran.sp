@@ -29,15 +29,19 @@ Vt1   n1 0  SIN(0 {amp} 6e9 1000n)
 Vt2   n2 n1 SIN(0 {-amp} 6e9 1004n)
 Vst   n3 n2 PULSE(0 2m 1010n 20p 20p 1 2)
 Rsrc  n3 RFIN 50
-* Time steps: at most 500 ps through the quiet start-up, where no RF is measured; two isolated
+* Time steps: at most 500 ps through the quiet start-up, where no RF is measured; three isolated
 * pulse trains (into their own 1 kOhm, connected to nothing else), whose edges are breakpoints,
-* force a step every 2.5 ps over the tone (1000 - 1004 ns) and every 5 ps over the step's 20 ns.
+* force a step every 2.5 ps over the tone (1000 - 1004 ns), every 5 ps over the step's first 2 ns
+* and every 10 ps over 1012 - 1030 ns (extracted core at tt: the same ring_db within 1e-4 dB as with
+* 5 ps throughout, in 4 min against 6).
 * At tt, schematic: gain 7.926 dB in 13 s, against 7.926 dB in 40 s with 2.5 ps over 1000-1040 ns;
 * 8.288 dB with no forced steps at 20 ps, so the forced steps carry the accuracy.
 Vbrk1 brk1 0 PULSE(0 1m 1000n 2.5p 2.5p 2.5p 10p 400)
 Rbrk1 brk1 0 1k
-Vbrk2 brk2 0 PULSE(0 1m 1010n 5p 5p 5p 20p 1000)
+Vbrk2 brk2 0 PULSE(0 1m 1010n 5p 5p 5p 20p 100)
 Rbrk2 brk2 0 1k
+Vbrk3 brk3 0 PULSE(0 1m 1012n 10p 10p 10p 40p 450)
+Rbrk3 brk3 0 1k
 Cpad_in  RFIN 0 50f
 Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
 Cpad_out RFOUT 0 50f
