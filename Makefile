@@ -9,12 +9,15 @@
 #                   schematic; printed and kept in build/review/ (doc/design_review.rst quotes them)
 #   make crossings  the crossings of process, supply, temperature and passives beyond the five
 #                   corners (signoff/crossings.toml); kept in build/crossings/
+#   make records    the long records with the behavioural model, each beside one point of the extracted
+#                   core (brivane/records.py, outside CI): every corner, two at a time, into
+#                   build/records/; then doc/records.md (generated) from that run
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
 
-.PHONY: all tt test model layout layout-png check signoff review crossings clean
+.PHONY: all tt test model layout layout-png check signoff review crossings records clean
 
 all: tt
 
@@ -56,6 +59,20 @@ review:
 crossings: layout model
 	@mkdir -p build/crossings
 	$(SIGNOFF) run signoff/crossings.toml 2>&1 | tee build/crossings/run.txt
+
+# Two corners at a time (the machine's cores are shared); each corner in its own --out folder, since two
+# signoff sim runs with one folder clash. A corner's output, summary and wall time land in build/records/;
+# doc/records.md is written only when every corner ran.
+RECORDS_CORNERS ?= $(CORNERS)
+records: layout model
+	@mkdir -p build/records
+	@printf '%s\n' $(RECORDS_CORNERS) | xargs -P 2 -I{} sh -c '\
+	  start=$$(date +%s); \
+	  $(SIGNOFF) sim $(CONFIG) records --corner {} --samples 0 --out build/records/{} > build/records/{}.txt 2>&1; \
+	  status=$$?; echo $$(( $$(date +%s) - start )) > build/records/{}.seconds; \
+	  cp build/records/{}/spec/records/{}/records_{}.md build/records/ 2>/dev/null || status=1; \
+	  echo "records {}: exit $$status, $$(cat build/records/{}.seconds) s wall"; exit $$status'
+	$(PYTHON) -m brivane.records --collect build/records doc/records.md $(RECORDS_CORNERS)
 
 clean:
 	rm -rf build .pytest_cache

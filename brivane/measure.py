@@ -228,3 +228,173 @@ def fundamental(time, values, f0, start, stop):
     c = np.trapezoid(vw * np.cos(phase), tw) * 2 / width
     s = np.trapezoid(vw * np.sin(phase), tw) * 2 / width
     return float(math.hypot(c, s))
+
+
+# ---------------------------------------------------------------- two-tone, pulse and delay records
+# Used by the records bench (brivane/records.py) on the behavioural model and the extracted core.
+
+def uniform(time, values, start, stop, step, max_gap):
+    """The record resampled at start + k*step, k = 0 .. N-1, N*step = stop - start (the window
+    [start, stop) with its end left out, so that a tone of whole cycles in it is periodic on the grid).
+    Each grid value is the cubic through the four simulator points around it (two on each side),
+    whose error falls as the fourth power of the simulator's step: 2e-6 of a 6 GHz tone's amplitude
+    at 2.5 ps, where a straight line would leave 1e-3 and spread a strong tone into its neighbours'
+    bins. Fails on a garbled record, a window outside it, a step that does not divide the window, or a
+    simulator step above max_gap inside the window."""
+    t = _real_array(time, "time")
+    v = _real_array(values, "values")
+    if t.size != v.size:
+        raise MeasureError(f"{t.size} time points but {v.size} values")
+    if t.size < 4:
+        raise MeasureError("a record needs at least 4 points")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    if not (step > 0 and stop > start and max_gap > 0):
+        raise MeasureError(f"bad window {start!r}..{stop!r}, step {step!r} or largest gap {max_gap!r}")
+    count = (stop - start) / step
+    if abs(count - round(count)) > 1e-6 or round(count) < 8:
+        raise MeasureError(f"the step {step:g} s does not divide the window {start:g}..{stop:g} s into whole steps")
+    count = int(round(count))
+    if start < t[0] - 1e-6 * step or stop > t[-1] + 1e-6 * step:
+        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the record {t[0]:g}..{t[-1]:g} s")
+    first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
+    last = min(int(np.searchsorted(t, stop, side="left")), t.size - 1)
+    gap = float(np.max(np.diff(t[first:last + 1])))
+    if gap > max_gap * (1 + 1e-6):
+        raise MeasureError(f"a simulator step of {gap:g} s inside the window, above {max_gap:g} s: the record is too sparse")
+    grid = start + step * np.arange(count)
+    base = np.clip(np.searchsorted(t, grid, side="right") - 2, 0, t.size - 4)
+    nodes = t[base[:, None] + np.arange(4)]
+    known = v[base[:, None] + np.arange(4)]
+    out = np.zeros(count)
+    for k in range(4):
+        weight = np.ones(count)
+        for m in range(4):
+            if m != k:
+                weight *= (grid - nodes[:, m]) / (nodes[:, k] - nodes[:, m])
+        out += weight * known[:, k]
+    return grid, out
+
+
+def tones(time, values, freqs, start, stop, step, max_gap):
+    """Peak amplitudes of the components at `freqs` over [start, stop), by the discrete Fourier sum of
+    the record resampled on the uniform grid of `step` (uniform(), simulator steps up to max_gap).
+    Every frequency must hold whole cycles in the window and lie below a quarter of the grid's rate:
+    the tones are then orthogonal on the grid, so a strong tone leaks nothing into a weak one 60 dB
+    below it (an intermodulation product) beyond the interpolation's own error."""
+    grid, v = uniform(time, values, start, stop, step, max_gap)
+    width = stop - start
+    out = []
+    for f0 in np.atleast_1d(np.asarray(freqs, dtype=float)):
+        cycles = f0 * width
+        if not (f0 > 0 and abs(cycles - round(cycles)) <= 1e-6 and round(cycles) >= 1):
+            raise MeasureError(f"{f0:g} Hz holds {cycles:g} cycles in the {width:g} s window, not a whole number")
+        if f0 * step > 0.25:
+            raise MeasureError(f"{f0:g} Hz is above a quarter of the grid's rate (step {step:g} s)")
+        out.append(2 * abs(np.sum(v * np.exp(-2j * np.pi * f0 * (grid - start)))) / grid.size)
+    return np.array(out)
+
+
+def iip3(pin_dbm, pfund_dbm, pim3_dbm, fund_slope_tol=0.1, im3_slope_tol=0.3):
+    """Input IP3 (dBm) of one sideband from a two-tone sweep at levels where the IM3 product rises 3:1.
+
+    pin_dbm: available power per tone; pfund_dbm: the output tone next to the product; pim3_dbm: the
+    product (2f1-f2 beside f1, or 2f2-f1 beside f2). The slopes of both lines are fitted by least
+    squares and must be 1 and 3 within the tolerances, or the sweep is not in the low-level region and
+    the extraction fails. With the slopes held at 1 and 3, the least-squares intercepts give
+    IIP3 = mean over the points of Pin + (Pfund - Pim3)/2: per_point lists those values, spread_db
+    their range (level-independence). Returns {"iip3_dbm", "oip3_dbm", "gain_db", "fund_slope",
+    "im3_slope", "per_point", "spread_db"}."""
+    pin = _real_array(pin_dbm, "Pin")
+    fund = _real_array(pfund_dbm, "Pout of the tone")
+    im3 = _real_array(pim3_dbm, "Pout of the IM3 product")
+    if not pin.size == fund.size == im3.size:
+        raise MeasureError(f"{pin.size} input powers, {fund.size} tone and {im3.size} product powers")
+    if pin.size < 3:
+        raise MeasureError(f"IIP3 needs at least 3 levels, got {pin.size}")
+    if np.any(np.diff(pin) <= 0):
+        raise MeasureError("IIP3: input powers must rise strictly")
+    fund_slope = float(np.polyfit(pin, fund, 1)[0])
+    im3_slope = float(np.polyfit(pin, im3, 1)[0])
+    if abs(fund_slope - 1) > fund_slope_tol or abs(im3_slope - 3) > im3_slope_tol:
+        raise MeasureError(f"IIP3: slopes {fund_slope:.3f} (tone) and {im3_slope:.3f} (IM3), not 1 and 3: "
+                           "the sweep is not in the low-level region")
+    per_point = pin + (fund - im3) / 2
+    value = float(np.mean(per_point))
+    gain = float(np.mean(fund - pin))
+    return {"iip3_dbm": value, "oip3_dbm": value + gain, "gain_db": gain, "fund_slope": fund_slope,
+            "im3_slope": im3_slope, "per_point": [float(x) for x in per_point],
+            "spread_db": float(np.max(per_point) - np.min(per_point))}
+
+
+def iip3_two_tone(pin_dbm, pf1_dbm, pf2_dbm, plow_dbm, phigh_dbm, **tolerances):
+    """Both sidebands of a two-tone sweep (tones f1 < f2; products 2f1-f2 below f1 and 2f2-f1 above
+    f2): {"low": iip3() of f1 with 2f1-f2, "high": iip3() of f2 with 2f2-f1, "iip3_dbm": the lower
+    (worse) of the two}."""
+    low = iip3(pin_dbm, pf1_dbm, plow_dbm, **tolerances)
+    high = iip3(pin_dbm, pf2_dbm, phigh_dbm, **tolerances)
+    return {"low": low, "high": high, "iip3_dbm": min(low["iip3_dbm"], high["iip3_dbm"])}
+
+
+def group_delay(freq, s21):
+    """Group delay -d(arg S21)/d(omega) (s) at each sweep point: the phase unwrapped along the sweep,
+    central differences inside, one-sided at the ends. A phase step of more than pi/2 between
+    neighbouring points makes the unwrapping ambiguous and fails, as do a garbled sweep and a zero."""
+    f = _real_array(freq, "frequency")
+    s = _complex_array(np.atleast_1d(s21), "S21")
+    if f.size != s.size:
+        raise MeasureError(f"{f.size} frequencies but {s.size} values")
+    if f.size < 3:
+        raise MeasureError("group delay needs at least 3 points")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("group delay: frequencies must be positive and rise strictly")
+    if np.any(np.abs(s) == 0):
+        raise MeasureError("group delay: S21 is zero (no phase)")
+    step = np.angle(s[1:] / s[:-1])
+    if np.any(np.abs(step) > np.pi / 2):
+        raise MeasureError("group delay: a phase step above pi/2 between sweep points: sample the sweep finer")
+    phase = np.concatenate([[np.angle(s[0])], np.angle(s[0]) + np.cumsum(step)])
+    return -np.gradient(phase, 2 * np.pi * f)
+
+
+def fidelity(time, values, template, half_width, centres, period, step, max_gap):
+    """Fidelity factor and delay of each pulse of a train against its source pulse.
+
+    template(t) is the source pulse around its centre, zero beyond +-half_width; centres are the
+    source pulses' centres, `period` apart or more. Pulse n's slot is [c_n - half_width,
+    c_n - half_width + period): the output there, resampled at `step` (uniform(), simulator steps up
+    to max_gap), is pulse n's output with its whole energy. F_n = max over tau of sum x(t) y(t + tau) / sqrt(sum x^2 sum y^2), tau from
+    0 to period - 2 half_width, signed (an inverted pulse does not read as a faithful one); the delay
+    is tau at that peak, refined by a parabola through the three samples around it. A peak at either
+    end of the lag range fails (the pulse left its slot), as do a silent slot and a garbled record.
+    Returns (fidelities, delays) as arrays, one entry per pulse."""
+    centres = _real_array(np.atleast_1d(centres), "pulse centres")
+    if not (half_width > 0 and period > 2 * half_width and step > 0):
+        raise MeasureError(f"bad pulse geometry: half width {half_width!r}, period {period!r}, step {step!r}")
+    if np.any(np.diff(centres) < period * (1 - 1e-9)):
+        raise MeasureError("pulse centres must rise by at least one period")
+    span = int(round(2 * half_width / step))
+    width = int(round(period / step))
+    if span < 8 or abs(period / step - width) > 1e-6:
+        raise MeasureError("the step must divide the period and resolve the pulse")
+    x = np.asarray(template(step * np.arange(span + 1) - half_width), dtype=float)
+    if x.shape != (span + 1,) or not np.all(np.isfinite(x)) or not np.any(x):
+        raise MeasureError("the template gives no finite, non-zero pulse")
+    ex = float(np.sum(x * x))
+    fid, delay = [], []
+    for c in centres:
+        start = c - half_width
+        _, y = uniform(time, values, start, start + width * step, step, max_gap)
+        ey = float(np.sum(y * y))
+        if not ey > 0:
+            raise MeasureError(f"the slot of the pulse at {c:g} s is silent")
+        r = np.correlate(y, x, mode="valid") / math.sqrt(ex * ey)   # r[k] = sum x[i] y[i + k]
+        k = int(np.argmax(r))
+        if k == 0 or k == r.size - 1:
+            raise MeasureError(f"the pulse at {c:g} s peaks at the edge of its lag range: it left its slot")
+        a, b, d = r[k - 1], r[k], r[k + 1]
+        bend = a - 2 * b + d
+        shift = 0.5 * (a - d) / bend if bend < 0 else 0.0
+        fid.append(float(b - 0.25 * (a - d) * shift))
+        delay.append(float((k + shift) * step))
+    return np.array(fid), np.array(delay)

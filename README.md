@@ -93,6 +93,10 @@ them (C_X, C(OD), the straps' electromigration check) are in `doc/design_review.
 - `make review` runs the design-review benches (op, swing, igate, noise) at every corner on the
   schematic, into `build/review/`.
 - `make crossings` runs the crossings configuration alone.
+- `make records` (outside CI) runs the long records with the behavioural model at the five corners,
+  two at a time: IIP3 at 3.5, 6 and 10 GHz, input P1dB across the band, an impulse-radio train of
+  100 pulses (fidelity factor, delay) and the group delay, each beside one point of the extracted core
+  at the same corner and held code (`brivane/records.py`); it writes `doc/records.md`.
 - `python3 -m brivane.ladder_synth --ls 0.55 --core build/extracted/core.spice tt ss_hot ss_drop
   ss_cold ff_cold` re-centres the input ladder on the extracted core (after `make layout` and
   `signoff extract signoff/core.toml core`).

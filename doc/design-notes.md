@@ -521,6 +521,35 @@ tilt most (-2.9 dB).
   2.5 nH for the P1dB at the held code. Three attempts: the aim stays missed with 0.45 dB on
   the row's limit.
 
+## The records bench (brivane/records.py, `make records`)
+
+Failures met while building the long records with the model (dev runs at tt on the extracted core,
+code 7, and on the model fitted there; the committed run is doc/records.md):
+
+1. **The window's first point was missing** from every transient: ngspice keeps the points after
+   `tstart`, not the one at it (record from 3.00025 ns for a window at 3 ns). Fix: each record is
+   saved from two steps before its window.
+2. **A forced step grid cost 1.8 times the run and read the core's IM3 off.** Breakpoints every
+   2.5 ps over the window (benches/tran.sp's way) made ngspice cut the step to a tenth after each
+   one: 3556 points in a 2 ns window, 81 s for a 5 ns run at 10 GHz against 45 s with the step only
+   capped at 2.5 ps (the simulator chose 2.3 ps steps even under a 10 ps cap); the same tone
+   amplitude within 0.001 dB. On the two-tone, the forced grid read the lower product at -39 dBm
+   per tone 2.4 dB under its 3:1 line (-92.8 dBm) where the capped run reads -90.4 dBm, on the line
+   (slope 3.01 to -31 dBm). Fix: steps capped, no breakpoints; every record resampled on a uniform
+   grid by a cubic through the four simulator points around each grid point (measure.uniform: its
+   error falls as the step's fourth power, where a straight line spreads a strong tone 60 dB down).
+3. **The core's IM3 has a floor near -90 dBm** (the Newton tolerances: at -39 dBm per tone the
+   product is 7 uV against reltol 1e-4 of an 11 mV output). An `option reltol=1e-5 vntol=1e-8` sent
+   after loading gave the same figures to the last digit: the setting did not take (most likely the deck,
+   with its own .option line, is parsed anew at each alterparam and reset), so the core's two-tone levels start at -39 dBm per tone, where the
+   products lie 30 dB above the floor; the model has no such floor (3:1 down to -119 dBm).
+4. **Gear's own error read the fidelity low**: the model's 12-pulse train against the same model's
+   equations (Fourier series of its S21) read 0.91933 against 0.91983 at a 2 ps cap; 0.91973 at
+   1 ps, 0.91983 at 0.5 ps. Fix: pulses at a 1 ps cap on the core and the model (1e-4).
+5. **A slip in the summary's figure names lost a 19 min run at tt, and the bench exited 1, not 2**:
+   the summary was first exercised by the real run. Fix: a test builds the figures and the summary
+   from synthetic results of the runs' shapes; the bench catches every exception and exits 2.
+
 # First cut
 
 ## The whole amplifier at typical
