@@ -202,10 +202,17 @@ def iip3_record(recorder, f1, levels):
 
 
 def group_delay_figures(freq, s21):
-    """(mean, peak-to-peak, delays in the band) of the group delay over 3.1-10.6 GHz (s)."""
-    delay = measure.group_delay(freq, s21)
-    inside = measure.window(freq, delay, *BAND)
-    return float(np.mean(inside)), float(np.max(inside) - np.min(inside)), delay
+    """(mean, peak-to-peak, band frequencies, delays there) of the group delay over 3.1-10.6 GHz (s).
+    Only the band and one sweep point beyond each edge (the central differences' neighbours) are
+    read: outside the band the phase may turn faster than the sweep resolves (near the AC coupling's
+    zero, or past 20 GHz), which says nothing of the band."""
+    f = np.asarray(freq, dtype=float)
+    inside = np.flatnonzero((f >= BAND[0] * (1 - 1e-9)) & (f <= BAND[1] * (1 + 1e-9)))
+    if inside.size < 3:
+        raise RecordsError("fewer than 3 sweep points in the band")
+    lo, hi = max(inside[0] - 1, 0), min(inside[-1] + 1, f.size - 1)
+    delay = measure.group_delay(f[lo:hi + 1], np.asarray(s21)[lo:hi + 1])[inside - lo]
+    return float(np.mean(delay)), float(np.max(delay) - np.min(delay)), f[inside], delay
 
 
 def ghz(value):
@@ -291,11 +298,11 @@ def figures(core, model, params):
     out[f"pulse_delay_p{PULSES_CORE}_ps_model"] = float(delay[last]) * 1e12
     out[f"pulse_delay_p{PULSES_CORE}_ps_core"] = float(core["delay"][-1]) * 1e12
     out["pulse_delay_err_ps"] = out[f"pulse_delay_p{PULSES_CORE}_ps_model"] - out[f"pulse_delay_p{PULSES_CORE}_ps_core"]
-    gm, gpp, gd_m = group_delay_figures(model["freq"], m21)
-    gc, gcpp, gd_c = group_delay_figures(core["freq"], c21)
+    gm, gpp, _, gd_m = group_delay_figures(model["freq"], m21)
+    gc, gcpp, _, gd_c = group_delay_figures(core["freq"], c21)
     out["gd_mean_ps_model"], out["gd_pp_ps_model"] = gm * 1e12, gpp * 1e12
     out["gd_mean_ps_core"], out["gd_pp_ps_core"] = gc * 1e12, gcpp * 1e12
-    out["gd_err_ps"] = measure.band_max(core["freq"], np.abs(gd_m - gd_c), *BAND) * 1e12
+    out["gd_err_ps"] = float(np.max(np.abs(gd_m - gd_c))) * 1e12
     out["vsat_v"] = params["vsat"]
     return out
 

@@ -170,11 +170,24 @@ def test_group_delay_of_a_first_order_low_pass():
     w = 2 * np.pi * F
     got = measure.group_delay(F, 1 / (1 + 1j * w * tau))
     assert np.allclose(got[1:-1], tau / (1 + (w[1:-1] * tau) ** 2), rtol=1e-3)
-    mean, pp, _ = records.group_delay_figures(F, 1 / (1 + 1j * w * tau))
+    mean, pp, _, _ = records.group_delay_figures(F, 1 / (1 + 1j * w * tau))
     band = (F >= 3.1e9 - 1) & (F <= 10.6e9 + 1)
     exact = tau / (1 + (w[band] * tau) ** 2)
     assert mean == pytest.approx(exact.mean(), rel=1e-3)
     assert pp == pytest.approx(exact.max() - exact.min(), rel=1e-2)
+
+
+def test_band_group_delay_ignores_a_fast_phase_outside_the_band():
+    """A 3 ns delay term above 20 GHz turns the phase by more than pi/2 a point there (as at ff_cold,
+    where the whole-sweep group delay failed): the band's figures read the 250 ps delay alone; the
+    same turn inside the band still fails."""
+    fast = np.where(F > 20e9, np.exp(-2j * np.pi * (F - 20e9) * 3e-9), 1.0)
+    mean, pp, band, delay = records.group_delay_figures(F, np.exp(-2j * np.pi * F * 250e-12) * fast)
+    assert mean == pytest.approx(250e-12, rel=1e-9) and pp == pytest.approx(0.0, abs=1e-15)
+    assert band[0] == pytest.approx(3.1e9) and band[-1] == pytest.approx(10.6e9) and band.size == 76
+    inband = np.where(F > 8e9, np.exp(-2j * np.pi * (F - 8e9) * 3e-9), 1.0)
+    with pytest.raises(MeasureError):
+        records.group_delay_figures(F, inband)
 
 
 @pytest.mark.parametrize("case", ["coarse", "zero", "unsorted", "length", "nan", "short"])
@@ -411,8 +424,8 @@ def test_model_records_follow_the_model_equations(known, tmp_path):
     want_fid, want_delay = predicted_fidelity(s21)
     assert fid[-1] == pytest.approx(want_fid[0], abs=2e-4)
     assert delay[-1] == pytest.approx(want_delay[0], abs=0.3e-12)
-    mean, pp, _ = records.group_delay_figures(freq, s["S_2_1"])
-    want_mean, want_pp, _ = records.group_delay_figures(freq, s21(freq))
+    mean, pp, _, _ = records.group_delay_figures(freq, s["S_2_1"])
+    want_mean, want_pp, _, _ = records.group_delay_figures(freq, s21(freq))
     assert mean == pytest.approx(want_mean, abs=0.2e-12) and pp == pytest.approx(want_pp, abs=0.5e-12)
 
 

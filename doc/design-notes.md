@@ -549,6 +549,10 @@ code 7, and on the model fitted there; the committed run is doc/records.md):
 5. **A slip in the summary's figure names lost a 19 min run at tt, and the bench exited 1, not 2**:
    the summary was first exercised by the real run. Fix: a test builds the figures and the summary
    from synthetic results of the runs' shapes; the bench catches every exception and exits 2.
+6. **The first `make records` failed at ff_cold** after 15 min: the group delay was taken over the
+   whole 0.1-30 GHz sweep, and the model fitted at ff_cold turns its S21 phase by 2.7 rad between
+   0.4 and 0.5 GHz (a zero there, S21 -41 dB, below the fit's 1-18 GHz span). Fix: the group delay
+   reads the band and one point beyond each edge only; a turn that fast inside the band still fails.
 
 # First cut
 
