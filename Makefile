@@ -12,12 +12,15 @@
 #   make s2p        the s2p bench at the five corners on the extracted core: Touchstone and JSON
 #                   files in build/s2p/ (never committed)
 #   make plots      the datasheet's plots in doc/ from build/s2p/ (brivane/plots.py), and layout-png
+#   make records    the long records with the behavioural model, each beside one point of the extracted
+#                   core (brivane/records.py, outside CI): every corner, two at a time, into
+#                   build/records/; then doc/records.md (generated) from that run
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
 
-.PHONY: all tt test model layout layout-png check signoff review crossings s2p plots clean
+.PHONY: all tt test model layout layout-png check signoff review crossings s2p plots records clean
 
 all: tt
 
@@ -72,6 +75,19 @@ s2p: layout
 # The PNGs in doc/ are generated files (brivane/plots.py from make s2p's files; the core's by layout-png), committed.
 plots: layout-png
 	$(PYTHON) -m brivane.plots build/s2p doc
+# Two corners at a time (the machine's cores are shared); each corner in its own --out folder, since two
+# signoff sim runs with one folder clash. A corner's output, summary and wall time land in build/records/;
+# doc/records.md is written only when every corner ran.
+RECORDS_CORNERS ?= $(CORNERS)
+records: layout model
+	@mkdir -p build/records
+	@printf '%s\n' $(RECORDS_CORNERS) | xargs -P 2 -I{} sh -c '\
+	  start=$$(date +%s); \
+	  $(SIGNOFF) sim $(CONFIG) records --corner {} --samples 0 --out build/records/{} > build/records/{}.txt 2>&1; \
+	  status=$$?; echo $$(( $$(date +%s) - start )) > build/records/{}.seconds; \
+	  cp build/records/{}/spec/records/{}/records_{}.md build/records/ 2>/dev/null || status=1; \
+	  echo "records {}: exit $$status, $$(cat build/records/{}.seconds) s wall"; exit $$status'
+	$(PYTHON) -m brivane.records --collect build/records doc/records.md $(RECORDS_CORNERS)
 
 clean:
 	rm -rf build .pytest_cache
