@@ -271,10 +271,15 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
    * - W5
      - the model fault's examples would not be caught
      - high
-     - a slip that a met row sees (the replica's feed a quarter short)
-     - the model's ``[[fault]]``
-     - not built: the model is not built yet
-     - pending (``fault_circuit_b``)
+     - the replica's feed a quarter short is caught by no row here (the trim takes up the gain;
+       NF 5.59 dB at ss_hot, limit 6); planted instead: the feed at half its fingers (M2R's 4
+       copied for XMP5's 8), schematic and layout alike (``tests/faults/replica_feed_half.patch``)
+     - the ``[[fault]]`` aimed at ``spec:nf``; the model bench on a copy with the patch applied
+     - caught by nf: 6.88 dB at ss_hot, 2 corners outside (CI, faults). Moves the model's fit: a0
+       15.94 to 13.77 dB at tt and 13.73 to 11.34 dB at ss_hot, en_white +57 % / +67 %, en_f2
+       +72 % at tt, the model's NF 3.86 to 5.21 dB at tt (model bench, extracted core, fault copy).
+       Quarter short: every row met, I(M1) 4.64 mA at tt (rf and tran, extracted, fault copy)
+     - closed
    * - X1
      - crossing ff, 1.08 V, 105 C (ff_hot_low)
      - medium
@@ -312,7 +317,8 @@ core at every corner, but the benches sat in ``signoff/brivane.toml`` (kind mode
 kept simulating the schematic after the core was drawn; drawing also removed the ``Cw*`` wire
 estimates, so the schematic would have turned more optimistic while DRC and LVS stayed clean.
 Closed: the core is a listed cell with its ``layout`` key, every bench takes it from the
-configuration's cells, and every row runs on its extracted netlist (table above).
+configuration's cells, and every row runs on its extracted netlist (table above); the model bench
+fits the model from block runs of the extracted core at each corner (model_s21 0.014 to 0.029 dB, CI).
 
 Open budgets (no row behind them)
 ---------------------------------

@@ -63,7 +63,43 @@ rsil wcs, MIM bcs). Mismatch: 30 fixed-seed samples of the slow part at 1.2 V, 2
 
 ## Results per corner
 
-RESULTS_TABLE
+At the held code (the production trim's code at 1.2 V, 27 C, then held), the corner's supply and
+temperature, worst over 3.1 to 10.6 GHz unless a frequency is named. "mid" is mid-code 8.
+
+| figure | limit | tt | ss_hot | ss_drop | ss_cold | ff_cold | source (run) |
+|---|---|---|---|---|---|---|---|
+| held code | | 7 | 8 | 7 | 7 | 5 | extracted (CI) |
+| S11, worst in band (dB) | <= -8 | -11.97 | -11.92 | -12.14 | -12.19 | -11.27 | extracted (CI) |
+| S21, least in band (dB) | >= 5 | 8.37 | 6.08 | 5.45 | 8.50 | 9.06 | extracted (CI) |
+| S21 at 6 GHz (dB) | | 10.21 | 8.15 | 8.34 | 9.47 | 10.59 | extracted (CI) |
+| NF, band mean (dB) | <= 6 | 3.87 | 5.12 | 4.99 | 3.47 | 3.09 | extracted (CI) |
+| input P1dB at 6 GHz, mid (dBm) | >= -20 | -17.49 | -16.90 | -16.88 | -18.54 | -17.78 | extracted (CI) |
+| input P1dB at 6 GHz, held code (dBm) | | -18.18 | -16.90 | -17.35 | -19.05 | -19.57 | extracted (CI) |
+| stability mu, least 0.1 to 30 GHz | > 1 | 1.021 | 1.029 | 1.029 | 1.026 | 1.014 | extracted (CI) |
+| tone gain in a power-up transient, mid (dB) | >= 5 (tt: 8.5 to 12.5) | 10.34 | 8.06 | 8.47 | 9.60 | 11.59 | extracted (CI) |
+| start-up (ns) | <= 1000 | 356 | 487 | 601 | 657 | 270 | extracted (CI) |
+| ringing after a step (dB) | <= -40 | -72.4 | -72.6 | -76.1 | -71.6 | -73.6 | extracted (CI) |
+| S22, worst in band (dB) | | -3.62 | -3.52 | -3.11 | -3.35 | -3.63 | extracted (s2p) |
+| reverse isolation S12, worst in band (dB) | | -37.3 | -37.1 | -36.9 | -37.3 | -37.3 | extracted (s2p) |
+| group delay, band mean / max - min (ps) | | 134 / 104 | 137 / 112 | 138 / 130 | 135 / 94 | 133 / 99 | extracted (s2p) |
+| model S21 at 6 GHz - core (dB) | <= 0.5 | MODEL_ERR |  | | | | model (CI) |
+
+Supply power at mid-code, tt, 1.2 V: 14.37 mW (limit 28 mW; tran bench, extracted, CI), of which
+the bench's 50 uA reference is 0.06 mW. Mismatch: 30 of 30 samples of the slow part (1.2 V, 27 C)
+trim to within 0.5 dB of 10 dB (limit 28 of 30; extracted, CI).
+
+Beyond the five corners, the crossings configuration (`signoff/crossings.toml`, CI, extracted)
+holds S11, S21, NF and mu at ff 1.08 V 105 C, ss 1.32 V 105 C, ss with bcs passives and ff with wcs
+passives; its least S21 is 5.61 dB (ff, 1.08 V, 105 C).
+
+Typical band at the held code (tt, code 7, extracted, rf bench in CI):
+
+| f (GHz) | 3.1 | 4.0 | 5.0 | 6.0 | 7.0 | 8.0 | 9.0 | 10.0 | 10.6 |
+|---|---|---|---|---|---|---|---|---|---|
+| S11 (dB) | -12.88 | -13.89 | -12.34 | -11.97 | -12.05 | -12.22 | -12.27 | -12.31 | -12.94 |
+| S21 (dB) | 11.50 | 11.54 | 10.94 | 10.21 | 9.50 | 9.00 | 8.88 | 8.92 | 8.37 |
+| S22 (dB) | -7.73 | -10.24 | -13.66 | -12.49 | -8.63 | -5.97 | -4.36 | -3.64 | -3.68 |
+| NF (dB) | 3.19 | 3.04 | 3.34 | 3.72 | 4.02 | 4.22 | 4.34 | 4.58 | 4.94 |
 
 ## Trim
 
@@ -74,7 +110,18 @@ non-numeric reading, on a flat table and on readings that are not monotonic in c
 code is then held across supply and temperature. The DAC adds 1.0 + 0.5 x code mA to the output
 stage (code 8: 5.0 mA).
 
-TRIM_TABLE
+S21 at 6 GHz against the code at 1.2 V, 27 C, by corner's models (s2p, extracted; ss_drop and ss_cold
+load the same models, so one row):
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | held |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.83 | 4.72 | 6.47 | 7.68 | 8.52 | 9.22 | 9.76 | 10.21 | 10.43 | 10.75 | 11.01 | 11.24 | 11.40 | 11.57 | 11.71 | 11.84 | 7 |
+| ss_hot | 0.95 | 4.03 | 5.84 | 7.08 | 7.95 | 8.64 | 9.18 | 9.62 | 9.85 | 10.15 | 10.40 | 10.62 | 10.77 | 10.92 | 11.05 | 11.17 | 8 |
+| ss_drop, ss_cold | 2.05 | 4.78 | 6.45 | 7.61 | 8.43 | 9.09 | 9.61 | 10.04 | 10.26 | 10.56 | 10.80 | 11.02 | 11.16 | 11.32 | 11.45 | 11.56 | 7 |
+| ff_cold | 2.91 | 5.56 | 7.19 | 8.33 | 9.13 | 9.79 | 10.31 | 10.74 | 10.93 | 11.24 | 11.49 | 11.72 | 11.86 | 12.04 | 12.18 | 12.31 | 5 |
+
+The slow part reaches 11.2 dB at code 15 and the fast part 2.9 dB at code 0, so every part trims
+with margin on both sides of 10 dB; the steps next to the held codes are 0.2 to 0.7 dB.
 
 ![trim table](trim.png)
 
@@ -120,8 +167,28 @@ core (lumped models here; not drawn).
 
 ![drawn core](core-layout.png)
 
-POWER
+Supply power at mid-code (tt, 1.2 V): 14.37 mW (tran bench, extracted, CI). Supply current at
+the held code (rf bench's operating point, extracted, CI): 11.5 mA at tt, 10.8 mA at ss_hot,
+10.5 mA at ss_drop, 9.6 mA at ss_cold, 11.7 mA at ff_cold, the reference's 50 uA included. The
+cascode carries 5.4 to 7.1 mA over the corners (6.4 mA at tt), the output stage 1.0 + 0.5 x code mA
+from the DAC.
 
 ## Unmet, open and not built
 
-UNMET
+Every binding row of the specification is met at every corner on the extracted core, and the
+model's agreement row too; `signoff/pending` is empty (CI). Still open, with no binding row behind
+them:
+- **nf_stretch**, the stretch row of a band-mean NF <= 5 dB: 5.12 dB at ss_hot (it gates nothing).
+- **Output match**: S22 rises to -3.1 to -3.6 dB at 10 to 10.6 GHz (s2p): the output stage matches
+  50 ohm near 5 GHz only. A following stage sees a reflective source at the top of the band.
+- **Spot NF at the band top**: above about 10.1 GHz the NF passes 6 dB at ss_hot and ss_drop (6.41
+  and 6.46 dB at 10.6 GHz, s2p); the row judges the band mean.
+- **S21 >= 6 dB at every corner**, the revision's own aim: 5.45 dB at ss_drop (three attempts in
+  `doc/design-notes.md`); the row's 5 dB is met.
+- **Budgets** of the review with no row (`doc/design_review.rst`): the capacitance at X (116 fF in
+  the schematic plus 88 fF of wiring, against 100 fF) and at OD at code 15 (158 fF plus 173 fF of
+  wiring, against 150 fF), and the electromigration check of the OD and X straps (sized on an
+  assumed 1 mA/um; the kit's current-density table was not read).
+- **Not built here**: the inductors, the ladder and the pads are lumped models (Q 8, 50 fF pads), not
+  drawn; the differential version is a later product. The review benches that probe devices by name
+  (operating point, swing, gate noise) run on the schematic only.

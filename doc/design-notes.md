@@ -588,6 +588,65 @@ code 7, and on the model fitted there; the committed run is doc/records.md):
    0.4 and 0.5 GHz (a zero there, S21 -41 dB, below the fit's 1-18 GHz span). Fix: the group delay
    reads the band and one point beyond each edge only; a turn that fast inside the band still fails.
 
+## The behavioural model, its fault and the bench run times
+
+Runs: **model bench** = `signoff sim signoff/brivane.toml model --corner C --samples 0` on the
+extracted core (dev runs while building; the CI run repeats them); **fault copy** = the same bench
+on a copy of the tree with tests/faults/replica_feed_half.patch applied and the core redrawn.
+
+### The model's form
+- **A pole-by-pole physical fit does not reach the band.** S21 of the extracted core (tt, code 7)
+  falls about 60 dB a decade below the band and faster above it, and its phase turns about 500
+  degrees across it (group delay 100 to 230 ps): the ladder's three resonators, the first stage,
+  the load, L_x and the output stage. Scratch fits of the core's S21 over 1 to 18 GHz: 4 zeros over
+  6 poles left 2.0 dB of error in the band at tt; 6 over 8, 0.12 dB; 8 over 8 (after the input
+  resonator's share is divided out), 0.03 dB and 0.2 degrees at tt, ss_hot and ff_cold. Chosen: the input resonator from the
+  band edges plus four second-order sections, fitted together by Sanathanan-Koerner iteration
+  (40 passes, poles kept stable). The fit does not assign a section to one element; the sections
+  come out near 2.5 GHz (Q 1.1), 6 GHz (Q 0.7), 11 GHz (Q 3.4) and 14 GHz, with a zero pair near
+  0.4 GHz (the coupling) and right-half-plane zeros at 11 and 20 GHz (the delay of the ladder).
+- **Noise.** The core's NF rises by about 1.5 dB across the band at tt (3.2 to 4.9 dB, rf bench):
+  the input noise is fitted as a white term plus an f^2 term (the gate noise coupled through Cgs),
+  which reads the band-mean NF within 0.03 dB at every corner (model bench); a white term alone was
+  not tried.
+- **Compression** sits after the gain (tanh of the output EMF): the model's input P1dB then
+  follows the gain across the band, 1.1 dB above the core's at 10 GHz (records, tt), where the core
+  compresses earlier than the output EMF alone would say (where it compresses inside the core was
+  not probed).
+- The model agrees with its own equations in ngspice to 2e-4 dB in S21, 1e-5 in S11 and S22 and
+  6e-5 dB in NF (tests/test_modelfit.py compiles it with OpenVAF); the row's figure is therefore
+  the fit's error at 6 GHz: 0.014 to 0.029 dB over the five corners (model bench; limit 0.5 dB).
+
+### The model's fault (design review W5)
+- **A quarter-short replica feed is caught by no row.** XMP5 at 6 of its 8 fingers (the review's example,
+  schematic and layout alike; rf bench at the five corners and tran at tt, extracted core): I(M1)
+  4.64 mA instead of 6.44 mA at tt, and the trim takes up the gain (held codes 8 to 13 instead of 5
+  to 8); every row stays met: NF 5.59 dB at ss_hot (limit 6), S21 least 5.74 dB at ss_drop (above
+  the nominal 5.45 dB: a higher held code), S11 -11.15 dB at worst, function_tt 9.37 dB at tt
+  (8.5 to 12.5), power 12.09 mW. A designer would not see it in any figure the specification
+  judges, so it is no fault in the sense of W5.
+- **The feed at half its fingers** (M2R's ng=4 copied onto XMP5's 8; schematic and layout alike) is
+  caught by the row nf: band-mean NF 6.88 dB at ss_hot and 6.72 dB at ss_drop against 6 dB (rf
+  bench, extracted core, fault copy). It moves the model (model bench, fault copy against the
+  nominal tree): at tt, a0 15.94 to 13.77 dB (-2.2 dB), en_white 1.76e-19 to 2.76e-19 V^2/Hz
+  (+57 %), en_f2 7.7e-20 to 1.33e-19 (+72 %), the model's NF 3.86 to 5.21 dB, held code 7 to 15; at
+  ss_hot, a0 13.73 to 11.34 dB (-2.4 dB), en_white +67 %, the model's NF 5.10 to 6.84 dB (core
+  6.88 dB). The model still follows the faulted core (s21_err_db 0.020 and 0.032 dB): the fault is
+  seen by the row nf, not by the model's agreement row, which compares the model with the same core.
+
+### Bench run time (the CI budget of 30 minutes)
+1. **An operating point after every parameter change.** The session ran `op` after each
+   alterparam/reset to prove the temperature; each `op` on the extracted core takes 1.4 to 2.4 s,
+   and the trim search alone took 44 s of the rf bench's 77 s. Fix: each analysis checks the
+   temperature that it prints ("Doing analysis at TEMP"), and no extra `op` runs (rf bench at tt:
+   every printed figure the same to the last digit, 55 s).
+2. **The p1db bracket started at -26 dBm**, two transients below any corner's P1dB (-19.6 dBm the
+   lowest at a held code): it now starts at -23 dBm, and a bracket whose first point is already
+   compressed by 1 dB fails rather than interpolate from -40 dBm (p1db at tt: the same figures).
+3. **The tran bench stepped 5 ps over the whole 20 ns after the input step**: 10 ps after the first
+   2 ns (extracted core at tt: every figure the same within 1e-4 dB, 4 min against 6; the DAC
+   fault's tran, run alone after the spec, shrinks with it).
+
 # First cut
 
 ## The whole amplifier at typical
