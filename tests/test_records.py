@@ -542,3 +542,15 @@ def test_figures_refuse_unequal_sweeps():
     model["freq"] = F * 1.01
     with pytest.raises(MeasureError):
         records.figures(core, model, {"vsat": 0.3})
+
+
+def test_save_is_lost_at_reset_so_each_record_gives_it_again(pad_session):
+    """ngspice forgets `save` when alterparam and reset parse the circuit anew: a transient after a
+    reset keeps every vector unless `save` is given again, as Recorder.transient does."""
+    pad_session.command("save rfout")
+    records.Bench(pad_session).point(27.0, code=15, amp=0.01)
+    made = pad_session.run("tran 5p 1n 0 5p")
+    assert len(pad_session.vectors(made[0])) > 2
+    rec = records.Recorder(pad_session, 15, 1.2, 27.0, records.STEP_CORE)
+    t, v = rec.transient(1e-9, 2e-9, amp=0.02)
+    assert t.size == v.size > 100
