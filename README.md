@@ -36,8 +36,11 @@ includes its blocks' files) and the top level `brivane` (ladder, the inductors L
 outside the core, and the replica's source resistor). The core is drawn by `layout/core.py` from the
 kit's PCells (`doc/core-layout.png`). Benches in `benches/` (plain ngspice decks: tran, op, swing,
 igate) and `brivane/` (Python: the production trim `trim.py`, measurements `measure.py`, the
-libngspice session, the rf, p1db, noise and s2p command benches, the Touchstone writer
+libngspice session, the rf, p1db, noise, s2p, model and records command benches, the model's
+fitting `modelfit.py`, the Touchstone writer
 `touchstone.py`, the datasheet's plots `plots.py`, and the ladder synthesis `ladder_synth.py`).
+The behavioural model is `model/brivane.va` (Verilog-A, compiled by OpenVAF); the datasheet is
+`doc/datasheet.md`.
 The typical corner in detail: `doc/typical.md`; design failures, attempts and open budgets:
 `doc/design-notes.md`; the review table (every finding, its run and figure, and the crossings):
 `doc/design_review.rst`.
@@ -65,7 +68,7 @@ added). Worst over the five corners unless a corner is named; the limits are the
 | function, tone gain at mid-code | >= 5 dB | 8.06 dB (ss_hot) | 10.34 dB | extracted | met |
 | startup | <= 1000 ns | 657 ns (ss_cold) | 356 ns | extracted | met |
 | ring | <= -40 dB | -71.6 dB (ss_cold) | -72.4 dB | extracted | met |
-| model_s21 | <= 0.5 dB | - | - | - | not built |
+| model_s21, model against the core, S21 at 6 GHz | <= 0.5 dB | 0.029 dB (ss_cold) | 0.019 dB | model vs extracted | met |
 | nf_stretch (stretch) | <= 5 dB | 5.12 dB (ss_hot) | 3.87 dB | extracted | missed at ss_hot (gates nothing) |
 | s11_stretch (stretch) | <= -10 dB | -11.27 dB (ff_cold) | -11.97 dB | extracted | met |
 | core: s11 on the drawn core (tt, ss_hot, ff_cold) | <= -8 dB | -11.27 dB (ff_cold) | -11.97 dB | extracted | met |
@@ -77,12 +80,25 @@ match (Magic and netgen, 18 ports), extraction capacitance only; area 85 695 um2
 105 C. Also in the CI run: P1dB at the held code -19.6 dBm worst (ff_cold, code 5); held codes 5 to
 8 at the corners; the slow part reaches 11.17 dB at code 15 and the fast part 2.91 dB at code 0
 (1.2 V, 27 C); I(M1) / (18 I(replica)) 0.997 to 1.030. The planted DAC fault (MSB and LSB
-swapped, schematic and layout alike) fails function_tt. The last CI run took 32 min wall on 8 cores
-(2 h 46 min of CPU time; on 2 cores that is about 85 to 95 min, inside the 120 min limit).
+swapped, schematic and layout alike) fails function_tt (4.46 dB at tt); the planted bias fault
+(the replica feed at half its fingers, schematic and layout alike) fails nf (6.88 dB at ss_hot).
+Verdicts: SIGNOFF PASS on `brivane.toml`, `core.toml` and `crossings.toml`; `signoff/pending` is
+empty. The stretch row nf_stretch misses at ss_hot (5.12 dB against 5 dB) and gates nothing.
 
-What is not met or not built stands in `signoff/pending`, which CI prints: the Verilog-A model and
-its row model_s21, the model's circuit fault and the datasheet. Open budgets with no row behind
-them (C_X, C(OD), the straps' electromigration check) are in `doc/design_review.rst`.
+The behavioural model (`model/brivane.va`, OpenVAF) is fitted at each corner in the CI run from
+block runs of the extracted core at the held code (S-parameters, .noise, compression, supply
+current): S21 at 6 GHz within 0.014 to 0.029 dB of the core, band-mean NF within 0.03 dB, P1dB
+within 0.11 dB (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long records
+(IIP3, P1dB across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
+
+The last CI run (`time .ci/run` in a fresh clone, empty HOME, 8 cores) took 36 min 56 s wall while
+other simulations shared the machine (load about 12 on 8 cores for its first half), and 2 h 10 min
+of CPU time (7 499 s user, 306 s system): brivane's spec 1 815 s, its two faults 255 s, core 64 s,
+crossings 63 s. On 2 cores that CPU time is about 65 to 75 min, inside the 120 min limit. Whether it
+meets the 30 min aim on an idle machine was not measured.
+
+Open budgets with no row behind them (C_X, C(OD), the straps' electromigration check) are in
+`doc/design_review.rst`; what the datasheet lists as unmet or not built is in its last section.
 
 ## Commands
 
@@ -94,6 +110,8 @@ them (C_X, C(OD), the straps' electromigration check) are in `doc/design_review.
 - `make review` runs the design-review benches (op, swing, igate, noise) at every corner on the
   schematic, into `build/review/`.
 - `make crossings` runs the crossings configuration alone.
+- `make model` compiles the behavioural model `model/brivane.va` with OpenVAF into
+  `build/model/brivane.osdi` (the model bench and `make records` need it; `make check` builds it).
 - `make s2p` runs the s2p bench (`brivane/s2pbench.py`) at the five corners, one after another, on
   the extracted core in the schematic top level: trim at 1.2 V, 27 C, then at the corner the
   S-parameters 0.1 to 30 GHz, NF, group delay and compression at 6 GHz at the held code. It copies
@@ -124,5 +142,5 @@ LVS and extraction, plants the faults, and judges every row. Its last line is th
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list; it is not a sign-off. The project writes no check of its own for what `signoff` judges.
 
-Also needed: ngspice 45 (with libngspice), KLayout (with its Python module), Magic and Netgen, the
+Also needed: ngspice 45 (with libngspice), OpenVAF, KLayout (with its Python module), Magic and Netgen, the
 IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, pytest and matplotlib.

@@ -22,10 +22,10 @@ stage into 50 ohm, a cascode bias mirror and a 4-bit PMOS trim DAC. A production
   extracted core at the held code.
 
 Runs: **CI** = `.ci/run` in a fresh clone (`make check`: `signoff run` on `signoff/brivane.toml`,
-`signoff/core.toml` and `signoff/crossings.toml`), of RUN_CI; **s2p** = `make s2p` (the s2p bench
+`signoff/core.toml` and `signoff/crossings.toml`), of 2026-12-23 (the commit after which only documents changed; all three configurations SIGNOFF PASS); **s2p** = `make s2p` (the s2p bench
 at the five corners, extracted; Touchstone files into `build/s2p/`) and `make plots`, of
-RUN_S2P; **records** = `make records` (the model's long records with one extracted-core point
-each, `doc/records.md`), of RUN_RECORDS.
+2026-12-23, on the same circuits and layout as the CI run (its held codes, S11, S21, NF and P1dB agree with the CI run to every printed digit); **records** = `make records` (the model's long records with one extracted-core point
+each, `doc/records.md`), of 2026-12-23, same circuits.
 
 NF figures are with the **kit model's gate noise**: the kit's PSP model carries induced gate noise
 (delta 2.55 to 2.64 against the intrinsic Cgs at the five corners, igate bench, `make review`), so
@@ -82,7 +82,7 @@ temperature, worst over 3.1 to 10.6 GHz unless a frequency is named. "mid" is mi
 | S22, worst in band (dB) | | -3.62 | -3.52 | -3.11 | -3.35 | -3.63 | extracted (s2p) |
 | reverse isolation S12, worst in band (dB) | | -37.3 | -37.1 | -36.9 | -37.3 | -37.3 | extracted (s2p) |
 | group delay, band mean / max - min (ps) | | 134 / 104 | 137 / 112 | 138 / 130 | 135 / 94 | 133 / 99 | extracted (s2p) |
-| model S21 at 6 GHz - core (dB) | <= 0.5 | MODEL_ERR |  | | | | model (CI) |
+| model S21 at 6 GHz - core, magnitude (dB) | <= 0.5 | 0.019 | 0.025 | 0.028 | 0.029 | 0.014 | model vs extracted (CI) |
 
 Supply power at mid-code, tt, 1.2 V: 14.37 mW (limit 28 mW; tran bench, extracted, CI), of which
 the bench's 50 uA reference is 0.06 mW. Mismatch: 30 of 30 samples of the slow part (1.2 V, 27 C)
@@ -157,7 +157,21 @@ real: use the Touchstone files for the output match and the reverse isolation. T
 (`brivane/modelbench.py`, row model_s21) fits it at each corner in the CI run and writes its card
 (`brivane_fit.mod` in the run's folder).
 
-MODEL_TABLE
+Model bench in the CI run, each corner fitted at its held code (model: the Verilog-A model
+simulated in the bench's fixture; core: the extracted core in the same run):
+
+| corner | S21 at 6 GHz model / core (dB) | worst S21 difference in band (dB) | NF band mean model / core (dB) | input P1dB at 6 GHz model / core (dBm) | a0 (dB) | fl / fh (GHz) | rout (ohm) | vsat (V) | en_white / en_f2 (V^2/Hz) | idd (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10.19 / 10.21 | 0.029 | 3.86 / 3.87 | -18.08 / -18.18 | 15.94 | 2.79 / 15.28 | 46.9 | 0.343 | 1.76e-19 / 7.71e-20 | 11.50 |
+| ss_hot | 8.12 / 8.15 | 0.034 | 5.10 / 5.12 | -16.82 / -16.90 | 13.73 | 2.86 / 15.36 | 45.3 | 0.308 | 2.60e-19 / 1.32e-19 | 10.81 |
+| ss_drop | 8.31 / 8.34 | 0.033 | 4.97 / 4.99 | -17.27 / -17.35 | 13.68 | 2.84 / 15.35 | 42.7 | 0.291 | 2.16e-19 / 1.52e-19 | 10.48 |
+| ss_cold | 9.44 / 9.47 | 0.046 | 3.46 / 3.47 | -18.94 / -19.05 | 15.39 | 2.79 / 15.38 | 49.1 | 0.291 | 1.62e-19 / 5.63e-20 | 9.59 |
+| ff_cold | 10.58 / 10.59 | 0.031 | 3.08 / 3.09 | -19.47 / -19.56 | 16.41 | 2.73 / 15.14 | 47.9 | 0.309 | 1.33e-19 / 5.06e-20 | 11.71 |
+
+The model's S22 is real and its S12 zero: it does not carry the core's output mismatch (S22 -3 to
+-4 dB at the band top) or its reverse isolation (-37 dB). Its compression is the output EMF's tanh,
+so its input P1dB follows the gain across the band; at 10 GHz it reads 1.1 dB above the core's
+(records, tt). Use the model for long records in the band; use the Touchstone files for matching.
 
 ## Area and power
 
