@@ -22,10 +22,13 @@ stage into 50 ohm, a cascode bias mirror and a 4-bit PMOS trim DAC. A production
   extracted core at the held code.
 
 Runs: **CI** = `.ci/run` in a fresh clone (`make check`: `signoff run` on `signoff/brivane.toml`,
-`signoff/core.toml` and `signoff/crossings.toml`), of 2026-12-23 (the commit after which only documents changed; all three configurations SIGNOFF PASS); **s2p** = `make s2p` (the s2p bench
-at the five corners, extracted; Touchstone files into `build/s2p/`) and `make plots`, of
-2026-12-23, on the same circuits and layout as the CI run (its held codes, S11, S21, NF and P1dB agree with the CI run to every printed digit); **records** = `make records` (the model's long records with one extracted-core point
-each, `doc/records.md`), of 2026-12-23, same circuits.
+`signoff/core.toml` and `signoff/crossings.toml`) of 2026-12-23, all three SIGNOFF PASS; after it,
+only documents and a fix of the records bench changed (CI runs only its unit tests, which pass
+with the fix: `make test`). **s2p** = `make s2p`
+(the s2p bench at the five corners, extracted; Touchstone files into `build/s2p/`) and
+`make plots`, of 2026-12-23, on the same circuits and layout: its held codes, S11, S21, NF and
+P1dB agree with the CI run to every printed digit. **records** = `make records` (the model's long
+records, each beside one extracted-core point, `doc/records.md`), of 2026-12-23, same circuits.
 
 NF figures are with the **kit model's gate noise**: the kit's PSP model carries induced gate noise
 (delta 2.55 to 2.64 against the intrinsic Cgs at the five corners, igate bench, `make review`), so
