@@ -61,7 +61,8 @@ crossings: layout model
 	$(SIGNOFF) run signoff/crossings.toml 2>&1 | tee build/crossings/run.txt
 
 # Two corners at a time (the machine's cores are shared); each corner in its own --out folder, since two
-# signoff sim runs with one folder clash. A corner's output, summary and wall time land in build/records/;
+# signoff sim runs with one folder clash. A corner's bench output (<corner>.log: signoff sim prints only a
+# digest), summary and wall time land in build/records/;
 # doc/records.md is written only when every corner ran.
 RECORDS_CORNERS ?= $(CORNERS)
 records: layout model
@@ -71,6 +72,7 @@ records: layout model
 	  $(SIGNOFF) sim $(CONFIG) records --corner {} --samples 0 --out build/records/{} > build/records/{}.txt 2>&1; \
 	  status=$$?; echo $$(( $$(date +%s) - start )) > build/records/{}.seconds; \
 	  cp build/records/{}/spec/records/{}/records_{}.md build/records/ 2>/dev/null || status=1; \
+	  cp build/records/{}/spec/records/{}/command.log build/records/{}.log 2>/dev/null || status=1; \
 	  echo "records {}: exit $$status, $$(cat build/records/{}.seconds) s wall"; exit $$status'
 	$(PYTHON) -m brivane.records --collect build/records doc/records.md $(RECORDS_CORNERS)
 

@@ -47,7 +47,8 @@ Prints every figure as `name = number`, model and core side by side (..._model, 
 writes records_<corner>.md in SIGNOFF_DIR, and exits 2 on any failure.
 
 `python3 -m brivane.records --collect FOLDER OUTPUT CORNER...` writes the generated document
-(doc/records.md) from the summaries FOLDER/records_<corner>.md of one `make records` run.
+(doc/records.md) from the outputs FOLDER/<corner>.log and summaries FOLDER/records_<corner>.md of one
+`make records` run.
 
 For the project's tests only, BRIVANE_RF_TOP names a file that replaces circuits/brivane.spice
 (as in the rf bench); the bench then says so on stdout.
@@ -387,9 +388,9 @@ def summary(out, core, model, corner, vdd, temp, seconds):
 TABLE = (
     ("held code", "code", None, None, "{:.0f}"),
     ("S21 at 6 GHz (dB)", "s21_6g_db_model", "s21_6g_db_core", None, "{:.2f}"),
-    ("IIP3 at 3.5 GHz (dBm)", "iip3_3p5g_dbm_model", None, None, "{:.2f}"),
-    ("IIP3 at 6 GHz (dBm)", "iip3_6g_dbm_model", "iip3_6g_dbm_core", "iip3_err_db", "{:.2f}"),
-    ("IIP3 at 10 GHz (dBm)", "iip3_10g_dbm_model", None, None, "{:.2f}"),
+    ("IIP3 at 3.5 GHz (dBm, worse sideband)", "iip3_3p5g_dbm_model", None, None, "{:.2f}"),
+    ("IIP3 at 6 GHz (dBm, worse sideband)", "iip3_6g_dbm_model", "iip3_6g_dbm_core", "iip3_err_db", "{:.2f}"),
+    ("IIP3 at 10 GHz (dBm, worse sideband)", "iip3_10g_dbm_model", None, None, "{:.2f}"),
     *((f"input P1dB at {f:g} GHz (dBm)", f"ip1db_{ghz(f)}g_dbm_model",
        {6.0: "ip1db_6g_dbm_core", P1DB_CORE_GHZ: f"ip1db_{ghz(P1DB_CORE_GHZ)}g_dbm_core"}.get(f),
        {6.0: "ip1db_6g_err_db", P1DB_CORE_GHZ: "ip1db_err_db"}.get(f), "{:.2f}") for f in P1DB_GHZ),
@@ -403,7 +404,7 @@ TABLE = (
      f"pulse_delay_p{PULSES_CORE}_ps_core", "pulse_delay_err_ps", "{:.1f}"),
     ("group delay, mean 3.1-10.6 GHz (ps)", "gd_mean_ps_model", "gd_mean_ps_core", None, "{:.1f}"),
     ("group delay, peak-to-peak 3.1-10.6 GHz (ps)", "gd_pp_ps_model", "gd_pp_ps_core", None, "{:.1f}"),
-    ("group delay, largest model - core difference (ps)", None, None, "gd_err_ps", "{:.1f}"),
+    ("group delay, largest difference of model and core over the band (ps)", None, None, "gd_err_ps", "{:.1f}"),
 )
 
 
@@ -423,12 +424,13 @@ def read_figures(text):
 
 
 def collect(folder, output, corners, today=None):
-    """doc/records.md from one `make records` run: FOLDER/<corner>.txt (the run's output) and
-    FOLDER/records_<corner>.md (its summary) for each corner; a missing or short one fails."""
+    """doc/records.md from one `make records` run: FOLDER/<corner>.log (the bench's own output, its
+    command.log: signoff sim prints only a digest of it) and FOLDER/records_<corner>.md (its summary)
+    for each corner; a missing or short one fails."""
     folder = Path(folder)
     runs, summaries = {}, {}
     for corner in corners:
-        text, md = folder / f"{corner}.txt", folder / f"records_{corner}.md"
+        text, md = folder / f"{corner}.log", folder / f"records_{corner}.md"
         if not text.is_file() or not md.is_file():
             raise RecordsError(f"corner {corner}: {text} or {md} is missing (did its run fail?)")
         runs[corner] = read_figures(text.read_text())
@@ -451,12 +453,12 @@ def collect(folder, output, corners, today=None):
         cells = []
         for corner in corners:
             got = runs[corner]
-            parts = [fmt.format(got[model]) if model else "-"]
-            if core:
-                parts.append(fmt.format(got[core]))
-            text = " / ".join(parts)
+            if not model:                       # a difference alone
+                cells.append(fmt.format(got[err]))
+                continue
+            text = " / ".join([fmt.format(got[model])] + ([fmt.format(got[core])] if core else []))
             if err:
-                text += f" ({fmt.format(got[err])})" if model else fmt.format(got[err])
+                text += f" ({fmt.format(got[err])})"
             cells.append(text)
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
     walls = [f"{runs[c]['wall_s']:.0f}" if math.isfinite(runs[c]["wall_s"]) else "-" for c in corners]

@@ -468,7 +468,7 @@ def run_output(code=7, iip3=-9.1):
 
 def test_collect_writes_the_table_and_names_run_and_corners(tmp_path):
     for corner, iip3 in (("tt", -9.1), ("ss_hot", -11.3)):
-        (tmp_path / f"{corner}.txt").write_text(run_output(iip3=iip3))
+        (tmp_path / f"{corner}.log").write_text(run_output(iip3=iip3))
         (tmp_path / f"records_{corner}.md").write_text(f"# Records at {corner}\n\nbody {corner}\n")
     (tmp_path / "tt.seconds").write_text("907\n")
     out = tmp_path / "records.md"
@@ -479,21 +479,23 @@ def test_collect_writes_the_table_and_names_run_and_corners(tmp_path):
     row = next(line for line in text.splitlines() if line.startswith("| IIP3 at 6 GHz"))
     assert "-9.10 / 1.50 (1.50)" in row and "-11.30 / 1.50 (1.50)" in row
     assert row.index("-9.10") < row.index("-11.30")           # the corners in the order given
+    row = next(line for line in text.splitlines() if line.startswith("| group delay, largest"))
+    assert row.endswith("| 1.5 | 1.5 |")                       # a difference alone: no dash before it
     assert "## Records at tt" in text and "body ss_hot" in text
     assert next(line for line in text.splitlines() if line.startswith("| wall time")).endswith("| 907 | - |")
 
 
 @pytest.mark.parametrize("case", ["missing_corner", "missing_figure", "garbled"])
 def test_collect_fails_on_a_missing_or_garbled_run(tmp_path, case):
-    (tmp_path / "tt.txt").write_text(run_output())
+    (tmp_path / "tt.log").write_text(run_output())
     (tmp_path / "records_tt.md").write_text("# Records at tt\n")
     corners = ["tt"]
     if case == "missing_corner":
         corners.append("ss_hot")
     elif case == "missing_figure":
-        (tmp_path / "tt.txt").write_text(run_output().replace("iip3_err_db = ", "other = "))
+        (tmp_path / "tt.log").write_text(run_output().replace("iip3_err_db = ", "other = "))
     else:
-        (tmp_path / "tt.txt").write_text(run_output().replace("gd_err_ps = 1.5", "gd_err_ps = nan ps"))
+        (tmp_path / "tt.log").write_text(run_output().replace("gd_err_ps = 1.5", "gd_err_ps = nan ps"))
     with pytest.raises(measure.MeasureError):
         records.collect(tmp_path, tmp_path / "records.md", corners)
     assert not (tmp_path / "records.md").exists()

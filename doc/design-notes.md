@@ -553,6 +553,33 @@ code 7, and on the model fitted there; the committed run is doc/records.md):
    whole 0.1-30 GHz sweep, and the model fitted at ff_cold turns its S21 phase by 2.7 rad between
    0.4 and 0.5 GHz (a zero there, S21 -41 dB, below the fit's 1-18 GHz span). Fix: the group delay
    reads the band and one point beyond each edge only; a turn that fast inside the band still fails.
+7. **The second `make records` was killed by the kernel (out of memory) at three corners**, its
+   processes at up to 3.7 GB on a machine shared with other runs. Cause: ngspice forgets `save` at
+   every alterparam and reset (the circuit is parsed anew), so each transient after the first
+   reset kept every node and branch of the extracted core. Fix: `save rfout` given again before
+   each transient, a check that the plot holds time and rfout alone, and each plot destroyed once
+   read (tests/test_records.py pins the behaviour). The p1db bench and the model bench's
+   compression sweep give `save` once before their resets and keep every vector too.
+8. **The third `make records` ran every corner and then failed to collect**: `signoff sim` prints a
+   digest of a command bench's figures ("and 46 more"), not all of them. Fix: the recipe copies
+   each corner's command.log to build/records/<corner>.log, which the collection reads; the
+   collection was run again on that run's outputs for doc/records.md (the corners' runs were not
+   repeated).
+
+Findings of that run (doc/records.md, 2026-12-23, the five corners, extracted core at each held code):
+- IIP3 at 6 GHz: the model reads 0.49 to 0.67 dB under the core (-9.14 / -8.50 dBm at tt). The model's
+  tanh after all filtering gives one IIP3 for both products and an IIP3 - P1dB of 9.0 dB at 6 GHz;
+  the core's two products differ by 0.05 to 0.27 dB (-8.26 / -8.50 dBm at tt, a memory effect the
+  model lacks), with IM3 slopes 3.008 to 3.028 over -39 to -31 dBm per tone.
+- Input P1dB at 10 GHz: the model reads 0.90 to 1.79 dB above the core (-16.88 / -17.96 dBm at tt,
+  worst ss_drop): the model compresses at its output after the gain, while the core's band top
+  compresses earlier than its gain there predicts (at 6 GHz, where vsat is fitted, they agree within
+  0.05 dB). The model's P1dB across the band is optimistic above 6 GHz; its band minimum lies at
+  3.1 to 4 GHz (-18.8 to -20.6 dBm), where the 10 GHz error does not reach.
+- Fidelity of pulse 5: model 0.004 to 0.007 above the core (0.9196 / 0.9146 at tt). Model and core
+  agree on the pulse delay within 0.2 ps and on the group delay within 1.9 ps across the band at
+  every corner. The pulse delay (88 to 97 ps, the correlation's peak) lies about 45 ps under the
+  band-mean group delay (133 to 138 ps): the carrier's phase delay and the envelope's differ.
 
 # First cut
 
