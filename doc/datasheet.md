@@ -145,7 +145,38 @@ and compression beside each.
 
 ## Linearity, group delay and pulse fidelity
 
-RECORDS
+From `make records` (records; `doc/records.md` holds every figure and the method). The records run
+on the model fitted at each corner's held code; one point of each runs on the extracted core at the
+same corner and code, so the model's error stands beside it ("model / core").
+
+| record | tt | ss_hot | ss_drop | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| IIP3 at 3.5 GHz (dBm), model | -10.62 | -9.93 | -11.83 | -10.82 | -11.55 |
+| IIP3 at 6 GHz (dBm), model / core | -9.14 / -8.50 | -7.85 / -7.36 | -8.27 / -7.75 | -9.99 / -9.31 | -10.52 / -9.95 |
+| IIP3 at 10 GHz (dBm), model | -7.88 | -6.51 | -6.27 | -9.47 | -9.46 |
+| input P1dB at 3.1 GHz (dBm), model | -19.45 | -18.66 | -20.61 | -19.58 | -20.45 |
+| input P1dB at 6 GHz (dBm), model / core | -18.15 / -18.18 | -16.88 / -16.90 | -17.33 / -17.35 | -18.98 / -19.03 | -19.53 / -19.56 |
+| input P1dB at 10 GHz (dBm), model / core | -16.88 / -17.96 | -15.53 / -16.96 | -15.30 / -17.09 | -18.47 / -19.37 | -18.47 / -19.42 |
+| input P1dB at 10.6 GHz (dBm), model | -16.33 | -14.82 | -14.46 | -18.07 | -17.99 |
+| fidelity factor, least of 100 pulses, model | 0.9196 | 0.9209 | 0.9180 | 0.9211 | 0.9164 |
+| fidelity factor of pulse 5, model / core | 0.9196 / 0.9146 | 0.9209 / 0.9167 | 0.9180 / 0.9142 | 0.9211 / 0.9145 | 0.9164 / 0.9102 |
+| pulse delay (ps), model / core | 89.9 / 90.0 | 93.3 / 93.4 | 97.1 / 97.2 | 90.2 / 90.3 | 87.6 / 87.8 |
+| group delay, band mean (ps), model / core | 134.2 / 134.2 | 137.3 / 137.3 | 137.9 / 137.9 | 135.1 / 135.1 | 132.6 / 132.7 |
+| group delay, max - min in band (ps), model / core | 102.5 / 103.7 | 111.4 / 112.4 | 129.0 / 129.9 | 92.3 / 94.2 | 97.2 / 99.0 |
+
+- **IIP3**: two tones f and f + 100 MHz, equal available power per tone, the worse of the two IM3
+  products; IM3 slopes 2.96 to 3.03 in the fitted region. The model reads 0.5 to 0.7 dB lower
+  than the core at 6 GHz.
+- **P1dB across the band**: the model's tanh sits after the gain, so its input P1dB follows the
+  gain; it agrees with the core within 0.05 dB at 6 GHz, where it is fitted, and reads 0.9 to
+  1.8 dB high at 10 GHz. The model's lowest in-band P1dB is -20.6 dBm (ss_drop, 3.1 GHz): the row
+  p1db judges 6 GHz only.
+- **Pulses**: a Gaussian-windowed 6.85 GHz carrier (10 dB down at 3.1 and 10.6 GHz), one every
+  2 ns, 100 pulses, 10 mV peak EMF behind 50 ohm. Fidelity factor 0.916 to 0.921 on the model, all
+  100 pulses alike; 0.910 to 0.917 on the core (pulse 5 of a 5-pulse train). Pulse delay 88 to
+  97 ps (the envelope's delay: about 45 ps below the band-mean group delay).
+- **Group delay**: 133 to 138 ps band mean, 92 to 130 ps max - min over 3.1 to 10.6 GHz (highest at
+  the band edges); model and core within 2 ps across the band.
 
 ## The behavioural model
 
