@@ -33,7 +33,7 @@ import numpy as np
 from brivane import measure, modelfit, p1dbbench, trim
 from brivane.measure import MeasureError
 from brivane.ngsession import NgspiceError, Session
-from brivane.rfbench import (BAND, F_TRIM, FIXTURE_PORTS, NOISE_SWEEP, TARGET_DB, TOPS, Bench, BenchError,
+from brivane.rfbench import (bench_tops, BAND, F_TRIM, FIXTURE_PORTS, NOISE_SWEEP, TARGET_DB, TOPS, Bench, BenchError,
                              _environment, build_deck)
 from brivane.trim import TrimError
 
@@ -122,13 +122,7 @@ def main():
         header, netlist = Path(_environment("SIGNOFF_HEADER")), Path(_environment("SIGNOFF_NETLIST"))
         folder = Path(_environment("SIGNOFF_DIR"))
         vdd, temp = float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP"))
-        tops = TOPS
-        if os.environ.get("BRIVANE_RF_TOP"):
-            tops = tuple(os.environ["BRIVANE_RF_TOP"].split(os.pathsep))
-            print(f"stand-in top level for tests: {' '.join(tops)} (not the product)")
-        for path in (header, netlist, *map(Path, tops)):
-            if not Path(path).is_file():
-                raise BenchError(f"{path} is missing")
+        tops = bench_tops(header, netlist)
         if not OSDI.is_file():
             raise BenchError(f"{OSDI} is missing: `make model` compiles model/brivane.va")
         folder.mkdir(parents=True, exist_ok=True)

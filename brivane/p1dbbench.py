@@ -29,7 +29,7 @@ from pathlib import Path
 from brivane import measure, trim
 from brivane.measure import MeasureError
 from brivane.ngsession import NgspiceError, Session
-from brivane.rfbench import R_OFF, R_ON, TARGET_DB, TOPS, Bench, BenchError, _environment, build_deck
+from brivane.rfbench import bench_tops, R_OFF, R_ON, TARGET_DB, TOPS, Bench, BenchError, _environment, build_deck
 from brivane.trim import TrimError
 
 F_TONE = 6e9
@@ -90,13 +90,7 @@ def main():
         header, netlist = Path(_environment("SIGNOFF_HEADER")), Path(_environment("SIGNOFF_NETLIST"))
         folder = Path(_environment("SIGNOFF_DIR"))
         vdd, temp = float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP"))
-        tops = TOPS
-        if os.environ.get("BRIVANE_RF_TOP"):
-            tops = tuple(os.environ["BRIVANE_RF_TOP"].split(os.pathsep))
-            print(f"stand-in top level for tests: {' '.join(tops)} (not the product)")
-        for path in (header, netlist, *map(Path, tops)):
-            if not Path(path).is_file():
-                raise BenchError(f"{path} is missing")
+        tops = bench_tops(header, netlist)
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / "p1db.sp"
         deck.write_text(build_deck(header, netlist, tops))

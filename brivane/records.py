@@ -67,7 +67,7 @@ from brivane import measure, modelbench, modelfit
 from brivane.measure import MeasureError
 from brivane.ngsession import Session
 from brivane.p1dbbench import emf_peak, pout_dbm
-from brivane.rfbench import BAND, R_OFF, R_ON, TOPS, Bench, BenchError, _environment, build_deck
+from brivane.rfbench import bench_tops, BAND, R_OFF, R_ON, TOPS, Bench, BenchError, _environment, build_deck
 
 # ---- two-tone IIP3
 IIP3_GHZ = (3.5, 6.0, 10.0)         # the model's frequencies (lower tone)
@@ -487,13 +487,7 @@ def main():
         folder = Path(_environment("SIGNOFF_DIR"))
         vdd, temp = float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP"))
         corner = os.environ.get("SIGNOFF_CORNER") or "unnamed"
-        tops = TOPS
-        if os.environ.get("BRIVANE_RF_TOP"):
-            tops = tuple(os.environ["BRIVANE_RF_TOP"].split(os.pathsep))
-            print(f"stand-in top level for tests: {' '.join(tops)} (not the product)")
-        for path in (header, netlist, *map(Path, tops)):
-            if not Path(path).is_file():
-                raise BenchError(f"{path} is missing")
+        tops = bench_tops(header, netlist)
         if not modelbench.OSDI.is_file():
             raise BenchError(f"{modelbench.OSDI} is missing: `make model` compiles model/brivane.va")
         folder.mkdir(parents=True, exist_ok=True)

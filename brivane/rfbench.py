@@ -108,6 +108,19 @@ class BenchError(RuntimeError):
     pass
 
 
+def bench_tops(*paths):
+    """The top-level files (the product's, or BRIVANE_RF_TOP's stand-in for the tests, which is said
+    on stdout), after checking that they and `paths` exist: a missing file raises BenchError."""
+    tops = TOPS
+    if os.environ.get("BRIVANE_RF_TOP"):
+        tops = tuple(os.environ["BRIVANE_RF_TOP"].split(os.pathsep))
+        print(f"stand-in top level for tests: {' '.join(tops)} (not the product)")
+    for path in (*paths, *tops):
+        if not Path(path).is_file():
+            raise BenchError(f"{path} is missing")
+    return tops
+
+
 def build_deck(header, netlist, tops=TOPS):
     """The deck's text: header, leaf cells, the levels above, the fixture."""
     lines = ["* brivane rf bench (brivane/rfbench.py)", f'.include "{Path(header).resolve()}"',

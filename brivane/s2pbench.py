@@ -44,7 +44,7 @@ import numpy as np
 from brivane import measure, p1dbbench, touchstone, trim
 from brivane.measure import MeasureError
 from brivane.ngsession import NgspiceError, Session
-from brivane.rfbench import (BAND, F_TRIM, SP_SWEEP, TARGET_DB, TOPS, TRIM_TEMP, TRIM_VDD, WINDOW_DB, Bench,
+from brivane.rfbench import (bench_tops, BAND, F_TRIM, SP_SWEEP, TARGET_DB, TOPS, TRIM_TEMP, TRIM_VDD, WINDOW_DB, Bench,
                              BenchError, _environment, build_deck)
 from brivane.touchstone import TouchstoneError
 from brivane.trim import TrimError
@@ -175,13 +175,7 @@ def main():
         if not re.fullmatch(r"[A-Za-z0-9_.-]+", corner):
             raise BenchError(f"corner name {corner!r} cannot name a file")
         vdd, temp = float(_environment("SIGNOFF_VDD")), float(_environment("SIGNOFF_TEMP"))
-        tops = TOPS
-        if os.environ.get("BRIVANE_RF_TOP"):
-            tops = tuple(os.environ["BRIVANE_RF_TOP"].split(os.pathsep))
-            print(f"stand-in top level for tests: {' '.join(tops)} (not the product)")
-        for path in (header, netlist, *map(Path, tops)):
-            if not Path(path).is_file():
-                raise BenchError(f"{path} is missing")
+        tops = bench_tops(header, netlist)
         source = source_of(netlist.read_text(errors="replace"), stand_in=tops != TOPS)
         models = model_sections(header.read_text(errors="replace"))
         folder.mkdir(parents=True, exist_ok=True)
