@@ -24,7 +24,6 @@ For the project's tests only, BRIVANE_RF_TOP names a file that replaces circuits
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -33,7 +32,7 @@ import numpy as np
 from brivane import measure, modelfit, p1dbbench, trim
 from brivane.measure import MeasureError
 from brivane.ngsession import NgspiceError, Session
-from brivane.rfbench import (bench_tops, BAND, F_TRIM, FIXTURE_PORTS, NOISE_SWEEP, TARGET_DB, TOPS, Bench, BenchError,
+from brivane.rfbench import (bench_tops, BAND, F_TRIM, FIXTURE_PORTS, NOISE_SWEEP, TARGET_DB, Bench, BenchError,
                              _environment, build_deck)
 from brivane.trim import TrimError
 

@@ -22,14 +22,13 @@ For the project's tests only, BRIVANE_RF_TOP names a file that replaces circuits
 """
 
 import math
-import os
 import sys
 from pathlib import Path
 
 from brivane import measure, trim
 from brivane.measure import MeasureError
 from brivane.ngsession import NgspiceError, Session
-from brivane.rfbench import bench_tops, R_OFF, R_ON, TARGET_DB, TOPS, Bench, BenchError, _environment, build_deck
+from brivane.rfbench import bench_tops, R_OFF, R_ON, TARGET_DB, Bench, BenchError, _environment, build_deck
 from brivane.trim import TrimError
 
 F_TONE = 6e9
