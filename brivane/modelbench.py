@@ -71,7 +71,6 @@ def core_runs(session, vdd, temp):
     freq, s = bench.sparams(held, vdd, temp)
     nfreq, inoise = bench.noise(held, vdd, temp)
     idd = bench.supply(held, vdd, temp, product=False)["i_vdd_ma"] * 1e-3
-    session.command("save rfout")
     gain, ip1db, points = compression(bench, held, vdd, temp, CORE_LEVELS)
     return {"code": held, "freq": freq, "s": s, "nfreq": nfreq, "inoise": inoise.real, "idd": idd,
             "gain_ss_db": gain, "ip1db_dbm": ip1db, "points": points}
@@ -81,7 +80,6 @@ def model_runs(session, vdd, temp):
     bench = Bench(session)
     freq, s = bench.sparams(0, vdd, temp)
     nfreq, inoise = bench.noise(0, vdd, temp)
-    session.command("save rfout")
     gain, ip1db, points = compression(bench, 0, vdd, temp, MODEL_LEVELS)
     return {"freq": freq, "s": s, "nfreq": nfreq, "inoise": inoise.real, "gain_ss_db": gain, "ip1db_dbm": ip1db,
             "points": points}

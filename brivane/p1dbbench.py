@@ -56,9 +56,7 @@ def sweep(bench, code, vdd, temp, levels=PIN_DBM, tran=TRAN, window=WINDOW):
     pin, pout = [], []
     for level in levels:
         bench.point(temp, code=code, vdd=vdd, r_sp=R_OFF, r_nz=R_ON, amp=emf_peak(level))
-        plot = bench.s.pick(bench.s.run(tran), "rfout")
-        time = bench.s.vector("time", plot).real
-        vout = bench.s.vector("rfout", plot).real
+        time, vout = bench.tran(tran)
         pin.append(level)
         pout.append(pout_dbm(measure.fundamental(time, vout, F_TONE, *window)))
         if len(pin) > 2 and (pout[0] - pin[0]) - (pout[-1] - pin[-1]) >= 1.0:
@@ -98,7 +96,6 @@ def main():
             session.load_file(deck)
             bench = Bench(session)
             held = trim.search(lambda c: bench.s21_6g(c), TARGET_DB, 4).code
-            session.command("save rfout")
             results = {}
             for code in dict.fromkeys((MID_CODE, held)):
                 pin, pout = sweep(bench, code, vdd, temp)

@@ -146,24 +146,12 @@ class Recorder:
     def __init__(self, session, code, vdd, temp, step):
         self.bench = Bench(session)
         self.code, self.vdd, self.temp, self.step = code, vdd, temp, step
-        session.command("save rfout")
 
     def transient(self, start, stop, **signal):
         """RFOUT from a little before `start` to `stop`, steps capped at self.step: (time, values)."""
         self.bench.point(self.temp, code=self.code, vdd=self.vdd, r_sp=R_OFF, r_nz=R_ON, **dict(QUIET, **signal))
-        # `save` is lost at every alterparam and reset (the circuit is parsed anew): given again, or the
-        # extracted core's every node is kept for every run (the first make records ran out of memory)
-        self.bench.s.command("save rfout")
         # saved from 2 steps before the window: the interpolation needs points on both sides of its edge
-        made = self.bench.s.run(f"tran {self.step:.12g} {stop:.12g} {max(start - 2 * self.step, 0):.12g} {self.step:.12g}")
-        plot = self.bench.s.pick(made, "rfout")
-        saved = self.bench.s.vectors(plot)
-        if sorted(saved) != ["rfout", "time"]:
-            raise RecordsError(f"the transient kept {len(saved)} vectors, not time and rfout")
-        record = self.bench.s.vector("time", plot).real, self.bench.s.vector("rfout", plot).real
-        for name in made:
-            self.bench.s.command(f"destroy {name}")
-        return record
+        return self.bench.tran(f"tran {self.step:.12g} {stop:.12g} {max(start - 2 * self.step, 0):.12g} {self.step:.12g}")
 
     def amplitudes(self, freqs, window, steps, **signal):
         """Peak amplitudes at RFOUT of `freqs` over [SETTLE, SETTLE + window) on `steps` grid steps."""
@@ -233,7 +221,7 @@ def ghz(value):
 def core_records(session, vdd, temp):
     """The model bench's block runs, then the core's comparison points in the same circuit."""
     core = modelbench.core_runs(session, vdd, temp)
-    # its results are copied out: free the plots (its compression runs kept every node: see transient)
+    # its results are copied out: free the plots (the S-parameter and noise sweeps keep every node)
     session.command("destroy all")
     rec = Recorder(session, core["code"], vdd, temp, STEP_CORE)
     core["iip3"] = iip3_record(rec, IIP3_CORE_GHZ * 1e9, IIP3_LEVELS_CORE)

@@ -170,6 +170,22 @@ class Bench:
             out["mirror_ratio"] = out["i_m1_ma"] / (MIRROR_N * out["i_rep_ma"])
         return out
 
+    def tran(self, analysis, name="rfout"):
+        """(time, `name`) of one transient that keeps those two vectors alone; its plots are destroyed after.
+
+        `save` is lost at every alterparam and reset (the circuit is parsed anew), so it is given again
+        before each run: without it the extracted core's every node is kept (about 2.5 GB a p1db run)."""
+        self.s.command(f"save {name}")
+        made = self.s.run(analysis)
+        plot = self.s.pick(made, name)
+        kept = set(self.s.vectors(plot))
+        if kept != {"time", name}:
+            raise BenchError(f"the transient kept {len(kept)} vectors, not time and {name}")
+        record = self.s.vector("time", plot).real, self.s.vector(name, plot).real
+        for made_plot in made:
+            self.s.command(f"destroy {made_plot}")
+        return record
+
     def noise(self, code, vdd, temp):
         self.point(temp, code=code, vdd=vdd, r_sp=R_OFF, r_nz=R_ON)
         plot = self.s.pick(self.s.run(NOISE_SWEEP), "inoise_spectrum")

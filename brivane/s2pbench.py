@@ -110,7 +110,6 @@ def run(session, vdd, temp):
     gfreq = freq[inside]
     gd = measure.group_delay(gfreq, s["S21"][inside])
 
-    session.command("save rfout")  # the tone sweep reads RFOUT alone; after the small-signal runs
     pin, pout = p1dbbench.sweep(bench, held, vdd, temp)
     ip1db, bound = p1dbbench.compression(pin, pout)
 

@@ -556,3 +556,18 @@ def test_save_is_lost_at_reset_so_each_record_gives_it_again(pad_session):
     rec = records.Recorder(pad_session, 15, 1.2, 27.0, records.STEP_CORE)
     t, v = rec.transient(1e-9, 2e-9, amp=0.02)
     assert t.size == v.size > 100
+
+
+def test_bench_tran_keeps_rfout_alone_and_frees_its_plot(pad_session):
+    """Bench.tran (the p1db, model, s2p and records transients): after a reset it keeps time and rfout
+    alone, twice at one point too (no reset between: `save` given twice), and destroys its plot."""
+    bench = records.Bench(pad_session)
+    bench.point(27.0, code=15, amp=0.01)
+    before = set(pad_session.plots())
+    for _ in range(2):
+        t, v = bench.tran("tran 5p 1n 0 5p")
+        assert t.size == v.size > 100
+        assert set(pad_session.plots()) == before
+    bench.point(27.0, code=15, amp=0.02)
+    t2, v2 = bench.tran("tran 5p 1n 0 5p")
+    assert np.max(np.abs(v2)) == pytest.approx(2 * np.max(np.abs(v)), rel=1e-3)
