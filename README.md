@@ -91,11 +91,11 @@ current): S21 at 6 GHz within 0.014 to 0.029 dB of the core, band-mean NF within
 within 0.11 dB (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long records
 (IIP3, P1dB across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
 
-The last CI run (`time .ci/run` in a fresh clone, empty HOME, 8 cores) took 36 min 56 s wall while
-other simulations shared the machine (load about 12 on 8 cores for its first half), and 2 h 10 min
-of CPU time (7 499 s user, 306 s system): brivane's spec 1 815 s, its two faults 255 s, core 64 s,
-crossings 63 s. On 2 cores that CPU time is about 65 to 75 min, inside the 120 min limit. Whether it
-meets the 30 min aim on an idle machine was not measured.
+The last CI run (`time .ci/run` in a fresh clone, empty HOME, 8 cores, no other load) took
+28 min 13 s wall and 2 h 36 min of CPU time (9 177 s user, 166 s system): brivane's spec 1 220 s,
+its two faults 313 s, core 69 s, crossings 69 s; the machine's memory in use peaked at 12.9 GB
+(sampled every 5 s), the largest process at 2.0 GB. On 2 cores that CPU time is about 80 min,
+inside the 120 min limit.
 
 Open budgets with no row behind them (C_X, C(OD), the straps' electromigration check) are in
 `doc/design_review.rst`; what the datasheet lists as unmet or not built is in its last section.

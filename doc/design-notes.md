@@ -593,7 +593,8 @@ code 7, and on the model fitted there; the committed run is doc/records.md):
    reset kept every node and branch of the extracted core. Fix: `save rfout` given again before
    each transient, a check that the plot holds time and rfout alone, and each plot destroyed once
    read (tests/test_records.py pins the behaviour). The p1db bench and the model bench's
-   compression sweep give `save` once before their resets and keep every vector too.
+   compression sweep gave `save` once before their resets and kept every vector too (see "A CI
+   run failed" below).
 8. **The third `make records` ran every corner and then failed to collect**: `signoff sim` prints a
    digest of a command bench's figures ("and 46 more"), not all of them. Fix: the recipe copies
    each corner's command.log to build/records/<corner>.log, which the collection reads; the
@@ -673,6 +674,18 @@ on a copy of the tree with tests/faults/replica_feed_half.patch applied and the 
 3. **The tran bench stepped 5 ps over the whole 20 ns after the input step**: 10 ps after the first
    2 ns (extracted core at tt: every figure the same within 1e-4 dB, 4 min against 6; the DAC
    fault's tran, run alone after the spec, shrinks with it).
+
+4. **A CI run failed in the brivane sign-off** (the previous stop's submission: exit 2 after
+   1 154 s; CI's printout shows the brivane run's failure but not which item). The p1db and model
+   benches gave `save rfout` once, before the resets of their tone sweeps, so every compression
+   transient kept every node and branch of the extracted core: 2.48 GB for the p1db bench at tt
+   (`/usr/bin/time -v`), and up to ten such runs (p1db and model at five corners) can run at once
+   beside the others on a 24 GB machine. The kernel killing one for memory is the likely cause; it
+   was not reproduced. Fix: one transient helper (rfbench.Bench.tran) gives `save` before each run,
+   checks that the plot holds time and RFOUT alone, and frees the plot; the p1db, model, s2p and
+   records benches use it. p1db at tt: 1.34 GB, the same figures, 7 min; model at tt: 1.56 GB.
+   The next CI run (fresh clone, idle machine): memory in use peaked at 12.9 GB, the largest
+   process 2.0 GB, 28 min 13 s wall, every row figure the same as before.
 
 # First cut
 
