@@ -238,15 +238,16 @@ def group_delay(freq, s21, max_step=math.pi / 2):
     doubt fails rather than gain or lose a turn); the derivative is taken by central differences
     on the sweep's own points (second-order one-sided at the ends), so a linear or quadratic phase
     gives its delay exactly.
-    Frequencies must rise strictly; fewer than two points, a zero S21 or NaN fail."""
+    Frequencies must be positive and rise strictly; fewer than three points (the second-order
+    ends need three), a zero S21 or NaN fail. Used by the s2p bench and the records bench."""
     f = _real_array(freq, "frequency")
     s = _complex_array(np.atleast_1d(s21), "S21")
     if f.size != s.size:
         raise MeasureError(f"{f.size} frequencies but {s.size} S21 values")
-    if f.size < 2:
-        raise MeasureError("group delay needs two sweep points or more")
-    if np.any(np.diff(f) <= 0):
-        raise MeasureError("group delay: frequencies must rise strictly")
+    if f.size < 3:
+        raise MeasureError("group delay needs three sweep points or more")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("group delay: frequencies must be positive and rise strictly")
     if np.any(np.abs(s) == 0):
         raise MeasureError("group delay: S21 is zero at a sweep point (no phase)")
     step = np.angle(s[1:] / s[:-1])
@@ -255,7 +256,7 @@ def group_delay(freq, s21, max_step=math.pi / 2):
         raise MeasureError(f"group delay: S21's phase moves {np.degrees(step[worst]):.1f} degrees between "
                            f"{f[worst]:g} and {f[worst + 1]:g} Hz; the sweep is too coarse to unwrap it")
     phase = np.angle(s[0]) + np.concatenate(([0.0], np.cumsum(step)))
-    return -np.gradient(phase, 2 * np.pi * f, edge_order=2 if f.size > 2 else 1)
+    return -np.gradient(phase, 2 * np.pi * f, edge_order=2)
 
 # ---------------------------------------------------------------- two-tone, pulse and delay records
 # Used by the records bench (brivane/records.py) on the behavioural model and the extracted core.
@@ -361,27 +362,6 @@ def iip3_two_tone(pin_dbm, pf1_dbm, pf2_dbm, plow_dbm, phigh_dbm, **tolerances):
     low = iip3(pin_dbm, pf1_dbm, plow_dbm, **tolerances)
     high = iip3(pin_dbm, pf2_dbm, phigh_dbm, **tolerances)
     return {"low": low, "high": high, "iip3_dbm": min(low["iip3_dbm"], high["iip3_dbm"])}
-
-
-def group_delay(freq, s21):
-    """Group delay -d(arg S21)/d(omega) (s) at each sweep point: the phase unwrapped along the sweep,
-    central differences inside, one-sided at the ends. A phase step of more than pi/2 between
-    neighbouring points makes the unwrapping ambiguous and fails, as do a garbled sweep and a zero."""
-    f = _real_array(freq, "frequency")
-    s = _complex_array(np.atleast_1d(s21), "S21")
-    if f.size != s.size:
-        raise MeasureError(f"{f.size} frequencies but {s.size} values")
-    if f.size < 3:
-        raise MeasureError("group delay needs at least 3 points")
-    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
-        raise MeasureError("group delay: frequencies must be positive and rise strictly")
-    if np.any(np.abs(s) == 0):
-        raise MeasureError("group delay: S21 is zero (no phase)")
-    step = np.angle(s[1:] / s[:-1])
-    if np.any(np.abs(step) > np.pi / 2):
-        raise MeasureError("group delay: a phase step above pi/2 between sweep points: sample the sweep finer")
-    phase = np.concatenate([[np.angle(s[0])], np.angle(s[0]) + np.cumsum(step)])
-    return -np.gradient(phase, 2 * np.pi * f)
 
 
 def fidelity(time, values, template, half_width, centres, period, step, max_gap):

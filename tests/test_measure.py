@@ -279,10 +279,11 @@ def test_group_delay_on_an_uneven_grid_and_a_phase_offset():
 
 
 def test_group_delay_follows_a_quadratic_phase():
-    """phase = -w tau0 - w^2 b: tau = tau0 + 2 b w, exact by second-order differences, ends included."""
+    """phase = -w tau0 - w^2 b: tau = tau0 + 2 b w, exact by second-order differences, ends included
+    (first-order ends would read b dw = 0.63 ps off, over the 0.1 ps bound)."""
     f = np.linspace(3.1e9, 10.6e9, 76)
     w = 2 * np.pi * f
-    b = 1e-22
+    b = 1e-21
     tau = measure.group_delay(f, np.exp(-1j * (w * TAU + b * w ** 2)))
     assert np.all(np.abs(tau - (TAU + 2 * b * w)) < 0.1e-12)
 
