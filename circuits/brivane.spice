@@ -18,7 +18,9 @@ XLs   S VSS  ind_q8 l=0.55n  $ Ls: source degeneration of M1, centred for NF (la
 * 0.3 dB less NF at ss_drop than 3.3 nH (sweep); L_x 3.5 nH against 4.5 / 5.5 nH, which tilted the
 * hot corners by 2 to 4 dB more (sweep); Lf 2.5 nH rather than 3 nH leaves 0.7 dB less gain ahead
 * of the DAC, so the parts trim to codes 5 to 9, where M3's current holds P1dB at the held code
-* (-19.6 dBm worst, p1db bench) and the trim steps are 0.3 to 0.55 dB.
+* (-19.6 dBm worst, p1db bench) and the trim steps are 0.3 to 0.55 dB. A stronger load peak (L_L
+* 4.4 to 5.6 nH, L_x 2.5 to 3.5 nH) lowers the NF at ss_hot to 4.99 to 5.03 dB but costs S21 at
+* ss_drop or P1dB margin (the nf_stretch attempts, doc/design-notes.md): not taken.
 XLL   P VDD  ind_q8 l=4n     $ L_L: shunt peak of the load (see above)
 XLx   X Y    ind_q8 l=3.5n   $ L_x: inter-stage series peaking, X to Y (see above)
 XLf   F GM   ind_q8 l=2.5n   $ Lf: series peaking in the output stage's feedback, core ports F to GM (see above)

@@ -47,8 +47,9 @@ The typical corner in detail: `doc/typical.md`; design failures, attempts and op
 
 ## Results
 
-From the CI run (`.ci/run` in a fresh clone: `make check`, whose `signoff run` on each
-configuration made every figure here). Every row runs on the drawn core's **extracted** netlist
+From the CI run of 2026-12-23 on commit 561dd96 (`.ci/run` in a fresh clone: `make check`, whose
+`signoff run` on each configuration made every figure here; the commits after it change no
+circuit, bench figure or row). Every row runs on the drawn core's **extracted** netlist
 (Magic, capacitance only) inside the schematic top level (ladder and lumped inductors); signoff's
 own table labels these rows "on the schematic" because the top level is a schematic, while each
 run's netlist holds the extracted core. NF figures are with the **kit model's gate noise** (the
@@ -69,7 +70,7 @@ added). Worst over the five corners unless a corner is named; the limits are the
 | startup | <= 1000 ns | 657 ns (ss_cold) | 356 ns | extracted | met |
 | ring | <= -40 dB | -71.6 dB (ss_cold) | -72.4 dB | extracted | met |
 | model_s21, model against the core, S21 at 6 GHz | <= 0.5 dB | 0.029 dB (ss_cold) | 0.019 dB | model vs extracted | met |
-| nf_stretch (stretch) | <= 5 dB | 5.12 dB (ss_hot) | 3.87 dB | extracted | missed at ss_hot (gates nothing) |
+| nf_stretch (stretch) | <= 5 dB | 5.12 dB (ss_hot) | 3.87 dB | extracted | missed at ss_hot (gates nothing; pending) |
 | s11_stretch (stretch) | <= -10 dB | -11.27 dB (ff_cold) | -11.97 dB | extracted | met |
 | core: s11 on the drawn core (tt, ss_hot, ff_cold) | <= -8 dB | -11.27 dB (ff_cold) | -11.97 dB | extracted | met |
 
@@ -82,8 +83,10 @@ match (Magic and netgen, 18 ports), extraction capacitance only; area 85 695 um2
 (1.2 V, 27 C); I(M1) / (18 I(replica)) 0.997 to 1.030. The planted DAC fault (MSB and LSB
 swapped, schematic and layout alike) fails function_tt (4.46 dB at tt); the planted bias fault
 (the replica feed at half its fingers, schematic and layout alike) fails nf (6.88 dB at ss_hot).
-Verdicts: SIGNOFF PASS on `brivane.toml`, `core.toml` and `crossings.toml`; `signoff/pending` is
-empty. The stretch row nf_stretch misses at ss_hot (5.12 dB against 5 dB) and gates nothing.
+Verdicts: SIGNOFF PASS on `brivane.toml`, `core.toml` and `crossings.toml`. `signoff/pending` holds
+one row, the stretch row nf_stretch, which misses at ss_hot (5.12 dB against 5 dB) and gates
+nothing; three recorded attempts on the top-level inductors reach 4.993 dB at best, at a cost in
+the s21 and p1db rows' margins, and were not taken (`doc/design-notes.md`).
 
 The behavioural model (`model/brivane.va`, OpenVAF) is fitted at each corner in the CI run from
 block runs of the extracted core at the held code (S-parameters, .noise, compression, supply

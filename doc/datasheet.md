@@ -224,9 +224,12 @@ from the DAC.
 ## Unmet, open and not built
 
 Every binding row of the specification is met at every corner on the extracted core, and the
-model's agreement row too; `signoff/pending` is empty (CI). Still open, with no binding row behind
-them:
-- **nf_stretch**, the stretch row of a band-mean NF <= 5 dB: 5.12 dB at ss_hot (it gates nothing).
+model's agreement row too (CI). `signoff/pending` holds the stretch row alone. Still open, with no
+binding row behind them:
+- **nf_stretch**, the stretch row of a band-mean NF <= 5 dB: 5.12 dB at ss_hot (it gates nothing;
+  pending). Three recorded attempts on the top-level inductors L_L, L_x and Lf reached 4.993 dB at
+  best (rf bench, extracted, a scratch copy of the top level), at a cost in S21 and P1dB margin, and
+  were not taken (`doc/design-notes.md`).
 - **Output match**: S22 rises to -3.1 to -3.6 dB at 10 to 10.6 GHz (s2p): the output stage matches
   50 ohm near 5 GHz only. A following stage sees a reflective source at the top of the band.
 - **Spot NF at the band top**: above about 10.1 GHz the NF passes 6 dB at ss_hot and ss_drop (6.41

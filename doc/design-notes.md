@@ -521,6 +521,44 @@ tilt most (-2.9 dB).
   2.5 nH for the P1dB at the held code. Three attempts: the aim stays missed with 0.45 dB on
   the row's limit.
 
+### Attempts at the stretch row nf_stretch (band-mean NF <= 5 dB; it gates nothing)
+
+The design as built reads 5.12 dB at ss_hot (rf, CI run of 561dd96, extracted); the other corners
+read 3.09 to 4.99 dB. Noise bench at ss_hot, held code 8 (`signoff sim signoff/brivane.toml noise
+--corner ss_hot --samples 0 --schematic`; on the extracted core the devices are renumbered and the
+groups do not resolve): the back end carries 51 % of F - 1 at 6 GHz and 36 % at 10.6 GHz (Rf 23.7 /
+8.5 %, M3 8.6 / 10.3 %, the DAC's MSB 8.5 / 10.5 %, XMU 5.0 / 2.1 %), M1 18.8 / 23.5 %, M2 14.3 /
+27.3 %, the ladder and Ls 11.8 / 9.1 %. The ladder and Ls are already centred for NF at the hot
+corners on the extracted core (ladder_synth), so the attempts moved the top-level inductors after
+it. Each is the rf bench at the five corners on the extracted core with one top-level change
+(sweep: a worktree's copy of circuits/brivane.spice, 2026-12-23; NF at ss_hot, S21 least at
+ss_drop, held codes):
+
+| attempt | L_L | L_x | Lf | NF ss_hot | S21 least ss_drop | held codes |
+|---|---|---|---|---|---|---|
+| as built | 4 nH | 3.5 nH | 2.5 nH | 5.12 | 5.45 | 5 to 8 |
+| (1) more gain ahead of the back end | 4 | 3.5 | 3 | 5.10 | 5.44 | 4 to 6 |
+| (2a) more load peak | 4.4 | 3.5 | 2.5 | 5.03 | 5.04 | 5 to 7 |
+| (2b) more load peak | 4.8 | 3.5 | 2.5 | **4.98** | **4.96** (row s21 missed) | 5 to 6 |
+| (3a) load peak, L_x down | 4.8 | 3.0 | 2.5 | 5.03 | 5.55 | 5 to 6 |
+| (3b) | 4.8 | 3.25 | 2.5 | 4.9999 | 5.45 | 5 to 6 |
+| (3c) | 4.6 | 3.25 | 2.5 | **4.993** | 5.42 | 5 to 7 |
+| (3d) | 5.2 | 2.7 | 2.5 | 5.03 | 4.64 | - |
+| (3e) | 5.6 | 2.5 | 2.5 | 5.03 | 4.28 | - |
+
+- (1) gives little: the trim holds 10 dB at 6 GHz, so more gain ahead lands the parts at lower
+  codes, where the DAC's current and M3's gm fall and the back end's input-referred noise rises.
+- (2) and (3): a stronger load peak moves the NF to about 5.0 dB, where it stops (5.03 dB from
+  L_L 4.4 to 5.6 nH); the band top then falls at ss_drop unless L_x comes down with it.
+- p1db bench on (3a) and (3c) (extracted, ff_cold and ss_cold): the row's mid-code P1dB falls to
+  -19.23 / -19.12 dBm at ss_cold (-18.54 dBm as built; limit -20), and P1dB at the held code to
+  -20.17 / -19.97 dBm at ss_cold and -20.15 / -19.95 dBm at ff_cold (-19.6 dBm worst as built).
+- Not taken: the best (3c) meets the stretch by 0.007 dB, with 0.03 dB less of the s21 row's
+  margin, 0.6 dB less of the p1db row's margin at ss_cold and a held-code P1dB at -20 dBm; (3b)
+  meets it by 0.0001 dB. The row stays pending with the built design's 5.12 dB;
+  the NF floor near 5.0 dB at ss_hot is the front end's (M1, M2, the ladder: about half of F - 1
+  at 6 GHz, more at 10.6 GHz), which these top-level inductors do not move.
+
 ## Datasheet data: the s2p bench and the plots (extracted)
 
 Run: `make s2p` (the s2p bench, `signoff sim signoff/brivane.toml s2p --corner C --samples 0`, the
@@ -554,6 +592,14 @@ Failure met:
    the sweep's ends. Fix: second-order one-sided ends (measure.group_delay), exact for a quadratic
    phase (tests/test_measure.py); tt's spread moved from 99.9 to 103.6 ps. The corners were then
    all run again with the same code.
+2. **The records merge brought a second `measure.group_delay`** (first-order ends, written on the
+   records branch), which, defined later in the file, silently replaced the s2p bench's. The
+   quadratic-phase test did not tell them apart: its curvature left a first-order end 0.06 ps off
+   against a 0.1 ps bound. Found in the change's review (`duplicates --change`), after the CI run of
+   561dd96; the committed plots (169228d) and doc/records.md (its figures read inside the band only,
+   where the two agree) predate it or are untouched by it. Fix: one function, the second-order one,
+   with the stricter checks of both (three points or more, positive frequencies); the test's
+   curvature raised tenfold, so a first-order end reads 0.63 ps off and fails.
 
 ## The records bench (brivane/records.py, `make records`)
 
