@@ -47,9 +47,9 @@ The typical corner in detail: `doc/typical.md`; design failures, attempts and op
 
 ## Results
 
-From the CI run of 2026-12-23 on commit 561dd96 (`.ci/run` in a fresh clone: `make check`, whose
-`signoff run` on each configuration made every figure here; the commits after it change no
-circuit, bench figure or row). Every row runs on the drawn core's **extracted** netlist
+From the CI runs of 2026-12-23 on commits 561dd96 and e78a02a, which printed the same figures
+(`.ci/run` in a fresh clone: `make check`, whose `signoff run` on each configuration made every
+figure here). Every row runs on the drawn core's **extracted** netlist
 (Magic, capacitance only) inside the schematic top level (ladder and lumped inductors); signoff's
 own table labels these rows "on the schematic" because the top level is a schematic, while each
 run's netlist holds the extracted core. NF figures are with the **kit model's gate noise** (the
@@ -94,11 +94,11 @@ current): S21 at 6 GHz within 0.014 to 0.029 dB of the core, band-mean NF within
 within 0.11 dB (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long records
 (IIP3, P1dB across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
 
-The last CI run (`time .ci/run` in a fresh clone, empty HOME, 8 cores, no other load) took
-28 min 13 s wall and 2 h 36 min of CPU time (9 177 s user, 166 s system): brivane's spec 1 220 s,
-its two faults 313 s, core 69 s, crossings 69 s; the machine's memory in use peaked at 12.9 GB
-(sampled every 5 s), the largest process at 2.0 GB. On 2 cores that CPU time is about 80 min,
-inside the 120 min limit.
+The last CI run (`time bash .ci/run` in a fresh clone of e78a02a, empty HOME, 8 cores, no other
+load) took 27 min 48 s wall and 2 h 34 min of CPU time (9 044 s user, 169 s system): brivane's
+spec 1 173 s, its two faults 315 s, core 74 s, crossings 86 s; the largest process held 2.0 GB. In
+the run before it (561dd96, the same figures) the machine's memory in use peaked at 12.9 GB
+(sampled every 5 s). On 2 cores that CPU time is about 80 min, inside the 120 min limit.
 
 Open budgets with no row behind them (C_X, C(OD), the straps' electromigration check) are in
 `doc/design_review.rst`; what the datasheet lists as unmet or not built is in its last section.
