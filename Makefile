@@ -3,6 +3,10 @@
 #   make test       unit tests of the trim procedure, the measurements and the benches (pytest)
 #   make model      compile the behavioural model model/brivane.va (OpenVAF) -> build/model/brivane.osdi
 #   make layout     draw the core: layout/core.py (the kit's PCells) -> build/gds/core.gds (never committed)
+#   make extract    the drawn core's netlist in the kit's cell form: make layout, signoff extract (Magic's
+#                   netlist after LVS, build/extracted/magic/core.spice), layout/cellform.py merges each
+#                   drawn RF cell's fingers into one instance -> build/extracted/core_cells.spice (the netlist
+#                   every row runs on), then signoff extract matches that one with the schematic too
 #   make layout-png plot the drawn core into doc/core-layout.png
 #   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
 #   make review     the design-review benches (op, swing, igate, noise) at every corner, on the
@@ -20,11 +24,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
 
-.PHONY: all tt test model layout layout-png check signoff review crossings s2p plots records clean
+.PHONY: all tt test model layout extract layout-png check signoff review crossings s2p plots records clean
 
 all: tt
 
-tt: layout model
+tt: extract model
 	@for b in rf p1db tran model; do $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
 
 test:
@@ -43,10 +47,16 @@ layout:
 	@mkdir -p build/gds
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/core.py build/gds/core.gds
 
+# Magic's netlist (signoff extract, LVS against the schematic) and its cell form (layout/cellform.py).
+extract: layout
+	$(SIGNOFF) extract -D cellform= --to build/extracted/magic signoff/core.toml core
+	$(PYTHON) layout/cellform.py build/extracted/magic/core.spice circuits/core.spice build/extracted/core_cells.spice
+	$(SIGNOFF) extract signoff/core.toml core
+
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
 
-signoff: layout model
+signoff: extract model
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 check: test signoff
@@ -59,14 +69,14 @@ review:
 	  cat build/signoff/brivane.sim.$$b/spec/$$b/$$c/*.log > build/review/$$b.$$c.log; \
 	  grep "^$$b " build/review/$$b.$$c.txt | head -1; done; done
 
-crossings: layout model
+crossings: extract model
 	@mkdir -p build/crossings
 	$(SIGNOFF) run signoff/crossings.toml 2>&1 | tee build/crossings/run.txt
 
 # One corner after another (the machine's cores are shared); a corner's old files go first, so a
 # failed run leaves none behind for the plots.
 S2P_RUN := build/signoff/brivane.sim.s2p/spec/s2p
-s2p: layout
+s2p: extract
 	@mkdir -p build/s2p
 	@for c in $(CORNERS); do rm -f build/s2p/brivane_$$c.s2p build/s2p/brivane_$$c.json; \
 	  $(SIGNOFF) sim $(CONFIG) s2p --corner $$c --samples 0 || exit 1; \
@@ -80,7 +90,7 @@ plots: layout-png
 # digest), summary and wall time land in build/records/;
 # doc/records.md is written only when every corner ran.
 RECORDS_CORNERS ?= $(CORNERS)
-records: layout model
+records: extract model
 	@mkdir -p build/records
 	@printf '%s\n' $(RECORDS_CORNERS) | xargs -P 2 -I{} sh -c '\
 	  start=$$(date +%s); \

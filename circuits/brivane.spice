@@ -29,7 +29,20 @@ XLf   F GM   ind_q8 l=2.5n   $ Lf: series peaking in the output stage's feedback
 * replica's source drop matches M1's. rsil's +3100 ppm/K against ind_q8's temperature-free Rs
 * makes it 1.37 x at ss_drop: about +1.5 % on I(M1) / (18 I(replica)) there.
 XRSR  SR VSS VSS rsil w=4u l=9.35u b=0
-Xcore G S X Y P OD RFOUT F GM VB1 SR IREF D3 D2 D1 D0 VDD VSS core
+Xcore G S X Y P OD OC F GM VB1 SR IREF D3 D2 D1 D0 VDD VSS core
+* Output series inductor Lo from C_c2 (core port RFOUT, net OC) to the RFOUT pin (design review Y4):
+* with C(OD) and the pin's capacitance (pad and ESD pair) it makes a pi section that carries the band
+* top to 50 ohm (cell form, ESD pair, rf bench: S22 at 10.6 GHz -8.7 dB against -2.7 dB without it).
+XLo   OC RFOUT ind_q8 l=0.7n  $ Lo: output pi with C(OD) and the RFOUT pin
+* ESD at the RF pins (design review Y3): the kit's 2 kV diode pair (sg13g2_esd.lib, each a
+* subcircuit VDD PAD VSS) at RFIN and at RFOUT, where a discharge would otherwise land on C1 and M1's
+* gate oxide, or through C_c2 on M3's and the DAC's drains. About 30 + 33 fF at zero bias with 8 and
+* 6 ohm in series; reverse-biased in operation (both RF pins sit at 0 V DC: C1 and C_c2 block),
+* so they stay in the ladder synthesis's pad element and in the output pi as a shunt C.
+XDip  VDD RFIN VSS  diodevdd_2kv  $ RFIN to VDD
+XDin  VDD RFIN VSS  diodevss_2kv  $ VSS to RFIN
+XDop  VDD RFOUT VSS diodevdd_2kv  $ RFOUT to VDD
+XDon  VDD RFOUT VSS diodevss_2kv  $ VSS to RFOUT
 * Induced gate noise: the kit's PSP model carries it (igate bench: delta 2.55 to 2.64 at the five
 * corners, referred to the intrinsic Cgs at the bias point, rising as f^2), so no noise model is
 * added beside M1; every NF figure is with the kit model's gate noise.
