@@ -42,6 +42,12 @@ import tomllib
 import numpy as np
 
 CPAD = 50e-15      # RFIN pad and wiring (bench Cpad)
+# The kit's 2 kV ESD pair at RFIN (sg13g2_esd.lib, circuits/brivane.spice), in the pad element as two
+# series R-C branches: diodevdd_2kv (cj0 0.8716 fF, m 0.3294, vj 0.6621 V, rs 289.6 ohm, area 35),
+# reverse-biased by VDD since RFIN sits at 0 V DC; diodevss_2kv (cj0 0.942 fF, m 0.3012, vj 0.6684 V,
+# rs 200 ohm, area 35) at zero bias. ngspice scales cj0 by the area and divides rs by it.
+ESD_AREA = 35.0
+ESD = ((0.8716e-15, 0.3294, 0.6621, 289.6, True), (0.942e-15, 0.3012, 0.6684, 200.0, False))
 CDEC = 100e-12     # VB1 decap in the ladder (cmim)
 RCMIM = 0.055      # cap_cmim series resistance (kit subcircuit)
 GAMMA_MAX = 10 ** (-10.5 / 20)
@@ -80,7 +86,7 @@ Cpad_out RFOUT 0 50f
 .control
 set num_threads=1
 sp lin {n} {flo} {fhi} 1
-wrdata {out} S_1_1 NFmin SOpt Rn
+wrdata {out} S_1_1 NFmin SOpt Rn S_2_1 S_1_2 S_2_2
 .endc
 .end
 """
@@ -100,7 +106,8 @@ def corners(names=None, limits="signoff/brivane.limits.toml"):
                 ("cornerRES", f"res_{c.get('res', 'typ')}"), ("cornerCAP", f"cap_{c.get('cap', 'typ')}"),
                 ("cornerHBT", f"hbt_{c.get('hbt', 'typ')}"), ("cornerDIO", f"dio_{proc}")]
         text = "".join(f".lib {root}/{lib}.lib {sect}\n" for lib, sect in libs)
-        text += f".include {root}/sg13g2_bondpad.lib\n.option method=gear reltol=1e-4\n"
+        text += f".include {root}/sg13g2_bondpad.lib\n.include {root}/sg13g2_esd.lib\n"
+        text += ".option method=gear reltol=1e-4\n"
         text += f".temp {c['temp']}\n.param vdd={c['vdd']}\n"
         out.append((c["name"], text, float(c["temp"]), CAP_CORNER[c.get("cap", "typ")]))
     if names and len(out) != len(names):
@@ -118,6 +125,9 @@ def amp_subckt(ls_nh, top="circuits/brivane.spice"):
     kept, seen = [], {"lad": False, "ls": False}
     for line in lines:
         word = line.split()[0].lower() if line.split() else ""
+        words = line.split("$")[0].split()
+        if len(words) == 5 and words[4].startswith("diodev") and words[2] == "RFIN":
+            continue        # the ESD pair at RFIN: in the ladder's pad element (pad_admittance)
         if word == "xlad":
             seen["lad"] = True
             # the ladder's VB1 decap stays, as the DC feed of the gate
@@ -152,7 +162,7 @@ def circuits_copy(work, extracted):
     return folder
 
 
-def amp_noise(header, ls_nh, work, extracted=(), core=None):
+def amp_noise(header, ls_nh, work, extracted=(), core=None, top="circuits/brivane.spice"):
     """(f, S11 at G, NFmin dB, SOpt, Rn ohm) of the amplifier behind the ladder at one corner; core
     names a netlist of the core to use in place of circuits/core.spice (the extracted one)."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -165,7 +175,7 @@ def amp_noise(header, ls_nh, work, extracted=(), core=None):
     folder = circuits_copy(work, extracted)
     deck = "* amplifier behind the ladder: two-port noise parameters\n" + header
     deck += f".include {folder}/ind_q8.spice\n.include {os.path.abspath(core) if core else folder + '/core.spice'}\n"
-    deck += amp_subckt(ls_nh) + FIXTURE.format(n=F_POINTS, flo=F_LO, fhi=F_HI, out=out)
+    deck += amp_subckt(ls_nh, top) + FIXTURE.format(n=F_POINTS, flo=F_LO, fhi=F_HI, out=out)
     path = os.path.join(work, "amp.sp")
     with open(path, "w") as fh:
         fh.write(deck)
@@ -175,13 +185,15 @@ def amp_noise(header, ls_nh, work, extracted=(), core=None):
     d = np.loadtxt(out)
     if d.shape[0] != F_POINTS:
         raise RuntimeError(f"{out}: {d.shape[0]} points, expected {F_POINTS}")
-    # wrdata columns: f, re/im S11, f, NFmin (re, im), f, SOpt (re, im), f, Rn (re, im)
+    # wrdata columns: f, re/im S11, f, NFmin (re, im), f, SOpt (re, im), f, Rn (re, im), then f and
+    # re/im of S21, S12, S22
     f = d[:, 0]
     s11 = d[:, 1] + 1j * d[:, 2]
     nfmin = d[:, 4]
     sopt = d[:, 7] + 1j * d[:, 8]
     rn = d[:, 10]
-    return f, s11, nfmin, sopt, rn
+    s21, s12, s22 = (d[:, k] + 1j * d[:, k + 1] for k in (13, 16, 19))
+    return f, s11, nfmin, sopt, rn, s21, s12, s22
 
 
 def z_ind(f, l):
@@ -195,8 +207,19 @@ def z_cap(f, c):
     return 1 / (1j * 2 * np.pi * f * c)
 
 
-def abcd_ladder(f, v, cap=1.0):
-    """ABCD of the ladder from RFIN (pad included) to G, per frequency (n, 2, 2); cap scales the cmims."""
+def pad_admittance(f, vdd=None):
+    """Admittance of the RFIN pad element: CPAD, and with vdd given the ESD pair at that supply."""
+    y = 1j * 2 * np.pi * f * CPAD
+    if vdd is not None:
+        for cj0, m, vj, rs, to_vdd in ESD:
+            c = ESD_AREA * cj0 / (1 + (vdd if to_vdd else 0.0) / vj) ** m
+            y = y + 1 / (rs / ESD_AREA + z_cap(f, c))
+    return y
+
+
+def abcd_ladder(f, v, cap=1.0, vdd=None):
+    """ABCD of the ladder from RFIN (pad included; the ESD pair too with vdd) to G, per frequency
+    (n, 2, 2); cap scales the cmims."""
     l1, c1, l2, c2, lg = v
     c1, c2 = c1 * cap, c2 * cap
     one, zero = np.ones_like(f, complex), np.zeros_like(f, complex)
@@ -208,22 +231,22 @@ def abcd_ladder(f, v, cap=1.0):
         return np.moveaxis(np.array([[one, zero], [y, one]]), -1, 0)
 
     tank = 1 / (1 / z_ind(f, l2) + 1 / z_cap(f, c2)) + z_cap(f, CDEC * cap) + RCMIM
-    m = shunt(1j * 2 * np.pi * f * CPAD)
+    m = shunt(pad_admittance(f, vdd))
     for step in (series(z_ind(f, l1) + z_cap(f, c1)), shunt(1 / tank), series(z_ind(f, lg))):
         m = m @ step
     return m
 
 
-def response(f, amp, v, temp, cap=1.0, rs=50.0):
+def response(f, amp, v, temp, cap=1.0, rs=50.0, vdd=None):
     """(|Gamma| at RFIN, NF in dB) of the ladder in front of the amplifier at one corner.
 
     ngspice's `sp` noise takes its source at the circuit's temperature (a 6.02 dB pad reads 6.00 dB
     at 27 and at 105 C), so Fmin - 1 and Rn are scaled by T/290 K to the IEEE reference.
     """
-    s11, nfmin, sopt, rn = amp
+    s11, nfmin, sopt, rn = amp[:4]
     tk = temp + 273.15
     zin = 50 * (1 + s11) / (1 - s11)
-    m = abcd_ladder(f, v, cap)
+    m = abcd_ladder(f, v, cap, vdd)
     a, b, c, d = m[:, 0, 0], m[:, 0, 1], m[:, 1, 0], m[:, 1, 1]
     z1 = (a * zin + b) / (c * zin + d)
     gamma = (z1 - rs) / (z1 + rs)
@@ -236,6 +259,47 @@ def response(f, amp, v, temp, cap=1.0, rs=50.0):
     return np.abs(gamma), 10 * np.log10(f_tot)
 
 
+def gain_db(f, amp, v, cap=1.0, vdd=None, rs=50.0):
+    """Transducer gain in dB from a 50 ohm source through the ladder and the amplifier into 50 ohm:
+    the ladder's available gain Ga times the amplifier's transducer gain from the ladder's output
+    impedance Zs, |S21|^2 (1 - |Gs|^2) / |1 - S11 Gs|^2 (its port 2 is the 50 ohm load)."""
+    s11, s21 = amp[0], amp[4]
+    m = abcd_ladder(f, v, cap, vdd)
+    a, b, c, d = m[:, 0, 0], m[:, 0, 1], m[:, 1, 0], m[:, 1, 1]
+    zout = (d * rs + b) / (a + c * rs)
+    ga = rs * np.abs(1 / (a + c * rs)) ** 2 / zout.real
+    gs = (zout - 50) / (zout + 50)
+    gt = np.abs(s21) ** 2 * (1 - np.abs(gs) ** 2) / np.abs(1 - s11 * gs) ** 2
+    return 10 * np.log10(ga * gt)
+
+
+def droop_db(f, g):
+    """The gain's least value over 3.1-10.6 GHz less its value at 6 GHz (the trim sets 6 GHz)."""
+    band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
+    return g[band].min() - np.interp(6e9, f, g)
+
+
+def gate_rc(f, s11):
+    """(R, L, Ct) of the gate as a series R-L-C, fitted over 3.1-10.6 GHz to the impedance that the
+    amplifier presents at G (R the band mean of Re Zin; w Im Zin = w^2 L - 1/Ct by least squares)."""
+    band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
+    z = 50 * (1 + s11[band]) / (1 - s11[band])
+    w = 2 * np.pi * f[band]
+    slope, icept = np.polyfit(w ** 2, w * z.imag, 1)
+    if icept >= 0:
+        raise RuntimeError("the gate's reactance is not capacitive at the band bottom: no series Ct")
+    return float(np.mean(z.real)), float(slope), float(-1 / icept)
+
+
+BF_TAU = (1 / 3.1e9 - 1 / 10.6e9) / (2 * np.pi)     # the band's integral of dw / w^2: 36.3 ps
+
+
+def bode_fano_gamma(r, ct):
+    """Bode-Fano: a lossless match to a series R-C load reaches at best a flat |Gamma| of
+    exp(-pi R Ct / tau) over 3.1-10.6 GHz, tau the integral of dw / w^2 over the band."""
+    return float(np.exp(-np.pi * r * ct / BF_TAU))
+
+
 def values(u):
     return (LO + (HI - LO) / (1 + np.exp(-u))) * UNITS
 
@@ -244,15 +308,25 @@ def smooth_max(x):
     return np.mean(x ** 12) ** (1 / 12)
 
 
+DROOP_MIN = None      # dB: the least allowed droop_db at the hot corners (--droop-min), or None
+DROOP_WEIGHT = 0.0    # NF dB per dB of droop at the hot corners (--droop-weight)
+RIPPLE_RULE = True    # the plan's tt rule |Gamma| <= 0.25 over 2.94-11.2 GHz (--no-ripple: a guide only)
+
+
 def cost(u, data):
     v = values(u)
     total = 0.0
-    for name, temp, cap, f, amp in data:
-        g, nf = response(f, amp, v, temp, cap)
+    for name, temp, cap, f, amp, vdd in data:
+        g, nf = response(f, amp, v, temp, cap, vdd=vdd)
         band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
         total += (1.0 if temp >= 100 else 0.1) * np.mean(nf[band])
         total += 400 * max(0.0, g[band].max() - GAMMA_MAX)
-        if name.split("+")[0] == "tt":
+        if temp >= 100 and (DROOP_MIN is not None or DROOP_WEIGHT):
+            droop = droop_db(f, gain_db(f, amp, v, cap, vdd))
+            total -= DROOP_WEIGHT * droop
+            if DROOP_MIN is not None:
+                total += 40 * max(0.0, DROOP_MIN - droop)
+        if RIPPLE_RULE and name.split("+")[0] == "tt":
             wide = (f >= 2.94e9) & (f <= 11.2e9)
             total += 400 * max(0.0, g[wide].max() - RIPPLE_TT)
     return total
@@ -290,13 +364,17 @@ def nelder_mead(fun, u, iters):
 def report(data, v):
     for n, x, s in zip(NAMES, v, UNITS):
         print(f"{n} = {x / s:.3f} {'nH' if s == 1e-9 else 'fF'}")
-    for name, temp, cap, f, amp in data:
-        g, nf = response(f, amp, v, temp, cap)
+    for name, temp, cap, f, amp, vdd in data:
+        g, nf = response(f, amp, v, temp, cap, vdd=vdd)
         band = (f >= 3.1e9 - 1) & (f <= 10.6e9 + 1)
         wide = (f >= 2.94e9) & (f <= 11.2e9)
         nfmin = np.mean(amp[1][band])
+        gain = gain_db(f, amp, v, cap, vdd)
+        r, _, ct = gate_rc(f, amp[0])
         print(f"{name}: s11_max_db = {20 * np.log10(g[band].max()):.2f}  gamma_max_2p94_11p2 = {g[wide].max():.3f}"
-              f"  nf_mean_db = {np.mean(nf[band]):.3f}  (amplifier NFmin at G, mean {nfmin:.3f} dB)")
+              f"  nf_mean_db = {np.mean(nf[band]):.3f}  (amplifier NFmin at G, mean {nfmin:.3f} dB)"
+              f"  droop_db = {droop_db(f, gain):.2f} (code 8)  gate R = {r:.1f} ohm, Ct = {ct * 1e15:.0f} fF,"
+              f" Bode-Fano |Gamma| >= {bode_fano_gamma(r, ct):.3f} ({20 * np.log10(bode_fano_gamma(r, ct)):.2f} dB)")
 
 
 def main(argv=None):
@@ -309,19 +387,25 @@ def main(argv=None):
     ap.add_argument("--eval", action="store_true", help="only report the --start values")
     ap.add_argument("--extracted", action="store_true", help="add the drawn M1/M2 wiring C (EXTRACTED_M1M2)")
     ap.add_argument("--both", action="store_true", help="centre on the schematic and the drawn M1/M2 together")
-    ap.add_argument("--core", type=str, default="", help="the core's netlist to centre on (build/extracted/core.spice)")
+    ap.add_argument("--core", type=str, default="", help="the core's netlist to centre on (build/extracted/core_cells.spice)")
+    ap.add_argument("--droop-min", type=float, default=None, help="least gain droop over the band against 6 GHz at the hot corners, dB")
+    ap.add_argument("--droop-weight", type=float, default=0.0, help="NF dB traded per dB of droop at the hot corners")
+    ap.add_argument("--no-ripple", action="store_true", help="the tt ripple rule as a guide, not a bound")
+    ap.add_argument("--top", type=str, default="circuits/brivane.spice", help="the top level whose amplifier is used")
     ap.add_argument("corner", nargs="*")
     args = ap.parse_args(argv)
-    global GAMMA_MAX
+    global GAMMA_MAX, DROOP_MIN, DROOP_WEIGHT, RIPPLE_RULE
     GAMMA_MAX = 10 ** (args.s11_max / 20)
+    DROOP_MIN, DROOP_WEIGHT, RIPPLE_RULE = args.droop_min, args.droop_weight, not args.no_ripple
     data = []
     with tempfile.TemporaryDirectory() as work:
         forms = [((), ""), (EXTRACTED_M1M2, "+drawn")] if args.both else \
             [(EXTRACTED_M1M2, "+drawn")] if args.extracted else [((), "")]
         for parasitics, tag in forms:
             for name, header, temp, cap in corners(args.corner or None):
-                f, *amp = amp_noise(header, args.ls, work, parasitics, args.core or None)
-                data.append((name + tag, temp, cap, f, amp))
+                f, *amp = amp_noise(header, args.ls, work, parasitics, args.core or None, args.top)
+                vdd = float(re.search(r"\.param vdd=(\S+)", header).group(1))
+                data.append((name + tag, temp, cap, f, amp, vdd))
     if data[0][0].split("+")[0] != "tt":
         raise SystemExit("the first corner must be tt (its ripple is constrained)")
     fun = lambda u: cost(u, data)  # noqa: E731

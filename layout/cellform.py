@@ -177,9 +177,8 @@ def merge(magic_path, schematic_path):
         if not header_done:
             kept.append('@RF@')
             header_done = True
-    merged = []
-    fingers = 0
-    for key, members in groups.items():
+    cells_of = {}
+    for key, members in groups.items():    # every group's cell size first, then the counts
         model, ds, g, b, wn, ln = key
         w, l = wn * 1e-9, ln * 1e-9
         sizes = [r for r in rf if r['model'] == model and same(r['w'], w) and same(r['l'], l)]
@@ -193,7 +192,11 @@ def merge(magic_path, schematic_path):
         if len(match) > 1:
             raise CellFormError(f'fingers on gate {g}, drain/source {sorted(ds)}: more than one schematic device '
                                 f'({", ".join(r["name"] for r in match)})')
-        cell = match[0]
+        cells_of[key] = match[0]
+    merged = []
+    fingers = 0
+    for key, members in groups.items():
+        cell = cells_of[key]
         count = len(members)
         if count % cell['ng']:
             raise CellFormError(f'{cell["name"]}: {count} fingers do not divide into whole cells of ng={cell["ng"]}')
