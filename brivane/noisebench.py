@@ -4,10 +4,15 @@ Run as `python3 -m brivane.noisebench` by `signoff sim` (command bench, like rf)
 code that the rf bench holds (the same trim search at 1.2 V, 27 C first: design review V6), then at
 the corner's VDD and temperature the rf bench's noise fixture (EMF with a noiseless 50 ohm whose
 290 K noise is added in the measurement, RFOUT into a noiseless 50 ohm), .noise from 6 to 10.6 GHz
-with ngspice's per-device output noise. Each device's output noise power is put in one group
-(M1, M2, back end = M3 + DAC + Rf + Lf and the output stage's bias, R_L + L_L, L_x, input network = ladder + Ls,
-bias, other) and printed as its share of all the devices' noise, which is F - 1 in proportion:
+with ngspice's per-device output noise. Each device's output noise power is put in one group and
+printed as its share of all the devices' noise, which is F - 1 in proportion:
     nshare_<group>_6g_pct, nshare_<group>_10g6_pct, and nf_6g_db, nf_10g6_db.
+Groups (GROUPS): m1, m2; the output stage split as design review Y5 asks: m3 (M3), dac (the trim DAC,
+its switches and reference), rf_lf (the RF feedback: Rf, C_f and Lf), rb_xmu (the DC feedback R_B and
+the bias source XMU); load (R_L and L_L), interstage (L_x), input (ladder and Ls), bias, and other
+(whatever matches none: the code pins' resistors, and the 55 mOhm series resistance of the kit's cmim in
+C_c1 and C_c2). The groups read the schematic's instance paths: run with --schematic (the extracted
+core's devices are renumbered, and would all read as other).
 The ten largest single devices are listed as text. A failed run exits non-zero (status 2).
 """
 
@@ -26,7 +31,10 @@ from brivane.trim import TrimError
 GROUPS = (  # (group, substrings of the device path); first match wins
     ("m1", (".xin.xm1.",)),
     ("m2", (".xin.xm2.",)),
-    ("backend", (".xout.", ".xdac.", ".xlf.")),
+    ("m3", (".xout.xm3.",)),
+    ("dac", (".xdac.",)),
+    ("rf_lf", (".xout.xrf.", ".xout.xcf.", ".xlf.")),
+    ("rb_xmu", (".xout.xrb.", ".xout.xmu.")),
     ("load", (".xload.", ".xll.")),
     ("interstage", (".xlx.",)),
     ("input", (".xlad.", ".xls.")),
