@@ -1,8 +1,9 @@
 """Fitting of the behavioural model (model/brivane.va) from block runs of the core at one corner.
 
 The model's equations are in the header of model/brivane.va; this module finds its parameters:
-  - the input resonator from the band edges fl, fh where the core's |S11| rises through
-    S11_EDGE_DB on either side of 6 GHz (band_edges, input_resonator);
+  - the input resonator from the band edges where the core's |S11| rises through S11_ROW_DB (the
+    specification's S11 row, -8 dB) on either side of 6 GHz (band_edges, input_resonator), written
+    on the card as that resonator's S11_EDGE_DB (-10 dB) points fl, fh (resonator_edges);
   - rout, the real part of the core's Z22 at 6 GHz (output_resistance);
   - the gain a0 and the four second-order sections from the core's S21 over FIT_SPAN, once the
     input resonator's and the output divider's shares are divided out (fit_gain): a rational fit
@@ -28,7 +29,14 @@ import numpy as np
 from brivane.measure import BOLTZMANN, RS, T0, MeasureError
 
 F_REF = 6e9                 # Hz: the sections' unit-magnitude frequency and the row's frequency
-S11_EDGE_DB = -10.0         # the match level that defines the band edges fl, fh
+# The level at which the core's band edges are read: the specification's S11 row (at most -8 dB over
+# 3.1-10.6 GHz). Any design that meets the rows is matched below it across the band, so both crossings
+# lie at or beyond the band's edges and the fit stands; at -10 dB (the level used before) a design with
+# -9 dB at 6 GHz, within the row, had no band to fit. The resonator fitted at this level is the same
+# series resonator whichever level it is written at (|Gamma| is a function of its reactance alone), so
+# the card keeps its convention: fl, fh are the resonator's S11_EDGE_DB points.
+S11_ROW_DB = -8.0
+S11_EDGE_DB = -10.0         # the card's level (model/brivane.va's s11_edge_db) at which fl, fh are written
 FIT_SPAN = (1e9, 18e9)      # Hz: the gain fit's span (the band and both skirts)
 BAND = (3.1e9, 10.6e9)
 ORDER = 8                   # poles (and zeros) of the gain fit: four second-order sections
@@ -74,10 +82,12 @@ def band_edges(freq, s11, level_db=S11_EDGE_DB, centre=F_REF):
 
     S11 at `centre` must be below the level, and both crossings must lie inside the data."""
     f, s11 = _grid(freq, s11)
+    if np.any(np.abs(s11) == 0):
+        raise ModelFitError("|S11| is exactly 0 at a sweep point: no level in dB")
     db = _db(s11)
     i = int(np.argmin(np.abs(f - centre)))
     if not db[i] < level_db:
-        raise ModelFitError(f"|S11| at {f[i]:.4g} Hz is {db[i]:.2f} dB, not below {level_db} dB: no matched band")
+        raise ModelFitError(f"|S11| at {f[i]:.4g} Hz is {db[i]:.2f} dB, not below {level_db:g} dB: no matched band")
     lo = i
     while lo > 0 and db[lo - 1] < level_db:
         lo -= 1
@@ -85,7 +95,8 @@ def band_edges(freq, s11, level_db=S11_EDGE_DB, centre=F_REF):
     while hi < f.size - 1 and db[hi + 1] < level_db:
         hi += 1
     if lo == 0 or hi == f.size - 1:
-        raise ModelFitError("the match does not end inside the data: no band edge")
+        raise ModelFitError(f"|S11| stays below {level_db:g} dB up to the {'first' if lo == 0 else 'last'} sweep "
+                            f"point: the match does not end inside the data, no band edge")
     fl = f[lo - 1] + (level_db - db[lo - 1]) * (f[lo] - f[lo - 1]) / (db[lo] - db[lo - 1])
     fh = f[hi] + (level_db - db[hi]) * (f[hi + 1] - f[hi]) / (db[hi + 1] - db[hi])
     return float(fl), float(fh)
@@ -103,6 +114,17 @@ def input_resonator(fl, fh, level_db=S11_EDGE_DB, rin=RS):
     lin = xe / (2 * math.pi * (fh - fl))
     cin = 1 / (4 * math.pi ** 2 * fl * fh * lin)
     return lin, cin
+
+
+def resonator_edges(lin, cin, level_db=S11_EDGE_DB):
+    """(fl, fh): where the series resonator lin, cin against 50 ohm reaches level_db (input_resonator's
+    inverse): w lin - 1/(w cin) = -+xe, so w = (-+xe + sqrt(xe^2 + 4 lin/cin)) / (2 lin)."""
+    if not (lin > 0 and cin > 0) or not all(map(math.isfinite, (lin, cin, level_db))) or level_db >= 0:
+        raise ModelFitError(f"resonator {lin!r} H, {cin!r} F or level {level_db!r} unusable")
+    g = 10 ** (level_db / 20)
+    xe = 2 * RS * g / math.sqrt(1 - g * g)
+    root = math.sqrt(xe * xe + 4 * lin / cin)
+    return (root - xe) / (4 * math.pi * lin), (root + xe) / (4 * math.pi * lin)
 
 
 def input_transfer(freq, fl, fh, level_db=S11_EDGE_DB, rin=RS):
@@ -318,7 +340,7 @@ def fit(freq, s11, s21, s22, noise_freq, inoise, ip1db_dbm, idd_a):
     f, s11, s21, s22 = _grid(freq, s11, s21, s22)
     if not (math.isfinite(idd_a) and idd_a > 0):
         raise ModelFitError(f"supply current {idd_a!r} A is not a positive figure")
-    fl, fh = band_edges(f, s11)
+    fl, fh = resonator_edges(*input_resonator(*band_edges(f, s11, S11_ROW_DB), S11_ROW_DB), S11_EDGE_DB)
     rout = output_resistance(f, s22)
     gain = fit_gain(f, s21, fl, fh, rout)
     white, f2 = fit_noise(noise_freq, inoise, fl, fh)

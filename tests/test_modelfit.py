@@ -62,6 +62,58 @@ def test_input_resonator_meets_its_level_at_the_edges():
     assert abs(s11[1]) < 1e-9 and transfer[1] == pytest.approx(1.0)
 
 
+def test_resonator_edges_invert_input_resonator():
+    lin, cin = modelfit.input_resonator(2.8e9, 15e9, -10)
+    assert modelfit.resonator_edges(lin, cin, -10) == pytest.approx((2.8e9, 15e9), rel=1e-12)
+    # the same resonator's -8 dB points lie outside its -10 dB points, and its S11 reads -8 dB there
+    fl8, fh8 = modelfit.resonator_edges(lin, cin, -8)
+    assert fl8 < 2.8e9 < 15e9 < fh8
+    s11, _ = modelfit.input_transfer(np.array([fl8, fh8]), 2.8e9, 15e9, -10)
+    assert measure.db(s11) == pytest.approx([-8, -8], abs=1e-9)
+    with pytest.raises(ModelFitError):
+        modelfit.resonator_edges(-lin, cin)
+
+
+def resistive_s11(known, r, freq=FREQ):
+    """S11 of the known model's input resonator with a resistance r in place of 50 ohm."""
+    lin, cin = modelfit.input_resonator(known["fl"], known["fh"])
+    w = 2 * np.pi * freq
+    z = r + 1j * (w * lin - 1 / (w * cin))
+    return (z - 50) / (z + 50)
+
+
+def test_fit_within_the_row_at_minus_9_db(known):
+    """|S11| of -9 dB at 6 GHz and under -8 dB across the band meets the S11 row: it fits (at -10 dB
+    it had no matched band), and the model's S21 at 6 GHz is the core's."""
+    g = 10 ** (-9 / 20)
+    s11 = resistive_s11(known, 50 * (1 + g) / (1 - g))
+    s11_db = measure.db(s11)
+    assert measure.at(FREQ, s11_db, 6e9) == pytest.approx(-9, abs=0.05)
+    assert measure.band_max(FREQ, s11_db, 3.1e9, 10.6e9) < -8
+    with pytest.raises(ModelFitError, match="no matched band"):
+        modelfit.band_edges(FREQ, s11, -10)
+    _, s21, s22, inoise = synthetic(known)
+    params, errors = modelfit.fit(FREQ, s11, s21, s22, NFREQ, inoise, -19.0, known["idd"])
+    assert params["s11_edge_db"] == -10.0
+    # the -8 dB points of this resonator (the crossings read) are those of the card's resonator
+    lin, cin = modelfit.input_resonator(params["fl"], params["fh"])
+    fl8, fh8 = modelfit.band_edges(FREQ, s11, -8)
+    assert modelfit.resonator_edges(lin, cin, -8) == pytest.approx((fl8, fh8), rel=1e-9)
+    assert errors["fit_err_db"] < 0.02
+    model_s21 = modelfit.response(np.array([6e9]), params)[1][0]
+    assert measure.db(model_s21) == pytest.approx(measure.at(FREQ, measure.db(s21), 6e9), abs=0.02)
+
+
+@pytest.mark.parametrize("level_db, message", [(-7.0, "not below -8 dB: no matched band"),
+                                               (-9.0, "stays below -8 dB up to the first sweep point")])
+def test_fit_fails_clearly_where_s11_never_crosses_the_row(known, level_db, message):
+    """Flat |S11|: above the row everywhere (no band), or below it everywhere (no edge)."""
+    _, s21, s22, inoise = synthetic(known)
+    s11 = np.full(FREQ.size, 10 ** (level_db / 20), dtype=complex)
+    with pytest.raises(ModelFitError, match=message):
+        modelfit.fit(FREQ, s11, s21, s22, NFREQ, inoise, -19.0, known["idd"])
+
+
 def test_fit_gain_recovers_known_sections(known):
     _, s21, _, _ = synthetic(known)
     got = modelfit.fit_gain(FREQ, s21, known["fl"], known["fh"], known["rout"])
