@@ -13,7 +13,17 @@ Brivane power-up transient: supply ramp, a -30 dBm 6 GHz tone, then a small inpu
 
 .param amp = {sqrt(8*1e-6*50)}  $ -30 dBm = 1 uW available: peak EMF 20 mV
 
-Vdd   VDD 0 PWL(0 0 100n {vdd})
+* Supply bond wire (design review Z1): lbond (H) and rbond (ohm) in series between the ideal source
+* and the macro's VDD pin, from a corner's params; 0 where a corner has none (these defaults: signoff
+* writes a corner's params again after the deck, which override them; checked on a scratch corner).
+* With both 0 the two elements are shorts: ngspice takes a 0 H inductor as a 0 V branch, and rbond is
+* a current-controlled source (V(VDDB) - V(VDD) = rbond x the supply current) because ngspice turns a
+* 0 ohm resistor into 1e-12 ohm with a warning. The source keeps its name, so i(Vdd) is still the
+* supply current; v(VDD) is the macro's pin.
+.param lbond=0 rbond=0
+Vdd   VDDS 0 PWL(0 0 100n {vdd})
+Lbond VDDS VDDB {lbond}
+Hbond VDD VDDB Vdd {rbond}
 Iref  VDD IREF PWL(0 0 100n 50u)
 VD3s  d3s 0 PWL(0 0 100n 0 100.1n {vdd})
 RD3   d3s D3 1k

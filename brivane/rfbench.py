@@ -26,10 +26,16 @@ at the measurement point (R11: printed for each mismatch sample), and on the pro
 i_m1_ma (the DC current of Ls), i_rep_ma (the replica's source resistor) and mirror_ratio =
 I(M1) / (18 I(replica)) (design review V5). Any simulation or measurement failure exits non-zero (status 2).
 
+Supply (design review Z1): a corner's params lbond (H) and rbond (ohm), which signoff passes as
+SIGNOFF_LBOND and SIGNOFF_RBOND, go in series between the ideal VDD source and the macro's VDD pin
+(supply_fixture); a corner without them, or with 0, keeps the ideal source's very line, so its deck
+is the same text as before.
+
 For the project's tests only, BRIVANE_RF_TOP names a file that replaces
 circuits/brivane.spice (a stand-in `brivane`); the bench then says so on stdout.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -104,8 +110,62 @@ Rsel_nl RFOUT NL {r_nz} noisy=0
 FIXTURE = FIXTURE_DUT + FIXTURE_PORTS
 
 
+SUPPLY_IDEAL = "Vdd VDD 0 {vdd}\n"  # FIXTURE_DUT's supply line
+BOND_PARAMS = ("lbond", "rbond")
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def supply_fixture(lbond=0.0, rbond=0.0):
+    """The supply's lines: the ideal source Vdd, then lbond (H) and rbond (ohm) in series to the macro's VDD.
+
+    An element whose value is 0 is left out (ngspice sets a 0 ohm resistor to 1e-12 ohm with a warning),
+    and with both 0 the text is SUPPLY_IDEAL itself. The source keeps its name Vdd, so that vdd#branch
+    still reads the supply current. A negative or non-finite value raises BenchError."""
+    values = []
+    for name, value in zip(BOND_PARAMS, (lbond, rbond)):
+        try:
+            value = float(value)
+        except (TypeError, ValueError):
+            raise BenchError(f"{name} = {value!r} is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise BenchError(f"{name} = {value!r}: a bond wire's value must be finite and not negative")
+        values.append(value)
+    lbond, rbond = values
+    if lbond == 0 and rbond == 0:
+        return SUPPLY_IDEAL
+    lines = [f"* supply bond wire (design review Z1): lbond {lbond:g} H, rbond {rbond:g} ohm from the corner",
+             "Vdd VDDS 0 {vdd}"]
+    node = "VDDS"
+    if lbond > 0:
+        after = "VDDB" if rbond > 0 else "VDD"
+        lines.append(f"Lbond {node} {after} {lbond:.12g}")
+        node = after
+    if rbond > 0:
+        lines.append(f"Rbond {node} VDD {rbond:.12g}")
+    return "\n".join(lines) + "\n"
+
+
+def bond_from_environment(environ=None):
+    """(lbond, rbond) from SIGNOFF_LBOND and SIGNOFF_RBOND: 0 where the corner has none (the variable
+    absent); a variable that is set but empty, not a number, negative or non-finite raises BenchError."""
+    environ = os.environ if environ is None else environ
+    out = []
+    for name in BOND_PARAMS:
+        key = f"SIGNOFF_{name.upper()}"
+        if key not in environ:
+            out.append(0.0)
+            continue
+        try:
+            value = float(environ[key])
+        except ValueError:
+            raise BenchError(f"${key} = {environ[key]!r} is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise BenchError(f"${key} = {environ[key]!r}: a bond wire's value must be finite and not negative")
+        out.append(value)
+    return tuple(out)
 
 
 def bench_tops(*paths):
@@ -121,12 +181,15 @@ def bench_tops(*paths):
     return tops
 
 
-def build_deck(header, netlist, tops=TOPS):
-    """The deck's text: header, leaf cells, the levels above, the fixture."""
+def build_deck(header, netlist, tops=TOPS, supply=SUPPLY_IDEAL):
+    """The deck's text: header, leaf cells, the levels above, the fixture with `supply`'s lines
+    (supply_fixture) in place of the ideal source."""
+    if FIXTURE.count(SUPPLY_IDEAL) != 1 or not supply.endswith("\n"):
+        raise BenchError("the fixture's supply line is not where the bench expects it")
     lines = ["* brivane rf bench (brivane/rfbench.py)", f'.include "{Path(header).resolve()}"',
              f'.include "{Path(netlist).resolve()}"']
     lines += [f".include {top}" for top in tops]
-    return "\n".join(lines) + "\n" + FIXTURE + ".end\n"
+    return "\n".join(lines) + "\n" + FIXTURE.replace(SUPPLY_IDEAL, supply) + ".end\n"
 
 
 class Bench:
@@ -264,8 +327,9 @@ def main():
         for top in tops:
             if not Path(top).is_file():
                 raise BenchError(f"{top} is missing (run from the project root)")
+        supply = supply_fixture(*bond_from_environment())
         deck = folder / "rf.sp"
-        deck.write_text(build_deck(header, netlist, tops))
+        deck.write_text(build_deck(header, netlist, tops, supply))
         with Session(folder / "rf.log") as session:
             session.load_file(deck)
             out = figures(session, meas_vdd, meas_temp, product=tops == TOPS)

@@ -23,13 +23,18 @@ def pad_s21_db(freq, cpad=50e-15):
     return 20 * math.log10(abs(2 / (a + b / 50 + c * 50 + d)))
 
 
-def run_deck(folder, deck, pads=True):
+def run_deck(folder, deck, pads=True, params=""):
+    """The deck on the pad stand-in; `params` (.param lines) go after the deck's own lines, where
+    signoff writes a corner's params."""
     text = (ROOT / "benches" / deck).read_text()
     assert ".include circuits/brivane.spice" in text and ".include circuits/core.spice" not in text
     text = text.replace(".include circuits/brivane.spice", f".include {PAD_TOP}")
     if not pads:
         text, count = re.subn(r"^(Cpad_\w+ .*)$", r"* \1", text, flags=re.M)
         assert count == 2
+    if params:
+        assert text.rstrip().endswith(".end")
+        text = text.rstrip()[:-len(".end")] + params + ".end\n"
     lines = text.splitlines(True)
     lines.insert(1, f".include {header(folder)}\n")
     path = folder / deck
@@ -58,3 +63,15 @@ def test_tran_on_pad_with_pads(tmp_path):
 
 def test_tran_on_pad_without_pads_reads_6_02_db(tmp_path):
     assert value(run_deck(tmp_path, "tran.sp", pads=False), "gain_db") == pytest.approx(-6.0206, abs=0.01)
+
+
+def test_tran_bond_wire_from_corner_params(tmp_path):
+    """rbond 1.2 kOhm in series with the pad stand-in's 1.2 kOhm supply load and its 50 uA IREF (both on
+    the pin): V(VDD) = (1.2 - 1.2k x 50u) / 2 = 0.57 V, supply current 0.57/1.2k + 50u = 0.525 mA, and
+    pdc (the pin's power, as the deck reads it) 0.525 mA x 0.57 V = 0.29925 mW; the same with rbond
+    0 is the ideal supply's 1.26 mW, with 1 nH of lbond too."""
+    log = run_deck(tmp_path, "tran.sp", params=".param lbond=1e-9 rbond=1200\n")
+    assert value(log, "pdc_mw") == pytest.approx(0.29925, rel=1e-3)
+    log = run_deck(tmp_path, "tran.sp", params=".param lbond=1e-9 rbond=0\n")
+    assert value(log, "pdc_mw") == pytest.approx(1.26, rel=1e-3)
+    assert value(log, "gain_db") == pytest.approx(pad_s21_db(6e9), abs=0.005)

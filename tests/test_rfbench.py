@@ -98,3 +98,18 @@ def test_missing_subcircuit_exits_nonzero(tmp_path):
     empty.write_text("* no cells\n")
     done = run_bench(tmp_path, header(tmp_path), netlist=empty)  # pad6db undefined
     assert done.returncode != 0 and "rf bench failed" in done.stderr
+
+
+def test_bond_wire_from_the_corner(tmp_path, monkeypatch):
+    """rbond 10 kOhm and lbond 1 nH in series with the stand-in's 10 kOhm supply load and the bench's 50 uA
+    IREF (both on the macro's pin): V(VDD) = (1.2 - 10k x 50u) / 2 = 0.35 V, I(VDD) = 35 + 50 uA."""
+    monkeypatch.setenv("SIGNOFF_LBOND", "1e-09")
+    monkeypatch.setenv("SIGNOFF_RBOND", "10000")
+    done = run_bench(tmp_path, header(tmp_path))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["i_vdd_ma"] == pytest.approx(0.085, rel=2e-3)
+    deck = (tmp_path / "rf.sp").read_text()
+    assert "Vdd VDDS 0 {vdd}\nLbond VDDS VDDB 1e-09\nRbond VDDB VDD 10000\n" in deck
+    monkeypatch.setenv("SIGNOFF_RBOND", "0.3 ohm")
+    done = run_bench(tmp_path, header(tmp_path))
+    assert done.returncode != 0 and "rf bench failed" in done.stderr and "SIGNOFF_RBOND" in done.stderr
