@@ -24,7 +24,10 @@ tilt_db = S21(10.6 GHz) - S21(6 GHz) (R5), s21_min_c15_db (the band minimum at c
 supply current i_vdd_ma and M1's current i_m1_ma
 at the measurement point (R11: printed for each mismatch sample), and on the product's top only
 i_m1_ma (the DC current of Ls), i_rep_ma (the replica's source resistor) and mirror_ratio =
-I(M1) / (18 I(replica)) (design review V5). Any simulation or measurement failure exits non-zero (status 2).
+I(M1) / (18 I(replica)) (design review V5). From the held code's sweep (b) also s22_max_db (the worst
+|S22| over 3.1-10.6 GHz, design review Y4), gd_pp_ps (the peak-to-peak group delay of S21 over the
+band: band_group_delay_pp) and fidelity (the impulse-radio pulse's fidelity factor through S21:
+impulse_fidelity). Any simulation or measurement failure exits non-zero (status 2).
 
 Supply (design review Z1): a corner's params lbond (H) and rbond (ohm), which signoff passes as
 SIGNOFF_LBOND and SIGNOFF_RBOND, go in series between the ideal VDD source and the macro's VDD pin
@@ -192,6 +195,98 @@ def build_deck(header, netlist, tops=TOPS, supply=SUPPLY_IDEAL):
     return "\n".join(lines) + "\n" + FIXTURE.replace(SUPPLY_IDEAL, supply) + ".end\n"
 
 
+def band_group_delay_pp(freq, s21):
+    """Peak-to-peak group delay (s) of S21 over the band 3.1-10.6 GHz, whose both ends must be sweep
+    points (a sweep that misses part of the band fails). The delay is measure.group_delay's, read on
+    the band and one sweep point beyond each edge, as the records bench reads it
+    (records.group_delay_figures)."""
+    from brivane import records  # here, not at the top: records imports this module
+
+    f = measure._real_array(freq, "frequency")
+    if f.size != np.size(s21):
+        raise MeasureError(f"{f.size} frequencies but {np.size(s21)} S21 values")
+    for edge in BAND:
+        measure.at(f, f, edge)  # fails unless the edge is a sweep point
+    return records.group_delay_figures(f, s21)[1]
+
+
+FIDELITY_LEAD = 200e-12  # the output's slot opens this much before the input pulse's own slot (see below)
+FIDELITY_OUTSIDE_MAX = 1e-3  # the largest share of the pulse's energy outside the sweep, or of the output's outside its slot
+
+
+def impulse_fidelity(freq, s21):
+    """Fidelity factor of the records bench's impulse-radio pulse through S21(f): the same source pulse
+    (records.pulse: Gaussian-windowed 6.85 GHz carrier, 10 dB down at 3.1 and 10.6 GHz) and the same
+    definition (measure.fidelity: the signed, normalised cross-correlation of source and output pulse,
+    at its peak over the delay, within a slot of one pulse period, on the records' 1 ps grid).
+
+    The sweep must be uniform, f_k = k df for whole k >= 1 (the rf bench's 0.1-30 GHz, df 0.1 GHz). The
+    output is the periodic response on that grid: the pulse, sampled every 1 ps over 1/df (10 ns) and
+    centred at records.PULSE_T0, is transformed (DFT), each bin k df inside the sweep multiplied by
+    S21 there, and transformed back. S21 is taken as 0 outside the sweep: below its first point (the
+    DC bin: the macro is AC-coupled) and above its last (30 GHz). The pulse's energy in those bins is
+    computed and must stay under FIDELITY_OUTSIDE_MAX of its whole (2.1e-5 for 0.1-30 GHz), or the
+    sweep is too short and the figure fails. S21 is b2/a1, so the output is the pulse's own shape
+    through the two-port between 50 ohm ports; the factor is scale-free.
+    The output's slot opens FIDELITY_LEAD (200 ps) before the input pulse's own slot, so that delays
+    from -200 ps to 1.14 ns lie inside the lag range (the test's pad has a delay of a few ps, at the
+    edge of the records' range from 0). The slot must hold all but FIDELITY_OUTSIDE_MAX of the output's
+    energy over the period (in the records' train the rest would fall into the next pulse's slot), and
+    the output's energy centre must lie two sigma (129 ps) inside the lag range at both ends, or the
+    figure fails: a pulse delayed or ringing beyond its slot is not measured (measure.fidelity alone
+    catches only a correlation peak at the range's very end, not a lower carrier peak inside it)."""
+    from brivane import records  # here, not at the top: records imports this module
+
+    f = measure._real_array(freq, "frequency")
+    h = measure._complex_array(np.atleast_1d(s21), "S21")
+    if f.size != h.size:
+        raise MeasureError(f"{f.size} frequencies but {h.size} S21 values")
+    if f.size < 3 or np.any(np.diff(f) <= 0):
+        raise MeasureError("fidelity: the sweep must hold three points or more, rising")
+    df = (f[-1] - f[0]) / (f.size - 1)
+    first = f[0] / df
+    if abs(first - round(first)) > 1e-6 or round(first) < 1 or np.any(np.abs(np.diff(f) - df) > 1e-6 * df):
+        raise MeasureError("fidelity: the sweep must be uniform, at whole multiples of its step")
+    points = 1 / (df * records.GRID)
+    if abs(points - round(points)) > 1e-6:
+        raise MeasureError(f"fidelity: the step {df:g} Hz does not give a whole number of {records.GRID:g} s samples")
+    n = int(round(points))
+    t = records.GRID * np.arange(n)
+    x = np.fft.rfft(records.pulse(t - records.PULSE_T0))
+    k = int(round(first)) + np.arange(f.size)
+    if k[-1] >= x.size:
+        raise MeasureError("fidelity: the sweep reaches beyond the 1 ps grid's Nyquist frequency")
+    energy = np.abs(x) ** 2
+    energy[1:] *= 2  # each bin above DC stands for its negative-frequency twin too
+    outside = 1 - energy[k].sum() / energy.sum()
+    if outside > FIDELITY_OUTSIDE_MAX:
+        raise MeasureError(f"fidelity: {outside:.3g} of the pulse's energy lies outside the sweep "
+                           f"{f[0]:g}..{f[-1]:g} Hz (at most {FIDELITY_OUTSIDE_MAX:g})")
+    y = np.zeros_like(x)
+    y[k] = x[k] * h
+    out = np.fft.irfft(y, n)
+    centre = records.PULSE_T0 - FIDELITY_LEAD
+    start = centre - records.PULSE_HALF
+    slot = (t >= start - 0.5 * records.GRID) & (t < start + records.PULSE_PERIOD - 0.5 * records.GRID)
+    total = float(np.sum(out * out))
+    if not total > 0:
+        raise MeasureError("fidelity: the output is silent")
+    inside = out[slot] ** 2
+    left = 1 - float(np.sum(inside)) / total
+    if left > FIDELITY_OUTSIDE_MAX:
+        raise MeasureError(f"fidelity: {left:.3g} of the output pulse's energy lies outside its slot "
+                           f"(at most {FIDELITY_OUTSIDE_MAX:g}): it rings or is delayed beyond the slot")
+    centre_delay = float(np.sum(t[slot] * inside) / np.sum(inside)) - records.PULSE_T0
+    reach = (-FIDELITY_LEAD + 2 * records.PULSE_SIGMA,
+             records.PULSE_PERIOD - 2 * records.PULSE_HALF - FIDELITY_LEAD - 2 * records.PULSE_SIGMA)
+    if not reach[0] <= centre_delay <= reach[1]:
+        raise MeasureError(f"fidelity: the output pulse's energy centre is {centre_delay * 1e12:.0f} ps after the "
+                           f"input's, outside {reach[0] * 1e12:.0f}..{reach[1] * 1e12:.0f} ps: it left its slot")
+    fid, _ = measure.fidelity(t, out, records.pulse, records.PULSE_HALF, [centre], records.PULSE_PERIOD,
+                              records.GRID, records.GRID)
+    return float(fid[0])
+
+
 class Bench:
     """The rf measurements on one loaded fixture."""
 
@@ -274,10 +369,13 @@ def figures(session, meas_vdd, meas_temp, report=print, product=True):
     out["s21_6g_db"] = measure.at(freq, s21_db, F_TRIM)
     out["s11_lo_max_db"] = measure.band_max(freq, s11_db, *BAND_EDGE_LOW)
     out["tilt_db"] = measure.at(freq, s21_db, BAND[1]) - out["s21_6g_db"]
+    s22_db = measure.db(s["S_2_2"])
+    out["s22_max_db"] = measure.band_max(freq, s22_db, *BAND)
+    out["gd_pp_ps"] = band_group_delay_pp(freq, s["S_2_1"]) * 1e12
+    out["fidelity"] = impulse_fidelity(freq, s["S_2_1"])
     nfreq, inoise = bench.noise(code, meas_vdd, meas_temp)
     out["nf_mean_db"] = measure.nf_mean_db(nfreq, inoise, *BAND, source_in_inoise=False)
     nf_db = measure.nf_db(inoise, source_in_inoise=False)
-    s22_db = measure.db(s["S_2_2"])
     report(f"band at code {code}, {meas_vdd:g} V, {meas_temp:g} C: f GHz, S11 dB, S21 dB, S22 dB, NF dB")
     for f0 in TABLE_GHZ:
         report(f"band: {f0:5.1f} {measure.at(freq, s11_db, f0 * 1e9):7.2f} {measure.at(freq, s21_db, f0 * 1e9):7.2f} "
@@ -301,7 +399,8 @@ def figures(session, meas_vdd, meas_temp, report=print, product=True):
 
 ORDER = ("s11_max_db", "s21_min_db", "s21_6g_db", "nf_mean_db", "nf_6g_db", "mu_min", "mu_min_trim", "mu_min_c0",
          "mu_min_c15", "mu_min_2g30", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
-         "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "i_vdd_ma", "i_m1_ma", "i_rep_ma", "mirror_ratio")
+         "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "s22_max_db", "gd_pp_ps", "fidelity", "i_vdd_ma", "i_m1_ma",
+         "i_rep_ma", "mirror_ratio")
 
 
 def _environment(name):

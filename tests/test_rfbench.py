@@ -10,7 +10,20 @@ from conftest import CASES, figures, header, run_bench
 
 EXPECTED_NAMES = {"s11_max_db", "s21_min_db", "s21_6g_db", "nf_mean_db", "nf_6g_db", "mu_min", "mu_min_trim", "mu_min_c0",
                   "mu_min_c15", "mu_min_2g30", "code", "trim_err_db", "in_window", "trim_temp", "trim_vdd", "meas_temp", "meas_vdd",
-                  "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "i_vdd_ma"}
+                  "s11_lo_max_db", "tilt_db", "s21_min_c15_db", "s22_max_db", "gd_pp_ps", "fidelity", "i_vdd_ma"}
+
+
+def pad_s21_s22(freq):
+    """Complex S21 and S22 of the stand-in at code 15 (shunt 50 fF, pi pad, shunt 50 fF in 50 ohm)."""
+    out = []
+    for omega in 2 * np.pi * np.asarray(freq, float):
+        shunt = lambda y: np.array([[1, 0], [y, 1]], complex)
+        series = lambda z: np.array([[1, z], [0, 1]], complex)
+        a, b, c, d = (shunt(1j * omega * 50e-15) @ shunt(1 / 150) @ series(37.5) @ shunt(1 / 150)
+                      @ shunt(1j * omega * 50e-15)).ravel()
+        den = a + b / 50 + c * 50 + d
+        out.append((2 / den, (-a + b / 50 - c * 50 + d) / den))
+    return np.array(out).T
 
 
 def analytic(freq, temp, rcode=0.0):
@@ -61,6 +74,16 @@ def test_pad_end_to_end(tmp_path, temp, vdd):
     rf = span >= 2e9
     assert got["mu_min_2g30"] == pytest.approx(min(mu15[rf].min(), mu0[rf].min()), abs=0.002)
     assert got["nf_mean_db"] == pytest.approx(exact[:, 3].mean(), abs=0.02)
+    # S22 (the pad is symmetric at code 15), the group delay's spread (0.027 ps about 2.5 ps: the pads' 50 fF
+    # against 37.5 ohm, from the phase's analytic derivative) and the pulse through it (all but whole)
+    s21, s22 = pad_s21_s22(band)
+    assert got["s22_max_db"] == pytest.approx(20 * np.log10(np.abs(s22)).max(), abs=0.05)
+    fine = np.linspace(3.1e9, 10.6e9, 7501)
+    phase = np.unwrap(np.angle(pad_s21_s22(fine)[0]))
+    delay = -np.gradient(phase, 2 * np.pi * fine)
+    assert 0.01e-12 < delay.max() - delay.min() < 0.1e-12
+    assert got["gd_pp_ps"] == pytest.approx((delay.max() - delay.min()) * 1e12, abs=0.003)
+    assert 0.9999 < got["fidelity"] <= 1
     assert got["nf_6g_db"] == pytest.approx(analytic([6e9], temp)[0, 3], abs=0.02)
     # The stand-in's S21 rises with the code but stays a passive pad: the trim ends at code 15, 16 dB
     # short of the target, where the stand-in is the plain 6 dB pad.
