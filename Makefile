@@ -43,9 +43,13 @@ build/model/brivane.osdi: model/brivane.va
 # KLayout's Python (the kit's PCells need its pya): $PYTHON_EXE where the machine sets it.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_ENV := KLAYOUT_PATH=$(or $(PDK_ROOT),/opt/pdk)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes its preprocessed modules under the temporary folder by fixed names
+# and removes them: two layouts drawn at once (signoff's fault builds) would race on them, so each
+# run gets a folder of its own.
 layout:
 	@mkdir -p build/gds
-	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/core.py build/gds/core.gds
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/core.py build/gds/core.gds; \
+	  status=$$?; rm -rf "$$tmp"; exit $$status
 
 # Magic's netlist (signoff extract, LVS against the schematic) and its cell form (layout/cellform.py).
 extract: layout
