@@ -20,4 +20,9 @@ Xload X P VDD VSS                   load
 Xout  Y OD RFOUT F GM VBPI VDD VSS  outstage
 Xdac  OD D3 D2 D1 D0 VBP VDD VSS    trim_dac
 Xbias IREF VB1 VCAS VBP VBPI SR VDD VSS  bias
+* Supply decap (design review Z1): L_L (at P, through VDD), the DAC's sources and the RF pins' ESD
+* diodes return RF current into VDD, which the macro's integrator feeds through a bond wire. Four
+* cmim of 58 um square (5.1 pF each, 20.2 pF) from VDD to VSS where those currents meet VDD, so
+* that the loop OD - VDD - L_L - X closes on chip (0.8 ohm at 10 GHz against the wire's 63 ohm).
+XCdd VDD VSS cap_cmim w=58u l=58u m=4
 .ends core

@@ -27,7 +27,12 @@ sys.path[0:0] = [K, K + '/pycell4klayout-api/source/python']
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev PCell library)
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import density  # noqa: E402  (the DC nets' currents and the kit's limits, design review Y2)
+from density import current as I  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+density.validate()
 
 # ---------------------------------------------------------------------------------------------
 # Device sizes (um), read off circuits/*.spice: block, instance -> (w, l, ng, m) for MOS,
@@ -70,6 +75,7 @@ SIZES = {
     ('bias', 'XCCAS'): (40.0, 40.0),
     ('bias', 'XCBP'): (40.0, 40.0),
     ('bias', 'XCBPI'): (28.0, 28.0),
+    ('core', 'XCdd'): (58.0, 58.0, 4),
 }
 # The four DAC bits repeat the bit-0 switch devices and gate decap (checked per bit below).
 DAC_UNIT_NG = 10          # fingers per drawn DAC unit (one LSB = 10 fingers of 1.5 um)
@@ -78,12 +84,15 @@ DAC_UNIT_NG = 10          # fingers per drawn DAC unit (one LSB = 10 fingers of 
 def check_sizes():
     """Compare SIZES with the devices in circuits/*.spice; exit non-zero on a difference."""
     bad = []
-    for blk in ('lna_in', 'load', 'outstage', 'trim_dac', 'bias'):
+    seen = set()
+    for blk in ('lna_in', 'load', 'outstage', 'trim_dac', 'bias', 'core'):
         for line in open(os.path.join(ROOT, 'circuits', blk + '.spice')):
             f = line.split('$')[0].split()
             if not f or not f[0].upper().startswith('X'):
                 continue
             kv = dict(p.split('=', 1) for p in f if '=' in p)
+            if blk == 'core' and not kv:
+                continue          # the blocks' instances; the core's own devices carry sizes
             key = (blk, f[0])
             k0 = key
             if blk == 'trim_dac' and f[0] != 'XP0' and not f[0].startswith('XPB'):
@@ -91,12 +100,21 @@ def check_sizes():
             if k0 not in SIZES:
                 bad.append('%s %s not in SIZES' % key)
                 continue
+            seen.add(key)
             um = lambda s: float(s.rstrip('u'))  # noqa: E731
-            got = [um(kv['w']), um(kv['l'])]
-            if any(t.startswith('sg13_lv') for t in f):
-                got += [int(kv.get('ng', 1)), int(kv.get('m', 1))]
+            try:
+                got = [um(kv['w']), um(kv['l'])]
+                if any(t.startswith('sg13_lv') for t in f):
+                    got += [int(kv.get('ng', 1)), int(kv.get('m', 1))]
+                elif blk == 'core':
+                    got += [int(kv.get('m', 1))]
+            except (KeyError, ValueError) as e:
+                bad.append('%s %s: unreadable size (%s)' % (blk, f[0], e))
+                continue
             if tuple(got) != tuple(SIZES[k0]):
                 bad.append('%s %s: circuit %s, SIZES %s' % (blk, f[0], got, SIZES[k0]))
+    if ('core', 'XCdd') not in seen:
+        bad.append('core XCdd (the supply decap) not in circuits/core.spice')
     if bad:
         sys.exit('layout/core.py: SIZES differ from circuits/:\n  ' + '\n  '.join(bad))
 
@@ -161,19 +179,20 @@ def shapes_of(cell, layer):
 
 def via(x, y, lo, hi, w=0.3, h=0.3):
     """Via stack from metal `lo` to `hi` centred at (x, y) over a w x h area; metal pads on each
-    level cover the area (0.05 um beyond the cuts)."""
+    level cover the area (0.05 um beyond the cuts). Returns {cut layer: number of cuts}."""
     i0, i1 = METALS.index(lo), METALS.index(hi)
+    counts = {}
     for k in range(i0, i1):
         v = VIAS[k]
         s, sp, enc = (0.42, 0.42, 0.42) if v == 'TV1' else (0.19, 0.22, 0.05)
         encb = 0.1 if v == 'TV1' else 0.05
         ww, hh = max(w, s + 2 * enc), max(h, s + 2 * enc)
-        nx = max(1, int((ww - 2 * enc + sp) // (s + sp)))
-        ny = max(1, int((hh - 2 * enc + sp) // (s + sp)))
-        if nx > 3 and ny > 3:        # Vn.b1: a large array keeps 0.29 um between cuts
+        nx = max(1, int((ww - 2 * enc + sp + 1e-9) // (s + sp)))
+        ny = max(1, int((hh - 2 * enc + sp + 1e-9) // (s + sp)))
+        if v != 'TV1' and nx > 3 and ny > 3:    # Vn.b1: an array over 3 x 3 keeps 0.29 um between cuts
             sp = 0.29
-            nx = max(1, int((ww - 2 * enc + sp) // (s + sp)))
-            ny = min(3, max(1, int((hh - 2 * enc + sp) // (s + sp))))
+            nx = max(1, int((ww - 2 * enc + sp + 1e-9) // (s + sp)))
+            ny = max(1, int((hh - 2 * enc + sp + 1e-9) // (s + sp)))
         ax, ay = nx * s + (nx - 1) * sp, ny * s + (ny - 1) * sp
         bx, by = g(x - ax / 2), g(y - ay / 2)
         for a in range(nx):
@@ -181,6 +200,7 @@ def via(x, y, lo, hi, w=0.3, h=0.3):
                 cx = bx + a * (s + sp)
                 cy = by + b * (s + sp)
                 box(v, cx, cy, cx + s, cy + s)
+        counts[v] = nx * ny
         mb, mt = METALS[k], METALS[k + 1]
         eb = max(encb, 0.05)
         box(mb, x - max(w, ax + 2 * eb) / 2, y - max(h, ay + 2 * eb) / 2,
@@ -190,70 +210,175 @@ def via(x, y, lo, hi, w=0.3, h=0.3):
         if mt == 'TM1':
             tw, th = max(tw, 1.64), max(th, 1.64)
         box(mt, x - tw / 2, y - th / 2, x + tw / 2, y + th / 2)
+    return counts
+
+
+def dc_via(net, i_ma, x, y, lo, hi, w=0.3, h=0.3):
+    """A via stack on a DC path: refuses (DensityError) before drawing when any of its cut levels
+    holds fewer cuts than i_ma needs."""
+    n = via_counts(lo, hi, w, h)
+    for v, k in n.items():
+        density.check_cuts(net, v, k, i_ma, 'cuts in a %g x %g um via array' % (w, h))
+    return via(x, y, lo, hi, w, h)
+
+
+def via_counts(lo, hi, w, h):
+    """The cuts per level that via() draws for a w x h stack (same arithmetic, nothing drawn)."""
+    out = {}
+    for k in range(METALS.index(lo), METALS.index(hi)):
+        v = VIAS[k]
+        s, sp, enc = (0.42, 0.42, 0.42) if v == 'TV1' else (0.19, 0.22, 0.05)
+        ww, hh = max(w, s + 2 * enc), max(h, s + 2 * enc)
+        nx = max(1, int((ww - 2 * enc + sp + 1e-9) // (s + sp)))
+        ny = max(1, int((hh - 2 * enc + sp + 1e-9) // (s + sp)))
+        if v != 'TV1' and nx > 3 and ny > 3:
+            sp = 0.29
+            nx = max(1, int((ww - 2 * enc + sp + 1e-9) // (s + sp)))
+            ny = max(1, int((hh - 2 * enc + sp + 1e-9) // (s + sp)))
+        out[v] = nx * ny
+    return out
+
+
+def dc_box(net, layer, x1, y1, x2, y2, i_ma, what='strap'):
+    """A metal line on a DC path, its width the smaller side: refuses (DensityError) before drawing
+    when it is narrower than i_ma needs."""
+    density.check_width(net, layer, min(abs(x2 - x1), abs(y2 - y1)), i_ma, what)
+    box(layer, x1, y1, x2, y2)
+
+
+DC_LOG = []       # (net, what, layer, width or cuts, current): printed with --densities
+
+
+def note(net, what, layer, amount, i_ma):
+    DC_LOG.append((net, what, layer, amount, i_ma))
 
 
 # ---------------------------------------------------------------------------------------------
-class Net:
-    """Pins collected while drawing: each is (kind, x, y) with kind 'stub' (a Metal3 end that
-    rises to the row's channel) or 'm4' (a Metal4 strap end at x, y that runs to the riser)."""
-    pass
-
-
 RISER_W = 1.2
 RISER_GAP = 1.5
 STUB_W = 0.3
 TRACK_W = 0.5
 TRACK_P = 1.0
+TM1_SLOT = 2.0            # a TopMetal1 bar's slot in a channel (the layer's least width is 1.64 um)
+OD_W = 1.64               # OD's TopMetal1 (bars, spine): the least width, 24.6 mA against OD's 9.37 mA;
+                          # a 2 um TopMetal1 bar measured 0.11 fF per um on OD (extraction, 95 um added)
 
 
 class Row:
-    """A row of devices whose pins rise on Metal3 stubs into a channel of Metal4 tracks."""
+    """A row of devices whose pins rise on Metal3 stubs into a channel of Metal4 tracks; the nets in
+    `tm1` get a TopMetal1 bar instead, which each stub joins through a via stack."""
 
     def __init__(self, name, y0):
         self.name, self.y0, self.x = name, y0, 0.0
-        self.stubs = []          # (net, x, y_start)
+        self.stubs = []          # (net, x, y_start, DC current in mA)
         self.top = y0            # top of the devices
         self.nwell = None
         self.tap_every, self.tap_y, self.last_tap = None, 0.0, 0.0
         self.track_p = TRACK_P
+        self.tm1 = {}            # net -> (x1 or None, x2 or None): the bar's ends beyond its stubs
+        self.tm1_y = {}
+        self.shield = None       # (net a, net b): a VSS track between their tracks
+        self.tm1_fill = []       # (net, x1, x2, y): a plate's TopMetal1 that rises into its net's bar
 
-    def stub(self, net, x, y):
-        self.stubs.append((net, x, y))
+    def stub(self, net, x, y, i=0.0):
+        self.stubs.append((net, x, y, i))
 
-    def channel(self, nets_order=None):
-        """Draw the channel above the row: one Metal4 track per net; returns the channel's top.
-        A track runs to its net's riser: the RF column left of the rows for the RF nets (RFCOL),
-        none for a net local to the row (LOCAL), else the bias risers right of the rows."""
+    def nets(self, nets_order=None):
         nets = []
-        for n, _, _ in self.stubs:
+        for n, _, _, _ in self.stubs:
             if n not in nets:
                 nets.append(n)
+        nets_order = getattr(self, 'order', None) or nets_order
         if nets_order:
             nets.sort(key=lambda n: nets_order.index(n) if n in nets_order else 99)
+        if self.shield and all(n in nets for n in self.shield):
+            a, b = sorted(self.shield, key=nets.index)
+            nets.insert(nets.index(a) + 1, 'VSS/shield')
+        return nets
+
+    def height(self, nets_order=None):
+        h = 1.0
+        for n in self.nets(nets_order):
+            h += self.width(n) + self.track_p - TRACK_W
+        return h
+
+    def width(self, n):
+        if n in self.tm1:
+            return OD_W if n == 'OD' else TM1_SLOT
+        return TRACK_WIDE.get(n, TRACK_W)
+
+    def channel(self, nets_order=None):
+        """Draw the channel above the row: one Metal4 track per net, or a TopMetal1 bar; returns the
+        channel's top. A track runs to its net's riser: the RF column left of the rows for GM
+        (RFCOL), none for a net local to the row (LOCAL), else the bias risers right of the rows."""
+        nets = self.nets(nets_order)
         y = self.top + 1.0
         self.tracks = {}
         for n in nets:
-            tw = TRACK_WIDE.get(n, TRACK_W)
+            tw = self.width(n)
             self.tracks[n] = y + tw / 2
             y += tw + self.track_p - TRACK_W
-        xs = {}
-        for n, x, y0 in self.stubs:
+        xs, isum = {}, {}
+        stacked = {}      # net -> x of its stacks: a stub within 1.3 um of one joins it on Metal3
+        for n, x, y0, i in self.stubs:
             ty = self.tracks[n]
-            tw = TRACK_WIDE.get(n, TRACK_W)
-            box('M3', x - STUB_W / 2, y0 - STUB_W / 2, x + STUB_W / 2, ty + STUB_W / 2)
-            via(x, ty, 'M3', 'M4', STUB_W, tw)
+            tw = self.width(n)
+            dc_box(n, 'M3', x - STUB_W / 2, min(y0, ty) - STUB_W / 2, x + STUB_W / 2, max(y0, ty) + STUB_W / 2,
+                   i, 'stub')
             xs.setdefault(n, []).append(x)
+            isum[n] = isum.get(n, 0.0) + i
+            hi = 'TM1' if n in self.tm1 else 'M4'
+            near = [xo for xo in stacked.get(n, []) if abs(xo - x) < 1.3]
+            if near:
+                # joins the stack beside it on a Metal3 bridge; that stack now carries both stubs
+                xo = near[0]
+                i0, vw0 = STACK_I[(n, xo)]
+                if abs(x - xo) > 0.01:       # the bridge carries the joining stub's current
+                    dc_box(n, 'M3', min(x, xo) - STUB_W / 2, ty - STUB_W / 2, max(x, xo) + STUB_W / 2,
+                           ty + STUB_W / 2, i, 'stub bridge')
+                for v, k in via_counts('M3', hi, vw0, tw).items():
+                    density.check_cuts(n, v, k, i + i0, 'cuts in a shared stack')
+                STACK_I[(n, xo)] = (i + i0, vw0)
+                continue
+            stacked.setdefault(n, []).append(x)
+            vw = STUB_W           # a stub's via onto its track: wider (cuts side by side) for more current
+            while any(k < density.min_cuts(v, i) for v, k in via_counts('M3', hi, vw, tw).items()):
+                vw += 0.41
+            STACK_I[(n, x)] = (i, vw)
+            dc_via(n, i, x, ty, 'M3', hi, vw, tw)
         for n, ty in self.tracks.items():
-            tw = TRACK_WIDE.get(n, TRACK_W)
+            tw = self.width(n)
+            if n == 'VSS/shield':
+                a, b = self.shield
+                x1 = min(xs[a] + xs[b]) - STUB_W / 2 - 0.05
+                box('M4', x1, ty - tw / 2, RISERS.x_of('VSS') + RISER_W / 2, ty + tw / 2)
+                RISERS.tap('VSS', ty, tw)
+                continue
+            i = isum[n]
             x1, x2 = min(xs[n]) - STUB_W / 2 - 0.05, max(xs[n]) + STUB_W / 2 + 0.05
-            if n in RFCOL.order:
-                box('M4', RFCOL.x_of(n) - RFCOL.w / 2, ty - tw / 2, x2, ty + tw / 2)
-                RFCOL.tap(n, ty, tw)
+            if n in self.tm1:
+                e1, e2 = self.tm1[n]
+                if e2 == 'riser':
+                    # on to its bias riser (Metal5), which it feeds through TopVia1: the bias rows'
+                    # VDD (VDD's current less the DAC's, i.e. less OD's without I_U)
+                    e2 = RISERS.x_of(n) + RISER_W / 2
+                    dc_via(n, I('VDD') - I('OD') + I('GM'), RISERS.x_of(n), ty, 'M5', 'TM1', RISER_W, tw)
+                    RISERS.ys.setdefault(n, []).append(ty)
+                x1, x2 = min(x1 - 0.7, e1 if e1 is not None else x1), max(x2 + 0.7, e2 if e2 is not None else x2)
+                dc_box(n, 'TM1', x1, ty - tw / 2, x2, ty + tw / 2, i, 'bar')
+                for nf, f1, f2, fy in self.tm1_fill:
+                    if nf == n:           # no TopMetal1 notch under 1.64 um between plate and bar
+                        box('TM1', f1, fy - 1.0, f2, ty)
+                note(n, 'TopMetal1 bar over the %s row' % self.name, 'TM1', tw, i)
+                self.tm1_y[n] = ty
+            elif n in RFCOL.order:
+                dc_box(n, 'M4', RFCOL.x_of(n) - RFCOL.w / 2, ty - tw / 2, x2, ty + tw / 2, i, 'track')
+                RFCOL.tap(n, ty, tw, i)
             elif n in LOCAL:
-                box('M4', x1, ty - tw / 2, x2, ty + tw / 2)
+                dc_box(n, 'M4', x1, ty - tw / 2, x2, ty + tw / 2, i, 'track')
             else:
-                box('M4', x1, ty - tw / 2, RISERS.x_of(n) + RISER_W / 2, ty + tw / 2)
-                RISERS.tap(n, ty, tw)
+                dc_box(n, 'M4', x1, ty - tw / 2, RISERS.x_of(n) + RISER_W / 2, ty + tw / 2, i, 'track')
+                RISERS.tap(n, ty, tw, i)
         self.ytop = y
         return self.ytop
 
@@ -264,6 +389,7 @@ class Risers:
     def __init__(self):
         self.order = []
         self.ys = {}
+        self.i = {}
         self.x0 = None
 
     def x_of(self, net):
@@ -274,10 +400,11 @@ class Risers:
     step = RISER_W + RISER_GAP
     w = RISER_W
 
-    def tap(self, net, y, h):
+    def tap(self, net, y, h, i=0.0):
         x = self.x_of(net)
-        via(x, y, 'M4', 'M5', self.w, h)
+        dc_via(net, i, x, y, 'M4', 'M5', self.w, h)
         self.ys.setdefault(net, []).append(y)
+        self.i[net] = self.i.get(net, 0.0) + i
 
     def draw(self, ports):
         for net in self.order:
@@ -285,28 +412,47 @@ class Risers:
                 continue
             x = self.x_of(net)
             y1, y2 = min(self.ys[net]) - 0.6, max(self.ys[net]) + 0.6
-            box('M5', x - self.w / 2, y1, x + self.w / 2, y2)
+            i = self.i.get(net, 0.0)
+            dc_box(net, 'M5', x - self.w / 2, y1, x + self.w / 2, y2, i, 'riser')
+            if i > 0:
+                note(net, 'Metal5 riser (%s)' % ('RF column' if self is RFCOL else 'bias'), 'M5', self.w, i)
             if net in ports:
                 label('M5', x, (y1 + y2) / 2 if len(self.ys[net]) > 1 else y1 + 0.6, net)
 
 
 RISERS = Risers()
-# The RF column: Metal5 risers of the output stage's RF nets just left of the rows (x < 0), where
-# M3's straps and every row's left end (the RF devices) are nearest.
+STACK_I = {}      # (net, x) -> the current of the stub whose stack sits at x
+# The RF column: GM's Metal5 riser just left of the rows (x < 0), where M3's gate strap, C_c1 and
+# the feedback row's GM track meet; OD runs on TopMetal1 (ODSPINE), a VSS Metal5 line between.
 RFCOL = Risers()
-RFCOL.order = ['GM', 'OD']
-RFCOL.w = 2.0             # OD's riser carries the DAC's current into M3 (up to 8.5 mA)
+RFCOL.order = ['GM']
+RFCOL.w = 1.0             # GM carries I_U only (0.04 mA)
 RFCOL.step = -(RFCOL.w + RISER_GAP)
-RFCOL.x0 = -4.0           # GM's riser; OD's left of it
+RFCOL.x0 = -4.0
+SHIELD_X = -6.0           # the VSS Metal5 line between GM's riser and OD's spine (0.62 um)
+ODSPINE_X = -8.9          # OD's TopMetal1 spine (2 um wide, centre)
+VSSLEG_X = -14.5          # VSS's TopMetal1 leg from M3's source bar down to the decaps (2 um, centre)
 LOCAL = {'FC'}            # nets joined inside one row's channel: no riser
-TRACK_WIDE = {'OD': 2.0}  # OD's track in the DAC channel: up to 8.5 mA (1 mA/um assumed for Metal4)
+TRACK_WIDE = {}
 
 
 # ---------------------------------------------------------------------------------------------
-def mos(row, kind, w, l, ng, d, g, s, gap=1.0, dbus='top'):
+def strip_cuts(cell, layer, cut):
+    """Per Metal1 strip of a PCell: the number of `cut` shapes inside it (its contact row or vias)."""
+    out = []
+    cuts = shapes_of(cell, cut)
+    for b in shapes_of(cell, layer):
+        out.append(sum(1 for c in cuts if c[0] >= b[0] - 1e-6 and c[2] <= b[2] + 1e-6
+                       and c[1] >= b[1] - 1e-6 and c[3] <= b[3] + 1e-6))
+    return out
+
+
+def mos(row, kind, w, l, ng, d, g, s, gap=1.0, dbus='top', i=0.0, cuts=1):
     """A plain nmos/pmos PCell at the row's next place; pins D, G, S rise as stubs. With ng > 1
     the drain strips join a Metal2 bus at the top (next to the gate bar) or, dbus='bottom', at
-    the bottom (away from the gate: the DAC's OD)."""
+    the bottom (away from the gate: the DAC's OD). i: the device's largest DC current (mA, from the
+    density table), which sizes its contact rows, vias, buses and stubs; cuts=2 (ng > 1) widens each
+    bus where its stub rises into a pad of two Via2 cuts (0.8 mA), inward, over the fingers."""
     if kind == 'pmos' and row.tap_every and row.x - row.last_tap > row.tap_every:
         tap(row, 'ntap1', 'VDD', row.tap_y)
     cell = pcell(kind, w='%gu' % w, l='%gu' % l, ng=ng)
@@ -316,6 +462,14 @@ def mos(row, kind, w, l, ng, d, g, s, gap=1.0, dbus='top'):
     strips = [b for b in shapes_of(cell, 'M1')]
     polys = shapes_of(cell, 'GatPoly')
     cx = [x0 + (b[0] + b[2]) / 2 for b in strips]
+    # the fingers' own strips (the PCell's Metal1 and contact rows): an inner strip carries two
+    # fingers' current, a device of one finger its whole current on each strip
+    i_strip = i if ng == 1 else i * 2.0 / ng
+    if i > 0:
+        for k, (n, b) in enumerate(zip(strip_cuts(cell, 'M1', 'Cont'), strips)):
+            net = s if k % 2 == 0 else d
+            density.check_cuts(net, 'Cont', n, i_strip, 'contacts on a finger strip of %s' % kind)
+            density.check_width(net, 'M1', b[2] - b[0], i_strip, 'finger strip')
     # gate bar: poly over the fingers' top ends, contacts, Metal1 bar
     pb = [x0 + min(p[0] for p in polys), x0 + max(p[2] for p in polys)]
     pcx = [x0 + (p[0] + p[2]) / 2 for p in polys]
@@ -333,22 +487,35 @@ def mos(row, kind, w, l, ng, d, g, s, gap=1.0, dbus='top'):
         for c, n in ((cx[0], s), (cx[1], d)):
             ym = y0 + ws / 2
             box('M1', c - 0.105, ym + 0.145 - 0.45, c + 0.105, ym + 0.145)
+            density.check_cuts(n, 'V1', 1, i, 'via on a strip')
             cut('V1', c, ym)
-            box('M2', c - 0.15, min(ym - 0.25, yb - 0.23 - 0.5), c + 0.15, min(ym + 0.25, yb - 0.23))
+            dc_box(n, 'M2', c - 0.15, min(ym - 0.25, yb - 0.23 - 0.5), c + 0.15, min(ym + 0.25, yb - 0.23),
+                   i, 'pad')
+            density.check_cuts(n, 'V2', 1, i, 'via to the stub')
             cut('V2', c, ym)
-            row.stub(n, c, ym)
+            row.stub(n, c, ym, i)
     else:
+        assert cuts in (1, 2) and ws >= 1.5
         ysb, ydb = y0 + 0.08, y0 + ws - 0.38      # S bus and D bus (Metal2, 0.30 tall)
         if dbus == 'bottom':
             ysb, ydb = ydb, ysb
         for k, c in enumerate(cx):
             yv = ysb if k % 2 == 0 else ydb
             box('M1', c - 0.105, yv + 0.005, c + 0.105, yv + 0.295)
+            density.check_cuts(s if k % 2 == 0 else d, 'V1', 1, i_strip, 'via on a finger strip')
             cut('V1', c, yv + 0.15)
         for yv, n, c in ((ysb, s, cx[0]), (ydb, d, cx[1])):
-            box('M2', cx[0] - 0.15, yv, cx[-1] + 0.15, yv + 0.30)
-            cut('V2', c, yv + 0.15)
-            row.stub(n, c, yv + 0.15)
+            dc_box(n, 'M2', cx[0] - 0.15, yv, cx[-1] + 0.15, yv + 0.30, i, 'bus')
+            density.check_cuts(n, 'V2', cuts, i, 'via from the bus to its stub')
+            ys = [yv + 0.15]
+            if cuts == 2:
+                inward = 1 if yv < y0 + ws / 2 else -1
+                ys.append(yv + 0.15 + inward * 0.41)
+                box('M2', c - 0.145, min(ys) - 0.15, c + 0.145, max(ys) + 0.15)
+            for yc in ys:
+                cut('V2', c, yc)
+            box('M3', c - STUB_W / 2, min(ys) - 0.15, c + STUB_W / 2, max(ys) + 0.15)
+            row.stub(n, c, min(ys), i)
     bb = cell.dbbox()
     row.x = x0 + bb.right + gap
     row.top = max(row.top, y0 + ws + 0.6)
@@ -395,24 +562,36 @@ def cmim(row, w, plus, minus, top_side='right'):
     row.stub(minus, xb, yb)
     via(xt, yt, 'M3', 'M5', 2.0, 1.0)
     row.stub(plus, xt, yt)
+    if plus in row.tm1:
+        row.tm1_fill.append((plus, xt - 1.5, xt + 1.5, y0 + w + 4.5))
     row.x = x0 + w + 2.0
     row.top = max(row.top, y0 + w + 4.6)
 
 
-def rsil(row, w, l, a, b, kind='rsil'):
+def head_contacts(net, cell, i):
+    """The PCell's head contact (one bar on each head) against i: a bar counts as the minimum
+    contacts its length holds (density.bar_contact_cuts)."""
+    for c in shapes_of(cell, 'Cont'):
+        density.check_cuts(net, 'Cont', density.bar_contact_cuts(c[2] - c[0]), i,
+                           "contacts in the resistor's head (the PCell's bar, %.2f um)" % (c[2] - c[0]))
+
+
+def rsil(row, w, l, a, b, kind='rsil', i=0.0):
     """rsil (or rppd) with b=0 and the PCell's own l (vertical body); a at the bottom head, b at
-    the top."""
+    the top; i its largest DC current (mA)."""
     cell = pcell(kind, w='%gu' % w, l='%gu' % l, b=0)
+    if i > 0:
+        head_contacts(a, cell, i)
     x0, y0 = row.x + 1.4, row.y0 + 0.6
     place(cell, x0, y0)
     hs = shapes_of(cell, 'M1')
     (x1, y1, x2, y2), (u1, v1, u2, v2) = hs[0], hs[1]
     # bottom head: Metal1 out to the left of the body, its stub rises beside the body
-    box('M1', x0 - 0.8, y0 + y1, x0 + x2, y0 + y2)
-    via(x0 - 0.55, y0 + (y1 + y2) / 2, 'M1', 'M3', 0.5, 0.29)
-    row.stub(a, x0 - 0.55, y0 + (y1 + y2) / 2)
-    via(x0 + (u1 + u2) / 2, y0 + (v1 + v2) / 2, 'M1', 'M3', 0.5, 0.29)
-    row.stub(b, x0 + (u1 + u2) / 2, y0 + (v1 + v2) / 2)
+    dc_box(a, 'M1', x0 - 0.8, y0 + y1, x0 + x2, y0 + y2, i, 'head')
+    dc_via(a, i, x0 - 0.55, y0 + (y1 + y2) / 2, 'M1', 'M3', 0.5, 0.29)
+    row.stub(a, x0 - 0.55, y0 + (y1 + y2) / 2, i)
+    dc_via(b, i, x0 + (u1 + u2) / 2, y0 + (v1 + v2) / 2, 'M1', 'M3', 0.5, 0.29)
+    row.stub(b, x0 + (u1 + u2) / 2, y0 + (v1 + v2) / 2, i)
     row.x = x0 + w + 1.5
     row.top = max(row.top, y0 + l + 0.6)
 
@@ -422,6 +601,7 @@ def rsil(row, w, l, a, b, kind='rsil'):
 # Each cell's Metal2 source strips join a Metal3 bar on the strips' left half that runs down into
 # the source strap, its drain strips a bar on the right half that runs up into the drain strap.
 BANDS = []        # (net, y1, y2, x1, x2): Metal4 strap pieces, drawn to the risers at the end
+BAND_EXTRA = {}   # net -> [(x, mA)]: currents that join or leave a strap other than its bars
 
 
 def half(lane, which):
@@ -435,11 +615,20 @@ def rf_cell(kind, w, ng):
     return pcell('rfnmos', w='%gu' % w, l='0.13u', ng=ng, rfmode=1)
 
 
-def rf_row(x0, y0, items, gate, sband, dband, gband):
+STRAP_TAPS = {}   # net -> [(x, mA into the Metal4 strap)]: the bars' and risers' currents along it
+
+
+def rf_row(x0, y0, items, gate, sband, dband, gband, cur=None, tm1=None):
     """items: list of (cell, nets) where nets = (S, D, G) or None for a dummy (all on VSS).
     gate: 'bottom' (stub under the drain column, down) or 'top' (over the source column, up).
     sband/dband/gband: {net: (y1, y2)} strap pieces where each net's bars end.
+    cur: {net: one cell's largest DC current (mA)}: sizes the Via2 cuts on each of the cell's strips
+    (an inner strip carries two fingers), its bars and the bars' vias into the straps, and checks the
+    PCell's own strips (Metal2 width, Via1 cuts); a bar's net in tm1 also rises from its strap
+    to a TopMetal1 bar over it through a via stack sized for the cell.
     Returns (x_end, height, [x ranges per item])."""
+    cur = cur or {}
+    tm1 = tm1 or {}
     x = x0
     spans = []
     for cell, nets in items:
@@ -456,12 +645,20 @@ def rf_row(x0, y0, items, gate, sband, dband, gband):
             box('M1', x + 1.2, y0 + 0.2, x + 1.8, y0 + 0.9)
         else:
             s, d, gn = nets
+            ng = len(strips) - 1
             cols = {'S': (x + sx1, x + sx1 + bw), 'D': (x + sx2 - bw, x + sx2)}
             ys = {'S': [], 'D': []}
+            v1 = strip_cuts(cell, 'M2', 'V1')
             for k, (a, b, c, e) in enumerate(strips):
                 t = 'S' if k % 2 == 0 else 'D'
+                net = s if t == 'S' else d
+                i_strip = cur.get(net, 0.0) * min(2, ng) / ng
                 c1, c2 = cols[t]
                 n = max(1, int((bw - 0.1 + 0.22) // 0.41))
+                if i_strip > 0:
+                    density.check_width(net, 'M2', e - b, i_strip, "strip of the RF cell (PCell's)")
+                    density.check_cuts(net, 'V1', v1[k], i_strip, "Via1 on an RF cell's strip (PCell's)")
+                    density.check_cuts(net, 'V2', n, i_strip, "Via2 from an RF cell's strip to its bar")
                 ax = n * 0.19 + (n - 1) * 0.22
                 for j in range(n):
                     vx = g((c1 + c2) / 2 - ax / 2) + j * 0.41
@@ -471,12 +668,23 @@ def rf_row(x0, y0, items, gate, sband, dband, gband):
             # half of its strap, so that bars from the rows on either side of a strap never
             # meet on Metal3
             (sy1, sy2), (dy1, dy2) = half(sband[s], 'upper'), half(dband[d], 'lower')
-            c1, c2 = cols['S']
-            box('M3', c1, sy1, c2, ys['S'][-1][1])
-            via((c1 + c2) / 2, (sy1 + sy2) / 2, 'M3', 'M4', bw, sy2 - sy1)
-            c1, c2 = cols['D']
-            box('M3', c1, ys['D'][0][0], c2, dy2)
-            via((c1 + c2) / 2, (dy1 + dy2) / 2, 'M3', 'M4', bw, dy2 - dy1)
+            for t, net, (y1, y2), lane, sign in (('S', s, (sy1, sy2), sband[s], 1), ('D', d, (dy1, dy2), dband[d], -1)):
+                c1, c2 = cols[t]
+                i = cur.get(net, 0.0)
+                if t == 'S':
+                    dc_box(net, 'M3', c1, y1, c2, ys['S'][-1][1], i, 'bar')
+                else:
+                    dc_box(net, 'M3', c1, ys['D'][0][0], c2, y2, i, 'bar')
+                if net in tm1 and tm1[net] == 'direct':
+                    # the bar rises through the whole lane straight to TopMetal1 (no Metal4 strap)
+                    dc_via(net, i, (c1 + c2) / 2, (lane[0] + lane[1]) / 2, 'M3', 'TM1', bw, OD_W)
+                    box('M3', c1, lane[0] + 0.15, c2, lane[1] - 0.15)
+                    continue
+                dc_via(net, i, (c1 + c2) / 2, (y1 + y2) / 2, 'M3', 'M4', bw, y2 - y1)
+                if net in tm1:
+                    dc_via(net, i, (c1 + c2) / 2, (lane[0] + lane[1]) / 2, 'M4', 'TM1', bw, lane[1] - lane[0] - 0.3)
+                    STRAP_TAPS.setdefault(net, []).append(((c1 + c2) / 2 + 0.01, -sign * i))
+                STRAP_TAPS.setdefault(net, []).append(((c1 + c2) / 2, sign * i))
             if gate == 'bottom':
                 gy1, gy2 = half(gband[gn], 'upper')
                 c1, c2 = cols['D']
@@ -515,7 +723,15 @@ def band(y1, y2, main, x1, x2, mode, rep=None, x_rep=None):
 
 
 def draw_bands():
+    """The Metal4 straps, each checked against the largest current along it (density.lateral of its
+    bars' taps and of the currents that leave or join it: BAND_EXTRA)."""
     for net, y1, y2, x1, x2, mode in BANDS:
+        i = density.lateral(STRAP_TAPS.get(net, []) + BAND_EXTRA.get(net, []))
+        if i > 0:
+            density.check_width(net, 'M4', y2 - y1, i, 'strap')
+            note(net, 'Metal4 strap (largest current along it)', 'M4', y2 - y1, i)
+        if mode == 'none':
+            continue          # a lane whose bars rise to TopMetal1 directly (no strap)
         if mode == 'plain':
             box('M4', x1, y1, x2, y2)
         elif mode == 'rf':
@@ -523,7 +739,7 @@ def draw_bands():
             RFCOL.tap(net, (y1 + y2) / 2, y2 - y1)
         elif mode == 'bias':
             box('M4', x1, y1, RISERS.x_of(net) + RISER_W / 2, y2)
-            RISERS.tap(net, (y1 + y2) / 2, y2 - y1)
+            RISERS.tap(net, (y1 + y2) / 2, y2 - y1, i)
         else:
             box('M4', x1, y1, x2, y2)
             box('M4', x2 - 1.0, y1, RISERS.x_of(net) + RISER_W / 2, y1 + 1.2)
@@ -531,7 +747,8 @@ def draw_bands():
 
 
 def rf_region(replica=True):
-    """M1 row (A), M2 row (B) and, for the core, M3 row (C). Returns the top y."""
+    """M1 row (A), M2 row (B) and, for the core, M3 row (C). Returns the top y, the rows' right end
+    and, for the core, M3's strap lanes."""
     w1, _, ng1, m1 = SIZES[('lna_in', 'XM1')]
     w2, _, ng2, m2 = SIZES[('lna_in', 'XM2')]
     wr2, _, ngr2, _ = SIZES[('bias', 'XM2R')]
@@ -546,15 +763,15 @@ def rf_region(replica=True):
     xrep = xA0 + nA * p1 if replica else None
     xB0 = (xrep - (m2 + 1) * p2) if replica else (xA0 + (m1 * p1 - m2 * p2) / 2)
     xsplit = (xrep - 0.6) if replica else None
-    xmainA = xA0 + (p1 if replica else 0)
     xl = min(xA0, xB0) - 0.5
     xr_main = max(xA0 + nA * p1 + 0.38, xB0 + (m2 + (1 if replica else 0)) * p2 + 0.38)
     xs = xsplit if replica else xr_main
-    # y plan
+    # y plan. X's strap carries M1's whole current to its left end (R_L): 3.6 um of Metal4 for
+    # 7.05 mA (the density table); S's current rises cell by cell to a TopMetal1 bar over its strap.
     yAg, yAs, yA = (-7.0, -4.0), (-3.6, -0.6), 0.0
     yAB = (hA + 0.4, hA + 3.4)
     yB = yAB[1] + 0.4
-    yBd = (yB + hB + 0.4, yB + hB + 3.4)
+    yBd = (yB + hB + 0.4, yB + hB + 4.0)
     yBg = (yBd[1] + 0.4, yBd[1] + 2.4)
     # the core: G, S, the cascode node and X end at the main devices (their ports at the straps'
     # left ends, R_L beside X's); the probe cell runs them to risers
@@ -564,38 +781,61 @@ def rf_region(replica=True):
     dAB = band(*yAB, 'N1', xl, xs, 'plain' if replica else 'lane', 'DR' if replica else None, xrep)
     dB = band(*yBd, 'X', xl, xs, mode, 'XR' if replica else None, xrep)
     gB = band(*yBg, 'VCAS', xl, None, 'bias')
+    cur = {'S': I('S/M1 cell'), 'N1': I('X/M2 cell') * m2 / m1, 'X': I('X/M2 cell'),
+           'SR': I('SR'), 'DR': I('DR'), 'XR': I('DR')}
     items = ([(c1, None)] if replica else []) + [(c1, ('S', 'N1', 'G'))] * m1
     if replica:
         items += [(c1, None), (c1, ('SR', 'DR', 'VB1')), (c1, None)]
-    rf_row(xA0, yA, items, 'bottom', sA, dAB, gA)
+    rf_row(xA0, yA, items, 'bottom', sA, dAB, gA, dict(cur, N1=I('S/M1 cell')), tm1={'S': 'strap'} if replica else {})
     items = [(c2, ('N1', 'X', 'VCAS'))] * m2
     if replica:
         items += [(c2, None), (cr2, ('DR', 'XR', 'VCAS')), (cr2, None)]
-    rf_row(xB0, yB, items, 'top', dAB, dB, gB)
+    rf_row(xB0, yB, items, 'top', dAB, dB, gB, dict(cur, N1=I('X/M2 cell')))
+    # currents that leave the straps other than through the bars: X at its left end (into R_L),
+    # the replica's source and drain lanes at their risers (right)
+    BAND_EXTRA['X'] = [(xl, I('X'))]
+    BAND_EXTRA['SR'] = [(1e6, -I('SR'))]
+    BAND_EXTRA['XR'] = [(1e6, I('DR'))]
     spine = xl - 1.5
     guard_tap(xA0 + 0.03, yA + 2.0, 2.0, spine)
     guard_tap(xB0 + 0.03, yB + 1.5, 1.5, spine)
     ytop = yBg[1]
+    lanes = None
     if replica:
+        # S: a TopMetal1 bar over its strap, fed cell by cell; its port at the bar's left end
+        dc_box('S', 'TM1', xl, yAs[0] + 0.2, xA0 + (m1 + 1) * p1 + 0.38, yAs[1] - 0.2, I('S'), 'bar')
+        note('S', 'TopMetal1 bar over the M1 row', 'TM1', yAs[1] - yAs[0] - 0.4, I('S'))
+        label('TM1', xl + 1.0, (yAs[0] + yAs[1]) / 2, 'S')
         w3, _, ng3, m3 = SIZES[('outstage', 'XM3')]
         c3 = rf_cell('rfnmos', w3, ng3)
         p3, hC = c3.dbbox().right - 0.38, c3.dbbox().top
-        yCs = (ytop + 0.4, ytop + 2.4)
+        # M3: GM's strap below VSS's (the row's source strap), OD's above the row: VSS and the row
+        # lie between GM and OD
+        yCg = (ytop + 0.4, ytop + 2.0)
+        yCs = (yCg[1] + 0.4, yCg[1] + 2.4)
         yC = yCs[1] + 0.4
         yCd = (yC + hC + 0.4, yC + hC + 2.4)
-        yCg = (yCd[1] + 1.5, yCd[1] + 3.1)
         xC0 = xA0 + p1
         xC1 = xC0 + (m3 + 2) * p3 + 0.38
         sC = band(*yCs, 'VSS', spine - 0.5, None, 'bias')
-        # OD and GM: from their risers in the RF column to M3's last cell, no further
-        dC = band(*yCd, 'OD', None, xC1, 'rf')
+        dC = band(*yCd, 'OD', xC0, xC1, 'none')
         gC = band(*yCg, 'GM', None, xC1, 'rf')
         items = [(c3, None)] + [(c3, ('VSS', 'OD', 'GM'))] * m3 + [(c3, None)]
-        rf_row(xC0, yC, items, 'top', sC, dC, gC)
+        rf_row(xC0, yC, items, 'bottom', sC, dC, gC, {'VSS': I('OD/M3 cell'), 'OD': I('OD/M3 cell')},
+               tm1={'VSS': 'strap', 'OD': 'direct'})
+        BAND_EXTRA['VSS'] = [(1e6, I('VSS') - I('OD'))]     # the bias rows' sinks, from the right
         guard_tap(xC0 + 0.03, yC + 1.5, 1.5, spine)
         box('M3', spine - 0.3, yA + 2.0, spine + 0.3, yCs[1] - 0.2)
         via(spine, (yCs[0] + yCs[1]) / 2, 'M3', 'M4', 0.6, yCs[1] - yCs[0] - 0.4)
-        ytop = yCg[1]
+        # TopMetal1 bars over M3's VSS and OD straps: VSS's runs left to its leg down to the decaps,
+        # OD's to its spine in the RF column
+        dc_box('VSS', 'TM1', VSSLEG_X - 1.0, yCs[0], xC1, yCs[1], I('VSS'), 'bar')
+        note('VSS', 'TopMetal1 bar over the M3 row', 'TM1', yCs[1] - yCs[0], I('VSS'))
+        ym = (yCd[0] + yCd[1]) / 2
+        dc_box('OD', 'TM1', ODSPINE_X - OD_W / 2, ym - OD_W / 2, xC1, ym + OD_W / 2, I('OD'), 'bar')
+        note('OD', 'TopMetal1 bar over the M3 row', 'TM1', OD_W, I('OD'))
+        lanes = {'VSS': yCs, 'OD': yCd, 'GM': yCg, 'xC1': xC1}
+        ytop = yCd[1]
     else:
         # probe: the spine joins a VSS strap above row B
         yv = (ytop + 0.4, ytop + 1.6)
@@ -605,16 +845,17 @@ def rf_region(replica=True):
         ytop = yv[1]
     if replica:
         rf_ports(xl, spine, yAg, yAs, yBd)
-    return ytop, xr_main
+    return ytop, xr_main, lanes
 
 
 def rf_ports(xl, spine, yAg, yAs, yBd):
-    """The input stage's ports at the core's left edge: G and S on Metal5 pads over their straps'
-    left ends; R_L (vertical) left of the VSS spine with its top head level with X's strap, joined
-    to it by a Metal5 bar (X's port), its bottom head P's port."""
-    for net, (y1, y2) in (('G', yAg), ('S', yAs)):
-        via(xl + 1.0, (y1 + y2) / 2, 'M4', 'M5', 2.0, y2 - y1 - 0.2)
-        label('M5', xl + 1.0, (y1 + y2) / 2, net)
+    """The input stage's ports at the core's left edge: G on a Metal5 pad over its strap's left end
+    (S's port is on its TopMetal1 bar); R_L (vertical) left of the VSS spine with its top head level
+    with X's strap, joined to it by a Metal5 bar (X's port), its bottom head P's port. X and P carry
+    M1's current: R_L's heads get Metal1 pads beyond the PCell's head for the via arrays' cuts."""
+    y1, y2 = yAg
+    via(xl + 1.0, (y1 + y2) / 2, 'M4', 'M5', 2.0, y2 - y1 - 0.2)
+    label('M5', xl + 1.0, (y1 + y2) / 2, 'G')
     w, l = SIZES[('load', 'XRL')]
     cell = pcell('rsil', w='%gu' % w, l='%gu' % l, b=0)
     hs = shapes_of(cell, 'M1')
@@ -624,30 +865,50 @@ def rf_ports(xl, spine, yAg, yAs, yBd):
     yr = ymid - (v1 + v2) / 2                 # top head level with X's strap
     place(cell, xr, yr)
     xc = xr + (x1 + x2) / 2
-    via(xc, yr + (v1 + v2) / 2, 'M1', 'M5', x2 - x1 - 0.1, v2 - v1)
-    via(xc, yr + (y1 + y2) / 2, 'M1', 'M5', x2 - x1 - 0.1, y2 - y1)
-    # X: Metal5 from R_L's top head over the spine onto the strap's left end (3 um: 6 mA DC)
-    box('M5', xr + x1, ymid - 1.5, xl + 2.0, ymid + 1.5)
-    via(xl + 1.0, ymid, 'M4', 'M5', 2.0, yBd[1] - yBd[0] - 0.2)
+    try:
+        head_contacts('X', cell, I('X'))
+    except density.DensityError as e:
+        DEVICE_LIMITS.append(str(e) + ': the PCell draws one contact bar per head; only a wider R_L '
+                             '(a schematic change) holds more')
+    pad = 1.4                                 # Metal1 beyond each head, away from the body
+    box('M1', xr + x1, yr + v1, xr + x2, yr + v2 + pad)
+    dc_via('X', I('X'), xc, yr + (v1 + v2 + pad) / 2, 'M1', 'M5', x2 - x1 - 0.1, v2 - v1 + pad)
+    box('M1', xr + x1, yr + y1 - pad, xr + x2, yr + y2)
+    dc_via('P', I('P'), xc, yr + (y1 + y2 - pad) / 2, 'M1', 'M5', x2 - x1 - 0.1, y2 - y1 + pad)
+    note('X', "R_L's head: via arrays Metal1 to Metal5", 'V1-V4', via_counts('M1', 'M5', x2 - x1 - 0.1, v2 - v1 + pad), I('X'))
+    # X: Metal5 from R_L's top head over the spine onto the strap's left end
+    hx = yBd[1] - yBd[0]
+    dc_box('X', 'M5', xr + x1, ymid - hx / 2, xl + 3.5, ymid + hx / 2, I('X'), 'bar to R_L')
+    note('X', 'Metal5 bar from its strap to R_L', 'M5', hx, I('X'))
+    dc_via('X', I('X'), xl + 2.0, ymid, 'M4', 'M5', 3.0, hx - 0.2)
+    note('X', "strap's end: via array Metal4 to Metal5", 'V4', via_counts('M4', 'M5', 3.0, hx - 0.2), I('X'))
     label('M5', xc, ymid, 'X')
-    box('M5', xr + x1, yr + y2 - 1.6, xr + x2, yr + y2)
+    dc_box('P', 'M5', xr + x1, yr + y1 - pad - 2.2, xr + x2, yr + y2, I('P'), 'port pad')
+    note('P', "R_L's bottom head: Metal5 pad (port)", 'M5', x2 - x1, I('P'))
     label('M5', xc, yr + y2 - 0.8, 'P')
 
 
-def rf_column_caps(y):
-    """C_c2 and C_c1 left of the RF column, stacked above M3's row: C_c2's top plate joins OD's
-    riser on Metal5, RFOUT's port on its bottom plate's strip at the core's left edge; C_c1's
-    bottom plate joins GM's riser on Metal4 (under OD's riser), Y's port on its top plate's
-    island, at the core's left edge. Returns the top."""
-    xod = RFCOL.x_of('OD') - RFCOL.w / 2 - 2.1     # plates' Metal5 1.5 um clear of OD's riser
+DEVICE_LIMITS = []    # the PCells' own contacts that fall short (only a schematic change mends them)
+
+
+def cc2_draw(x_right, y0):
+    """C_c2 with its top plate's TopMetal1 joined straight to OD's spine (its right edge at
+    x_right), RFOUT's port on a Metal5 strip at its bottom plate's top-left corner. Returns its top."""
     w2 = SIZES[('outstage', 'XCc2')][0]
-    x0, y0 = xod - 0.6 - w2, y + 0.6
-    (xb, yb), (xt, yt) = cmim_draw(x0, y0, w2, 'right')
-    label('M5', xb, yb, 'RFOUT')
-    box('M5', xt - 1.2, yt - 0.9, RFCOL.x_of('OD'), yt + 0.9)
-    RFCOL.ys.setdefault('OD', []).append(yt)
+    x0 = x_right - w2
+    cell = pcell('cmim', w='%gu' % w2, l='%gu' % w2)
+    place(cell, x0, y0)
+    box('M5', x0 + 0.5, y0 + w2 + 0.6, x0 + 3.5, y0 + w2 + 2.2)
+    label('M5', x0 + 2.0, y0 + w2 + 1.4, 'RFOUT')
+    box('TM1', x0 + w2 - 3.0, y0 + w2 / 2 - 4.0, ODSPINE_X, y0 + w2 / 2 + 4.0)
+    return y0 + w2 + 2.2, y0 + w2 / 2
+
+
+def cc1_draw(x_right, y0):
+    """C_c1 above C_c2: its bottom plate joins GM's riser on Metal4 (under OD's spine), Y's port on
+    its top plate's island, at the core's left edge. Returns its top."""
     w1 = SIZES[('outstage', 'XCc1')][0]
-    x0, y0 = xod - 0.6 - w1, y0 + w2 + 4.5 + 2.0     # TM1.b: 1.64 um between TopMetal1s
+    x0 = x_right - w1
     (xb, yb), (xt, yt) = cmim_draw(x0, y0, w1, 'left')
     label('M5', xt, yt, 'Y')
     via(xb, yb, 'M4', 'M5', 2.0, 1.0)
@@ -656,13 +917,40 @@ def rf_column_caps(y):
     return y0 + w1 + 4.6
 
 
+def decap_row(y_top, x0):
+    """The supply decap (design review Z1): the four cmim of XCdd side by side under the RF rows,
+    their TopMetal1 (top plates, VDD) joined by bridges, their Metal5 (bottom plates, VSS) by a bar
+    along their top edges. VDD's and VSS's ports are here, at the core's left edge beside P.
+    Returns (bottom, x_right, VSS bar's y range)."""
+    w, l, m = SIZES[('core', 'XCdd')]
+    cell = pcell('cmim', w='%gu' % w, l='%gu' % l)
+    pitch = w + 3.0                          # TopMetal1 plates 3 um apart (TM1.b 1.64), bridged
+    yb = y_top - 5.2 - l                     # the Metal5 bar takes the 5.2 um above the plates
+    for k in range(m):
+        place(cell, x0 + k * pitch, yb)
+        if k:
+            box('TM1', x0 + k * pitch - 4.0, yb + l / 2 - 10.0, x0 + k * pitch + 1.0, yb + l / 2 + 10.0)
+    xr = x0 + (m - 1) * pitch + w
+    vss = (yb + l, y_top)
+    dc_box('VSS', 'M5', x0 - 0.6, vss[0], xr + 0.6, vss[1], I('VSS'), 'bar over the decaps')
+    note('VSS', 'Metal5 bar over the decaps (port)', 'M5', vss[1] - vss[0], I('VSS'))
+    label('M5', x0 + 2.0, (vss[0] + vss[1]) / 2, 'VSS')
+    label('TM1', x0 + 5.0, yb + l / 2, 'VDD')
+    return yb - 0.6, xr, vss
+
+
 # ---------------------------------------------------------------------------------------------
 PORTS = 'G S X Y P OD RFOUT F GM VB1 SR IREF D3 D2 D1 D0 VDD VSS'.split()
 
 
 def dac_rows(y0):
-    """The trim DAC's PMOS units in one common-centroid row (bit centroids on the middle unit),
-    with dummies at both ends; then the switch and bias rows; returns the rows."""
+    """The trim DAC's PMOS units folded into two rows right above M3's OD strap. The row's
+    common-centroid order (symmetric about the centre B0 unit) is cut at B0: the lower row holds
+    its first half, the upper row the same units read backwards, so that every bit's units sit
+    point-symmetric about the array's centre and each bit's centroid is the array's. B0's one unit
+    is drawn as two halves of 5 fingers, one at the fold's end of each row (LVS merges parallel
+    devices back into XPB0). Dummies at both ends of both rows. OD and VDD rise to TopMetal1 bars
+    in each row's channel (OD's to its spine at the RF column, VDD's to its spine and riser)."""
     rows = []
     # unit order: symmetric about the centre B0 unit; P0 = fixed source (2 units), Bk = 2^k units
     half = ['B3', 'B2', 'B3', 'B1', 'B3', 'B2', 'B3', 'P0']
@@ -672,18 +960,38 @@ def dac_rows(y0):
     for k, bits in ((0, 1), (1, 2), (2, 4), (3, 8)):
         assert SIZES[('trim_dac', 'XPB%d' % k)][2] == DAC_UNIT_NG * bits
     assert SIZES[('trim_dac', 'XP0')][2] == 2 * DAC_UNIT_NG
-    r = Row('dac', y0)
-    r.track_p = 2.0       # OD's track (2 um) 1.5 um clear of its neighbours
-    tap(r, 'ntap1', 'VDD')
-    x1 = r.x
-    for i, u in enumerate(order):
-        if i in (3, 6, 9, 10, 13, 16):
-            tap(r, 'ntap1', 'VDD')
-        mos(r, 'pmos', wu, lu, DAC_UNIT_NG, 'VDD' if u == 'DUM' else 'OD', gnet[u], 'VDD', gap=0.8,
-            dbus='bottom')
-    tap(r, 'ntap1', 'VDD')
-    r.nwell = (x1 - 2.3, r.x)
-    rows.append(r)
+    c = order.index('B0')
+    lower = order[:c] + ['B0/2', 'DUM']
+    upper = lower[::-1]
+    assert upper == ['DUM', 'B0/2'] + order[c + 1:]
+    y = y0
+    for name, units in (('dac1', lower), ('dac2', upper)):
+        r = Row(name, y)
+        r.order = ['VDD', 'VBP', 'G0', 'G1', 'G2', 'G3', 'OD']
+        r.tm1 = {'OD': (ODSPINE_X - OD_W / 2, None), 'VDD': (None, 'riser')}
+        tap(r, 'ntap1', 'VDD')
+        x1 = r.x
+        for k, u in enumerate(units):
+            if k in (4, 7):          # ties placed symmetric in the row (LU.a)
+                tap(r, 'ntap1', 'VDD')
+            if u == 'DUM':
+                mos(r, 'pmos', wu, lu, DAC_UNIT_NG, 'VDD', 'VDD', 'VDD', gap=0.8, dbus='bottom')
+            elif u == 'B0/2':
+                mos(r, 'pmos', wu / 2, lu, DAC_UNIT_NG // 2, 'OD', gnet['B0'], 'VDD', gap=0.8,
+                    dbus='bottom', i=I('OD/unit', 0.5))
+            else:
+                mos(r, 'pmos', wu, lu, DAC_UNIT_NG, 'OD', gnet[u], 'VDD', gap=0.8, dbus='bottom',
+                    i=I('OD/unit'), cuts=2)
+        tap(r, 'ntap1', 'VDD')
+        r.nwell = (x1 - 2.3, r.x)
+        rows.append(r)
+        y = r.top + r.height() + 1.5
+    # one OD bar for both rows: at the top of the lower row's channel, into which the upper row's
+    # drain stubs drop from its drain buses (at its bottom edge)
+    low, up = rows
+    low.stubs += [st for st in up.stubs if st[0] == 'OD']
+    up.stubs = [st for st in up.stubs if st[0] != 'OD']
+    del up.tm1['OD']
     return rows
 
 
@@ -700,10 +1008,11 @@ def small_rows(y0):
         mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'DB%d' % k, 'VBP')
         w, l, ng, _ = s[('trim_dac', 'XU0')]
         mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VDD')
-    for blk, inst, d, g in (('bias', 'XMPR', 'VBPI', 'VBPI'), ('bias', 'XMPD', 'VBP', 'VBP'),
-                            ('bias', 'XMP5', 'XR', 'VBPI')):
+    for blk, inst, d, g, i, taps in (('bias', 'XMPR', 'VBPI', 'VBPI', I('VBPI'), 1),
+                                     ('bias', 'XMPD', 'VBP', 'VBP', I('VBP'), 1),
+                                     ('bias', 'XMP5', 'XR', 'VBPI', I('XR'), 2)):
         w, l, ng, _ = s[(blk, inst)]
-        mos(rp, 'pmos', w, l, ng, d, g, 'VDD')
+        mos(rp, 'pmos', w, l, ng, d, g, 'VDD', i=i, cuts=taps)
     tap(rp, 'ntap1', 'VDD', rp.tap_y)
     rp.nwell = (x1 - 3.5, rp.x + 0.5)
     return rp
@@ -721,7 +1030,7 @@ def nmos_row(y0):
     for inst, d, g in (('XMN0', 'IREF', 'IREF'), ('XMN1', 'VBPI', 'IREF'), ('XMN2', 'VBP', 'IREF'),
                        ('XMN3', 'VB1', 'IREF'), ('XMN4', 'VCAS', 'IREF')):
         w, l, ng, _ = s[('bias', inst)]
-        mos(rn, 'nmos', w, l, ng, d, g, 'VSS')
+        mos(rn, 'nmos', w, l, ng, d, g, 'VSS', i=I(d))
     tap(rn, 'ptap1', 'VSS')
     return rn
 
@@ -733,15 +1042,17 @@ def passive_rows(y0):
     s = SIZES
     ra = Row('signal', y0)
     ra.track_p = 2.0      # wider track pitch: less coupling between GM, OD and F
+    ra.tm1 = {'OD': (ODSPINE_X - OD_W / 2, None)}
+    ra.shield = ('OD', 'GM')     # a VSS track between OD's bar and GM's track
     x1 = ra.x
     tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
     w, l, ng, _ = s[('outstage', 'XMU')]
-    mos(ra, 'pmos', w, l, ng, 'GM', 'VBPI', 'VDD')
+    mos(ra, 'pmos', w, l, ng, 'GM', 'VBPI', 'VDD', i=I('GM'))
     tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
     ra.nwell = (x1 - 0.5, ra.x + 0.5)
     ra.x += 2.0
-    rsil(ra, *s[('outstage', 'XRB')], 'OD', 'GM', kind='rppd')
-    cmim(ra, s[('outstage', 'XCf')][0], 'OD', 'FC', top_side='right')
+    rsil(ra, *s[('outstage', 'XRB')], 'OD', 'GM', kind='rppd', i=I('GM'))
+    cmim(ra, s[('outstage', 'XCf')][0], 'OD', 'FC', top_side='left')   # OD's plate nearest the spine
     rsil(ra, *s[('outstage', 'XRf')], 'FC', 'F')
     return ra
 
@@ -753,8 +1064,8 @@ def decap_rows(y0):
     cmim(rb, s[('trim_dac', 'XCbp')][0], 'VBP', 'VDD')
     cmim(rb, s[('bias', 'XCCAS')][0], 'VCAS', 'VSS')
     cmim(rb, s[('bias', 'XCBP')][0], 'VBP', 'VDD')
-    rsil(rb, *s[('bias', 'XRC')], 'VDD', 'VCAS')
-    rsil(rb, *s[('bias', 'XRSH')], 'XR', 'VB1', kind='rppd')
+    rsil(rb, *s[('bias', 'XRC')], 'VDD', 'VCAS', i=I('VCAS'))
+    rsil(rb, *s[('bias', 'XRSH')], 'XR', 'VB1', kind='rppd', i=I('VB1'))
     return rb
 
 
@@ -767,38 +1078,61 @@ def decap_rows2(y0):
     return rc
 
 
-def channel_height(row):
-    nets = {n for n, _, _ in row.stubs}
-    return sum(TRACK_WIDE.get(n, TRACK_W) + row.track_p - TRACK_W for n in nets) + 1.0
-
-
 def build(name):
     global top
     top = ly.create_cell(name)
     if name == 'lna_in':
-        ytop, xr = rf_region(replica=False)
+        ytop, xr, _ = rf_region(replica=False)
         RISERS.x0 = xr + 3.0
         draw_bands()
         RISERS.draw(['G', 'S', 'X', 'VCAS', 'VSS'])
         return
-    # Bias and code nets rise right of the rows; the RF nets never leave the RF column (left).
+    # Bias and code nets rise right of the rows on Metal5; OD and the DAC's VDD run on TopMetal1;
+    # the RF nets never leave the RF column (left).
     RISERS.order = ['VSS', 'VDD']
-    ytop, xr = rf_region(replica=True)
-    rf_column_caps(ytop + 2.0)
+    ytop, xr, lanes = rf_region(replica=True)
+    yCs, yCd = lanes['VSS'], lanes['OD']
+    # C_c2 left of OD's spine, level with the DAC; C_c1 above it
+    cc2_top, _ = cc2_draw(ODSPINE_X - OD_W / 2 + 0.05, yCd[0])
+    cc1_draw(ODSPINE_X - OD_W / 2 - 3.5, cc2_top + 4.5)
     rows = []
-    y = ytop + 2.0
+    y = ytop + 1.0
     for make in (dac_rows, passive_rows, small_rows, nmos_row, decap_rows, decap_rows2):
         got = make(y)
         for r in (got if isinstance(got, list) else [got]):
             rows.append(r)
-            y = r.top + channel_height(r) + 1.5
+            y = r.top + r.height(PORTS) + 1.5
             if r.nwell:
                 box('NWell', r.nwell[0], r.y0 - 0.6, r.nwell[1], r.top - 0.1)
     RISERS.x0 = max([xr] + [r.x for r in rows]) + 3.0
     for r in rows:
         r.channel(PORTS)
+    # OD's spine (TopMetal1): M3's OD bar, both DAC rows' bars, the feedback row's bar, C_c2's plate
+    od_ys = [r.tm1_y['OD'] for r in rows if 'OD' in r.tm1_y]
+    y_od_top = max(od_ys) + OD_W / 2
+    dc_box('OD', 'TM1', ODSPINE_X - OD_W / 2, (yCd[0] + yCd[1] - OD_W) / 2, ODSPINE_X + OD_W / 2, y_od_top,
+           I('OD'), 'spine')
+    note('OD', 'TopMetal1 spine (RF column): M3, the DAC rows, R_B and C_f, C_c2', 'TM1', OD_W, I('OD'))
+    label('TM1', ODSPINE_X, yCd[0] + 1.0, 'OD')
+    # the VSS Metal5 line between OD's spine and GM's riser, tied to VSS's TopMetal1 bar over M3
+    box('M5', SHIELD_X - 0.31, (yCs[0] + yCs[1]) / 2 - 0.82, SHIELD_X + 0.31, y_od_top)
+    via(SHIELD_X, (yCs[0] + yCs[1]) / 2, 'M5', 'TM1', 0.62, yCs[1] - yCs[0])
+    # the supply decap under the RF rows; VSS's TopMetal1 leg from M3's source bar down to its
+    # Metal5 bar (TopVia1 array there), VDD's TopMetal1 spine from the DAC rows' bars down onto the
+    # decaps' top plates, right of the RF rows and the DAC
+    x_dec = ODSPINE_X - OD_W / 2 + 0.05 - SIZES[('outstage', 'XCc2')][0]
+    y_dec_bot, x_dec_r, vss = decap_row(-8.0, x_dec)
+    dc_box('VSS', 'TM1', VSSLEG_X - 1.0, vss[1] - 2.5, VSSLEG_X + 1.0, yCs[1], I('VSS'), 'leg')
+    note('VSS', 'TopMetal1 leg from M3 to the decaps', 'TM1', 2.0, I('VSS'))
+    dc_via('VSS', I('VSS'), VSSLEG_X, vss[1] - 1.3, 'M5', 'TM1', 4.0, 2.4)
+    note('VSS', 'TopVia1 array onto the decaps\' Metal5 bar', 'TV1', via_counts('M5', 'TM1', 4.0, 2.4)['TV1'], I('VSS'))
+    vdd_ys = [r.tm1_y['VDD'] for r in rows if 'VDD' in r.tm1_y]
+    x_vdd = max([lanes['xC1'], xr] + [r.x for r in rows if 'VDD' in r.tm1_y]) + 3.5
+    assert x_dec + 58.0 < x_vdd < x_dec_r, 'VDD spine must land on a decap'
+    dc_box('VDD', 'TM1', x_vdd - 1.0, y_dec_bot + 20.0, x_vdd + 1.0, max(vdd_ys) + TM1_SLOT / 2, I('VDD'), 'spine')
+    note('VDD', 'TopMetal1 spine from the DAC rows to the decaps', 'TM1', 2.0, I('VDD'))
     draw_bands()
-    RISERS.draw(PORTS)
+    RISERS.draw([p for p in PORTS if p not in ('VDD', 'VSS')])
     RFCOL.draw(PORTS)
 
 
