@@ -1035,15 +1035,49 @@ def nmos_row(y0):
     return rn
 
 
+OD_UP = []        # tops of OD's TopMetal1 joins outside the rows' bars (OD's spine reaches them)
+
+
 def passive_rows(y0):
-    """The output stage's feedback parts in one row just above the DAC, at the RF column: XMU (in
-    its own NWell between stacked ties), R_B, Rf and C_f, so that GM's and OD's tracks to their
-    risers are short (F, between Rf and C_f, stays in the row)."""
+    """The output stage's feedback parts in one row just above the DAC, at the RF column: R_B, C_f,
+    XMU (in its own NWell between stacked ties) and Rf. OD reaches R_B and C_f on TopMetal1 straight
+    from its spine: R_B's bottom head (OD) rises on a via stack to a TopMetal1 stub into the spine,
+    and C_f's top plate (OD, TopMetal1) joins the spine through a TopMetal1 bridge above R_B; no OD
+    track runs in the row's channel. GM's track goes to its riser in the RF column, F stays in the
+    row (between Rf and C_f's bottom plate FC)."""
     s = SIZES
     ra = Row('signal', y0)
-    ra.track_p = 2.0      # wider track pitch: less coupling between GM, OD and F
-    ra.tm1 = {'OD': (ODSPINE_X - OD_W / 2, None)}
-    ra.shield = ('OD', 'GM')     # a VSS track between OD's bar and GM's track
+    ra.track_p = 2.0      # wider track pitch: less coupling between GM and F
+    # R_B: OD's head at the bottom, GM's at the top (a stub to the channel)
+    w, l = s[('outstage', 'XRB')]
+    cell = pcell('rppd', w='%gu' % w, l='%gu' % l, b=0)
+    head_contacts('OD', cell, I('GM'))
+    x0, yr = ra.x + 1.4, ra.y0 + 0.6
+    place(cell, x0, yr)
+    (hx1, hy1, hx2, hy2), (u1, v1, u2, v2) = shapes_of(cell, 'M1')[:2]
+    yh = yr + (hy1 + hy2) / 2
+    # the pads 0.5 um tall (M2.d-M4.d: 0.144 um2), grown away from the body
+    dc_via('OD', I('GM'), x0 + (hx1 + hx2) / 2, yr + hy2 - 0.25, 'M1', 'TM1', hx2 - hx1, 0.5)
+    box('TM1', ODSPINE_X, yh - OD_W / 2, x0 + (hx1 + hx2) / 2 + 0.82, yh + OD_W / 2)
+    OD_UP.append(yh + OD_W / 2)
+    dc_via('GM', I('GM'), x0 + (u1 + u2) / 2, yr + (v1 + v2) / 2, 'M1', 'M3', 0.5, 0.29)
+    ra.stub('GM', x0 + (u1 + u2) / 2, yr + (v1 + v2) / 2, I('GM'))
+    ra.x = x0 + w + 1.5
+    ra.top = max(ra.top, yr + l + 0.6)
+    # C_f: its top plate's TopMetal1 bridged left to the spine above R_B; FC from its bottom plate
+    # at the top right corner, next to Rf
+    wf = s[('outstage', 'XCf')][0]
+    xf, yf = ra.x + 1.0, ra.y0 + 0.6
+    place(pcell('cmim', w='%gu' % wf, l='%gu' % wf), xf, yf)
+    ym = yr + l + 0.6 + 1.64 + 4.0        # the bridge low on the plate: the spine stays short
+    box('TM1', ODSPINE_X, ym - 4.0, xf + 3.0, ym + 4.0)
+    OD_UP.append(ym + 4.0)
+    xb = xf + wf - 2.0
+    box('M5', xb - 1.5, yf + wf + 0.6, xb + 1.5, yf + wf + 2.2)
+    via(xb, yf + wf + 1.5, 'M3', 'M5', 2.0, 1.0)
+    ra.stub('FC', xb, yf + wf + 1.5)
+    ra.x = xf + wf + 2.0
+    ra.top = max(ra.top, yf + wf + 2.4)
     x1 = ra.x
     tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
     w, l, ng, _ = s[('outstage', 'XMU')]
@@ -1051,8 +1085,6 @@ def passive_rows(y0):
     tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
     ra.nwell = (x1 - 0.5, ra.x + 0.5)
     ra.x += 2.0
-    rsil(ra, *s[('outstage', 'XRB')], 'OD', 'GM', kind='rppd', i=I('GM'))
-    cmim(ra, s[('outstage', 'XCf')][0], 'OD', 'FC', top_side='left')   # OD's plate nearest the spine
     rsil(ra, *s[('outstage', 'XRf')], 'FC', 'F')
     return ra
 
@@ -1109,7 +1141,7 @@ def build(name):
         r.channel(PORTS)
     # OD's spine (TopMetal1): M3's OD bar, both DAC rows' bars, the feedback row's bar, C_c2's plate
     od_ys = [r.tm1_y['OD'] for r in rows if 'OD' in r.tm1_y]
-    y_od_top = max(od_ys) + OD_W / 2
+    y_od_top = max([y + OD_W / 2 for y in od_ys] + OD_UP)
     dc_box('OD', 'TM1', ODSPINE_X - OD_W / 2, (yCd[0] + yCd[1] - OD_W) / 2, ODSPINE_X + OD_W / 2, y_od_top,
            I('OD'), 'spine')
     note('OD', 'TopMetal1 spine (RF column): M3, the DAC rows, R_B and C_f, C_c2', 'TM1', OD_W, I('OD'))
