@@ -1,22 +1,50 @@
 """Brivane core layout: the kit's PCells placed and wired by explicit coordinates.
 
-Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/core.py [OUT.gds] [--cell lna_in]
-(`make layout` writes build/gds/core.gds, top cell `core`).
+Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/core.py [OUT.gds]
+[--cell lna_in] [--densities] (`make layout` writes build/gds/core.gds, top cell `core`;
+--densities prints the DC paths drawn, each with its width or cuts and its current). The probe
+cell `--cell lna_in` (M1 and M2 alone, the first extraction's) is no part of the build and now stops
+on the density check: its straps run M1's current to 1.2 um lanes and risers.
 
 Plan (y upwards, x to the right):
-  * the RF rows at the bottom: M1 (rfnmos cells) with the replica M1R beside it and dummies,
-    M2 (rfnmos cells) abutting M1's drain strap, then M3 (rfnmos cells); each row's source/drain
-    strips join on Metal3 bars into Metal4 straps (G, S, cascode node, X, VCAS, VSS, OD, GM);
-  * the input stage's ports at the core's left edge: G and S on their straps' left ends, R_L
-    beside X's strap with X's and P's ports on its heads;
-  * the RF column left of the rows: Metal5 risers of GM and OD beside M3's straps, C_c2 and C_c1
-    left of it (RFOUT's and Y's ports on their plates); the DAC row and the feedback row (XMU,
-    R_B, Rf, C_f) right above M3, their GM and OD tracks short to the column;
-  * rows of plain MOS (switches, bias) and of decaps above; every pin of a row rises on a Metal3
+  * the supply decap at the bottom (design review Z1): XCdd's four 58 um cmim side by side under
+    the RF rows, their TopMetal1 top plates (VDD) bridged, their Metal5 bottom plates (VSS) joined
+    by a bar along their top edge; VDD's and VSS's ports are there, at the core's left edge beside
+    P's port (R_L's bottom head) and under the RF column, where L_L's supply end, the DAC's
+    sources (VDD's TopMetal1 spine comes down onto the plates right of the RF rows) and M3's
+    source (VSS's TopMetal1 leg comes down left of R_L) meet;
+  * the RF rows: M1 (rfnmos cells) with the replica M1R beside it and dummies, M2 (rfnmos cells)
+    abutting M1's drain strap, then M3 (rfnmos cells); each row's source/drain strips join on
+    Metal3 bars into Metal4 straps (G, S, cascode node N1, X, VCAS; M3's GM and VSS below it).
+    S rises cell by cell to a TopMetal1 bar (its port at the bar's left end); X's strap (3.6 um)
+    carries M1's current to its left end, on to R_L on a Metal5 bar (X's port); M3's source
+    rises cell by cell to a TopMetal1 bar (VSS, on to its leg) and its drain bars straight to
+    OD's TopMetal1 bar (no Metal4 strap). M3's gate strap (GM) lies below its source strap, so
+    that VSS and the row stand between GM and OD;
+  * the RF column left of the rows: OD's TopMetal1 spine (1.64 um) from M3's bar up past the
+    DAC to R_B and C_f, GM's Metal5 riser beside M3's straps, a VSS Metal5 line between the two;
+    C_c2 left of the spine, its top plate's TopMetal1 abutting it (RFOUT's port on its bottom
+    plate), C_c1 above it (Y's port on its top plate, its bottom plate on GM's riser);
+  * the trim DAC folded into two rows right above M3 (design review Y4): the common-centroid order
+    cut at the centre B0 unit, the upper row the lower one read backwards (point symmetric: every
+    bit's centroid is the array's), B0 as two halves of 5 fingers at the fold, dummies at both
+    ends of both rows; both rows' drains on one OD TopMetal1 bar between them (the upper row's
+    stubs drop into it), the sources on TopMetal1 VDD bars to VDD's spine and riser;
+  * the feedback row (R_B and C_f at the RF column, on OD's spine on TopMetal1; XMU; Rf), then
+    rows of plain MOS (switches, bias) and of decaps; every other pin of a row rises on a Metal3
     stub into a channel of Metal4 tracks, one per net; Metal5 risers on the right, one per bias
     or code net, join the rows' tracks and carry those nets' port labels.
-Every device size comes from SIZES below, read off circuits/*.spice; check_sizes() compares the
-two and stops the run when a block was re-sized and this table was not.
+Every device size comes from SIZES below, read off circuits/*.spice (core.spice's XCdd too);
+check_sizes() compares the two and stops the run when a block was re-sized and this table was not.
+
+Current densities (design review Y2): every DC strap, bar, stub, bus, via array and contact row is
+drawn through dc_box()/dc_via() or checked in place (mos(), rf_row(), rsil()) against the current
+that layout/density.py's table gives its net (the largest at any corner: ff_cold, code 15 where the
+DAC and M3 apply), and the run stops with a DensityError naming the path, its width or cuts and
+what the kit needs. The RF cells' own strips (Metal2, Via1) and the MOS fingers' contact rows are
+checked where the straps join them. One device falls short and is reported, not drawn round (it
+needs a schematic change): R_L's heads, one 4.86 um contact bar each (14 contacts' worth, 4.2 mA)
+for M1's 7.05 mA.
 """
 import os
 import re
@@ -929,7 +957,8 @@ def decap_row(y_top, x0):
     for k in range(m):
         place(cell, x0 + k * pitch, yb)
         if k:
-            box('TM1', x0 + k * pitch - 4.0, yb + l / 2 - 10.0, x0 + k * pitch + 1.0, yb + l / 2 + 10.0)
+            dc_box('VDD', 'TM1', x0 + k * pitch - 4.0, yb + l / 2 - 10.0, x0 + k * pitch + 1.0, yb + l / 2 + 10.0,
+                   I('VDD'), 'bridge between decap plates')
     xr = x0 + (m - 1) * pitch + w
     vss = (yb + l, y_top)
     dc_box('VSS', 'M5', x0 - 0.6, vss[0], xr + 0.6, vss[1], I('VSS'), 'bar over the decaps')
@@ -1176,8 +1205,18 @@ def main():
         name = args[i + 1]
         del args[i:i + 2]
     out = args[0] if args else os.path.join(ROOT, 'build', 'gds', name + '.gds')
+    densities = '--densities' in args
+    if densities:
+        args.remove('--densities')
     check_sizes()
     build(name)
+    if densities:
+        print('%-5s %-62s %-6s %-12s %s' % ('net', 'path', 'layer', 'width/cuts', 'mA'))
+        for net, what, layer, amount, i in DC_LOG:
+            a = ('%.2f um' % amount) if isinstance(amount, float) else str(amount)
+            print('%-5s %-62s %-6s %-12s %.3f' % (net, what, layer, a, i))
+    for msg in DEVICE_LIMITS:
+        print('DEVICE LIMIT (not drawn by this script): ' + msg, file=sys.stderr)
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     ly.write(out)
     b = top.dbbox()
