@@ -13,7 +13,9 @@
 * of drawn wiring (most of it inside M2's RF cells), over the 100 fF budget: see lna_in (M2).
 * Ports: X cascode drain, P tap to L_L, VDD (unused here: L_L is at the top), VSS (rsil substrate bn).
 .subckt load X P VDD VSS
-* R_L = 15.7 ohm at 27 C typ (7 ohm/sq * 10/5 + the heads; G_X 64 mS with M2, scratch AC drive).
-* w = 5 um for 6.5 mA DC (1.3 mA/um); the narrowest width that keeps its body capacitance small.
-XRL  X P VSS rsil w=5u l=10u b=0
+* R_L = 15.7 ohm at 27 C typ (7 ohm/sq * 19/9 + the heads; G_X 64 mS with M2, scratch AC drive).
+* w = 9 um: each head is one contact bar across the width, and the kit allows 0.3 mA a contact; M1's
+* 7.05 mA at ff_cold needs 24 contacts, which a 9 um head holds (a 5 um one held 14, 4.2 mA:
+* layout/density.py). l = 19 um keeps R_L at 15.7 ohm (ngspice op at 27 C: 15.745 ohm, as 5u x 10u).
+XRL  X P VSS rsil w=9u l=19u b=0
 .ends load

@@ -68,7 +68,7 @@ density.validate()
 SIZES = {
     ('lna_in', 'XM1'): (18.0, 0.13, 10, 18),
     ('lna_in', 'XM2'): (10.0, 0.13, 4, 14),
-    ('load', 'XRL'): (5.0, 10.0),
+    ('load', 'XRL'): (9.0, 19.0),
     ('outstage', 'XCc1'): (36.51, 36.51),
     ('outstage', 'XM3'): (6.0, 0.13, 3, 14),
     ('outstage', 'XRf'): (1.0, 26.6),
