@@ -10,19 +10,16 @@ Xlad  RFIN G VB1 VSS ladder
 * doc/design-notes.md); the ladder was then re-centred on the whole extracted core at this Ls.
 * Re{Zin} at M1's gate sits below the power match (40.7 ohm at 6 GHz, op bench, tt, schematic).
 XLs   S VSS  ind_q8 l=0.55n  $ Ls: source degeneration of M1, centred for NF (ladder_synth run)
-* L_L 4 nH, L_x 3.5 nH and Lf 2.5 nH: centred on the extracted core (sweeps of the rf bench
-* sequence on build/extracted/core.spice, doc/design-notes.md). L_x splits X's capacitance from Y's;
-* on its own it lost the band top into the output stage's Miller input (about 150 ohm): Lf in the
-* feedback branch raises that input resistance at the band top, so X - L_x - Y peaks there (tilt
-* -1.84 dB at tt against -5.5 dB without Lf, extracted). L_L 4 nH: more of the load's peak and
-* 0.3 dB less NF at ss_drop than 3.3 nH (sweep); L_x 3.5 nH against 4.5 / 5.5 nH, which tilted the
-* hot corners by 2 to 4 dB more (sweep); Lf 2.5 nH rather than 3 nH leaves 0.7 dB less gain ahead
-* of the DAC, so the parts trim to codes 5 to 9, where M3's current holds P1dB at the held code
-* (-19.6 dBm worst, p1db bench) and the trim steps are 0.3 to 0.55 dB. A stronger load peak (L_L
-* 4.4 to 5.6 nH, L_x 2.5 to 3.5 nH) lowers the NF at ss_hot to 4.99 to 5.03 dB but costs S21 at
-* ss_drop or P1dB margin (the nf_stretch attempts, doc/design-notes.md): not taken.
-XLL   P VDD  ind_q8 l=4n     $ L_L: shunt peak of the load (see above)
-XLx   X Y    ind_q8 l=3.5n   $ L_x: inter-stage series peaking, X to Y (see above)
+* L_L 3.6 nH, L_x 3.1 nH, Lf 2.5 nH and Lo 0.9 nH: centred on the extracted core in the kit's cell
+* form with the ESD pairs (rf bench at the five corners on build/extracted/core_cells.spice, scratch
+* copies of this file; doc/design-notes.md). L_x splits X's capacitance from Y's; Lf in the feedback
+* branch raises the output stage's input resistance at the band top, so X - L_x - Y peaks there.
+* On the cell form the band top fell at ss_drop (S21 least 4.36 dB with L_L 4 nH, L_x 3.5 nH, Lo
+* 0.7 nH, after the DAC's fold put 29 fF more on GM): L_L 3.6 nH (+0.36 dB there, NF +0.07 dB at
+* ss_hot) and L_x 3.1 nH (3.0 nH: +0.1 dB more, S22 0.2 dB worse) lift it to 5.72 dB; Lf 2.2 nH
+* improved S22 by 0.1 dB but cost 0.3 dB of S21 at ss_drop and landed the slow part at code 9.
+XLL   P VDD  ind_q8 l=3.6n     $ L_L: shunt peak of the load (see above)
+XLx   X Y    ind_q8 l=3.1n   $ L_x: inter-stage series peaking, X to Y (see above)
 XLf   F GM   ind_q8 l=2.5n   $ Lf: series peaking in the output stage's feedback, core ports F to GM (see above)
 * Replica source resistor: N = 18 times Ls's DC resistance (1.88 ohm/nH x 0.55 nH = 1.03 ohm),
 * 18.6 ohm at 27 C typ (rsil 4 um x 9.35 um: 16.4 ohm of body + 2 x 1.1 ohm of heads), so that the
@@ -32,8 +29,10 @@ XRSR  SR VSS VSS rsil w=4u l=9.35u b=0
 Xcore G S X Y P OD OC F GM VB1 SR IREF D3 D2 D1 D0 VDD VSS core
 * Output series inductor Lo from C_c2 (core port RFOUT, net OC) to the RFOUT pin (design review Y4):
 * with C(OD) and the pin's capacitance (pad and ESD pair) it makes a pi section that carries the band
-* top to 50 ohm (cell form, ESD pair, rf bench: S22 at 10.6 GHz -8.7 dB against -2.7 dB without it).
-XLo   OC RFOUT ind_q8 l=0.7n  $ Lo: output pi with C(OD) and the RFOUT pin
+* top to 50 ohm. On the cell form with the ESD pair, S22 at 10.6 GHz read -2.7 dB without it and
+* -8.7 dB with 0.7 nH (old layout); on the folded DAC's OD (162 fF of wiring), with L_x 3.0 nH, 0.8 /
+* 0.9 / 1.0 nH gave S22 worst -9.0 / -9.9 / -9.5 dB at ss_drop (rf bench sweep): 0.9 nH.
+XLo   OC RFOUT ind_q8 l=0.9n  $ Lo: output pi with C(OD) and the RFOUT pin
 * ESD at the RF pins (design review Y3): the kit's 2 kV diode pair (sg13g2_esd.lib, each a
 * subcircuit VDD PAD VSS) at RFIN and at RFOUT, where a discharge would otherwise land on C1 and M1's
 * gate oxide, or through C_c2 on M3's and the DAC's drains. About 30 + 33 fF at zero bias with 8 and
