@@ -16,7 +16,7 @@ writes into DOC_FOLDER, 6 x 4 in at 100 dpi (Agg):
   group-delay.png            S21's group delay 3.1 to 10.6 GHz at the held code
 The PNGs in doc/ are generated files (this script), committed for the datasheet: regenerate them
 with `make s2p` and then `make plots` rather than edit them. Every figure names its source (the
-drawn core as Magic extracted it, capacitance only, in the schematic top level) and its run.
+drawn core as extracted, capacitance only, in the kit's cell form, in the schematic top level) and its run.
 
 A missing folder or file, a garbled file, files of one corner that disagree (corner, held code),
 or a run whose source is not the extracted core fail with a message and exit status 2: no figure
@@ -42,7 +42,7 @@ COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_drop": "tab:orange", "ss_cold
 BAND_GHZ = (3.1, 10.6)
 S11_LIMIT_DB, S21_LIMIT_DB, NF_LIMIT_DB = -8.0, 5.0, 6.0
 P1DB_ROW_DBM = -20.0
-SOURCE_LINE = "source: extracted core (Magic C-only) in the schematic top level; run: make s2p"
+SOURCE_LINE = "source: extracted core (cell form, C only) in the schematic top level; run: make s2p"
 SIZE_IN, DPI = (6.0, 4.0), 100
 OUTPUTS = ("s11.png", "s21.png", "s22.png", "nf.png", "trim.png", "compression.png", "group-delay.png")
 

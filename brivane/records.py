@@ -312,7 +312,7 @@ def summary(out, core, model, corner, vdd, temp, seconds):
     code = out["code"]
     lines = [f"# Records at {corner} ({vdd:g} V, {temp:g} C), held code {code}", "",
              f"Model: model/brivane.va fitted at {corner} from block runs of the extracted core at code {code} "
-             "(brivane/modelfit.py, as the model bench fits it). Core: the extracted core (Magic, capacitance only) "
+             "(brivane/modelfit.py, as the model bench fits it). Core: the extracted core (capacitance only, kit's cell form) "
              f"in the schematic top level at code {code}. Run time {seconds:.0f} s (brivane/records.py).", "",
              "| record | model | extracted core | model - core |", "|---|---|---|---|"]
 

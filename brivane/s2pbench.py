@@ -28,8 +28,9 @@ ip1db_held_dbm (a sweep that never compresses prints its top input as a lower bo
 No row judges them (like the noise bench). Any simulation or measurement failure exits non-zero
 (status 2) and writes no .s2p or JSON file (the deck s2p.sp and the log s2p.log stay).
 
-The source line says what SIGNOFF_NETLIST held: the core as Magic extracted it (the sign-off
-configuration's `layout` key) or its schematic (`signoff sim --schematic`). For the project's tests
+The source line says what SIGNOFF_NETLIST held: the extracted core in the kit's cell form (the
+sign-off configuration's `extracted` key), Magic's split form, or the schematic (`signoff sim
+--schematic`). For the project's tests
 only, BRIVANE_RF_TOP names a file that replaces circuits/brivane.spice, and the source says so.
 """
 
@@ -51,11 +52,13 @@ from brivane.trim import TrimError
 
 CODES = range(16)
 GENERATOR = "brivane/s2pbench.py (make s2p: signoff sim signoff/brivane.toml s2p --corner C --samples 0)"
-SOURCE_EXTRACTED = "extracted core inside the schematic top level"
+SOURCE_EXTRACTED = "extracted core in the kit's cell form inside the schematic top level"
+SOURCE_SPLIT = "extracted core in Magic's split form (a finger an instance) inside the schematic top level"
 SOURCE_SCHEMATIC = "schematic core inside the schematic top level"
 SOURCE_STAND_IN = "stand-in top level for tests (not the product)"
-# Magic's netlist opens with this line (signoff extract writes it; signoff sim includes it as it is)
-EXTRACTED_MARK = re.compile(r"^\*\s*core, extracted by Magic", re.M)
+# The extracted core opens with this line: "by the project" for the configuration's own netlist (the
+# kit's cell form, layout/cellform.py, its `extracted` key), "by Magic" for Magic's split form
+EXTRACTED_MARK = re.compile(r"^\*\s*core, extracted by (Magic|the project)", re.M)
 SCHEMATIC_MARK = re.compile(r"^\s*\.subckt\s+lna_in\b", re.M | re.I)  # a block that only the schematic core holds
 SP_POINTS = 300
 NOISE_POINTS = 76
@@ -66,12 +69,14 @@ def source_of(netlist_text, stand_in=False):
     """What the simulated netlist held: the extracted core, the schematic core or a test's stand-in."""
     if stand_in:
         return SOURCE_STAND_IN
-    extracted = bool(EXTRACTED_MARK.search(netlist_text))
+    mark = EXTRACTED_MARK.search(netlist_text)
     schematic = bool(SCHEMATIC_MARK.search(netlist_text))
-    if extracted == schematic:
-        raise BenchError("SIGNOFF_NETLIST holds " + ("both an extracted and a schematic core" if extracted else
+    if bool(mark) == schematic:
+        raise BenchError("SIGNOFF_NETLIST holds " + ("both an extracted and a schematic core" if mark else
                                                       "neither an extracted nor a schematic core"))
-    return SOURCE_EXTRACTED if extracted else SOURCE_SCHEMATIC
+    if not mark:
+        return SOURCE_SCHEMATIC
+    return SOURCE_EXTRACTED if mark.group(1) == "the project" else SOURCE_SPLIT
 
 
 def model_sections(header_text):

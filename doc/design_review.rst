@@ -3,25 +3,31 @@ Brivane design review table
 
 One table for every finding of the design reviews: R1 to R13 (the plan's review), S1 (the second
 review's case 1), V1 to V10 (the review of the first cut), W1 to W5 (the review of the revised
-plan), and X1 to X4 (the crossings beyond the five corners). Each row gives the failing case, its
-severity, the fix (or the reason for none), the test or run that covers it, its figure with the
-run that made it, and the status.
+plan), X1 to X4 (the crossings beyond the five corners), Y1 to Y5 (the review of the drawn core) and
+Z1 to Z5 (the review of the revision after it; Z2 to Z4 concern the standby mode, not built yet).
+Each row gives the failing case, its severity, the fix (or the reason for none), the test or run
+that covers it, its figure with the run that made it, and the status.
 
-Runs named in the table (all on the commit whose README results table quotes the CI run):
+Runs named in the table:
 
-- **CI**: ``.ci/run`` in a fresh clone (``make check``: the unit tests, ``make layout``, then
+- **CI**: ``.ci/run`` in a fresh clone (``make check``: the unit tests, ``make extract``, then
   ``signoff run`` on ``signoff/brivane.toml``, ``signoff/core.toml`` and
   ``signoff/crossings.toml``). Every row of ``brivane.toml`` and ``crossings.toml`` runs on the
-  drawn core's **extracted** netlist (Magic, capacitance only) inside the schematic top level
-  (ladder and lumped inductors); signoff's own table labels these rows "on the schematic"
-  because the top level is a schematic, while each run's netlist holds the extracted core.
+  drawn core's **extracted** netlist in the kit's cell form (``build/extracted/core_cells.spice``:
+  Magic's, capacitance only, with each drawn RF cell's fingers merged into one instance by
+  ``layout/cellform.py``) inside the schematic top level (ladder, lumped inductors, ESD pairs);
+  signoff's own table labels these rows "on the schematic" because the top level is a schematic.
+  Rows R1 to W5 quote the CI runs of the split form (before this revision) where they give no
+  later run; the X, Y and Z rows quote the cell-form runs.
 - **rf / p1db / tran (CI)**: the figures those benches printed in the CI run (extracted core).
 - **review**: ``make review``: the op, swing, igate and noise benches at the five corners on the
-  **schematic** (they probe devices by name); outputs in ``build/review/``.
+  **schematic** (they probe devices by name); outputs in ``build/review/``. **op** and **noise**
+  alone name one such bench run at one corner.
 - **crossings**: ``signoff run signoff/crossings.toml`` (extracted core), also in CI.
 - **tests**: ``make test`` (pytest, ``tests/``).
 - **sweep**: a scratch run of the rf sequence on the extracted core with top-level values varied
-  (``doc/design-notes.md``); its deck is not kept.
+  (``doc/design-notes.md``); its deck is not kept. **synthesis**: ``brivane/ladder_synth.py --core
+  build/extracted/core_cells.spice`` (predictions).
 
 Severity: *high* = a binding row would fail; *medium* = a budget or a figure the review asks for;
 *low* = a bench or test defect with no row behind it.
@@ -285,29 +291,102 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
      - medium
      - none needed: every row met
      - crossings (rf)
-     - S11 -11.83 dB, S21 5.61 dB, NF 4.80 dB, mu 1.021, held code 6 (crossings, CI)
+     - S11 -10.49 dB, S21 5.70 dB, NF 5.12 dB, mu 1.023, held code 4 (crossings, CI)
      - met (kept as rows of crossings.toml)
    * - X2
      - crossing ss, 1.32 V, 105 C (ss_hot_high)
      - medium
      - none needed
      - crossings (rf)
-     - S11 -12.38 dB, S21 6.98 dB, NF 4.68 dB, mu 1.024, held code 8 (crossings, CI)
+     - S11 -10.40 dB, S21 7.32 dB, NF 4.91 dB, mu 1.025, held code 6 (crossings, CI)
      - met
    * - X3
      - ss with rsil and MIM at bcs, 1.08 V, 105 C (ss_pas_bcs)
      - medium
      - none needed
      - crossings (rf)
-     - S11 -11.89 dB, S21 6.04 dB, NF 5.14 dB, mu 1.020, held code 9 (crossings, CI)
+     - S11 -10.17 dB, S21 6.36 dB, NF 5.36 dB, mu 1.020, held code 7 (crossings, CI)
      - met
    * - X4
      - ff with rsil and MIM at wcs, 1.32 V, -40 C (ff_pas_wcs)
      - medium
      - none needed
      - crossings (rf)
-     - S11 -11.89 dB, S21 9.45 dB, NF 3.05 dB, mu 1.022, held code 5 (crossings, CI)
+     - S11 -10.30 dB, S21 9.09 dB, NF 3.27 dB, mu 1.023, held code 3 (crossings, CI)
      - met
+   * - Y1
+     - the rows ran on Magic's split form of the RF cells (each finger an ng=1, rfmode=1 instance),
+       which the kit's per-instance RF model does not describe: M1's Cgg 413 fF against 302 fF as
+       its 18 cells; the ladder and Ls were centred on it
+     - high
+     - ``layout/cellform.py`` (``make extract``) merges each drawn cell's fingers into one instance
+       of the cell (w, ng, rfmode=1, m for the cell count, junction areas per cell, every capacitor
+       kept); every configuration signs off on it (``extracted =``); the design re-centred on it
+     - tests/test_cellform.py (merge, capacitance kept, an undividable group, an unknown cell size,
+       missing and garbled input); every row on the cell form in CI
+     - same circuits, cell form: S21 4.23 dB at ss_drop, S11 -8.79 dB at ss_hot (sweep) against
+       5.45 / -11.27 dB split; after the re-centring S11 -10.02 dB (ss_hot), S21 5.58 dB (ss_drop),
+       NF 5.38 dB (ss_hot) (CI); 319 devices, 2522 fF of wiring
+     - closed
+   * - Y2
+     - DC straps beyond the kit's current densities; the docs said "sized at 1 mA/um"
+     - high
+     - ``layout/density.py``: the DC nets with their largest current (ff_cold; code 15 for OD, VDD,
+       VSS) and the kit's limits; ``layout/core.py`` sizes every strap, via array and contact row
+       from it and refuses a narrower one; OD, VDD and VSS trunks on TopMetal1; R_L 9 um wide for
+       its head contacts
+     - tests/test_density.py (34 tests: widths and cuts per layer, the refusal, unknown and garbled
+       entries); ``make layout`` (every path checked); DRC and LVS (core.toml)
+     - OD 9.37 mA (code 15, ff_cold) on 1.64 um TopMetal1; X, S, P 7.05 mA; R_L's heads 24 contacts
+       (14 at 5 um); DRC 0, LVS match (CI)
+     - closed
+   * - Y3
+     - no ESD at RFIN or RFOUT
+     - high
+     - the kit's diodevdd_2kv and diodevss_2kv at each RF pin in circuits/brivane.spice, inside the
+       ladder synthesis's pad element and the output pi
+     - every rf row with the diodes; p1db
+     - S11 -10.02 dB, S22 -10.12 dB worst (CI); P1dB -17.74 dBm worst at mid-code, -19.73 dBm at the
+       held code (p1db, CI)
+     - closed
+   * - Y4
+     - S22 -3.1 to -3.7 dB at the band top: OD about 400 fF, 189 fF of it wiring, 34 fF to GM
+     - high
+     - the DAC folded beside M3, OD on TopMetal1 with VSS between it and GM; the series inductor Lo
+       (0.9 nH, ind_q8) from C_c2 to the RFOUT pin; project row s22 (<= -10 dB)
+     - rf bench ``s22_max_db`` at every corner (row s22); C elements summed on OD in the extracted
+       netlist
+     - OD wiring 162 fF (12 fF to GM); S22 -10.12 dB worst at ss_drop (CI)
+     - closed
+   * - Y5
+     - the DAC's channel noise at OD never separated from the back end
+     - medium
+     - the noise bench's groups split (M3, DAC, Rf with C_f and Lf, R_B with XMU); no choke or
+       degeneration fitted: the DAC is not the large share
+     - noise bench at ss_hot (schematic, held code 8)
+     - share of F - 1 at 6 / 10.6 GHz: Rf 23.2 / 7.7 %, DAC 11.1 / 14.2 %, M3 7.6 / 9.4 %, R_B and
+       XMU 6.4 / 2.4 %, M1 19.4 / 23.0 %, M2 14.2 / 27.8 % (noise); nf_stretch 5.38 dB at ss_hot
+       (CI), three attempts, best 5.11 dB (design notes)
+     - open (nf_stretch pending)
+   * - Z1
+     - no decap across the macro's supply; every bench fed VDD from an ideal source
+     - medium
+     - four cmim of 58 um (20.2 pF) from VDD to VSS in the core; the rf bench and tran deck take a
+       bond wire (lbond, rbond) from corner parameters
+     - crossings tt_bond and ff_cold_bond (1 nH + 0.3 ohm): s11, s21, nf, mu and ring
+     - S11 -10.24 / -10.22 dB, S21 8.28 / 9.49 dB, mu 1.022 / 1.015, ring -72.9 / -74.7 dB
+       (crossings, CI); S11 -8.98 dB at tt_bond before the decap (crossings)
+     - closed
+   * - Z5
+     - the tt rule \|Gamma\| <= 0.25 over 2.94-11.2 GHz costs band-top gain on the cell form's gate
+     - high
+     - the synthesis bounded by the rows with margin (S11 <= -10 dB every corner, the gain's droop
+       weighed beside NF at the hot corners), the tt rule a guide; the gate's Bode-Fano bound
+       computed by the synthesis
+     - synthesis (gate R and Ct fitted as a series R-L-C); rf rows at every corner
+     - R 28.5 to 29.1 ohm, Ct 505 to 517 fF: flat \|Gamma\| >= 0.28 (-11.0 dB) (synthesis); S11
+       -10.02 dB worst, S21 5.58 dB at ss_drop, NF 5.38 dB at ss_hot (CI)
+     - closed
 
 Second review, case 1 (S1)
 --------------------------
@@ -323,10 +402,10 @@ fits the model from block runs of the extracted core at each corner (model_s21 0
 Open budgets (no row behind them)
 ---------------------------------
 
-- C_X <= 100 fF: 116 fF on the schematic (M2's drain and R_L), plus 88 fF of drawn wiring, most
-  of it inside M2's RF cells. Three attempts (M2 at 100 um, M3 at 72 and 60 um) traded reach and
-  NF against it (design notes); the band top is held by L_x, Lf and L_L instead.
-- C(OD) <= 150 fF: the DAC alone reads 158 fF at code 15 at the slow corners (schematic), and the
-  drawn core adds 173 fF of wiring on OD; the output's pole sits above the band with Lf.
-- Electromigration of OD's and X's straps: sized at 1 mA/um, assumed; the kit's current-density
-  table (a PDF) was not read here.
+- C_X <= 100 fF: 121.8 fF on the schematic (M2's drain and R_L, op, tt), plus 93 fF of drawn
+  wiring, most of it inside M2's RF cells. Earlier attempts (M2 at 100 um, M3 at 72 and 60 um)
+  traded reach and NF against it (git history of the design notes); the band top is held by L_x,
+  Lf and L_L instead.
+- C(OD) <= 150 fF: the DAC alone reads 152 fF at code 15 at ss_cold (op, schematic), and the drawn
+  core adds 162 fF of wiring on OD; the output pi (Lo) carries it to 50 ohm.
+- The standby mode (Z2 to Z4) is not built yet.

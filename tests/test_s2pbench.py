@@ -125,10 +125,12 @@ def test_missing_netlist_exits_nonzero(tmp_path):
 def test_source_of_the_netlist():
     extracted = "* core, extracted by Magic\n.subckt core G S\n.ends core\n.subckt ladder A B\n.ends\n"
     schematic = ".subckt lna_in G S\n.ends lna_in\n.subckt core G S\nXin G S lna_in\n.ends core\n"
-    assert s2pbench.source_of(extracted) == s2pbench.SOURCE_EXTRACTED
+    assert s2pbench.source_of(extracted) == s2pbench.SOURCE_SPLIT
+    cellform = extracted.replace("by Magic", "by the project")
+    assert s2pbench.source_of(cellform) == s2pbench.SOURCE_EXTRACTED
     assert s2pbench.source_of(schematic) == s2pbench.SOURCE_SCHEMATIC
     assert s2pbench.source_of("", stand_in=True) == s2pbench.SOURCE_STAND_IN
-    for text in ("", extracted + schematic):
+    for text in ("", extracted + schematic, cellform + schematic):
         with pytest.raises(BenchError):
             s2pbench.source_of(text)
 

@@ -4,13 +4,17 @@ Each design failure (what failed, its cause, its fix, the run that shows the fix
 design's attempts at missed figures. How they were met, sweep by sweep, stays in git
 (`git log -p -- doc/design-notes.md`).
 
-Runs: **CI** is `.ci/run` (`make check`), every row on the extracted core (Magic, C only) in the
-schematic top level, as in the README; a bench name (rf, p1db, op, swing, noise, igate, tran, model,
+Runs: **CI** is `.ci/run` (`make check`), every row on the extracted core in the schematic top
+level, as in the README (entries 1 to 26 on Magic's split form of the RF cells, 27 on, in the kit's
+cell form, `build/extracted/core_cells.spice`); a bench name (rf, p1db, op, swing, noise, igate, tran, model,
 s2p) is `signoff sim signoff/brivane.toml BENCH --corner C --samples 0`, extracted unless a figure
 says schematic or names a schematic design state; **review** is `make review` (schematic); **sweep**
 (rf sequence, values varied) and **dev run** are scratch runs whose decks are not kept. Design
 states: first cut, bias revision and front-end revision (all schematic; the last at 9a88b38), first
-and second layout pass (extracted).
+and second layout pass (extracted), cell form (this revision). **cell-form sweep**: the rf bench at
+the five corners on the cell-form core with a scratch copy of circuits/brivane.spice (and of
+circuits/ladder.spice where a ladder is named) of 2026-12-23; **synthesis**: `python3 -m
+brivane.ladder_synth --core build/extracted/core_cells.spice` (its predictions, not a bench).
 
 ## Design failures
 
@@ -150,70 +154,113 @@ and second layout pass (extracted).
     (Sanathanan-Koerner), 0.03 dB. Shown: model_s21 0.014 to 0.029 dB (model, CI). Left: P1dB at
     10 GHz 0.90 to 1.79 dB above the core (records).
 
+## The kit's cell form (revision)
+
+27. **The rows ran on a form of the RF cells that the kit does not model** (Y1). Failed: Magic
+    writes each finger of an rfnmos cell as an ng=1, rfmode=1 instance; the kit's RF terms are per
+    instance and per ng, so M1 carried 413 fF of Cgg against 302 fF as its 18 cells, and the
+    ladder and Ls were centred on that heavier gate. The same circuits (no ESD, no Lo) on the two
+    forms, rf bench at the five corners: split form S11 worst -11.27 dB (ff_cold), S21 least 5.45 dB
+    (ss_drop), NF 5.12 dB (ss_hot) (CI of e78a02a); cell form S11 -8.79 dB (ss_hot), S21 4.23 dB
+    (ss_drop), NF 5.19 dB (ss_hot), S22 -2.95 dB (ss_drop) (cell-form sweep). Cause: the form, not
+    the circuit. Fix: `layout/cellform.py` (`make extract`) merges each drawn cell's fingers into
+    one instance (292 fingers into 5 instances; 295 devices instead of 582 with the old layout;
+    every capacitor kept, 2443 fF), every configuration signs off on it (`extracted =`), and the
+    design was re-centred on it (28 to 32). The rf bench takes 9 s a corner against 58 s.
+28. **DC straps beyond the kit's current densities** (Y2). Failed: OD's Metal4 track and Metal5
+    riser 2 um for 8.7 mA (4.4 mA/um against 2), VDD and VSS risers near 7 mA/um, X and S 3 um for
+    7 mA; the docs said "sized at 1 mA/um", an assumption. Fix: `layout/density.py` holds the DC
+    nets with their largest current at ff_cold (code 15 for OD, VDD, VSS: i_dac_c15_ma 9.37 mA; M1's
+    7.05 mA) and the kit's limits; `layout/core.py` sizes every strap, via array and contact row
+    from it and refuses a narrower one (tests/test_density.py). R_L's heads (one contact bar each,
+    14 contacts for 7.05 mA against 24 needed) could not be mended in the layout: R_L became 9 um x
+    19 um, the same 15.7 ohm (ngspice op at 27 C: 15.745 ohm both), 24 contacts a head. Shown:
+    `make layout` draws every path within the table; DRC 0 and LVS match (core.toml).
+29. **S22 -3 dB at the band top, OD's capacitance** (Y4). Failed: S22 -2.9 to -3.6 dB at 10-10.6
+    GHz (cell-form sweep of the old circuits above); OD held 189 fF of wiring, 34 fF of it to GM.
+    Fix: the DAC folded in two rows beside M3 with OD on TopMetal1 and VSS between it and GM (OD
+    162 fF of wiring, 12 fF to GM; summed from the extracted netlist's C elements), and a series
+    inductor Lo from C_c2 to the RFOUT pin, a pi with C(OD) and the pin's pad and ESD. Lo 0.8 /
+    0.9 / 1.0 nH with L_x 3.0 nH: S22 worst -9.0 / -9.9 / -9.5 dB at ss_drop (cell-form sweep).
+    Shown: S22 worst -10.12 dB at ss_drop (CI, project row s22).
+30. **Band top fell at ss_drop after the fold.** Failed: S21 least 4.36 dB at ss_drop with L_L 4 nH,
+    L_x 3.5 nH, Lo 0.7 nH (cell-form sweep). Cause: the fold and the VSS shield put GM's wiring from
+    108 to 122 fF (GM to VSS 61 to 90 fF), on the L_x section. Fix: L_L 3.6 nH (+0.36 dB at
+    ss_drop, NF +0.07 dB at ss_hot), L_x 3.1 nH, Lo 0.9 nH (cell-form sweep: 5.72 dB). Shown: S21
+    least 5.58 dB at ss_drop with the final ladder (CI).
+31. **No ESD at the RF pins** (Y3). Fix: the kit's diodevdd_2kv and diodevss_2kv at RFIN and RFOUT
+    in circuits/brivane.spice (`sg13g2_esd.lib` in each configuration's `[spice] include`), the pair
+    at RFIN in the ladder synthesis's pad element as two series R-C branches (diodevdd
+    reverse-biased by VDD). With ESD and Lo 0.7 nH on the old ladder (cell-form sweep, old layout):
+    S11 -9.41 dB worst (ss_hot), S21 least 5.29 dB (ss_drop). P1dB on the final circuits: -17.74 dBm
+    worst (ss_cold) at mid-code (CI), against -18.54 dBm before.
+32. **The match sat at the gate's Bode-Fano bound** (Z5). Failed: S11 -9.4 to -9.6 dB at every
+    corner with the old ladder on the cell form (cell-form sweep). Cause: the amplifier at G, fitted
+    as a series R-L-C over 3.1-10.6 GHz, has R 28.5 to 29.1 ohm and Ct 505 to 517 fF (synthesis, on
+    the final core, L_L 3.6 / L_x 3.1 / Lo 0.9 nH); a lossless ladder then reaches at best a flat
+    |Gamma| = exp(-pi R Ct / 36.3 ps) = 0.28 (-11.0 dB) over the band, and the tt ripple rule of
+    the plan (|Gamma| <= 0.25 over 2.94-11.2 GHz) lies beyond it. (On the old layout: R 28 ohm, Ct
+    490 fF, -10.4 dB.) Fix: the ladder re-synthesised with the rule as a guide, S11 <= -10 dB at
+    every corner and the gain's droop (least value over the band against 6 GHz) weighed 1 dB of NF
+    per dB at the hot corners. A larger Ls raises R but not R Ct: Ls 0.7 / 0.85 nH gave NF 5.80 /
+    6.17 dB at ss_hot for S11 -10.0 dB (synthesis, old layout). Shown: S11 -10.02 dB worst (ss_hot),
+    s11_stretch met (CI).
+33. **Fault builds simulated a stale netlist, or failed.** Failed: with the cell form signed off,
+    the replica fault's copy read the unpatched core_cells.spice ("not an extraction of this
+    cell"), and the DAC fault's `make layout` stopped in the kit's PCell library
+    (`/tmp/bondpad_code_pre.py` missing) while another layout ran (signoff run, faults). Cause: the
+    builds drew the layout only; the kit's library writes its preprocessed modules under fixed names
+    in the temporary folder and removes them. Fix: `build = "make extract"`; `make layout` runs with
+    a temporary folder of its own. Shown: both circuit faults caught (CI).
+34. **The model bench found no matched band** (Y1 probe). Failed: model_s21 gave no value when
+    |S11| at 6 GHz was above -10 dB. Cause: the fitter read the input resonator's band edges at
+    -10 dB, stricter than the row's -8 dB. Fix: the edges read at the row's -8 dB and written on the
+    card as the resonator's own -10 dB points. Shown: model_s21 0.010 to 0.026 dB (CI).
+35. **A supply with a bond wire** (Z1). Without a decap across the macro's supply, 1 nH + 0.3 ohm
+    in VDD took S11 at tt to -8.98 dB (crossings, tt_bond, before the decap was drawn). Fix: 20.2 pF
+    of cmim from VDD to VSS in the core (four 58 um plates under the RF rows). Shown: the crossings
+    tt_bond and ff_cold_bond meet s11, s21, nf, mu and ring (CI).
+
 ## Attempts at missed figures (current design)
+
+These count on the cell-form design; the split form's attempts are in git.
 
 ### nf_stretch: band-mean NF <= 5 dB (stretch row; gates nothing; pending)
 
-5.12 dB at ss_hot (rf, CI run of 561dd96, extracted); the other corners 3.09 to 4.99 dB. Noise at
-ss_hot, held code 8 (noise, schematic; on the extracted core the devices are renumbered and the
-groups do not resolve), share of F - 1 at 6 / 10.6 GHz: back end 51 / 36 % (Rf 23.7 / 8.5 %, M3 8.6
-/ 10.3 %, the DAC's MSB 8.5 / 10.5 %, XMU 5.0 / 2.1 %), M1 18.8 / 23.5 %, M2 14.3 / 27.3 %, the
-ladder and Ls 11.8 / 9.1 %. The ladder and Ls are already centred for NF at the hot corners on the
-extracted core, so the attempts move the top-level inductors after it: each is the rf bench at the
-five corners on the extracted core with one top-level change (sweep: a copy of
-circuits/brivane.spice, 2026-12-23; NF at ss_hot, S21 least at ss_drop, held codes).
+5.38 dB at ss_hot (CI), 5.27 dB at ss_drop, met at the other three corners. Share of F - 1 at ss_hot,
+held code 8, at 6 / 10.6 GHz (noise, schematic): Rf with C_f and Lf 23.2 / 7.7 %, M1 19.4 / 23.0 %,
+M2 14.2 / 27.8 %, the ladder and Ls 12.5 / 9.9 %, the DAC 11.1 / 14.2 %, M3 7.6 / 9.4 %, R_B with
+XMU 6.4 / 2.4 %, R_L and L_L 3.7 / 2.3 %. The DAC is not the large share (Y5): with its whole share
+gone, F - 1 at 6 GHz would fall by 11 %, about 5.05 dB band mean at ss_hot (estimate), so the choke
+or degeneration of the DAC was not fitted. Attempts (cell-form sweep, five corners):
 
-| attempt | L_L | L_x | Lf | NF ss_hot | S21 least ss_drop | held codes |
-|---|---|---|---|---|---|---|
-| as built | 4 nH | 3.5 nH | 2.5 nH | 5.12 | 5.45 | 5 to 8 |
-| (1) more gain ahead of the back end | 4 | 3.5 | 3 | 5.10 | 5.44 | 4 to 6 |
-| (2a) more load peak | 4.4 | 3.5 | 2.5 | 5.03 | 5.04 | 5 to 7 |
-| (2b) more load peak | 4.8 | 3.5 | 2.5 | **4.98** | **4.96** (row s21 missed) | 5 to 6 |
-| (3a) load peak, L_x down | 4.8 | 3.0 | 2.5 | 5.03 | 5.55 | 5 to 6 |
-| (3b) | 4.8 | 3.25 | 2.5 | 4.9999 | 5.45 | 5 to 6 |
-| (3c) | 4.6 | 3.25 | 2.5 | **4.993** | 5.42 | 5 to 7 |
-| (3d) | 5.2 | 2.7 | 2.5 | 5.03 | 4.64 | - |
-| (3e) | 5.6 | 2.5 | 2.5 | 5.03 | 4.28 | - |
+| attempt | change | NF ss_hot | what else |
+|---|---|---|---|
+| (1) | Ls 0.45 nH, ladder re-synthesised for NF with S11 <= -9 dB | **5.11** | S11 -9.01 dB (s11_stretch missed); S22 -9.72 dB at ss_drop (row s22 missed); codes 3 to 5 |
+| (2) | Rf 250 ohm (rsil 35 um, core redrawn); and with Lf 1.8 nH | 5.26; 5.29 | S21 least 5.07; 4.58 dB at ss_drop; S22 -8.78; -8.74 dB |
+| (3) | Ls 0.45 nH, ladder re-synthesised with S11 <= -9.6 dB | 5.25 | S22 -9.71 dB at ss_drop (row s22 missed); S11 -9.61 dB |
 
-- (1) gives little: the trim holds 10 dB at 6 GHz, so more gain ahead lands the parts at lower
-  codes, where the DAC's current and M3's gm fall and the back end's input-referred noise rises.
-- (2) and (3): a stronger load peak takes the NF to about 5.0 dB, where it stops (5.03 dB from L_L
-  4.4 to 5.6 nH); the band top then falls at ss_drop unless L_x comes down with it. (2b) reads
-  4.98 dB but misses the s21 row.
-- p1db on (3a) and (3c) (extracted, ff_cold and ss_cold): the row's mid-code P1dB falls to -19.23 /
-  -19.12 dBm at ss_cold (-18.54 dBm as built; limit -20); P1dB at the held code to -20.17 /
-  -19.97 dBm at ss_cold and -20.15 / -19.95 dBm at ff_cold (-19.6 dBm worst as built).
-- Best figure with every row met: 4.993 dB (3c), meeting the stretch by 0.007 dB with 0.03 dB less
-  of the s21 row's margin, 0.6 dB less of the p1db row's at ss_cold and a held-code P1dB at -20 dBm;
-  (3b) meets it by 0.0001 dB. Not taken: the row stays pending at 5.12 dB. The floor near 5.0 dB at
-  ss_hot is the front end's (M1, M2, the ladder: about half of F - 1 at 6 GHz, more at 10.6 GHz),
-  which these inductors do not move.
+Best figure 5.11 dB (1), not taken: it misses the project row s22 and the stretch row s11_stretch,
+and still misses 5 dB. Ls above 0.55 nH raises the NF (32). The floor is the front end (M1, M2,
+the ladder: 46 % of F - 1 at 6 GHz, 61 % at 10.6 GHz) with Rf next.
 
-### S21 >= 6 dB at every corner (the revision's aim; row limit 5 dB met)
+### S21 >= 6 dB at every corner (aim; row s21 limit 5 dB met)
 
-Missed at ss_drop: 5.45 dB (rf, CI, extracted), where the parts with rsil at wcs and 105 C tilt
-most (-2.9 dB).
-- (a) L_x and L_L swept without Lf on the extracted core (sweep, 27 points at tt and 12 at ss_hot,
-  code 15): best band minimum at ss_hot 5.7 dB with Rf 286 ohm, the ss part's trim then at code 15
-  (no reach left).
-- (b) Lf 3 to 5 nH, L_x 2.5 to 3.5 nH, L_L 2.6 to 4.8 nH (sweep, 24 points at tt and ss_hot, code
-  15; 17 points at ss_drop, code 8): 6.1 to 6.7 dB at ss_drop at code 8 for L_L 4 to 4.8 nH, but
-  with a gain ahead of the DAC that lands the parts at codes 4 to 5 (attempt (c)).
-- (c) Lf 3 nH, L_x 3.5 nH, L_L 4 nH, then Lf 2.5 nH (rf, five corners, extracted): 5.44 and 5.56 dB
-  at ss_drop; the held-code P1dB at ff_cold fell to -21.2 dBm with Lf 3 nH. Kept Lf 2.5 nH for the
-  P1dB at the held code. Three attempts: the aim stays missed, 0.45 dB above the row.
+5.58 dB at ss_drop (CI). (a) L_x 3.0 nH, Lo 0.9 nH: 5.80 dB, S22 -9.90 dB (row s22 missed); (b)
+L_x 3.0 nH, Lo 0.8 nH: 5.93 dB, S22 -9.02 dB; (c) the ladder with S11 <= -10.3 dB: 5.44 dB (all
+cell-form sweeps, old ladder for (a) and (b)). The S22 row binds L_x and Lo; the droop at ss_drop
+(-3.2 dB from 6 GHz) is the hot, high-rsil load's.
 
-### Open budgets with no row (review: open budgets)
+### Pulse fidelity >= 0.95 and group delay (aim; no row)
 
-- C_X <= 100 fF: 126 to 130 fF on the schematic at the front-end revision (scratch AC drive, tt),
-  116 fF now (review, op) plus 88 fF of drawn wiring. (a) M2 100 um: 98 fF, NF +0.4 dB and reach
-  -0.8 dB at ss_hot; (b) M3 72 um: C_Y 111 to 115 fF, reach -0.35 dB; (c) M3 60 um with Rf 44 um:
-  reach 9.5 dB (sweeps, schematic). Stopped: every step toward 100 fF costs the slow part's reach.
-- C(OD) <= 150 fF: about 320 fF with a 5 um / 0.5 um DAC unit (estimate, first cut); the 1.5 um /
-  0.15 um unit reads 158 fF at code 15 at the slow corners (review, op) plus 173 fF of wiring.
-- Electromigration: OD's and X's straps sized at 1 mA/um, assumed; the kit's current-density table
-  (a PDF) was not read.
+Fidelity 0.894 to 0.902 at the five corners, group delay spread 95 to 126 ps (rf, CI, the records
+bench's pulse through the measured S21). Across every cell-form sweep above the fidelity moved only
+between 0.883 and 0.921; the spread follows the band's tilt at the hot corners and the ladder's
+group delay at the band edges, which no top-level inductor moved by more than 0.03.
 
-## The kit's cell form (revision)
+### Open budgets with no row
 
-Entries follow.
+- C_X <= 100 fF: 121.8 fF at 6 GHz on the schematic (op, tt; R_L's 9 um body adds 6 fF) plus
+  93 fF of drawn wiring. Earlier attempts (git) traded the slow part's reach.
+- C(OD) <= 150 fF at code 15: the DAC 152 fF at ss_cold, 146 fF at tt (op, schematic), plus
+  162 fF of drawn wiring.
