@@ -5,9 +5,10 @@
 .subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS
 Xlad  RFIN G VB1 VSS ladder
 * Ls 0.55 nH: chosen with the ladder for the least band-mean NF at the hot corners with S11 <=
-* -10 dB on the drawn M1 and M2 (brivane/ladder_synth.py; predicted NF at ss_hot 6.00 / 5.59 / 5.63
-* / 5.74 dB for Ls 0.45 / 0.55 / 0.65 / 0.75 nH with the first extraction's M1/M2 wiring,
-* doc/design-notes.md); the ladder was then re-centred on the whole extracted core at this Ls.
+* -10 dB on the drawn M1 and M2 (brivane/ladder_synth.py); on the cell form Ls 0.7 / 0.85 nH, each
+* with its ladder at S11 <= -10 dB, predicted NF 5.80 / 6.17 dB at ss_hot against 5.32 dB (synthesis,
+* before the DAC's fold), and Ls 0.45 nH reached 5.11 dB only with S11 -9.0 dB and S22 -9.7 dB
+* (rf bench sweep; doc/design-notes.md). The ladder is re-centred on the cell form at this Ls.
 * Re{Zin} at M1's gate sits below the power match (40.7 ohm at 6 GHz, op bench, tt, schematic).
 XLs   S VSS  ind_q8 l=0.55n  $ Ls: source degeneration of M1, centred for NF (ladder_synth run)
 * L_L 3.6 nH, L_x 3.1 nH, Lf 2.5 nH and Lo 0.9 nH: centred on the extracted core in the kit's cell

@@ -9,8 +9,9 @@
 *   block's (budget about 6 mA); the 0.9 mA more of the feasibility run bought under 0.1 dB of NF.
 *   W = 18 x 18 um = 324 um (first cut 432 um): the smaller Ct raises the first stage's current
 *   gain at the band top, where M2 and the back end make most of F - 1; gm 66.3 mS at tt (57.3 mS
-*   ss_drop, 75.1 mS ff_cold; op bench, code 8, schematic). Band-mean NF at ss_hot 5.12 dB on the
-*   extracted core (rf bench, CI), against 6.9 dB for the first cut's 24 cells (schematic).
+*   ss_drop, 75.1 mS ff_cold; op bench, code 8, schematic). Band-mean NF at ss_hot 5.38 dB on the
+*   extracted core in cell form with the ESD pairs (rf bench, CI), against 6.9 dB for the first
+*   cut's 24 cells (schematic).
 *   Ls = 0.55 nH (brivane.spice, XLs) and the ladder are centred for noise on the extracted core
 *   by brivane/ladder_synth.py --core.
 *   Headroom: Vds - Vdsat = 261 / 119 / 129 / 396 mV at tt / ss_drop / ss_cold / ff_cold (op bench,
@@ -25,7 +26,7 @@
 *   device (Fig. 7); the kit's sg13_lv_nmos model used here is a bulk (p-substrate) device with
 *   no isolated-well variant, so Csb1 sits across Ls and is inside the ladder synthesis's two-port.
 * M2: cascode, 14 copies of 10 um (140 um, 4 fingers of 2.5 um, m = 14 for RGO/14 = 2.9 ohm).
-*   Its drain is most of C_X: 116 fF at X with R_L (op bench, tt, schematic) plus 88 fF of drawn
+*   Its drain is most of C_X: 122 fF at X with R_L (op bench, tt, schematic) plus 93 fF of drawn
 *   wiring, over the 100 fF target; 100 um (m=10) gives 98 fF but costs 0.4 dB of NF and 0.8 dB of
 *   the slow part's reach at ss_hot (gm2 16 % lower: M1's drain node loses more current into its
 *   capacitance; M1's margin falls to 69 mV) and did not improve the band top (sweeps,

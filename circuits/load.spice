@@ -1,6 +1,6 @@
 * load: shunt-peaked load of the cascode, resistive part. R_L (rsil) from X (M2's drain) to P; the
-* peaking inductor L_L (ind_q8, l = 4 nH) runs from P to VDD at the top level (XLL in
-* brivane.spice), and L_x (3.5 nH, XLx) from X to the output stage's input Y.
+* peaking inductor L_L (ind_q8, l = 3.6 nH) runs from P to VDD at the top level (XLL in
+* brivane.spice), and L_x (3.1 nH, XLx) from X to the output stage's input Y.
 * Sizing (schematic, sweeps of the rf bench sequence at tt, ss_hot and ss_drop with the code held,
 * doc/design-notes.md): X is loaded by the output stage through L_x (about 150 ohm at Y), so the
 * load's real part is mostly that stage's input, not R_L. A small R_L keeps L_L's Q: R_L 16 ohm
@@ -9,7 +9,7 @@
 * The zero R_L/L_L sits at 0.8 GHz, far below the plan's 5 GHz, for that reason.
 * Headroom (ss_drop, rsil wcs x1.41 at 105 C): 5.97 mA * (1.41*15.7 + 1.88*4.0) = 0.18 V <= 0.45 V;
 * V(X) = 0.90 V at code 8 (op bench, ss_drop, schematic).
-* C_X = 116 / 114 fF at 6 / 10.6 GHz (M2's drain and R_L; op bench, tt, schematic), plus 88 fF
+* C_X = 122 / 120 fF at 6 / 10.6 GHz (M2's drain and R_L; op bench, tt, schematic), plus 93 fF
 * of drawn wiring (most of it inside M2's RF cells), over the 100 fF budget: see lna_in (M2).
 * Ports: X cascode drain, P tap to L_L, VDD (unused here: L_L is at the top), VSS (rsil substrate bn).
 .subckt load X P VDD VSS

@@ -69,6 +69,7 @@ XT3P G3 DB3 VBP VDD sg13_lv_pmos w=1u l=0.13u     $ gate switch to VBP (PMOS hal
 XU3  G3 D3 VDD VDD sg13_lv_pmos w=1u l=0.13u      $ pull-up: ties the bit's gate to VDD (off) when its pin is low
 * G3 decap to VDD, 0.6 pF (20 um square): holds the bit's gate against OD's swing through Cgd.
 XCg3 G3 VDD cap_cmim w=20u l=20u
-* Drawn as a common-centroid row of 17 units plus dummies (layout/core.py); OD's wiring is in the
+* Drawn as a common-centroid array of 17 units plus dummies, folded in two rows beside M3 with OD on
+* TopMetal1 (layout/core.py); OD's wiring is in the
 * extracted netlist.
 .ends trim_dac

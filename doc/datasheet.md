@@ -12,23 +12,25 @@ stage into 50 ohm, a cascode bias mirror and a 4-bit PMOS trim DAC. A production
 6 GHz to 10 dB; the code is then held over supply and temperature.
 
 **Sources.** Every figure below names its source and its run:
-- **extracted**: the drawn core's extracted netlist (Magic, capacitance only) inside the schematic
-  top level (ladder, lumped inductors of Q 8, pads estimated at 50 fF each side). signoff's own
-  table calls these rows "on the schematic" because the top level is a schematic; each run's
-  netlist holds the extracted core.
+- **extracted**: the drawn core's extracted netlist in the kit's cell form (Magic's extraction,
+  capacitance only, with each drawn RF cell's fingers merged back into one instance of the cell:
+  `layout/cellform.py`) inside the schematic top level (ladder, lumped inductors of Q 8, the kit's
+  ESD diodes, pads estimated at 50 fF each side). The kit models a drawn RF cell as one instance with
+  its ng; Magic's finger-by-finger form carried 37 % more gate capacitance on the input device, so
+  the rows run on the cell form (README, "Results"). signoff's own table calls these rows "on the
+  schematic" because the top level is a schematic; each run's netlist holds the extracted core.
 - **schematic**: the hand-written SPICE of every block (used only where a bench probes devices by
-  name: the operating point).
+  name: the operating point and the noise contributions).
 - **model**: the Verilog-A model `model/brivane.va`, fitted at each corner from block runs of the
   extracted core at the held code.
 
 Runs: **CI** = `.ci/run` in a fresh clone (`make check`: `signoff run` on `signoff/brivane.toml`,
-`signoff/core.toml` and `signoff/crossings.toml`) of 2026-12-23, all three SIGNOFF PASS; after it,
-only documents and a fix of the records bench changed (CI runs only its unit tests, which pass
-with the fix: `make test`). **s2p** = `make s2p`
-(the s2p bench at the five corners, extracted; Touchstone files into `build/s2p/`) and
-`make plots`, of 2026-12-23, on the same circuits and layout: its held codes, S11, S21, NF and
-P1dB agree with the CI run to every printed digit. **records** = `make records` (the model's long
-records, each beside one extracted-core point, `doc/records.md`), of 2026-12-23, same circuits.
+`signoff/core.toml` and `signoff/crossings.toml`), all three SIGNOFF PASS (README names the run).
+**s2p** = `make s2p` (the s2p bench at the five corners, extracted; Touchstone files into
+`build/s2p/`) and `make plots`, of 2026-12-23, on the same circuits and layout: its held codes, S11,
+S21, S22, NF and P1dB at the held code agree with the CI run's to every printed digit. **records** =
+`make records` (the model's long records, each beside one extracted-core point, `doc/records.md`), of
+2026-12-23, same circuits.
 
 NF figures are with the **kit model's gate noise**: the kit's PSP model carries induced gate noise
 (delta 2.55 to 2.64 against the intrinsic Cgs at the five corners, igate bench, `make review`), so
@@ -38,18 +40,24 @@ no noise model is added beside the input device.
 
 | pin | direction | description |
 |---|---|---|
-| RFIN | in | RF input, 50 ohm, DC-free (the ladder's series capacitor); includes the pad |
-| RFOUT | out | RF output into 50 ohm, AC-coupled (4 pF cmim); includes the pad |
+| RFIN | in | RF input, 50 ohm, DC-free (the ladder's series capacitor C1); carries the kit's 2 kV ESD pair (diodevdd_2kv, diodevss_2kv) and the pad |
+| RFOUT | out | RF output into 50 ohm, AC-coupled (4 pF cmim, then the series inductor Lo 0.9 nH); carries the kit's 2 kV ESD pair and the pad |
 | IREF | in | bias reference: sinks 50 uA from a reference current source at VDD (an NMOS diode) |
 | D3, D2, D1, D0 | in | trim code, CMOS levels 0 / VDD (D3 the MSB); static, each loads its pin with a few fF |
-| VDD | supply | 1.08 to 1.32 V |
+| VDD | supply | 1.08 to 1.32 V; 20.2 pF of cmim from VDD to VSS inside the core |
 | VSS | ground | ground and substrate tap |
 
+Both RF pins sit at 0 V DC inside the macro and may be DC-blocked outside it. The ESD diodes are the
+kit's 2 kV cells (their rating is the kit's, from its cell library; no discharge was simulated
+here); at RFIN and RFOUT they add about 22 fF (to VDD, reverse-biased by VDD) and 33 fF (to VSS)
+with 8 and 6 ohm in series. They sit inside the ladder's synthesis (its pad element) and the output
+pi.
+
 The core (drawn) holds the input and cascode devices, the load resistor, the output stage, the
-bias mirror and the DAC. The input ladder, its VB1 decap, the inductors Ls 0.55 nH, L_L 4 nH,
-L_x 3.5 nH and Lf 2.5 nH, and the replica's source resistor stay at the top level, outside the drawn
-core (`circuits/brivane.spice`): the kit has no inductor model, and these are lumped models with a
-Q of 8 (`circuits/ind_q8.spice`).
+bias mirror, the DAC and the supply decap. The input ladder, its VB1 decap, the inductors Ls
+0.55 nH, L_L 3.6 nH, L_x 3.1 nH, Lf 2.5 nH and Lo 0.9 nH, the replica's source resistor and the ESD
+pairs stay at the top level, outside the drawn core (`circuits/brivane.spice`): the kit has no
+inductor model, and these are lumped models with a Q of 8 (`circuits/ind_q8.spice`).
 
 ## Operating conditions
 
@@ -63,6 +71,7 @@ Q of 8 (`circuits/ind_q8.spice`).
 Corners (the specification's): tt (1.2 V, 27 C); ss_hot (1.08 V, 105 C, rsil bcs, MIM wcs);
 ss_drop (1.08 V, 105 C, rsil wcs, MIM wcs); ss_cold (1.08 V, -40 C); ff_cold (1.32 V, -40 C,
 rsil wcs, MIM bcs). Mismatch: 30 fixed-seed samples of the slow part at 1.2 V, 27 C, each trimmed.
+A supply through a bond wire (1 nH and 0.3 ohm) was judged at tt and ff_cold (crossings, below).
 
 ## Results per corner
 
@@ -71,21 +80,23 @@ temperature, worst over 3.1 to 10.6 GHz unless a frequency is named. "mid" is mi
 
 | figure | limit | tt | ss_hot | ss_drop | ss_cold | ff_cold | source (run) |
 |---|---|---|---|---|---|---|---|
-| held code | | 7 | 8 | 7 | 7 | 5 | extracted (CI) |
-| S11, worst in band (dB) | <= -8 | -11.97 | -11.92 | -12.14 | -12.19 | -11.27 | extracted (CI) |
-| S21, least in band (dB) | >= 5 | 8.37 | 6.08 | 5.45 | 8.50 | 9.06 | extracted (CI) |
-| S21 at 6 GHz (dB) | | 10.21 | 8.15 | 8.34 | 9.47 | 10.59 | extracted (CI) |
-| NF, band mean (dB) | <= 6 | 3.87 | 5.12 | 4.99 | 3.47 | 3.09 | extracted (CI) |
-| input P1dB at 6 GHz, mid (dBm) | >= -20 | -17.49 | -16.90 | -16.88 | -18.54 | -17.78 | extracted (CI) |
-| input P1dB at 6 GHz, held code (dBm) | | -18.18 | -16.90 | -17.35 | -19.05 | -19.57 | extracted (CI) |
-| stability mu, least 0.1 to 30 GHz | > 1 | 1.021 | 1.029 | 1.029 | 1.026 | 1.014 | extracted (CI) |
-| tone gain in a power-up transient, mid (dB) | >= 5 (tt: 8.5 to 12.5) | 10.34 | 8.06 | 8.47 | 9.60 | 11.59 | extracted (CI) |
-| start-up (ns) | <= 1000 | 356 | 487 | 601 | 657 | 270 | extracted (CI) |
-| ringing after a step (dB) | <= -40 | -72.4 | -72.6 | -76.1 | -71.6 | -73.6 | extracted (CI) |
-| S22, worst in band (dB) | | -3.62 | -3.52 | -3.11 | -3.35 | -3.63 | extracted (s2p) |
-| reverse isolation S12, worst in band (dB) | | -37.3 | -37.1 | -36.9 | -37.3 | -37.3 | extracted (s2p) |
-| group delay, band mean / max - min (ps) | | 134 / 104 | 137 / 112 | 138 / 130 | 135 / 94 | 133 / 99 | extracted (s2p) |
-| model S21 at 6 GHz - core, magnitude (dB) | <= 0.5 | 0.019 | 0.025 | 0.028 | 0.029 | 0.014 | model vs extracted (CI) |
+| held code | | 5 | 6 | 5 | 5 | 4 | extracted (CI) |
+| S11, worst in band (dB) | <= -8 (stretch -10) | -10.27 | -10.02 | -10.19 | -10.28 | -10.26 | extracted (CI) |
+| S21, least in band (dB) | >= 5 | 8.29 | 6.22 | 5.58 | 8.26 | 9.49 | extracted (CI) |
+| S21 at 6 GHz (dB) | | 10.11 | 8.50 | 8.78 | 9.37 | 10.75 | extracted (CI) |
+| S22, worst in band (dB) | <= -10 (project row) | -11.90 | -11.42 | -10.12 | -11.65 | -11.74 | extracted (CI) |
+| NF, band mean (dB) | <= 6 (stretch 5) | 4.10 | 5.38 | 5.27 | 3.64 | 3.22 | extracted (CI) |
+| input P1dB at 6 GHz, mid (dBm) | >= -20 | -16.96 | -16.68 | -16.86 | -17.74 | -17.09 | extracted (CI) |
+| input P1dB at 6 GHz, held code (dBm) | | -19.00 | -17.69 | -18.55 | -19.60 | -19.73 | extracted (CI) |
+| stability mu, least 0.1 to 30 GHz | > 1 | 1.022 | 1.031 | 1.031 | 1.028 | 1.015 | extracted (CI) |
+| tone gain in a power-up transient, mid (dB) | >= 5 (tt: 8.5 to 12.5) | 11.06 | 8.97 | 9.69 | 10.31 | 12.14 | extracted (CI) |
+| start-up (ns) | <= 1000 | 354 | 485 | 598 | 654 | 269 | extracted (CI) |
+| ringing after a step (dB) | <= -40 | -73.7 | -73.3 | -76.4 | -72.8 | -75.4 | extracted (CI) |
+| pulse fidelity (records' pulse through S21) | aim 0.95 | 0.899 | 0.901 | 0.902 | 0.897 | 0.894 | extracted (CI, rf) |
+| group delay max - min in band (ps) | | 108 | 111 | 126 | 95 | 106 | extracted (CI, rf) |
+| group delay, band mean (ps) | | 148 | 150 | 152 | 148 | 146 | extracted (s2p) |
+| reverse isolation S12, worst in band (dB) | | -36.9 | -37.0 | -37.4 | -36.9 | -36.7 | extracted (s2p) |
+| model S21 at 6 GHz - core, magnitude (dB) | <= 0.5 | 0.016 | 0.021 | 0.026 | 0.020 | 0.010 | model vs extracted (CI) |
 
 Supply power at mid-code, tt, 1.2 V: 14.37 mW (limit 28 mW; tran bench, extracted, CI), of which
 the bench's 50 uA reference is 0.06 mW. Mismatch: 30 of 30 samples of the slow part (1.2 V, 27 C)
@@ -93,16 +104,23 @@ trim to within 0.5 dB of 10 dB (limit 28 of 30; extracted, CI).
 
 Beyond the five corners, the crossings configuration (`signoff/crossings.toml`, CI, extracted)
 holds S11, S21, NF and mu at ff 1.08 V 105 C, ss 1.32 V 105 C, ss with bcs passives and ff with wcs
-passives; its least S21 is 5.61 dB (ff, 1.08 V, 105 C).
+passives, and with a bond wire (1 nH, 0.3 ohm) in the supply at tt and ff_cold, where the ring row
+holds too: least S21 5.70 dB (ff, 1.08 V, 105 C), worst S11 -10.17 dB (ss, bcs passives), worst NF
+5.36 dB (ss, bcs passives), least mu 1.015 and worst ring -72.9 dB with the bond wire.
 
-Typical band at the held code (tt, code 7, extracted, rf bench in CI):
+Typical band at the held code (tt, code 5, extracted, s2p):
 
 | f (GHz) | 3.1 | 4.0 | 5.0 | 6.0 | 7.0 | 8.0 | 9.0 | 10.0 | 10.6 |
 |---|---|---|---|---|---|---|---|---|---|
-| S11 (dB) | -12.88 | -13.89 | -12.34 | -11.97 | -12.05 | -12.22 | -12.27 | -12.31 | -12.94 |
-| S21 (dB) | 11.50 | 11.54 | 10.94 | 10.21 | 9.50 | 9.00 | 8.88 | 8.92 | 8.37 |
-| S22 (dB) | -7.73 | -10.24 | -13.66 | -12.49 | -8.63 | -5.97 | -4.36 | -3.64 | -3.68 |
-| NF (dB) | 3.19 | 3.04 | 3.34 | 3.72 | 4.02 | 4.22 | 4.34 | 4.58 | 4.94 |
+| S11 (dB) | -10.77 | -12.23 | -10.61 | -10.28 | -10.73 | -11.87 | -13.80 | -15.84 | -15.85 |
+| S21 (dB) | 10.67 | 11.12 | 10.64 | 10.11 | 9.73 | 9.53 | 9.42 | 9.04 | 8.29 |
+| S22 (dB) | -11.90 | -18.85 | -27.85 | -18.39 | -15.29 | -14.12 | -13.28 | -12.38 | -12.20 |
+| NF (dB) | 3.64 | 3.25 | 3.47 | 3.82 | 4.15 | 4.40 | 4.64 | 5.01 | 5.45 |
+
+The input match is bounded by the gate: fitted as a series R-L-C over the band (R 28.5 to 29.1 ohm,
+Ct 505 to 517 fF, ladder synthesis on the extracted core), a lossless ladder reaches at best a flat
+|Gamma| of 0.28 (-11.0 dB) over 3.1 to 10.6 GHz (Bode-Fano); the ladder is centred at -10 dB with
+the gain's droop weighed beside the noise.
 
 ## Trim
 
@@ -118,13 +136,13 @@ load the same models, so one row):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | held |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.83 | 4.72 | 6.47 | 7.68 | 8.52 | 9.22 | 9.76 | 10.21 | 10.43 | 10.75 | 11.01 | 11.24 | 11.40 | 11.57 | 11.71 | 11.84 | 7 |
-| ss_hot | 0.95 | 4.03 | 5.84 | 7.08 | 7.95 | 8.64 | 9.18 | 9.62 | 9.85 | 10.15 | 10.40 | 10.62 | 10.77 | 10.92 | 11.05 | 11.17 | 8 |
-| ss_drop, ss_cold | 2.05 | 4.78 | 6.45 | 7.61 | 8.43 | 9.09 | 9.61 | 10.04 | 10.26 | 10.56 | 10.80 | 11.02 | 11.16 | 11.32 | 11.45 | 11.56 | 7 |
-| ff_cold | 2.91 | 5.56 | 7.19 | 8.33 | 9.13 | 9.79 | 10.31 | 10.74 | 10.93 | 11.24 | 11.49 | 11.72 | 11.86 | 12.04 | 12.18 | 12.31 | 5 |
+| tt | 3.22 | 6.00 | 7.63 | 8.74 | 9.49 | 10.11 | 10.59 | 10.99 | 11.14 | 11.42 | 11.64 | 11.85 | 11.97 | 12.12 | 12.24 | 12.35 | 5 |
+| ss_hot | 2.28 | 5.19 | 6.86 | 7.99 | 8.75 | 9.36 | 9.83 | 10.22 | 10.38 | 10.64 | 10.86 | 11.04 | 11.16 | 11.29 | 11.40 | 11.50 | 6 |
+| ss_drop, ss_cold | 3.55 | 6.21 | 7.78 | 8.86 | 9.59 | 10.19 | 10.66 | 11.04 | 11.18 | 11.45 | 11.66 | 11.85 | 11.96 | 12.10 | 12.21 | 12.30 | 5 |
+| ff_cold | 4.39 | 6.96 | 8.49 | 9.54 | 10.25 | 10.85 | 11.31 | 11.70 | 11.81 | 12.08 | 12.31 | 12.51 | 12.62 | 12.78 | 12.90 | 13.01 | 4 |
 
-The slow part reaches 11.2 dB at code 15 and the fast part 2.9 dB at code 0, so every part trims
-with margin on both sides of 10 dB; the steps next to the held codes are 0.2 to 0.7 dB.
+The slow part reaches 11.5 dB at code 15 and the fast part 4.4 dB at code 0, so every part trims
+with margin on both sides of 10 dB; the steps next to the held codes are 0.5 to 0.7 dB.
 
 ![trim table](trim.png)
 
@@ -140,8 +158,8 @@ S11, S21 and S22 at the held code, the corner's supply and temperature (s2p, ext
 ![compression](compression.png)
 
 Touchstone files of the extracted core at each corner and its held code: `make s2p` writes
-`build/s2p/brivane_<corner>.s2p` (not committed), with a JSON file of NF, trim table, group delay
-and compression beside each.
+`build/s2p/brivane_<corner>.s2p` (not committed; reference planes at the pins, with the 50 fF pad
+estimate on each), with a JSON file of NF, trim table, group delay and compression beside each.
 
 ## Linearity, group delay and pulse fidelity
 
@@ -181,8 +199,8 @@ same corner and code, so the model's error stands beside it ("model / core").
 ## The behavioural model
 
 `model/brivane.va` (compiled by OpenVAF: `make model`) holds, as its equations read: the input
-port as a series resonator matched between the band edges fl and fh where the core's S11 rises
-through -10 dB; the gain a0 with four second-order sections (the poles and zeros of the ladder's
+port as a series resonator whose -10 dB points fl and fh are placed from where the core's S11 rises
+through the S11 row's -8 dB; the gain a0 with four second-order sections (the poles and zeros of the ladder's
 edges, the first stage, the shunt-peaked load and L_x, fitted together to the core's S21 from 1 to
 18 GHz); an input noise e_n^2 = en_white + en_f2 (f / 6 GHz)^2 fitted to the core's noise figure
 across the band; tanh compression fitted to the core's input P1dB at 6 GHz; the output as a
@@ -192,54 +210,61 @@ real: use the Touchstone files for the output match and the reverse isolation. T
 (`brivane_fit.mod` in the run's folder).
 
 Model bench in the CI run, each corner fitted at its held code (model: the Verilog-A model
-simulated in the bench's fixture; core: the extracted core in the same run):
+simulated in the bench's fixture; core: the extracted core in the same run). The input resonator's
+band edges are read where the core's S11 rises through the S11 row's -8 dB and written on the card
+as the resonator's own -10 dB points (fl, fh):
 
 | corner | S21 at 6 GHz model / core (dB) | worst S21 difference in band (dB) | NF band mean model / core (dB) | input P1dB at 6 GHz model / core (dBm) | a0 (dB) | fl / fh (GHz) | rout (ohm) | vsat (V) | en_white / en_f2 (V^2/Hz) | idd (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.19 / 10.21 | 0.029 | 3.86 / 3.87 | -18.08 / -18.18 | 15.94 | 2.79 / 15.28 | 46.9 | 0.343 | 1.76e-19 / 7.71e-20 | 11.50 |
-| ss_hot | 8.12 / 8.15 | 0.034 | 5.10 / 5.12 | -16.82 / -16.90 | 13.73 | 2.86 / 15.36 | 45.3 | 0.308 | 2.60e-19 / 1.32e-19 | 10.81 |
-| ss_drop | 8.31 / 8.34 | 0.033 | 4.97 / 4.99 | -17.27 / -17.35 | 13.68 | 2.84 / 15.35 | 42.7 | 0.291 | 2.16e-19 / 1.52e-19 | 10.48 |
-| ss_cold | 9.44 / 9.47 | 0.046 | 3.46 / 3.47 | -18.94 / -19.05 | 15.39 | 2.79 / 15.38 | 49.1 | 0.291 | 1.62e-19 / 5.63e-20 | 9.59 |
-| ff_cold | 10.58 / 10.59 | 0.031 | 3.08 / 3.09 | -19.47 / -19.56 | 16.41 | 2.73 / 15.14 | 47.9 | 0.309 | 1.33e-19 / 5.06e-20 | 11.71 |
+| tt | 10.10 / 10.11 | 0.036 | 4.10 / 4.10 | -18.90 / -19.00 | 17.16 | 3.30 / 13.03 | 62.7 | 0.359 | 1.84e-19 / 8.91e-20 | 10.55 |
+| ss_hot | 8.48 / 8.50 | 0.040 | 5.37 / 5.38 | -17.62 / -17.69 | 15.22 | 3.34 / 12.91 | 58.5 | 0.333 | 2.67e-19 / 1.54e-19 | 9.99 |
+| ss_drop | 8.76 / 8.78 | 0.039 | 5.25 / 5.27 | -18.49 / -18.55 | 14.86 | 3.33 / 12.91 | 50.8 | 0.290 | 2.24e-19 / 1.75e-19 | 9.65 |
+| ss_cold | 9.35 / 9.37 | 0.044 | 3.64 / 3.64 | -19.52 / -19.60 | 16.60 | 3.32 / 12.96 | 65.1 | 0.314 | 1.66e-19 / 6.48e-20 | 8.81 |
+| ff_cold | 10.74 / 10.75 | 0.034 | 3.21 / 3.22 | -19.64 / -19.73 | 17.91 | 3.28 / 13.09 | 64.1 | 0.360 | 1.36e-19 / 5.60e-20 | 11.16 |
 
-The model's S22 is real and its S12 zero: it does not carry the core's output mismatch (S22 -3 to
--4 dB at the band top) or its reverse isolation (-37 dB). Its compression is the output EMF's tanh,
-so its input P1dB follows the gain across the band; at 10 GHz it reads 1.1 dB above the core's
-(records, tt). Use the model for long records in the band; use the Touchstone files for matching.
+The model's S22 is real and its S12 zero: it does not carry the core's output match (S22 -10.1 to
+-11.9 dB worst in band) or its reverse isolation (-37 dB). Its compression is the output EMF's tanh,
+so its input P1dB follows the gain across the band. Use the model for long records in the band; use
+the Touchstone files for matching.
 
 ## Area and power
 
-Drawn core: 281.5 x 304.4 um, 85 695 um2 (`make layout`, DRC 0 errors with the kit's KLayout deck,
-LVS match with Magic and Netgen, CI). The ladder and the inductors add their own area outside the
-core (lumped models here; not drawn).
+Drawn core: 261.7 x 368.2 um, 96 369 um2 by the LVS figure (`make layout`, DRC 0 errors with the
+kit's KLayout deck, LVS match with Magic and Netgen, CI). The DAC sits in two rows beside the output
+device with OD on TopMetal1 and VSS between it and M3's gate; the supply decap's four plates lie under
+the RF rows. Every DC path is sized from the kit's current densities at 105 C (`layout/density.py`:
+Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via, 0.3 mA a contact) for its largest
+current at the corners (ff_cold; OD, VDD and VSS at code 15: 9.37 to 9.96 mA). The ladder, the
+inductors and the pads add their own area outside the core (lumped models here; not drawn).
 
 ![drawn core](core-layout.png)
 
 Supply power at mid-code (tt, 1.2 V): 14.37 mW (tran bench, extracted, CI). Supply current at
-the held code (rf bench's operating point, extracted, CI): 11.5 mA at tt, 10.8 mA at ss_hot,
-10.5 mA at ss_drop, 9.6 mA at ss_cold, 11.7 mA at ff_cold, the reference's 50 uA included. The
+the held code (rf bench's operating point, extracted, CI): 10.6 mA at tt, 10.0 mA at ss_hot,
+9.6 mA at ss_drop, 8.8 mA at ss_cold, 11.2 mA at ff_cold, the reference's 50 uA included. The
 cascode carries 5.4 to 7.1 mA over the corners (6.4 mA at tt), the output stage 1.0 + 0.5 x code mA
 from the DAC.
 
 ## Unmet, open and not built
 
-Every binding row of the specification is met at every corner on the extracted core, and the
-model's agreement row too (CI). `signoff/pending` holds the stretch row alone. Still open, with no
-binding row behind them:
-- **nf_stretch**, the stretch row of a band-mean NF <= 5 dB: 5.12 dB at ss_hot (it gates nothing;
-  pending). Three recorded attempts on the top-level inductors L_L, L_x and Lf reached 4.993 dB at
-  best (rf bench, extracted, a scratch copy of the top level), at a cost in S21 and P1dB margin, and
-  were not taken (`doc/design-notes.md`).
-- **Output match**: S22 rises to -3.1 to -3.6 dB at 10 to 10.6 GHz (s2p): the output stage matches
-  50 ohm near 5 GHz only. A following stage sees a reflective source at the top of the band.
-- **Spot NF at the band top**: above about 10.1 GHz the NF passes 6 dB at ss_hot and ss_drop (6.41
-  and 6.46 dB at 10.6 GHz, s2p); the row judges the band mean.
-- **S21 >= 6 dB at every corner**, the revision's own aim: 5.45 dB at ss_drop (three attempts in
+Every binding row of the specification is met at every corner on the extracted core in the kit's
+cell form, and so are the model's agreement row, the project row s22 and the stretch row s11_stretch
+(CI). `signoff/pending` holds the stretch row nf_stretch alone. Still open, with no binding row
+behind them:
+- **nf_stretch**, the stretch row of a band-mean NF <= 5 dB: 5.38 dB at ss_hot, 5.27 dB at ss_drop
+  (it gates nothing; pending). Three recorded attempts on the cell form (Ls 0.45 nH with the ladder
+  centred for noise, Rf 250 ohm, Ls 0.45 nH with S11 <= -9.6 dB) reached 5.11 dB at best and cost
+  the output match row (`doc/design-notes.md`).
+- **Spot NF at the band top**: above about 8.7 GHz the NF passes 6 dB at ss_hot and ss_drop (6.99
+  and 7.05 dB at 10.6 GHz, s2p); the row judges the band mean.
+- **S21 >= 6 dB at every corner**, the revision's own aim: 5.58 dB at ss_drop (attempts in
   `doc/design-notes.md`); the row's 5 dB is met.
-- **Budgets** of the review with no row (`doc/design_review.rst`): the capacitance at X (116 fF in
-  the schematic plus 88 fF of wiring, against 100 fF) and at OD at code 15 (158 fF plus 173 fF of
-  wiring, against 150 fF), and the electromigration check of the OD and X straps (sized on an
-  assumed 1 mA/um; the kit's current-density table was not read).
+- **Pulse fidelity >= 0.95**, an aim: 0.894 to 0.902 (rf, CI), with 95 to 126 ps of group delay
+  spread over the band.
+- **Budgets** of the review with no row (`doc/design_review.rst`): the capacitance at X (121.8 fF
+  in the schematic plus 93 fF of wiring, against 100 fF) and at OD at code 15 (152 fF plus 162 fF of
+  wiring, against 150 fF).
 - **Not built here**: the inductors, the ladder and the pads are lumped models (Q 8, 50 fF pads), not
-  drawn; the differential version is a later product. The review benches that probe devices by name
-  (operating point, swing, gate noise) run on the schematic only.
+  drawn; the ESD diodes are the kit's models in the top level, not drawn; the differential version
+  is a later product. The review benches that probe devices by name (operating point, swing, gate
+  noise, noise contributions) run on the schematic only.
