@@ -67,9 +67,53 @@ schematic" because the top level is a schematic, while each run's netlist holds 
 NF figures are with the **kit model's gate noise**. Worst over the five corners unless a corner is
 named; the limits are the specification's (s22 is the project's own row).
 
-RESULTS_TABLE
+| row | limit | worst (corner) | typical | source | status |
+|---|---|---|---|---|---|
+| s11, S11 3.1-10.6 GHz after trim | <= -8 dB | -10.02 dB (ss_hot) | -10.27 dB | extracted | met |
+| s21, S21 3.1-10.6 GHz after trim | >= 5 dB | 5.58 dB (ss_drop) | 8.29 dB | extracted | met |
+| nf, band-mean NF | <= 6 dB | 5.38 dB (ss_hot) | 4.10 dB | extracted | met |
+| p1db, input P1dB at 6 GHz, mid-code | >= -20 dBm | -17.74 dBm (ss_cold) | -16.96 dBm | extracted | met |
+| mu, 0.1-30 GHz | > 1 | 1.0154 (ff_cold) | 1.022 | extracted | met |
+| trim_yield, 30 samples of the slow part at 1.2 V, 27 C | >= 0.93 | 1.00 (30 of 30) | - | extracted | met |
+| power at mid-code | <= 28 mW | - | 14.37 mW | extracted | met |
+| function_tt, tone gain at mid-code | 8.5 to 12.5 dB | - | 11.06 dB | extracted | met |
+| function, tone gain at mid-code | >= 5 dB | 8.97 dB (ss_hot) | 11.06 dB | extracted | met |
+| startup | <= 1000 ns | 654 ns (ss_cold) | 354 ns | extracted | met |
+| ring | <= -40 dB | -72.8 dB (ss_cold) | -73.7 dB | extracted | met |
+| model_s21, model against the core, S21 at 6 GHz | <= 0.5 dB | 0.026 dB (ss_drop) | 0.016 dB | model vs extracted | met |
+| s22 (project row), S22 3.1-10.6 GHz at the held code | <= -10 dB | -10.12 dB (ss_drop) | -11.90 dB | extracted | met |
+| nf_stretch (stretch) | <= 5 dB | 5.38 dB (ss_hot) | 4.10 dB | extracted | missed at ss_hot and ss_drop (gates nothing; pending) |
+| s11_stretch (stretch) | <= -10 dB | -10.02 dB (ss_hot) | -10.27 dB | extracted | met |
+| core: s11 on the drawn core (tt, ss_hot, ff_cold) | <= -8 dB | -10.02 dB (ss_hot) | -10.27 dB | extracted | met |
 
-RESULTS_TEXT
+The drawn core (`signoff run signoff/core.toml`, CI): DRC 0 errors (the kit's KLayout deck), LVS
+match (Magic and netgen, 18 ports; the cell-form netlist matched too), extraction capacitance only;
+area 96 369 um2 (261.7 x 368.2 um); every DC path sized from the kit's current densities
+(`layout/density.py`); the layout fault is caught by lvs. The crossings beyond the five corners
+(`signoff/crossings.toml`, CI, extracted) meet S11, S21, NF and mu, and with a bond wire of 1 nH and
+0.3 ohm in the supply at tt and ff_cold the ring row too: worst S21 5.70 dB at ff, 1.08 V, 105 C;
+ring -72.9 dB with the bond wire. Also in the CI run: P1dB at the held code -19.73 dBm worst
+(ff_cold, code 4); held codes 4 to 6; the slow part reaches 11.50 dB at code 15 and the fast part
+4.39 dB at code 0 (1.2 V, 27 C); I(M1) / (18 I(replica)) 0.997 to 1.030; pulse fidelity 0.894 to
+0.902 and group delay spread 95 to 126 ps over the band (the records bench's pulse through the
+measured S21; the aim of 0.95 is missed). The planted DAC fault (MSB and LSB swapped, schematic and
+layout alike) fails function_tt; the planted bias fault (the replica feed at half its fingers)
+fails nf; both builds redraw the core and write its cell form. Verdicts: SIGNOFF PASS on
+`brivane.toml`, `core.toml` and `crossings.toml`. `signoff/pending` holds one row, the stretch row
+nf_stretch (5.38 dB at ss_hot against 5 dB; it gates nothing), with three recorded attempts on the
+cell form, best 5.11 dB at a cost in the s22 row (`doc/design-notes.md`).
+
+Against the previous form (Magic's finger-by-finger netlist, the same circuits before this
+revision): S11 worst -11.27 dB, S21 least 5.45 dB, NF 5.12 dB there; the same circuits on the cell
+form read S11 -8.79 dB and S21 4.23 dB, which the re-centring (ESD pairs, output inductor Lo, L_L,
+L_x, the ladder) brought to the figures above (`doc/design-notes.md`, entries 27 to 35).
+
+The behavioural model (`model/brivane.va`, OpenVAF) is fitted at each corner in the CI run from
+block runs of the extracted core at the held code: S21 at 6 GHz within 0.010 to 0.026 dB of the
+core (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long records (IIP3, P1dB
+across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
+
+CI_TIME_TEXT
 
 Open budgets with no row behind them (C_X, C(OD)) are in `doc/design_review.rst`; what the datasheet
 lists as unmet or not built is in its last section.

@@ -169,32 +169,33 @@ same corner and code, so the model's error stands beside it ("model / core").
 
 | record | tt | ss_hot | ss_drop | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| IIP3 at 3.5 GHz (dBm), model | -10.62 | -9.93 | -11.83 | -10.82 | -11.55 |
-| IIP3 at 6 GHz (dBm), model / core | -9.14 / -8.50 | -7.85 / -7.36 | -8.27 / -7.75 | -9.99 / -9.31 | -10.52 / -9.95 |
-| IIP3 at 10 GHz (dBm), model | -7.88 | -6.51 | -6.27 | -9.47 | -9.46 |
-| input P1dB at 3.1 GHz (dBm), model | -19.45 | -18.66 | -20.61 | -19.58 | -20.45 |
-| input P1dB at 6 GHz (dBm), model / core | -18.15 / -18.18 | -16.88 / -16.90 | -17.33 / -17.35 | -18.98 / -19.03 | -19.53 / -19.56 |
-| input P1dB at 10 GHz (dBm), model / core | -16.88 / -17.96 | -15.53 / -16.96 | -15.30 / -17.09 | -18.47 / -19.37 | -18.47 / -19.42 |
-| input P1dB at 10.6 GHz (dBm), model | -16.33 | -14.82 | -14.46 | -18.07 | -17.99 |
-| fidelity factor, least of 100 pulses, model | 0.9196 | 0.9209 | 0.9180 | 0.9211 | 0.9164 |
-| fidelity factor of pulse 5, model / core | 0.9196 / 0.9146 | 0.9209 / 0.9167 | 0.9180 / 0.9142 | 0.9211 / 0.9145 | 0.9164 / 0.9102 |
-| pulse delay (ps), model / core | 89.9 / 90.0 | 93.3 / 93.4 | 97.1 / 97.2 | 90.2 / 90.3 | 87.6 / 87.8 |
-| group delay, band mean (ps), model / core | 134.2 / 134.2 | 137.3 / 137.3 | 137.9 / 137.9 | 135.1 / 135.1 | 132.6 / 132.7 |
-| group delay, max - min in band (ps), model / core | 102.5 / 103.7 | 111.4 / 112.4 | 129.0 / 129.9 | 92.3 / 94.2 | 97.2 / 99.0 |
+| held code | 5 | 6 | 5 | 5 | 4 |
+| IIP3 at 3.5 GHz (dBm), model | -10.97 | -9.97 | -12.04 | -10.90 | -11.38 |
+| IIP3 at 6 GHz (dBm), model / core | -9.96 / -9.24 | -8.65 / -7.98 | -9.48 / -8.79 | -10.57 / -9.98 | -10.69 / -10.02 |
+| IIP3 at 10 GHz (dBm), model | -8.89 | -7.20 | -7.26 | -10.09 | -10.10 |
+| input P1dB at 3.1 GHz (dBm), model | -19.53 | -18.42 | -20.46 | -19.41 | -20.01 |
+| input P1dB at 6 GHz (dBm), model / core | -18.95 / -19.00 | -17.67 / -17.69 | -18.53 / -18.55 | -19.57 / -19.60 | -19.69 / -19.73 |
+| input P1dB at 10 GHz (dBm), model / core | -17.91 / -17.93 | -16.24 / -16.57 | -16.31 / -16.90 | -19.11 / -19.20 | -19.13 / -19.18 |
+| input P1dB, least over the band (dBm), model | -19.96 | -19.00 | -20.98 | -19.98 | -20.35 |
+| fidelity factor, least of 100 pulses, model | 0.898 | 0.901 | 0.902 | 0.897 | 0.893 |
+| fidelity factor of pulse 5, model / core | 0.898 / 0.892 | 0.901 / 0.895 | 0.902 / 0.897 | 0.897 / 0.888 | 0.893 / 0.886 |
+| pulse delay (ps), model / core | 95.9 / 96.0 | 99.0 / 99.0 | 102.8 / 102.9 | 95.7 / 95.8 | 93.2 / 93.3 |
+| group delay, band mean (ps), model / core | 147.6 / 147.6 | 150.0 / 150.0 | 151.6 / 151.6 | 147.8 / 147.8 | 145.9 / 146.0 |
+| group delay, max - min in band (ps), model / core | 107.6 / 107.6 | 110.6 / 110.8 | 125.5 / 125.8 | 95.0 / 95.3 | 105.7 / 106.0 |
 
 - **IIP3**: two tones f and f + 100 MHz, equal available power per tone, the worse of the two IM3
-  products; IM3 slopes 2.96 to 3.03 in the fitted region. The model reads 0.5 to 0.7 dB lower
-  than the core at 6 GHz.
+  products. The model reads 0.6 to 0.7 dB lower than the core at 6 GHz.
 - **P1dB across the band**: the model's tanh sits after the gain, so its input P1dB follows the
-  gain; it agrees with the core within 0.05 dB at 6 GHz, where it is fitted, and reads 0.9 to
-  1.8 dB high at 10 GHz. The model's lowest in-band P1dB is -20.6 dBm (ss_drop, 3.1 GHz): the row
-  p1db judges 6 GHz only.
+  gain; it agrees with the core within 0.05 dB at 6 GHz, where it is fitted, and within 0.6 dB at
+  10 GHz. At the held code the model's in-band P1dB falls to -21.0 dBm (ss_drop, 4 GHz, where the
+  gain peaks); the row p1db judges 6 GHz at mid-code only (-16.7 to -17.7 dBm, CI).
+- **The ESD diodes' C-V**: ESD_P1DB
 - **Pulses**: a Gaussian-windowed 6.85 GHz carrier (10 dB down at 3.1 and 10.6 GHz), one every
-  2 ns, 100 pulses, 10 mV peak EMF behind 50 ohm. Fidelity factor 0.916 to 0.921 on the model, all
-  100 pulses alike; 0.910 to 0.917 on the core (pulse 5 of a 5-pulse train). Pulse delay 88 to
-  97 ps (the envelope's delay: about 45 ps below the band-mean group delay).
-- **Group delay**: 133 to 138 ps band mean, 92 to 130 ps max - min over 3.1 to 10.6 GHz (highest at
-  the band edges); model and core within 2 ps across the band.
+  2 ns, 100 pulses, 10 mV peak EMF behind 50 ohm. Fidelity factor 0.893 to 0.902 on the model, all
+  100 pulses alike; 0.886 to 0.897 on the core (pulse 5 of a 5-pulse train). Pulse delay 93 to
+  103 ps.
+- **Group delay**: 146 to 152 ps band mean, 95 to 126 ps max - min over 3.1 to 10.6 GHz (highest at
+  the band edges); model and core within 1.4 ps across the band.
 
 ## The behavioural model
 

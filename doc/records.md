@@ -6,214 +6,214 @@ The long records run on the behavioural model (model/brivane.va), fitted at each
 
 | record | tt | ss_hot | ss_drop | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| held code | 7 | 8 | 7 | 7 | 5 |
-| S21 at 6 GHz (dB) | 10.19 / 10.21 | 8.12 / 8.15 | 8.31 / 8.34 | 9.44 / 9.47 | 10.58 / 10.59 |
-| IIP3 at 3.5 GHz (dBm, worse sideband) | -10.62 | -9.93 | -11.83 | -10.82 | -11.55 |
-| IIP3 at 6 GHz (dBm, worse sideband) | -9.14 / -8.50 (-0.63) | -7.85 / -7.36 (-0.49) | -8.27 / -7.75 (-0.52) | -9.99 / -9.31 (-0.67) | -10.52 / -9.95 (-0.57) |
-| IIP3 at 10 GHz (dBm, worse sideband) | -7.88 | -6.51 | -6.27 | -9.47 | -9.46 |
-| input P1dB at 3.1 GHz (dBm) | -19.45 | -18.66 | -20.61 | -19.58 | -20.45 |
-| input P1dB at 4 GHz (dBm) | -19.50 | -18.79 | -20.53 | -19.79 | -20.43 |
-| input P1dB at 5 GHz (dBm) | -18.90 | -17.95 | -19.02 | -19.49 | -20.01 |
-| input P1dB at 6 GHz (dBm) | -18.15 / -18.18 (0.03) | -16.88 / -16.90 (0.02) | -17.33 / -17.35 (0.02) | -18.98 / -19.03 (0.05) | -19.53 / -19.56 (0.03) |
-| input P1dB at 7 GHz (dBm) | -17.45 | -15.94 | -15.99 | -18.49 | -18.98 |
-| input P1dB at 8 GHz (dBm) | -16.96 | -15.44 | -15.31 | -18.13 | -18.60 |
-| input P1dB at 9 GHz (dBm) | -16.88 | -15.43 | -15.26 | -18.18 | -18.47 |
-| input P1dB at 10 GHz (dBm) | -16.88 / -17.96 (1.08) | -15.53 / -16.96 (1.44) | -15.30 / -17.09 (1.79) | -18.47 / -19.37 (0.90) | -18.47 / -19.42 (0.95) |
-| input P1dB at 10.6 GHz (dBm) | -16.33 | -14.82 | -14.46 | -18.07 | -17.99 |
-| input P1dB, least over the band (dBm) | -19.50 | -18.79 | -20.61 | -19.79 | -20.45 |
-| fidelity factor, least of 100 pulses | 0.9196 | 0.9209 | 0.9180 | 0.9211 | 0.9164 |
-| fidelity factor, mean of 100 pulses | 0.9196 | 0.9209 | 0.9180 | 0.9211 | 0.9164 |
-| fidelity factor of pulse 5 | 0.9196 / 0.9146 (0.0050) | 0.9209 / 0.9167 (0.0042) | 0.9180 / 0.9142 (0.0039) | 0.9211 / 0.9145 (0.0066) | 0.9164 / 0.9102 (0.0062) |
-| pulse delay, mean of 100 pulses (ps) | 89.9 | 93.3 | 97.1 | 90.2 | 87.6 |
-| pulse delay of pulse 5 (ps) | 89.9 / 90.0 (-0.1) | 93.3 / 93.4 (-0.1) | 97.1 / 97.2 (-0.1) | 90.2 / 90.3 (-0.1) | 87.6 / 87.8 (-0.1) |
-| group delay, mean 3.1-10.6 GHz (ps) | 134.2 / 134.2 | 137.3 / 137.3 | 137.9 / 137.9 | 135.1 / 135.1 | 132.6 / 132.7 |
-| group delay, peak-to-peak 3.1-10.6 GHz (ps) | 102.5 / 103.7 | 111.4 / 112.4 | 129.0 / 129.9 | 92.3 / 94.2 | 97.2 / 99.0 |
-| group delay, largest difference of model and core over the band (ps) | 1.3 | 1.3 | 1.2 | 1.8 | 1.9 |
-| wall time of the corner's run (s, two corners at a time on shared cores) | 943 | 925 | 922 | 919 | 896 |
+| held code | 5 | 6 | 5 | 5 | 4 |
+| S21 at 6 GHz (dB) | 10.10 / 10.11 | 8.48 / 8.50 | 8.76 / 8.78 | 9.35 / 9.37 | 10.74 / 10.75 |
+| IIP3 at 3.5 GHz (dBm, worse sideband) | -10.97 | -9.97 | -12.04 | -10.90 | -11.38 |
+| IIP3 at 6 GHz (dBm, worse sideband) | -9.96 / -9.24 (-0.72) | -8.65 / -7.98 (-0.67) | -9.48 / -8.79 (-0.68) | -10.57 / -9.98 (-0.59) | -10.69 / -10.02 (-0.68) |
+| IIP3 at 10 GHz (dBm, worse sideband) | -8.89 | -7.20 | -7.26 | -10.09 | -10.10 |
+| input P1dB at 3.1 GHz (dBm) | -19.53 | -18.42 | -20.46 | -19.41 | -20.01 |
+| input P1dB at 4 GHz (dBm) | -19.96 | -19.00 | -20.98 | -19.98 | -20.35 |
+| input P1dB at 5 GHz (dBm) | -19.52 | -18.46 | -19.90 | -19.82 | -19.99 |
+| input P1dB at 6 GHz (dBm) | -18.95 / -19.00 (0.04) | -17.67 / -17.69 (0.02) | -18.53 / -18.55 (0.02) | -19.57 / -19.60 (0.03) | -19.69 / -19.73 (0.04) |
+| input P1dB at 7 GHz (dBm) | -18.58 | -17.05 | -17.48 | -19.42 | -19.53 |
+| input P1dB at 8 GHz (dBm) | -18.41 | -16.75 | -16.90 | -19.41 | -19.52 |
+| input P1dB at 9 GHz (dBm) | -18.33 | -16.64 | -16.73 | -19.42 | -19.51 |
+| input P1dB at 10 GHz (dBm) | -17.91 / -17.93 (0.01) | -16.24 / -16.57 (0.34) | -16.31 / -16.90 (0.59) | -19.11 / -19.20 (0.09) | -19.13 / -19.18 (0.05) |
+| input P1dB at 10.6 GHz (dBm) | -17.14 | -15.41 | -15.35 | -18.46 | -18.44 |
+| input P1dB, least over the band (dBm) | -19.96 | -19.00 | -20.98 | -19.98 | -20.35 |
+| fidelity factor, least of 100 pulses | 0.8983 | 0.9008 | 0.9023 | 0.8966 | 0.8932 |
+| fidelity factor, mean of 100 pulses | 0.8983 | 0.9008 | 0.9023 | 0.8966 | 0.8932 |
+| fidelity factor of pulse 5 | 0.8983 / 0.8919 (0.0065) | 0.9008 / 0.8953 (0.0055) | 0.9023 / 0.8967 (0.0055) | 0.8966 / 0.8884 (0.0082) | 0.8932 / 0.8861 (0.0071) |
+| pulse delay, mean of 100 pulses (ps) | 95.9 | 99.0 | 102.8 | 95.7 | 93.2 |
+| pulse delay of pulse 5 (ps) | 95.9 / 96.0 (-0.1) | 99.0 / 99.0 (-0.1) | 102.8 / 102.9 (-0.1) | 95.7 / 95.8 (-0.1) | 93.2 / 93.3 (-0.1) |
+| group delay, mean 3.1-10.6 GHz (ps) | 147.6 / 147.6 | 150.0 / 150.0 | 151.6 / 151.6 | 147.8 / 147.8 | 145.9 / 146.0 |
+| group delay, peak-to-peak 3.1-10.6 GHz (ps) | 107.6 / 107.6 | 110.6 / 110.8 | 125.5 / 125.8 | 95.0 / 95.3 | 105.7 / 106.0 |
+| group delay, largest difference of model and core over the band (ps) | 1.1 | 1.2 | 1.1 | 1.3 | 1.4 |
+| wall time of the corner's run (s, two corners at a time on shared cores) | 200 | 205 | 208 | 196 | 196 |
 
 Not run here: the model's records at other supplies and temperatures than the corners', mismatch samples (--samples 0), and the core's own long records (the model stands in for them).
 
-## Records at tt (1.2 V, 27 C), held code 7
+## Records at tt (1.2 V, 27 C), held code 5
 
-Model: model/brivane.va fitted at tt from block runs of the extracted core at code 7 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (Magic, capacitance only) in the schematic top level at code 7. Run time 940 s (brivane/records.py).
+Model: model/brivane.va fitted at tt from block runs of the extracted core at code 5 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (capacitance only, kit's cell form) in the schematic top level at code 5. Run time 197 s (brivane/records.py).
 
 | record | model | extracted core | model - core |
 |---|---|---|---|
-| S21 at 6 GHz (dB) | 10.194 | 10.213 | -0.019 |
-| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -10.62 | - | - |
-| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -9.14 | -8.50 | -0.63 |
-| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -7.88 | - | - |
-| input P1dB at 3.1 GHz (dBm) | -19.45 | - | - |
-| input P1dB at 4 GHz (dBm) | -19.50 | - | - |
-| input P1dB at 5 GHz (dBm) | -18.90 | - | - |
-| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -18.15 | -18.18 | 0.03 |
-| input P1dB at 7 GHz (dBm) | -17.45 | - | - |
-| input P1dB at 8 GHz (dBm) | -16.96 | - | - |
-| input P1dB at 9 GHz (dBm) | -16.88 | - | - |
-| input P1dB at 10 GHz (dBm) | -16.88 | -17.96 | 1.08 |
-| input P1dB at 10.6 GHz (dBm) | -16.33 | - | - |
-| fidelity factor, least of 100 pulses (pulse 1) | 0.9196 | - | - |
-| fidelity factor, mean of 100 pulses | 0.9196 | - | - |
-| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.9196 | 0.9146 | 0.0050 |
-| pulse delay, mean of 100 pulses (ps) | 89.9 | - | - |
-| pulse delay of pulse 5 (ps) | 89.9 | 90.0 | -0.1 |
-| group delay, mean over 3.1-10.6 GHz (ps) | 134.2 | 134.2 | -0.0 |
-| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 102.5 | 103.7 | -1.2 |
-| group delay, largest model - core difference in the band (ps) | - | - | 1.3 |
+| S21 at 6 GHz (dB) | 10.098 | 10.114 | -0.016 |
+| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -10.97 | - | - |
+| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -9.96 | -9.24 | -0.72 |
+| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -8.89 | - | - |
+| input P1dB at 3.1 GHz (dBm) | -19.53 | - | - |
+| input P1dB at 4 GHz (dBm) | -19.96 | - | - |
+| input P1dB at 5 GHz (dBm) | -19.52 | - | - |
+| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -18.95 | -19.00 | 0.04 |
+| input P1dB at 7 GHz (dBm) | -18.58 | - | - |
+| input P1dB at 8 GHz (dBm) | -18.41 | - | - |
+| input P1dB at 9 GHz (dBm) | -18.33 | - | - |
+| input P1dB at 10 GHz (dBm) | -17.91 | -17.93 | 0.01 |
+| input P1dB at 10.6 GHz (dBm) | -17.14 | - | - |
+| fidelity factor, least of 100 pulses (pulse 7) | 0.8983 | - | - |
+| fidelity factor, mean of 100 pulses | 0.8983 | - | - |
+| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.8983 | 0.8919 | 0.0065 |
+| pulse delay, mean of 100 pulses (ps) | 95.9 | - | - |
+| pulse delay of pulse 5 (ps) | 95.9 | 96.0 | -0.1 |
+| group delay, mean over 3.1-10.6 GHz (ps) | 147.6 | 147.6 | -0.0 |
+| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 107.6 | 107.6 | -0.1 |
+| group delay, largest model - core difference in the band (ps) | - | - | 1.1 |
 
 IM3 slopes (least-squares, per tone: 1:1 and 3:1 expected) and the spread of Pin + (Pfund - PIM3)/2 over the levels:
 
-- 3.5 GHz, model: IM3 slopes 2.968 (2f1-f2) / 2.968 (2f2-f1), tone slopes 0.986 / 0.986, spread 0.178 / 0.178 dB
-- 6 GHz, model: IM3 slopes 2.977 (2f1-f2) / 2.977 (2f2-f1), tone slopes 0.990 / 0.990, spread 0.127 / 0.127 dB
-- 6 GHz, core: IM3 slopes 3.011 (2f1-f2) / 3.008 (2f2-f1), tone slopes 0.986 / 0.985, spread 0.103 / 0.094 dB
-- 10 GHz, model: IM3 slopes 2.983 (2f1-f2) / 2.983 (2f2-f1), tone slopes 0.992 / 0.992, spread 0.095 / 0.095 dB
+- 3.5 GHz, model: IM3 slopes 2.965 (2f1-f2) / 2.965 (2f2-f1), tone slopes 0.984 / 0.984, spread 0.193 / 0.193 dB
+- 6 GHz, model: IM3 slopes 2.973 (2f1-f2) / 2.972 (2f2-f1), tone slopes 0.988 / 0.988, spread 0.153 / 0.153 dB
+- 6 GHz, core: IM3 slopes 3.012 (2f1-f2) / 3.012 (2f2-f1), tone slopes 0.983 / 0.982, spread 0.119 / 0.120 dB
+- 10 GHz, model: IM3 slopes 2.978 (2f1-f2) / 2.978 (2f2-f1), tone slopes 0.990 / 0.990, spread 0.120 / 0.120 dB
 
 Levels per tone: model -48, -45, -42, -39, -36, -33, -30 dBm; core -39, -35, -31 dBm. Pulses: Gaussian-windowed 6.85 GHz carrier, sigma 64.4 ps (spectrum 10 dB down at 3.1 and 10.6 GHz), every 2 ns, 10 mV peak EMF behind 50 ohm.
 
-## Records at ss_hot (1.08 V, 105 C), held code 8
+## Records at ss_hot (1.08 V, 105 C), held code 6
 
-Model: model/brivane.va fitted at ss_hot from block runs of the extracted core at code 8 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (Magic, capacitance only) in the schematic top level at code 8. Run time 922 s (brivane/records.py).
-
-| record | model | extracted core | model - core |
-|---|---|---|---|
-| S21 at 6 GHz (dB) | 8.120 | 8.145 | -0.025 |
-| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -9.93 | - | - |
-| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -7.85 | -7.36 | -0.49 |
-| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -6.51 | - | - |
-| input P1dB at 3.1 GHz (dBm) | -18.66 | - | - |
-| input P1dB at 4 GHz (dBm) | -18.79 | - | - |
-| input P1dB at 5 GHz (dBm) | -17.95 | - | - |
-| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -16.88 | -16.90 | 0.02 |
-| input P1dB at 7 GHz (dBm) | -15.94 | - | - |
-| input P1dB at 8 GHz (dBm) | -15.44 | - | - |
-| input P1dB at 9 GHz (dBm) | -15.43 | - | - |
-| input P1dB at 10 GHz (dBm) | -15.53 | -16.96 | 1.44 |
-| input P1dB at 10.6 GHz (dBm) | -14.82 | - | - |
-| fidelity factor, least of 100 pulses (pulse 6) | 0.9209 | - | - |
-| fidelity factor, mean of 100 pulses | 0.9209 | - | - |
-| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.9209 | 0.9167 | 0.0042 |
-| pulse delay, mean of 100 pulses (ps) | 93.3 | - | - |
-| pulse delay of pulse 5 (ps) | 93.3 | 93.4 | -0.1 |
-| group delay, mean over 3.1-10.6 GHz (ps) | 137.3 | 137.3 | -0.0 |
-| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 111.4 | 112.4 | -1.0 |
-| group delay, largest model - core difference in the band (ps) | - | - | 1.3 |
-
-IM3 slopes (least-squares, per tone: 1:1 and 3:1 expected) and the spread of Pin + (Pfund - PIM3)/2 over the levels:
-
-- 3.5 GHz, model: IM3 slopes 2.973 (2f1-f2) / 2.973 (2f2-f1), tone slopes 0.988 / 0.988, spread 0.152 / 0.152 dB
-- 6 GHz, model: IM3 slopes 2.983 (2f1-f2) / 2.983 (2f2-f1), tone slopes 0.992 / 0.992, spread 0.095 / 0.095 dB
-- 6 GHz, core: IM3 slopes 3.028 (2f1-f2) / 3.024 (2f2-f1), tone slopes 0.989 / 0.988, spread 0.159 / 0.142 dB
-- 10 GHz, model: IM3 slopes 2.988 (2f1-f2) / 2.987 (2f2-f1), tone slopes 0.994 / 0.994, spread 0.070 / 0.070 dB
-
-Levels per tone: model -48, -45, -42, -39, -36, -33, -30 dBm; core -39, -35, -31 dBm. Pulses: Gaussian-windowed 6.85 GHz carrier, sigma 64.4 ps (spectrum 10 dB down at 3.1 and 10.6 GHz), every 2 ns, 10 mV peak EMF behind 50 ohm.
-
-## Records at ss_drop (1.08 V, 105 C), held code 7
-
-Model: model/brivane.va fitted at ss_drop from block runs of the extracted core at code 7 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (Magic, capacitance only) in the schematic top level at code 7. Run time 919 s (brivane/records.py).
+Model: model/brivane.va fitted at ss_hot from block runs of the extracted core at code 6 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (capacitance only, kit's cell form) in the schematic top level at code 6. Run time 202 s (brivane/records.py).
 
 | record | model | extracted core | model - core |
 |---|---|---|---|
-| S21 at 6 GHz (dB) | 8.307 | 8.336 | -0.028 |
-| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -11.83 | - | - |
-| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -8.27 | -7.75 | -0.52 |
-| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -6.27 | - | - |
-| input P1dB at 3.1 GHz (dBm) | -20.61 | - | - |
-| input P1dB at 4 GHz (dBm) | -20.53 | - | - |
-| input P1dB at 5 GHz (dBm) | -19.02 | - | - |
-| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -17.33 | -17.35 | 0.02 |
-| input P1dB at 7 GHz (dBm) | -15.99 | - | - |
-| input P1dB at 8 GHz (dBm) | -15.31 | - | - |
-| input P1dB at 9 GHz (dBm) | -15.26 | - | - |
-| input P1dB at 10 GHz (dBm) | -15.30 | -17.09 | 1.79 |
-| input P1dB at 10.6 GHz (dBm) | -14.46 | - | - |
-| fidelity factor, least of 100 pulses (pulse 7) | 0.9180 | - | - |
-| fidelity factor, mean of 100 pulses | 0.9180 | - | - |
-| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.9180 | 0.9142 | 0.0039 |
-| pulse delay, mean of 100 pulses (ps) | 97.1 | - | - |
-| pulse delay of pulse 5 (ps) | 97.1 | 97.2 | -0.1 |
-| group delay, mean over 3.1-10.6 GHz (ps) | 137.9 | 137.9 | -0.0 |
-| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 129.0 | 129.9 | -1.0 |
+| S21 at 6 GHz (dB) | 8.477 | 8.499 | -0.021 |
+| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -9.97 | - | - |
+| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -8.65 | -7.98 | -0.67 |
+| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -7.20 | - | - |
+| input P1dB at 3.1 GHz (dBm) | -18.42 | - | - |
+| input P1dB at 4 GHz (dBm) | -19.00 | - | - |
+| input P1dB at 5 GHz (dBm) | -18.46 | - | - |
+| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -17.67 | -17.69 | 0.02 |
+| input P1dB at 7 GHz (dBm) | -17.05 | - | - |
+| input P1dB at 8 GHz (dBm) | -16.75 | - | - |
+| input P1dB at 9 GHz (dBm) | -16.64 | - | - |
+| input P1dB at 10 GHz (dBm) | -16.24 | -16.57 | 0.34 |
+| input P1dB at 10.6 GHz (dBm) | -15.41 | - | - |
+| fidelity factor, least of 100 pulses (pulse 5) | 0.9008 | - | - |
+| fidelity factor, mean of 100 pulses | 0.9008 | - | - |
+| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.9008 | 0.8953 | 0.0055 |
+| pulse delay, mean of 100 pulses (ps) | 99.0 | - | - |
+| pulse delay of pulse 5 (ps) | 99.0 | 99.0 | -0.1 |
+| group delay, mean over 3.1-10.6 GHz (ps) | 150.0 | 150.0 | -0.0 |
+| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 110.6 | 110.8 | -0.2 |
 | group delay, largest model - core difference in the band (ps) | - | - | 1.2 |
 
 IM3 slopes (least-squares, per tone: 1:1 and 3:1 expected) and the spread of Pin + (Pfund - PIM3)/2 over the levels:
 
-- 3.5 GHz, model: IM3 slopes 2.958 (2f1-f2) / 2.958 (2f2-f1), tone slopes 0.981 / 0.981, spread 0.234 / 0.234 dB
-- 6 GHz, model: IM3 slopes 2.981 (2f1-f2) / 2.981 (2f2-f1), tone slopes 0.992 / 0.992, spread 0.104 / 0.104 dB
-- 6 GHz, core: IM3 slopes 3.017 (2f1-f2) / 3.015 (2f2-f1), tone slopes 0.988 / 0.987, spread 0.116 / 0.110 dB
-- 10 GHz, model: IM3 slopes 2.988 (2f1-f2) / 2.988 (2f2-f1), tone slopes 0.995 / 0.995, spread 0.066 / 0.066 dB
+- 3.5 GHz, model: IM3 slopes 2.972 (2f1-f2) / 2.972 (2f2-f1), tone slopes 0.988 / 0.988, spread 0.154 / 0.154 dB
+- 6 GHz, model: IM3 slopes 2.980 (2f1-f2) / 2.980 (2f2-f1), tone slopes 0.991 / 0.991, spread 0.114 / 0.114 dB
+- 6 GHz, core: IM3 slopes 3.016 (2f1-f2) / 3.011 (2f2-f1), tone slopes 0.987 / 0.986, spread 0.115 / 0.100 dB
+- 10 GHz, model: IM3 slopes 2.985 (2f1-f2) / 2.985 (2f2-f1), tone slopes 0.993 / 0.993, spread 0.082 / 0.082 dB
 
 Levels per tone: model -48, -45, -42, -39, -36, -33, -30 dBm; core -39, -35, -31 dBm. Pulses: Gaussian-windowed 6.85 GHz carrier, sigma 64.4 ps (spectrum 10 dB down at 3.1 and 10.6 GHz), every 2 ns, 10 mV peak EMF behind 50 ohm.
 
-## Records at ss_cold (1.08 V, -40 C), held code 7
+## Records at ss_drop (1.08 V, 105 C), held code 5
 
-Model: model/brivane.va fitted at ss_cold from block runs of the extracted core at code 7 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (Magic, capacitance only) in the schematic top level at code 7. Run time 917 s (brivane/records.py).
+Model: model/brivane.va fitted at ss_drop from block runs of the extracted core at code 5 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (capacitance only, kit's cell form) in the schematic top level at code 5. Run time 204 s (brivane/records.py).
 
 | record | model | extracted core | model - core |
 |---|---|---|---|
-| S21 at 6 GHz (dB) | 9.439 | 9.468 | -0.029 |
-| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -10.82 | - | - |
-| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -9.99 | -9.31 | -0.67 |
-| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -9.47 | - | - |
-| input P1dB at 3.1 GHz (dBm) | -19.58 | - | - |
-| input P1dB at 4 GHz (dBm) | -19.79 | - | - |
-| input P1dB at 5 GHz (dBm) | -19.49 | - | - |
-| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -18.98 | -19.03 | 0.05 |
-| input P1dB at 7 GHz (dBm) | -18.49 | - | - |
-| input P1dB at 8 GHz (dBm) | -18.13 | - | - |
-| input P1dB at 9 GHz (dBm) | -18.18 | - | - |
-| input P1dB at 10 GHz (dBm) | -18.47 | -19.37 | 0.90 |
-| input P1dB at 10.6 GHz (dBm) | -18.07 | - | - |
-| fidelity factor, least of 100 pulses (pulse 1) | 0.9211 | - | - |
-| fidelity factor, mean of 100 pulses | 0.9211 | - | - |
-| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.9211 | 0.9145 | 0.0066 |
-| pulse delay, mean of 100 pulses (ps) | 90.2 | - | - |
-| pulse delay of pulse 5 (ps) | 90.2 | 90.3 | -0.1 |
-| group delay, mean over 3.1-10.6 GHz (ps) | 135.1 | 135.1 | -0.0 |
-| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 92.3 | 94.2 | -1.9 |
-| group delay, largest model - core difference in the band (ps) | - | - | 1.8 |
+| S21 at 6 GHz (dB) | 8.759 | 8.785 | -0.026 |
+| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -12.04 | - | - |
+| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -9.48 | -8.79 | -0.68 |
+| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -7.26 | - | - |
+| input P1dB at 3.1 GHz (dBm) | -20.46 | - | - |
+| input P1dB at 4 GHz (dBm) | -20.98 | - | - |
+| input P1dB at 5 GHz (dBm) | -19.90 | - | - |
+| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -18.53 | -18.55 | 0.02 |
+| input P1dB at 7 GHz (dBm) | -17.48 | - | - |
+| input P1dB at 8 GHz (dBm) | -16.90 | - | - |
+| input P1dB at 9 GHz (dBm) | -16.73 | - | - |
+| input P1dB at 10 GHz (dBm) | -16.31 | -16.90 | 0.59 |
+| input P1dB at 10.6 GHz (dBm) | -15.35 | - | - |
+| fidelity factor, least of 100 pulses (pulse 7) | 0.9023 | - | - |
+| fidelity factor, mean of 100 pulses | 0.9023 | - | - |
+| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.9023 | 0.8967 | 0.0055 |
+| pulse delay, mean of 100 pulses (ps) | 102.8 | - | - |
+| pulse delay of pulse 5 (ps) | 102.8 | 102.9 | -0.1 |
+| group delay, mean over 3.1-10.6 GHz (ps) | 151.6 | 151.6 | -0.0 |
+| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 125.5 | 125.8 | -0.3 |
+| group delay, largest model - core difference in the band (ps) | - | - | 1.1 |
 
 IM3 slopes (least-squares, per tone: 1:1 and 3:1 expected) and the spread of Pin + (Pfund - PIM3)/2 over the levels:
 
-- 3.5 GHz, model: IM3 slopes 2.967 (2f1-f2) / 2.967 (2f2-f1), tone slopes 0.985 / 0.985, spread 0.186 / 0.186 dB
-- 6 GHz, model: IM3 slopes 2.972 (2f1-f2) / 2.972 (2f2-f1), tone slopes 0.988 / 0.988, spread 0.154 / 0.154 dB
-- 6 GHz, core: IM3 slopes 3.013 (2f1-f2) / 3.008 (2f2-f1), tone slopes 0.983 / 0.982, spread 0.121 / 0.105 dB
-- 10 GHz, model: IM3 slopes 2.975 (2f1-f2) / 2.975 (2f2-f1), tone slopes 0.989 / 0.989, spread 0.137 / 0.137 dB
+- 3.5 GHz, model: IM3 slopes 2.956 (2f1-f2) / 2.956 (2f2-f1), tone slopes 0.980 / 0.980, spread 0.246 / 0.245 dB
+- 6 GHz, model: IM3 slopes 2.975 (2f1-f2) / 2.975 (2f2-f1), tone slopes 0.989 / 0.989, spread 0.137 / 0.138 dB
+- 6 GHz, core: IM3 slopes 3.009 (2f1-f2) / 3.007 (2f2-f1), tone slopes 0.984 / 0.983, spread 0.100 / 0.096 dB
+- 10 GHz, model: IM3 slopes 2.985 (2f1-f2) / 2.985 (2f2-f1), tone slopes 0.993 / 0.993, spread 0.083 / 0.083 dB
 
 Levels per tone: model -48, -45, -42, -39, -36, -33, -30 dBm; core -39, -35, -31 dBm. Pulses: Gaussian-windowed 6.85 GHz carrier, sigma 64.4 ps (spectrum 10 dB down at 3.1 and 10.6 GHz), every 2 ns, 10 mV peak EMF behind 50 ohm.
 
-## Records at ff_cold (1.32 V, -40 C), held code 5
+## Records at ss_cold (1.08 V, -40 C), held code 5
 
-Model: model/brivane.va fitted at ff_cold from block runs of the extracted core at code 5 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (Magic, capacitance only) in the schematic top level at code 5. Run time 894 s (brivane/records.py).
+Model: model/brivane.va fitted at ss_cold from block runs of the extracted core at code 5 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (capacitance only, kit's cell form) in the schematic top level at code 5. Run time 193 s (brivane/records.py).
 
 | record | model | extracted core | model - core |
 |---|---|---|---|
-| S21 at 6 GHz (dB) | 10.577 | 10.591 | -0.014 |
-| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -11.55 | - | - |
-| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -10.52 | -9.95 | -0.57 |
-| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -9.46 | - | - |
-| input P1dB at 3.1 GHz (dBm) | -20.45 | - | - |
-| input P1dB at 4 GHz (dBm) | -20.43 | - | - |
-| input P1dB at 5 GHz (dBm) | -20.01 | - | - |
-| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -19.53 | -19.56 | 0.03 |
-| input P1dB at 7 GHz (dBm) | -18.98 | - | - |
-| input P1dB at 8 GHz (dBm) | -18.60 | - | - |
-| input P1dB at 9 GHz (dBm) | -18.47 | - | - |
-| input P1dB at 10 GHz (dBm) | -18.47 | -19.42 | 0.95 |
-| input P1dB at 10.6 GHz (dBm) | -17.99 | - | - |
-| fidelity factor, least of 100 pulses (pulse 1) | 0.9164 | - | - |
-| fidelity factor, mean of 100 pulses | 0.9164 | - | - |
-| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.9164 | 0.9102 | 0.0062 |
-| pulse delay, mean of 100 pulses (ps) | 87.6 | - | - |
-| pulse delay of pulse 5 (ps) | 87.6 | 87.8 | -0.1 |
-| group delay, mean over 3.1-10.6 GHz (ps) | 132.6 | 132.7 | -0.1 |
-| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 97.2 | 99.0 | -1.8 |
-| group delay, largest model - core difference in the band (ps) | - | - | 1.9 |
+| S21 at 6 GHz (dB) | 9.349 | 9.368 | -0.020 |
+| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -10.90 | - | - |
+| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -10.57 | -9.98 | -0.59 |
+| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -10.09 | - | - |
+| input P1dB at 3.1 GHz (dBm) | -19.41 | - | - |
+| input P1dB at 4 GHz (dBm) | -19.98 | - | - |
+| input P1dB at 5 GHz (dBm) | -19.82 | - | - |
+| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -19.57 | -19.60 | 0.03 |
+| input P1dB at 7 GHz (dBm) | -19.42 | - | - |
+| input P1dB at 8 GHz (dBm) | -19.41 | - | - |
+| input P1dB at 9 GHz (dBm) | -19.42 | - | - |
+| input P1dB at 10 GHz (dBm) | -19.11 | -19.20 | 0.09 |
+| input P1dB at 10.6 GHz (dBm) | -18.46 | - | - |
+| fidelity factor, least of 100 pulses (pulse 7) | 0.8966 | - | - |
+| fidelity factor, mean of 100 pulses | 0.8966 | - | - |
+| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.8966 | 0.8884 | 0.0082 |
+| pulse delay, mean of 100 pulses (ps) | 95.7 | - | - |
+| pulse delay of pulse 5 (ps) | 95.7 | 95.8 | -0.1 |
+| group delay, mean over 3.1-10.6 GHz (ps) | 147.8 | 147.8 | -0.0 |
+| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 95.0 | 95.3 | -0.3 |
+| group delay, largest model - core difference in the band (ps) | - | - | 1.3 |
 
 IM3 slopes (least-squares, per tone: 1:1 and 3:1 expected) and the spread of Pin + (Pfund - PIM3)/2 over the levels:
 
-- 3.5 GHz, model: IM3 slopes 2.961 (2f1-f2) / 2.961 (2f2-f1), tone slopes 0.982 / 0.982, spread 0.220 / 0.220 dB
-- 6 GHz, model: IM3 slopes 2.969 (2f1-f2) / 2.969 (2f2-f1), tone slopes 0.986 / 0.986, spread 0.174 / 0.174 dB
-- 6 GHz, core: IM3 slopes 3.013 (2f1-f2) / 3.011 (2f2-f1), tone slopes 0.980 / 0.979, spread 0.131 / 0.127 dB
-- 10 GHz, model: IM3 slopes 2.975 (2f1-f2) / 2.975 (2f2-f1), tone slopes 0.989 / 0.989, spread 0.137 / 0.137 dB
+- 3.5 GHz, model: IM3 slopes 2.966 (2f1-f2) / 2.966 (2f2-f1), tone slopes 0.985 / 0.985, spread 0.190 / 0.190 dB
+- 6 GHz, model: IM3 slopes 2.968 (2f1-f2) / 2.968 (2f2-f1), tone slopes 0.986 / 0.986, spread 0.176 / 0.176 dB
+- 6 GHz, core: IM3 slopes 3.011 (2f1-f2) / 3.012 (2f2-f1), tone slopes 0.979 / 0.978, spread 0.126 / 0.133 dB
+- 10 GHz, model: IM3 slopes 2.972 (2f1-f2) / 2.972 (2f2-f1), tone slopes 0.987 / 0.987, spread 0.158 / 0.158 dB
+
+Levels per tone: model -48, -45, -42, -39, -36, -33, -30 dBm; core -39, -35, -31 dBm. Pulses: Gaussian-windowed 6.85 GHz carrier, sigma 64.4 ps (spectrum 10 dB down at 3.1 and 10.6 GHz), every 2 ns, 10 mV peak EMF behind 50 ohm.
+
+## Records at ff_cold (1.32 V, -40 C), held code 4
+
+Model: model/brivane.va fitted at ff_cold from block runs of the extracted core at code 4 (brivane/modelfit.py, as the model bench fits it). Core: the extracted core (capacitance only, kit's cell form) in the schematic top level at code 4. Run time 194 s (brivane/records.py).
+
+| record | model | extracted core | model - core |
+|---|---|---|---|
+| S21 at 6 GHz (dB) | 10.735 | 10.745 | -0.010 |
+| IIP3 at 3.5 GHz (dBm), two tones 3.5 / 3.6 GHz, worse sideband | -11.38 | - | - |
+| IIP3 at 6 GHz (dBm), two tones 6 / 6.1 GHz, worse sideband | -10.69 | -10.02 | -0.68 |
+| IIP3 at 10 GHz (dBm), two tones 10 / 10.1 GHz, worse sideband | -10.10 | - | - |
+| input P1dB at 3.1 GHz (dBm) | -20.01 | - | - |
+| input P1dB at 4 GHz (dBm) | -20.35 | - | - |
+| input P1dB at 5 GHz (dBm) | -19.99 | - | - |
+| input P1dB at 6 GHz (dBm); core: the fit's input, 3 dB steps | -19.69 | -19.73 | 0.04 |
+| input P1dB at 7 GHz (dBm) | -19.53 | - | - |
+| input P1dB at 8 GHz (dBm) | -19.52 | - | - |
+| input P1dB at 9 GHz (dBm) | -19.51 | - | - |
+| input P1dB at 10 GHz (dBm) | -19.13 | -19.18 | 0.05 |
+| input P1dB at 10.6 GHz (dBm) | -18.44 | - | - |
+| fidelity factor, least of 100 pulses (pulse 5) | 0.8932 | - | - |
+| fidelity factor, mean of 100 pulses | 0.8932 | - | - |
+| fidelity factor of pulse 5 (core: a 5-pulse train) | 0.8932 | 0.8861 | 0.0071 |
+| pulse delay, mean of 100 pulses (ps) | 93.2 | - | - |
+| pulse delay of pulse 5 (ps) | 93.2 | 93.3 | -0.1 |
+| group delay, mean over 3.1-10.6 GHz (ps) | 145.9 | 146.0 | -0.1 |
+| group delay, peak-to-peak over 3.1-10.6 GHz (ps) | 105.7 | 106.0 | -0.3 |
+| group delay, largest model - core difference in the band (ps) | - | - | 1.4 |
+
+IM3 slopes (least-squares, per tone: 1:1 and 3:1 expected) and the spread of Pin + (Pfund - PIM3)/2 over the levels:
+
+- 3.5 GHz, model: IM3 slopes 2.962 (2f1-f2) / 2.962 (2f2-f1), tone slopes 0.983 / 0.983, spread 0.212 / 0.211 dB
+- 6 GHz, model: IM3 slopes 2.967 (2f1-f2) / 2.967 (2f2-f1), tone slopes 0.985 / 0.985, spread 0.181 / 0.181 dB
+- 6 GHz, core: IM3 slopes 3.022 (2f1-f2) / 3.021 (2f2-f1), tone slopes 0.979 / 0.978, spread 0.171 / 0.170 dB
+- 10 GHz, model: IM3 slopes 2.972 (2f1-f2) / 2.971 (2f2-f1), tone slopes 0.987 / 0.987, spread 0.158 / 0.158 dB
 
 Levels per tone: model -48, -45, -42, -39, -36, -33, -30 dBm; core -39, -35, -31 dBm. Pulses: Gaussian-windowed 6.85 GHz carrier, sigma 64.4 ps (spectrum 10 dB down at 3.1 and 10.6 GHz), every 2 ns, 10 mV peak EMF behind 50 ohm.
