@@ -189,7 +189,11 @@ same corner and code, so the model's error stands beside it ("model / core").
   gain; it agrees with the core within 0.05 dB at 6 GHz, where it is fitted, and within 0.6 dB at
   10 GHz. At the held code the model's in-band P1dB falls to -21.0 dBm (ss_drop, 4 GHz, where the
   gain peaks); the row p1db judges 6 GHz at mid-code only (-16.7 to -17.7 dBm, CI).
-- **The ESD diodes' C-V**: ESD_P1DB
+- **The ESD diodes' C-V**: the p1db bench on these circuits with and without the four diodes (a
+  scratch copy of the top level, extracted) reads the mid-code input P1dB at -16.96 / -16.90 dBm
+  (tt) and -17.74 / -17.65 dBm (ss_cold), the small-signal gain 0.09 dB lower with them: the
+  diodes cost under 0.1 dB of P1dB at 6 GHz, about what their loading costs in gain. Both sit at or
+  below zero bias (RFIN and RFOUT at 0 V DC) and a -17 dBm tone swings the pins by under 50 mV.
 - **Pulses**: a Gaussian-windowed 6.85 GHz carrier (10 dB down at 3.1 and 10.6 GHz), one every
   2 ns, 100 pulses, 10 mV peak EMF behind 50 ohm. Fidelity factor 0.893 to 0.902 on the model, all
   100 pulses alike; 0.886 to 0.897 on the core (pulse 5 of a 5-pulse train). Pulse delay 93 to
