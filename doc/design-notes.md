@@ -193,7 +193,8 @@ brivane.ladder_synth --core build/extracted/core_cells.spice` (its predictions, 
     at RFIN in the ladder synthesis's pad element as two series R-C branches (diodevdd
     reverse-biased by VDD). With ESD and Lo 0.7 nH on the old ladder (cell-form sweep, old layout):
     S11 -9.41 dB worst (ss_hot), S21 least 5.29 dB (ss_drop). P1dB on the final circuits: -17.74 dBm
-    worst (ss_cold) at mid-code (CI), against -18.54 dBm before.
+    worst (ss_cold) at mid-code (CI), against -18.54 dBm before; with and without the diodes on the
+    final circuits -17.74 / -17.65 dBm at ss_cold (p1db, scratch top): their C-V costs under 0.1 dB.
 32. **The match sat at the gate's Bode-Fano bound** (Z5). Failed: S11 -9.4 to -9.6 dB at every
     corner with the old ladder on the cell form (cell-form sweep). Cause: the amplifier at G, fitted
     as a series R-L-C over 3.1-10.6 GHz, has R 28.5 to 29.1 ohm and Ct 505 to 517 fF (synthesis, on
