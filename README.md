@@ -51,8 +51,8 @@ The typical corner in detail: `doc/typical.md`; design failures, attempts and op
 
 ## Results
 
-From the CI run named below (`.ci/run` in a fresh clone: `make check`, whose `signoff run` on each
-configuration made every figure here). Every row runs on the drawn core's **extracted** netlist in
+From the CI run of 2026-12-23 on commit CI_COMMIT (`.ci/run` in a fresh clone with an empty HOME:
+`make check`, whose `signoff run` on each configuration made every figure here). Every row runs on the drawn core's **extracted** netlist in
 the **kit's cell form** inside the schematic top level (ladder, lumped inductors, ESD pairs).
 
 Which form, and why: Magic writes each finger of a drawn rfnmos cell as its own instance (ng=1,
@@ -97,8 +97,8 @@ ring -72.9 dB with the bond wire. Also in the CI run: P1dB at the held code -19.
 4.39 dB at code 0 (1.2 V, 27 C); I(M1) / (18 I(replica)) 0.997 to 1.030; pulse fidelity 0.894 to
 0.902 and group delay spread 95 to 126 ps over the band (the records bench's pulse through the
 measured S21; the aim of 0.95 is missed). The planted DAC fault (MSB and LSB swapped, schematic and
-layout alike) fails function_tt; the planted bias fault (the replica feed at half its fingers)
-fails nf; both builds redraw the core and write its cell form. Verdicts: SIGNOFF PASS on
+layout alike) fails function_tt (5.75 dB at tt); the planted bias fault (the replica feed at half
+its fingers) fails nf (6.97 dB at ss_hot); both builds redraw the core and write its cell form. Verdicts: SIGNOFF PASS on
 `brivane.toml`, `core.toml` and `crossings.toml`. `signoff/pending` holds one row, the stretch row
 nf_stretch (5.38 dB at ss_hot against 5 dB; it gates nothing), with three recorded attempts on the
 cell form, best 5.11 dB at a cost in the s22 row (`doc/design-notes.md`).
@@ -113,7 +113,10 @@ block runs of the extracted core at the held code: S21 at 6 GHz within 0.010 to 
 core (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long records (IIP3, P1dB
 across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
 
-CI_TIME_TEXT
+That CI run (`time bash .ci/run` in a fresh clone, empty HOME, 8 cores, no other load) took 5 min
+20 s wall and 24 min 49 s of CPU time (1 467 s user, 22 s system): the cell form simulates about
+six times faster than Magic's split form (the rf bench 9 s a corner against 58 s), against 27 min
+48 s wall and 2 h 34 min of CPU on the split form before. On 2 cores that CPU time is about 13 min.
 
 Open budgets with no row behind them (C_X, C(OD)) are in `doc/design_review.rst`; what the datasheet
 lists as unmet or not built is in its last section.
