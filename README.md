@@ -51,7 +51,7 @@ The typical corner in detail: `doc/typical.md`; design failures, attempts and op
 
 ## Results
 
-From the CI run of 2026-12-23 on commit CI_COMMIT (`.ci/run` in a fresh clone with an empty HOME:
+From the CI run of 2026-12-23 on commit c115a27 (`.ci/run` in a fresh clone with an empty HOME:
 `make check`, whose `signoff run` on each configuration made every figure here). Every row runs on the drawn core's **extracted** netlist in
 the **kit's cell form** inside the schematic top level (ladder, lumped inductors, ESD pairs).
 
@@ -114,7 +114,9 @@ core (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long re
 across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
 
 That CI run (`time bash .ci/run` in a fresh clone, empty HOME, 8 cores, no other load) took 5 min
-20 s wall and 24 min 49 s of CPU time (1 467 s user, 22 s system): the cell form simulates about
+24 s wall and 25 min 5 s of CPU time (1 483 s user, 23 s system; brivane's spec 159 s, its two
+faults 65 s, core 25 s, crossings 62 s; the run before it, on the commit before, gave the same
+figures in 5 min 20 s): the cell form simulates about
 six times faster than Magic's split form (the rf bench 9 s a corner against 58 s), against 27 min
 48 s wall and 2 h 34 min of CPU on the split form before. On 2 cores that CPU time is about 13 min.
 
