@@ -43,6 +43,7 @@ XRB  OD GM VSS rppd w=0.5u l=8.5u b=0
 * current at GM.
 XMU  GM VBPI VDD VDD sg13_lv_pmos w=40u l=2u ng=1
 * C_c2 = 4.0 pF (51.64 um square): 13 ohm at 3.1 GHz in series with the 50 ohm load.
-* Top plate (PLUS) on OD, the bottom plate (MINUS) faces RFOUT's pad.
+* Top plate (PLUS) on OD, the bottom plate (MINUS) on the core's RFOUT port, which the top level's
+* series inductor Lo takes to the RFOUT pin (circuits/brivane.spice).
 XCc2 OD RFOUT cap_cmim w=51.64u l=51.64u
 .ends outstage

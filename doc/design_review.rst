@@ -73,8 +73,9 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
      - 101 pF decap (12 cmim of 75 um, inside the model's range) in the ladder's synthesis; L2 and
        C2 on VB1; replica >= 0.25 mA
      - rf bench: S11 from 2.9 to 3.5 GHz; tran: settle_ns
-     - S11 <= -10.38 dB over 2.9 to 3.5 GHz at every corner (rf, CI); settle 270 to 657 ns
-       (tran, CI)
+     - S11 over 2.9 to 3.5 GHz -9.04 dB at tt, -8.60 to -9.50 dB over the corners (rf,
+       ``s11_lo_max_db``, CI; the ladder re-centred for the cell form puts its low edge's ripple
+       there); S11 over the band 3.1-10.6 GHz -10.02 dB worst; settle 269 to 654 ns (tran, CI)
      - closed
    * - R5
      - shunt peak cannot hold with a CS stage on X: band top falls
@@ -106,9 +107,9 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
      - high
      - ladder and Ls centred on the extracted core at every corner (W4)
      - s11 at every corner; Re{Zin} at 6 GHz; Ls +-15 %
-     - S11 <= -11.27 dB at every corner (ff_cold worst) (rf, CI); Re{Zin} at M1's gate 41.4 /
-       40.7 / 39.5 ohm at ff_cold / tt / ss_hot; 37.1 / 43.6 ohm with Ls -15 % / +15 % at tt
-       (review, op, schematic)
+     - S11 <= -10.02 dB at every corner (ss_hot worst) (rf, CI, cell form); Re{Zin} at M1's gate
+       41.4 / 40.7 / 39.5 ohm at ff_cold / tt / ss_hot; 37.1 / 43.6 ohm with Ls -15 % / +15 % at tt
+       (review, op, schematic, before this revision); the match's bound on the cell form: Z5
      - closed
    * - R9
      - the cascode's headroom binds at 105 C
@@ -123,8 +124,9 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
      - medium
      - Friis budget; Rf 286 ohm; DAC at Vov >= 0.25 V
      - noise bench: per-block shares at 6 and 10.6 GHz at the held code
-     - ss_hot: back end 49.6 / 34.8 %, M1 18.8 / 23.5 %, M2 14.3 / 27.3 %, input network 11.8 /
-       9.1 % (review, noise, schematic); NF band mean 5.12 dB at ss_hot (rf, CI)
+     - ss_hot: back end 48.3 / 33.7 % (Rf 23.2, DAC 11.1, M3 7.6, R_B with XMU 6.4 % at 6 GHz: Y5),
+       M1 19.4 / 23.0 %, M2 14.2 / 27.8 %, input network 12.5 / 9.9 % (noise, schematic); NF band
+       mean 5.38 dB at ss_hot (rf, CI)
      - closed (nf met); the back end stays the largest share
    * - R11
      - mirror ratio 120 gives large current spread
@@ -271,9 +273,9 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
      - M1 and M2 drawn and extracted first; the ladder and Ls centred on the extracted core
        (``ladder_synth --core``); every row on the extracted core
      - nf and s11 on the extracted core at every corner
-     - NF 5.12 dB (ss_hot), 4.99 dB (ss_drop), S11 <= -11.27 dB (rf, CI). The extraction added
-       19 % to M1's Cgg and 88 to 173 fF of wiring on X, GM and OD (extraction)
-     - closed; S21 aim of 6 dB missed at ss_drop (5.45 dB, row met), see design notes
+     - NF 5.38 dB (ss_hot), 5.27 dB (ss_drop), S11 <= -10.02 dB (rf, CI), on the cell form (Y1);
+       wiring on X, GM and OD 93, 122 and 162 fF (extracted netlist)
+     - closed; S21 aim of 6 dB missed at ss_drop (5.58 dB, row met), see design notes
    * - W5
      - the model fault's examples would not be caught
      - high

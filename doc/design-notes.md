@@ -221,6 +221,13 @@ brivane.ladder_synth --core build/extracted/core_cells.spice` (its predictions, 
     in VDD took S11 at tt to -8.98 dB (crossings, tt_bond, before the decap was drawn). Fix: 20.2 pF
     of cmim from VDD to VSS in the core (four 58 um plates under the RF rows). Shown: the crossings
     tt_bond and ff_cold_bond meet s11, s21, nf, mu and ring (CI).
+36. **The s2p bench refused the cell-form netlist.** Failed: `make s2p` stopped with "SIGNOFF_NETLIST
+    holds neither an extracted nor a schematic core" (s2p, tt). Cause: it knew the extracted core by
+    Magic's opening line; signoff opens the project's own netlist with "extracted by the project".
+    Fix: both lines read, the cell form labelled as the plots' source, Magic's split form apart
+    (tests/test_s2pbench.py). Also, `make s2p` and `make records` started together both ran `make
+    extract` and signoff refused the second ("another run is using ..."): run one extract first.
+    Shown: make s2p, make plots and make records end to end (2026-12-23).
 
 ## Attempts at missed figures (current design)
 
