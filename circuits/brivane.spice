@@ -1,8 +1,9 @@
 * brivane: the top level of the macro. Input ladder (three-section band-pass Chebyshev, pad
 * included in its synthesis), the lumped inductors that stay outside the drawn core, the replica's
 * source resistor beside Ls, and the core.
-* Ports: RFIN, RFOUT (50 ohm, AC-coupled), IREF (50 uA sunk), D3..D0 (trim code), VDD, VSS.
-.subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS
+* Ports: RFIN, RFOUT (50 ohm, AC-coupled), IREF (50 uA sunk; tied to VDD in standby), D3..D0 (trim
+* code), EN (1 = on, 0 = standby), VDD, VSS.
+.subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 EN VDD VSS
 Xlad  RFIN G VB1 VSS ladder
 * Ls 0.55 nH: chosen with the ladder for the least band-mean NF at the hot corners with S11 <=
 * -10 dB on the drawn M1 and M2 (brivane/ladder_synth.py); on the cell form Ls 0.7 / 0.85 nH, each
@@ -27,7 +28,7 @@ XLf   F GM   ind_q8 l=2.5n   $ Lf: series peaking in the output stage's feedback
 * replica's source drop matches M1's. rsil's +3100 ppm/K against ind_q8's temperature-free Rs
 * makes it 1.37 x at ss_drop: about +1.5 % on I(M1) / (18 I(replica)) there.
 XRSR  SR VSS VSS rsil w=4u l=9.35u b=0
-Xcore G S X Y P OD OC F GM VB1 SR IREF D3 D2 D1 D0 VDD VSS core
+Xcore G S X Y P OD OC F GM VB1 SR IREF D3 D2 D1 D0 EN VDD VSS core
 * Output series inductor Lo from C_c2 (core port RFOUT, net OC) to the RFOUT pin (design review Y4):
 * with C(OD) and the pin's capacitance (pad and ESD pair) it makes a pi section that carries the band
 * top to 50 ohm. On the cell form with the ESD pair, S22 at 10.6 GHz read -2.7 dB without it and

@@ -6,7 +6,7 @@
 * L_x), P load tap (to L_L), OD M3's drain, RFOUT output (AC-coupled), F and GM the ends of the
 * output stage's feedback inductor Lf (F on Rf, GM M3's gate), VB1 gate bias (through the
 * ladder's L2 arm), SR the replica's source (to its resistor), IREF bench reference, D3..D0 trim
-* code (D3 = MSB), VDD, VSS.
+* code (D3 = MSB), EN (standby when low, CMOS level; its buffer and switches are in bias), VDD, VSS.
 * The blocks' files are included here, so that the configuration lists core as one cell (its
 * schematic, or once drawn its extracted netlist) and the benches include only the level above.
 .include lna_in.spice
@@ -14,12 +14,12 @@
 .include outstage.spice
 .include trim_dac.spice
 .include bias.spice
-.subckt core G S X Y P OD RFOUT F GM VB1 SR IREF D3 D2 D1 D0 VDD VSS
+.subckt core G S X Y P OD RFOUT F GM VB1 SR IREF D3 D2 D1 D0 EN VDD VSS
 Xin   G S X VCAS VSS                lna_in
 Xload X P VDD VSS                   load
-Xout  Y OD RFOUT F GM VBPI VDD VSS  outstage
+Xout  Y OD RFOUT F GM VBPI VDDF VDD VSS  outstage
 Xdac  OD D3 D2 D1 D0 VBP VDD VSS    trim_dac
-Xbias IREF VB1 VCAS VBP VBPI SR VDD VSS  bias
+Xbias IREF VB1 VCAS VBP VBPI VDDF SR EN VDD VSS  bias
 * Supply decap (design review Z1): L_L (at P, through VDD), the DAC's sources and the RF pins' ESD
 * diodes return RF current into VDD, which the macro's integrator feeds through a bond wire. Four
 * cmim of 58 um square (5.1 pF each, 20.2 pF) from VDD to VSS where those currents meet VDD, so

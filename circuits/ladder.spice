@@ -31,5 +31,5 @@ XC1  N1 N2 cap_cmim w=32.75u l=32.75u        $ C1 = 1.61 pF (1.5 fF/um2 + 0.04 f
 XL2  N2 VB1 ind_q8 l=1.893n                  $ shunt tank to VB1 (R4: L2 and C2 on the same node); resonates C2 at 8.8 GHz
 XC2  N2 VB1 cap_cmim w=10.72u l=10.72u       $ C2 = 174 fF (synthesis run above)
 XLg  N2 G ind_q8 l=0.909n                    $ gate arm; Lg + Ls = 1.46 nH (Ls = 0.55 nH at top)
-XCD  VB1 VSS cap_cmim w=75u l=75u m=12        $ VB1 decap 101 pF as 12 cmim of 75 um (the model's largest), 0.5 ohm at 3.1 GHz (R4)
+XCD  VB1 VSS cap_cmim w=75u l=75u m=1         $ VB1 decap 8.4 pF, one cmim of 75 um (the model's largest): see above
 .ends ladder

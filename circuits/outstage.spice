@@ -17,8 +17,9 @@
 * 1.08 V) left them 40 to 135 mV into triode; M3 keeps its own margin at ff_cold, where its VGS is
 * least. C_f blocks the DC from Rf and Lf.
 * Ports: Y (from L_x), OD (M3's drain, DAC output), RFOUT, F (Rf's far end, to Lf), GM (M3's gate,
-* from Lf), VBPI (PMOS reference of the bias block), VDD, VSS.
-.subckt outstage Y OD RFOUT F GM VBPI VDD VSS
+* from Lf), VBPI (PMOS reference of the bias block), VDDF (its switched source rail: XMU is off in
+* standby), VDD, VSS.
+.subckt outstage Y OD RFOUT F GM VBPI VDDF VDD VSS
 * C_c1 = 2.0 pF (36.51 um square, 1.5 fF/um2): 26 ohm at 3.1 GHz against the gate node's
 * ~150 ohm level; 1.5 pF and 2.5 pF moved the band minimum by under 0.05 dB (schematic sweep).
 * Top plate (PLUS) on Y.
@@ -41,7 +42,7 @@ XRB  OD GM VSS rppd w=0.5u l=8.5u b=0
 * 20 uA against the 40 um reference's 47 uA at ss_drop, dev run); Vsdsat about 0.2 V, saturated
 * with VDD - VGS3 >= 0.3 V at every corner; its gm (about 0.25 mS) adds under 10 % to Rf's noise
 * current at GM.
-XMU  GM VBPI VDD VDD sg13_lv_pmos w=40u l=2u ng=1
+XMU  GM VBPI VDDF VDD sg13_lv_pmos w=40u l=2u ng=1
 * C_c2 = 4.0 pF (51.64 um square): 13 ohm at 3.1 GHz in series with the 50 ohm load.
 * Top plate (PLUS) on OD, the bottom plate (MINUS) on the core's RFOUT port, which the top level's
 * series inductor Lo takes to the RFOUT pin (circuits/brivane.spice).

@@ -22,9 +22,11 @@
 .subckt trim_dac OD D3 D2 D1 D0 VBP VDD VSS
 * Fixed source: 20 unit fingers, 1.0 mA, gate on VBP.
 XP0  OD VBP VDD VDD sg13_lv_pmos w=30u l=0.15u ng=20
-* VBP decoupled to VDD (the PMOS reference rides on VDD): 2.4 pF cmim (40 um square) against the
-* diode's 1/gm (about 4 kohm): corner at 17 MHz keeps the reference's noise (mirrored x170) off OD.
-XCbp VBP VDD cap_cmim w=40u l=40u
+* VBP decoupled to VDD (the PMOS reference rides on VDD): 0.6 pF cmim (20 um square) against the
+* reference's 1/gm (four units at 200 uA, bias XMPD: about 0.6 kohm): a corner near 400 MHz keeps
+* the reference's noise off OD in band, with the bits' gate decaps on VBP behind their switches. It
+* was 2.4 pF here and 2.4 pF more in bias, which VBP slewed at wake for 100 ns (schematic).
+XCbp VBP VDD cap_cmim w=20u l=20u
 * Bit D0 LSB, 0.5 mA: 10 fingers.
 XPB0 OD G0 VDD VDD sg13_lv_pmos w=15u l=0.15u ng=10
 * Inverter D0 -> DB0 (near-minimum devices: static, drives only gates), transmission gate VBP -> G0 when D0 = 1,
@@ -34,7 +36,9 @@ XI0P DB0 D0 VDD VDD sg13_lv_pmos w=1u l=0.13u     $ inverter pull-up, 2x for the
 XT0N G0 D0 VBP VSS sg13_lv_nmos w=1u l=0.13u      $ gate switch to VBP (NMOS half): carries no DC, only settles the gate
 XT0P G0 DB0 VBP VDD sg13_lv_pmos w=1u l=0.13u     $ gate switch to VBP (PMOS half): passes VBP near 0.45 V with the NMOS
 XU0  G0 D0 VDD VDD sg13_lv_pmos w=1u l=0.13u      $ pull-up: ties the bit's gate to VDD (off) when its pin is low
-* G0 decap to VDD, 0.6 pF (20 um square): holds the bit's gate against OD's swing through Cgd.
+* G0 decap to VDD, 0.6 pF (20 um square): holds the bit's gate against OD's swing through Cgd
+* (without the four, S21 at 6 GHz fell 1.5 dB and S22 went from -11.2 to -8.4 dB at tt, rf bench,
+* schematic). At a bit's turn-on it shares charge with VBP: the reference's 200 uA restores VBP.
 XCg0 G0 VDD cap_cmim w=20u l=20u
 * Bit D1, 1.0 mA: 20 fingers.
 XPB1 OD G1 VDD VDD sg13_lv_pmos w=30u l=0.15u ng=20

@@ -81,7 +81,7 @@ SIZES = {
     ('trim_dac', 'XPB1'): (30.0, 0.15, 20, 1),
     ('trim_dac', 'XPB2'): (60.0, 0.15, 40, 1),
     ('trim_dac', 'XPB3'): (120.0, 0.15, 80, 1),
-    ('trim_dac', 'XCbp'): (40.0, 40.0),
+    ('trim_dac', 'XCbp'): (20.0, 20.0),
     ('trim_dac', 'XI0N'): (0.5, 0.13, 1, 1),
     ('trim_dac', 'XI0P'): (1.0, 0.13, 1, 1),
     ('trim_dac', 'XT0N'): (1.0, 0.13, 1, 1),
@@ -90,19 +90,32 @@ SIZES = {
     ('trim_dac', 'XCg0'): (20.0, 20.0),
     ('bias', 'XMN0'): (10.0, 1.0, 2, 1),
     ('bias', 'XMN1'): (10.0, 1.0, 2, 1),
-    ('bias', 'XMN2'): (10.0, 1.0, 2, 1),
+    ('bias', 'XMN2'): (40.0, 1.0, 8, 1),
     ('bias', 'XMN3'): (10.0, 1.0, 2, 1),
     ('bias', 'XMN4'): (5.0, 1.0, 1, 1),
     ('bias', 'XMPR'): (40.0, 1.0, 1, 1),
-    ('bias', 'XMPD'): (1.5, 0.15, 1, 1),
+    ('bias', 'XMPD'): (6.0, 0.15, 4, 1),
     ('bias', 'XMP5'): (320.0, 1.0, 8, 1),
     ('bias', 'XRSH'): (1.0, 11.0),
     ('bias', 'XM2R'): (8.0, 0.13, 4, 1),
     ('bias', 'XM1R'): (18.0, 0.13, 10, 1),
     ('bias', 'XRC'): (1.0, 38.0),
     ('bias', 'XCCAS'): (40.0, 40.0),
-    ('bias', 'XCBP'): (40.0, 40.0),
     ('bias', 'XCBPI'): (28.0, 28.0),
+    # standby (pin EN): the EN buffer and the switches
+    ('bias', 'XIEN1'): (1.0, 0.13, 1, 1),
+    ('bias', 'XIEP1'): (2.0, 0.13, 1, 1),
+    ('bias', 'XIEN2'): (2.0, 0.13, 1, 1),
+    ('bias', 'XIEP2'): (4.0, 0.13, 1, 1),
+    ('bias', 'XPF'): (480.0, 0.13, 48, 1),
+    ('bias', 'XSI'): (10.0, 0.13, 2, 1),
+    ('bias', 'XPI'): (1.0, 0.13, 1, 1),
+    ('bias', 'XNB'): (1.0, 0.13, 1, 1),
+    ('bias', 'XPC'): (4.0, 0.13, 1, 1),
+    ('bias', 'XNC'): (1.0, 0.13, 1, 1),
+    ('bias', 'XNV2'): (2.0, 0.13, 1, 1),
+    ('bias', 'XNV'): (2.0, 0.13, 1, 1),
+    ('bias', 'XPD'): (2.0, 0.13, 1, 1),
     ('core', 'XCdd'): (58.0, 58.0, 4),
 }
 # The four DAC bits repeat the bit-0 switch devices and gate decap (checked per bit below).
@@ -461,7 +474,7 @@ SHIELD_X = -6.0           # the VSS Metal5 line between GM's riser and OD's spin
 ODSPINE_X = -8.9          # OD's TopMetal1 spine (2 um wide, centre)
 VSSLEG_X = -14.5          # VSS's TopMetal1 leg from M3's source bar down to the decaps (2 um, centre)
 LOCAL = {'FC'}            # nets joined inside one row's channel: no riser
-TRACK_WIDE = {}
+TRACK_WIDE = {'VDDF': 0.6}    # VDDF's track sums XPF's drain and the feed's sources (1.04 mA): 0.52 um at least
 
 
 # ---------------------------------------------------------------------------------------------
@@ -475,12 +488,14 @@ def strip_cuts(cell, layer, cut):
     return out
 
 
-def mos(row, kind, w, l, ng, d, g, s, gap=1.0, dbus='top', i=0.0, cuts=1):
+def mos(row, kind, w, l, ng, d, g, s, gap=1.0, dbus='top', i=0.0, cuts=1, far=False):
     """A plain nmos/pmos PCell at the row's next place; pins D, G, S rise as stubs. With ng > 1
     the drain strips join a Metal2 bus at the top (next to the gate bar) or, dbus='bottom', at
     the bottom (away from the gate: the DAC's OD). i: the device's largest DC current (mA, from the
     density table), which sizes its contact rows, vias, buses and stubs; cuts=2 (ng > 1) widens each
-    bus where its stub rises into a pad of two Via2 cuts (0.8 mA), inward, over the fingers."""
+    bus where its stub rises into a pad of two Via2 cuts (0.8 mA), inward, over the fingers; far=True
+    takes the drain's stub from the last drain strip (a short-channel device's strips sit 0.5 um apart,
+    too close for two stubs with two-cut pads side by side: M3.b)."""
     if kind == 'pmos' and row.tap_every and row.x - row.last_tap > row.tap_every:
         tap(row, 'ntap1', 'VDD', row.tap_y)
     cell = pcell(kind, w='%gu' % w, l='%gu' % l, ng=ng)
@@ -532,7 +547,8 @@ def mos(row, kind, w, l, ng, d, g, s, gap=1.0, dbus='top', i=0.0, cuts=1):
             box('M1', c - 0.105, yv + 0.005, c + 0.105, yv + 0.295)
             density.check_cuts(s if k % 2 == 0 else d, 'V1', 1, i_strip, 'via on a finger strip')
             cut('V1', c, yv + 0.15)
-        for yv, n, c in ((ysb, s, cx[0]), (ydb, d, cx[1])):
+        cd = (cx[-1] if ng % 2 else cx[-2]) if far else cx[1]
+        for yv, n, c in ((ysb, s, cx[0]), (ydb, d, cd)):
             dc_box(n, 'M2', cx[0] - 0.15, yv, cx[-1] + 0.15, yv + 0.30, i, 'bus')
             density.check_cuts(n, 'V2', cuts, i, 'via from the bus to its stub')
             ys = [yv + 0.15]
@@ -969,7 +985,7 @@ def decap_row(y_top, x0):
 
 
 # ---------------------------------------------------------------------------------------------
-PORTS = 'G S X Y P OD RFOUT F GM VB1 SR IREF D3 D2 D1 D0 VDD VSS'.split()
+PORTS = 'G S X Y P OD RFOUT F GM VB1 SR IREF D3 D2 D1 D0 EN VDD VSS'.split()
 
 
 def dac_rows(y0):
@@ -1037,11 +1053,18 @@ def small_rows(y0):
         mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'DB%d' % k, 'VBP')
         w, l, ng, _ = s[('trim_dac', 'XU0')]
         mos(rp, 'pmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VDD')
-    for blk, inst, d, g, i, taps in (('bias', 'XMPR', 'VBPI', 'VBPI', I('VBPI'), 1),
-                                     ('bias', 'XMPD', 'VBP', 'VBP', I('VBP'), 1),
-                                     ('bias', 'XMP5', 'XR', 'VBPI', I('XR'), 2)):
+    # the PMOS sources of the replica feed and its reference sit on VDDF, which XPF switches (EN)
+    for blk, inst, d, g, src, i, taps in (('bias', 'XMPR', 'VBPI', 'VBPI', 'VDDF', I('VBPI'), 1),
+                                          ('bias', 'XMPD', 'VBP', 'VBP', 'VDD', I('VBP'), 1),
+                                          ('bias', 'XMP5', 'XR', 'VBPI', 'VDDF', I('XR'), 2),
+                                          ('bias', 'XPF', 'VDDF', 'ENB', 'VDD', I('VDDF'), 2),  # far drain stub
+                                          ('bias', 'XPI', 'IREF', 'ENI', 'VDD', 0.0, 1),
+                                          ('bias', 'XPC', 'VDDC', 'ENB', 'VDD', I('VCAS'), 1),
+                                          ('bias', 'XPD', 'VBP', 'ENI', 'VDD', 0.0, 1),
+                                          ('bias', 'XIEP1', 'ENB', 'EN', 'VDD', 0.0, 1),
+                                          ('bias', 'XIEP2', 'ENI', 'ENB', 'VDD', 0.0, 1)):
         w, l, ng, _ = s[(blk, inst)]
-        mos(rp, 'pmos', w, l, ng, d, g, 'VDD', i=i, cuts=taps)
+        mos(rp, 'pmos', w, l, ng, d, g, src, i=i, cuts=taps, far=(inst == 'XPF'))
     tap(rp, 'ntap1', 'VDD', rp.tap_y)
     rp.nwell = (x1 - 3.5, rp.x + 0.5)
     return rp
@@ -1056,10 +1079,20 @@ def nmos_row(y0):
         mos(rn, 'nmos', w, l, ng, 'DB%d' % k, 'D%d' % k, 'VSS')
         w, l, ng, _ = s[('trim_dac', 'XT0N')]
         mos(rn, 'nmos', w, l, ng, 'G%d' % k, 'D%d' % k, 'VBP')
-    for inst, d, g in (('XMN0', 'IREF', 'IREF'), ('XMN1', 'VBPI', 'IREF'), ('XMN2', 'VBP', 'IREF'),
-                       ('XMN3', 'VB1', 'IREF'), ('XMN4', 'VCAS', 'IREF')):
+    for inst, d, g in (('XMN0', 'NB', 'NB'), ('XMN1', 'VBPI', 'NB'), ('XMN2', 'VBP', 'NB'),
+                       ('XMN3', 'VB1', 'NB'), ('XMN4', 'VCAS', 'NB')):
+        if inst == 'XMN2':
+            tap(rn, 'ptap1', 'VSS')       # LU.b: every N+ within 20 um of a tie (the row is 65 um long)
         w, l, ng, _ = s[('bias', inst)]
         mos(rn, 'nmos', w, l, ng, d, g, 'VSS', i=I(d))
+    tap(rn, 'ptap1', 'VSS')
+    # standby: IREF's series switch, the pull-downs and the EN buffer's NMOS
+    w, l, ng, _ = s[('bias', 'XSI')]
+    mos(rn, 'nmos', w, l, ng, 'IREF', 'ENI', 'NB', i=I('IREF'))
+    for inst, d, g in (('XNB', 'NB', 'ENB'), ('XNC', 'VCAS', 'ENB'), ('XNV2', 'VBPI', 'ENB'),
+                       ('XNV', 'VB1', 'ENB'), ('XIEN1', 'ENB', 'EN'), ('XIEN2', 'ENI', 'ENB')):
+        w, l, ng, _ = s[('bias', inst)]
+        mos(rn, 'nmos', w, l, ng, d, g, 'VSS')
     tap(rn, 'ptap1', 'VSS')
     return rn
 
@@ -1110,7 +1143,7 @@ def passive_rows(y0):
     x1 = ra.x
     tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
     w, l, ng, _ = s[('outstage', 'XMU')]
-    mos(ra, 'pmos', w, l, ng, 'GM', 'VBPI', 'VDD', i=I('GM'))
+    mos(ra, 'pmos', w, l, ng, 'GM', 'VBPI', 'VDDF', i=I('GM'))
     tap(ra, 'ntap1', 'VDD', [1.0, 19.5, 38.0])
     ra.nwell = (x1 - 0.5, ra.x + 0.5)
     ra.x += 2.0
@@ -1124,8 +1157,7 @@ def decap_rows(y0):
     rb = Row('decap1', y0)
     cmim(rb, s[('trim_dac', 'XCbp')][0], 'VBP', 'VDD')
     cmim(rb, s[('bias', 'XCCAS')][0], 'VCAS', 'VSS')
-    cmim(rb, s[('bias', 'XCBP')][0], 'VBP', 'VDD')
-    rsil(rb, *s[('bias', 'XRC')], 'VDD', 'VCAS', i=I('VCAS'))
+    rsil(rb, *s[('bias', 'XRC')], 'VDDC', 'VCAS', i=I('VCAS'))
     rsil(rb, *s[('bias', 'XRSH')], 'XR', 'VB1', kind='rppd', i=I('VB1'))
     return rb
 

@@ -24,6 +24,11 @@ carry the most at code 15. Source of every figure, the run named in each entry:
          XPB3 4.3908 mA (DAC 9.3305); XMPR 0.05591, XMPD 0.05478, XMP5 0.44384, XM1R = XM2R 0.38935,
          XMU 0.03914, XMN0 0.05000, XMN1 0.05591, XMN2 0.05478, XMN3 0.05449, XMN4 0.03278 mA;
          code 8: XP0 1.1226, XPB3 4.4903 mA (a unit's most: at code 8, where OD sits higher), XMU 0.03930.
+  [dev2] the same op at code 15, ff_cold, on the circuits with the standby switches (pin EN high) and the
+         DAC's reference at four units, by hand with ngspice (schematic, 2026-12-24): i(vdd) = 17.2164 mA,
+         I(Ls) 7.0457 mA; XP0 1.0977, XPB0 0.5488, XPB1 1.0977, XPB2 2.1954, XPB3 4.3908 (DAC 9.3304),
+         M3 9.3695, XMPD = XMN2 0.2191, XMPR 0.0559, XMP5 0.4435, XMU 0.0391, XPF 0.5385, XPC = XMN4
+         0.0327, XMN0 0.0500, XMN1 0.0559, XMN3 0.0545, XM1R 0.3890 mA.
 """
 import math
 
@@ -42,11 +47,12 @@ CONT_PITCH = 0.34          # minimum contact (0.16 um) plus its minimum space (0
 
 # The core's DC nets: largest DC current (mA), corner and code, and the run it comes from (see above).
 CURRENTS = {
-    'VDD':  (9.9563, 'ff_cold, code 15', '[dev] DAC 9.3305 + XMPR 0.0559 + XMPD 0.0548 + XMP5 0.4438 + '
-                                          'XRC 0.0328 (XMN4) + XMU 0.0391; = i(vdd) 17.0614 less L_L\'s '
-                                          '7.0544 (P, outside) and the bench IREF 0.05'),
-    'VSS':  (9.6179, 'ff_cold, code 15', '[dev] M3 9.3697 + XMN0..XMN4 0.2480 (M1 and the replica '
-                                          'return through S and SR, outside)'),
+    'VDD':  (10.1207, 'ff_cold, code 15', '[dev2] DAC 9.3304 + XMPD 0.2191 + XPF 0.5385 (VDDF: XMPR, XMP5, '
+                                           'XMU) + XPC 0.0327 (R_C, XMN4); = i(vdd) 17.2164 less L_L\'s '
+                                           '7.0457 (P, outside) and the bench IREF 0.05'),
+    'VSS':  (9.7817, 'ff_cold, code 15', '[dev2] M3 9.3695 + XMN0 0.0500 + XMN1 0.0559 + XMN2 0.2191 + '
+                                          'XMN3 0.0545 + XMN4 0.0327 (M1 and the replica return through S '
+                                          'and SR, outside)'),
     'OD':   (9.3697, 'ff_cold, code 15', '[op] i_dac_c15_ma: the DAC 9.3305 + I_U 0.0391 through R_B, '
                                           'all into M3\'s drain'),
     'S':    (7.0544, 'ff_cold', '[op] i_m1_ma (Ls\'s current)'),
@@ -58,8 +64,11 @@ CURRENTS = {
     'SR':   (0.3894, 'ff_cold', '[op] i_rep_ma: the replica\'s source'),
     'VB1':  (0.0545, 'ff_cold', '[dev] XMN3: the level shift XR - R_SH - VB1 (VB1 takes no other DC)'),
     'VBPI': (0.0559, 'ff_cold', '[dev] XMPR = XMN1'),
-    'VBP':  (0.0548, 'ff_cold', '[dev] XMPD = XMN2'),
-    'IREF': (0.0500, 'every corner', 'the bench\'s IREF source (50 uA) into XMN0'),
+    'VBP':  (0.2191, 'ff_cold', '[dev2] XMPD = XMN2 (four units)'),
+    'IREF': (0.0500, 'every corner', 'the bench\'s IREF source (50 uA) through XSI into XMN0'),
+    'NB':   (0.0500, 'every corner', 'IREF through XSI into XMN0\'s drain'),
+    'VDDF': (0.5385, 'ff_cold', '[dev2] XPF: XMPR 0.0559 + XMP5 0.4435 + XMU 0.0391'),
+    'VDDC': (0.0327, 'ff_cold', '[dev2] XPC into R_C: XMN4\'s current'),
     'VCAS': (0.0328, 'ff_cold', '[dev] XMN4 through R_C'),
     'GM':   (0.0393, 'ff_cold, code 8', '[dev] XMU: I_U into GM, out through R_B'),
     # Branches of a net that the drawing sizes on their own (one cell or unit of a row):
@@ -69,7 +78,8 @@ CURRENTS = {
     'S/M1 cell':  (0.3919, 'ff_cold', '[op] i_m1_ma 7.0544 / 18 cells of M1'),
     'X/M2 cell':  (0.5039, 'ff_cold', '[op] i_m1_ma 7.0544 / 14 cells of M2'),
 }
-NETS = ('VDD', 'VSS', 'OD', 'X', 'S', 'P', 'N1', 'XR', 'VB1', 'VBPI', 'VBP', 'IREF', 'VCAS', 'GM')
+NETS = ('VDD', 'VSS', 'OD', 'X', 'S', 'P', 'N1', 'XR', 'VB1', 'VBPI', 'VBP', 'IREF', 'NB', 'VDDF', 'VDDC', 'VCAS',
+        'GM')
 
 
 class DensityError(ValueError):
