@@ -229,6 +229,44 @@ brivane.ladder_synth --core build/extracted/core_cells.spice` (its predictions, 
     extract` and signoff refused the second ("another run is using ..."): run one extract first.
     Shown: make s2p, make plots and make records end to end (2026-12-23).
 
+## Standby, pads and LEF (this revision)
+
+Runs here: **wake dev run**, a scratch deck on the schematic (circuits of this revision, the kit's
+corner libraries by hand): the macro from its DC state with EN low, EN raised at 20 ns through 1 kOhm,
+a 20 mV-EMF 6 GHz tone behind 50 ohm at 5 ps steps, the tone's gain from two-cycle Fourier windows
+against its value 175-180 ns after EN; the reference a PMOS mirror output from VDD (its diode on a
+separate supply); **dev op**, the same circuits at their operating point.
+
+37. **Standby: IREF's series switch starved the bias at ss_cold.** Failed: with XSI 2 um the pin sat
+    at 1.028 V of 1.08 V, the reference's output PMOS in triode (52 mV of Vsd), the supply current 4.2
+    mA against 8.6 mA and the tone gain 1.9 dB (wake dev run, ss_cold, code 5). Cause: XSI's gate is at
+    VDD and its source at NB (0.46 V at -40 C, ss): 0.6 V of gate drive on a high threshold. Fix: XSI
+    10 um (2 fingers): IREF 0.60 V at ss_cold, 0.41 V at tt (dev op).
+38. **Standby: the PMOS source switch cost I(M1).** Failed: XPF 240 um dropped 17 mV at ss_cold and
+    took I(M1) 1.9 % low (5.266 against 5.369 mA, dev op against the circuits before EN). Cause: the
+    replica feed's Vsd shrinks by the drop while its reference's Vsg does not (channel-length
+    modulation). Fix: XPF 480 um (9 mV): I(M1) -1.0 % at ss_cold, -0.3 % at tt (dev op); the trim
+    absorbs it.
+39. **Wake: the bias lines were slow.** Failed: released from standby with every line parked at its
+    off rail, VB1 (101 pF through R_SH) settled 450 ns after EN, VBPI (5.6 pF of gates slewed by its
+    50 uA sink) 60 ns and VBP (4.8 pF of decaps) 110 ns (wake dev run, tt, coarse steps, no tone).
+    Cause: slewing by the bias currents, in series (the feed is off until VBPI settles). Fix: VB1's
+    decap 8.4 pF in the ladder (re-centred with it); VBPI parked at VSS behind a switched source rail
+    VDDF (XPF), so that the feed turns on at once and charges VB1 while XMPR settles VBPI from below;
+    VBP's decap 0.6 pF (4.8 pF before). Shown: wake 30 / 40 / 55 / 56 / 22 ns at tt / ss_hot /
+    ss_drop / ss_cold / ff_cold at code 15 (wake dev run).
+40. **Wake: the bits' gate decaps against VBP** (Z4). Failed: without them S21 at 6 GHz fell 1.5 dB
+    (held code 14 against 7) and S22 went from -11.2 to -8.4 dB (rf, tt, schematic); with them and a
+    50 uA reference VBP took 80 ns to settle at code 15 (wake dev run, tt). Cause: the four 0.6 pF
+    decaps (at VDD while a bit is off) share their charge with VBP when the bits join it; without
+    them OD's swing moves the gates through Cgd. Fix: decaps kept; the DAC's reference at four units
+    (XMPD, XMN2: 200 uA, 150 uA over the bias budget). Shown: code 15 within 1 dB 30 ns after EN at tt,
+    56 ns at ss_cold (wake dev run); S22 -11.17 dB, held code 7 (rf, tt, schematic).
+41. **DRC of the drawn switches.** Failed: LU.b (the NMOS row, now 65 um, had ties only at its ends)
+    and M3.b (XPF's drain and source stubs with two-cut pads on adjacent strips, 0.5 um apart).
+    Fix: a tie mid-row; XPF's drain stub from its last drain strip (`mos(..., far=True)`). Shown: DRC 0
+    (signoff run signoff/core.toml --only drc).
+
 ## Attempts at missed figures (current design)
 
 These count on the cell-form design; the split form's attempts are in git.
