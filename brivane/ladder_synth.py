@@ -3,7 +3,8 @@
 Generates the values L1, C1, L2, C2, Lg of the three-section band-pass Chebyshev T ladder after "An
 Ultrawideband CMOS Low-Noise Amplifier for 3.1-10.6-GHz Wireless Receivers" (Bevilacqua and
 Niknejad), section IV and Table I, with what Table I leaves out: the 50 fF RFIN pad as a shunt
-element, the VB1 decap (100 pF cmim) in series with the L2 || C2 tank and Q = 8 inductors
+element (or, with --pad, the drawn pad block's own admittance from its extracted netlist, simulated at
+each corner), the VB1 decap (CDEC, --cdec) in series with the L2 || C2 tank and Q = 8 inductors
 (circuits/ind_q8.spice: Rs 1.88 ohm/nH, Rp 689 ohm/nH).
 
 The amplifier behind the ladder is simulated whole, not as M1 alone: circuits/brivane.spice with its
@@ -48,7 +49,7 @@ CPAD = 50e-15      # RFIN pad and wiring (bench Cpad)
 # rs 200 ohm, area 35) at zero bias. ngspice scales cj0 by the area and divides rs by it.
 ESD_AREA = 35.0
 ESD = ((0.8716e-15, 0.3294, 0.6621, 289.6, True), (0.942e-15, 0.3012, 0.6684, 200.0, False))
-CDEC = 100e-12     # VB1 decap in the ladder (cmim)
+CDEC = 8.45e-12    # VB1 decap in the ladder (one 75 um cmim, circuits/ladder.spice XCD); --cdec sets it
 RCMIM = 0.055      # cap_cmim series resistance (kit subcircuit)
 GAMMA_MAX = 10 ** (-10.5 / 20)
 RIPPLE_TT = 0.25
@@ -128,6 +129,8 @@ def amp_subckt(ls_nh, top="circuits/brivane.spice"):
         words = line.split("$")[0].split()
         if len(words) == 5 and words[4].startswith("diodev") and words[2] == "RFIN":
             continue        # the ESD pair at RFIN: in the ladder's pad element (pad_admittance)
+        if len(words) == 5 and words[4].lower() == "rfpad" and words[1] == "RFIN":
+            continue        # the drawn RFIN pad block: the ladder's pad element (--pad)
         if word == "xlad":
             seen["lad"] = True
             # the ladder's VB1 decap stays, as the DC feed of the gate
@@ -141,6 +144,8 @@ def amp_subckt(ls_nh, top="circuits/brivane.spice"):
         raise RuntimeError(f"{top}: Xlad or XLs not found")
     # code pins at code 8 (D3 = MSB high), as in the rf and noise benches
     pins = ["Rd3 D3 VDD 1k", "Rd2 D2 VSS 1k", "Rd1 D1 VSS 1k", "Rd0 D0 VSS 1k"]
+    if re.search(r"^\.subckt brivane .*\bEN\b", text, re.M):
+        pins.append("Ren EN VDD 1k")      # the macro on (pin EN high)
     return "\n".join([".subckt amp G RFOUT IREF VDD VSS"] + pins + [k.replace("RFIN", "NC_RFIN") for k in kept]
                      + [".ends amp"])
 
@@ -162,9 +167,34 @@ def circuits_copy(work, extracted):
     return folder
 
 
-def amp_noise(header, ls_nh, work, extracted=(), core=None, top="circuits/brivane.spice"):
+def pad_block_admittance(header, pad, work):
+    """(f, Y) of the drawn pad block (subcircuit rfpad PAD VDD VSS in the netlist `pad`) at one corner:
+    PAD driven by a 1 V AC source, VDD at the corner's supply, over the synthesis's frequencies."""
+    out = os.path.join(work, "pad.dat")
+    if os.path.exists(out):
+        os.remove(out)
+    deck = "* the pad block's admittance at PAD\n" + header + f".include {os.path.abspath(pad)}\n"
+    deck += ("Vp PAD 0 dc 0 ac 1\nXpad PAD VDD 0 rfpad\nVdd VDD 0 {vdd}\n.control\nset num_threads=1\n"
+             f"ac lin {F_POINTS} {F_LO} {F_HI}\nlet y = -i(Vp)\nwrdata {out} y\n.endc\n.end\n")
+    path = os.path.join(work, "pad.sp")
+    with open(path, "w") as fh:
+        fh.write(deck)
+    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=work)
+    if run.returncode != 0 or not os.path.exists(out) or re.search(r"^\s*Error", run.stdout + run.stderr, re.M):
+        raise RuntimeError(f"ngspice failed on {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    d = np.loadtxt(out)
+    if d.ndim != 2 or d.shape[0] != F_POINTS:
+        raise RuntimeError(f"{out}: not {F_POINTS} points")
+    y = d[:, 1] + 1j * d[:, 2]
+    if not np.all(np.isfinite(y)) or np.any(y.imag <= 0):
+        raise RuntimeError(f"{out}: the pad's admittance is not capacitive: {y[:3]}")
+    return d[:, 0], y
+
+
+def amp_noise(header, ls_nh, work, extracted=(), core=None, top="circuits/brivane.spice", pad=None):
     """(f, S11 at G, NFmin dB, SOpt, Rn ohm) of the amplifier behind the ladder at one corner; core
-    names a netlist of the core to use in place of circuits/core.spice (the extracted one)."""
+    names a netlist of the core to use in place of circuits/core.spice (the extracted one); pad the
+    pad block's netlist, when the top level draws its RF pins with it."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice/osdi"
     with open(os.path.join(work, ".spiceinit"), "w") as fh:
         fh.write("set num_threads=1\nset ng_nomodcheck\n")
@@ -175,6 +205,10 @@ def amp_noise(header, ls_nh, work, extracted=(), core=None, top="circuits/brivan
     folder = circuits_copy(work, extracted)
     deck = "* amplifier behind the ladder: two-port noise parameters\n" + header
     deck += f".include {folder}/ind_q8.spice\n.include {os.path.abspath(core) if core else folder + '/core.spice'}\n"
+    if pad:
+        deck += f".include {os.path.abspath(pad)}\n"
+    elif re.search(r"^X\S*\s.*\brfpad\b", open(top).read(), re.M | re.I):
+        raise RuntimeError(f"{top} draws its RF pins with the pad block: give its netlist (--pad)")
     deck += amp_subckt(ls_nh, top) + FIXTURE.format(n=F_POINTS, flo=F_LO, fhi=F_HI, out=out)
     path = os.path.join(work, "amp.sp")
     with open(path, "w") as fh:
@@ -208,7 +242,13 @@ def z_cap(f, c):
 
 
 def pad_admittance(f, vdd=None):
-    """Admittance of the RFIN pad element: CPAD, and with vdd given the ESD pair at that supply."""
+    """Admittance of the RFIN pad element. vdd None: CPAD alone; a number: CPAD and the ESD pair at
+    that supply (the pad estimated); an array over f: the drawn pad block's own admittance (--pad,
+    pad_block_admittance), returned as it is."""
+    if isinstance(vdd, np.ndarray):
+        if vdd.shape != np.shape(f):
+            raise ValueError(f"pad admittance has {vdd.shape} points for {np.shape(f)} frequencies")
+        return vdd
     y = 1j * 2 * np.pi * f * CPAD
     if vdd is not None:
         for cj0, m, vj, rs, to_vdd in ESD:
@@ -392,9 +432,13 @@ def main(argv=None):
     ap.add_argument("--droop-weight", type=float, default=0.0, help="NF dB traded per dB of droop at the hot corners")
     ap.add_argument("--no-ripple", action="store_true", help="the tt ripple rule as a guide, not a bound")
     ap.add_argument("--top", type=str, default="circuits/brivane.spice", help="the top level whose amplifier is used")
+    ap.add_argument("--pad", type=str, default="", help="the drawn pad block's netlist (build/extracted/rfpad_cells.spice)")
+    ap.add_argument("--cdec", type=float, default=None, help="the VB1 decap in pF (default: CDEC)")
     ap.add_argument("corner", nargs="*")
     args = ap.parse_args(argv)
-    global GAMMA_MAX, DROOP_MIN, DROOP_WEIGHT, RIPPLE_RULE
+    global GAMMA_MAX, DROOP_MIN, DROOP_WEIGHT, RIPPLE_RULE, CDEC
+    if args.cdec is not None:
+        CDEC = args.cdec * 1e-12
     GAMMA_MAX = 10 ** (args.s11_max / 20)
     DROOP_MIN, DROOP_WEIGHT, RIPPLE_RULE = args.droop_min, args.droop_weight, not args.no_ripple
     data = []
@@ -403,8 +447,13 @@ def main(argv=None):
             [(EXTRACTED_M1M2, "+drawn")] if args.extracted else [((), "")]
         for parasitics, tag in forms:
             for name, header, temp, cap in corners(args.corner or None):
-                f, *amp = amp_noise(header, args.ls, work, parasitics, args.core or None, args.top)
+                f, *amp = amp_noise(header, args.ls, work, parasitics, args.core or None, args.top,
+                                    args.pad or None)
                 vdd = float(re.search(r"\.param vdd=(\S+)", header).group(1))
+                if args.pad:
+                    fp, vdd = pad_block_admittance(header, args.pad, work)
+                    if not np.allclose(fp, f):
+                        raise RuntimeError("the pad's and the amplifier's frequencies differ")
                 data.append((name + tag, temp, cap, f, amp, vdd))
     if data[0][0].split("+")[0] != "tt":
         raise SystemExit("the first corner must be tt (its ripple is constrained)")

@@ -76,3 +76,13 @@ def test_amplifier_without_its_ladder(tmp_path):
     broken.write_text(".subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS\nXlad RFIN G VB1 VSS ladder\n.ends\n")
     with pytest.raises(RuntimeError):
         L.amp_subckt(0.55, top=str(broken))
+
+
+def test_drawn_pad_admittance_is_used_as_given():
+    y = np.array([1e-3j, 2e-3j, 3e-3j])
+    assert L.pad_admittance(F, y) is y
+    with pytest.raises(ValueError):
+        L.pad_admittance(F, y[:2])
+    # the estimate: 50 fF alone at 6 GHz reads j 1.885 mS; the ESD pair adds to it
+    assert abs(L.pad_admittance(F)[1] - 2j * math.pi * 6e9 * 50e-15) < 1e-9
+    assert L.pad_admittance(F, 1.2)[1].imag > L.pad_admittance(F)[1].imag
