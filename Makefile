@@ -7,6 +7,9 @@
 #                   netlist after LVS, build/extracted/magic/core.spice), layout/cellform.py merges each
 #                   drawn RF cell's fingers into one instance -> build/extracted/core_cells.spice (the netlist
 #                   every row runs on), then signoff extract matches that one with the schematic too
+#   make lef        the drawn core's LEF abstract: build/lef/core.lef (layout/lef.py, KLayout's Python) from
+#                   build/gds/core.gds and the ports of circuits/core.spice, with layout/core.pins; any drawn
+#                   cell CELL: make build/lef/CELL.lef (or LEF_CELLS="core CELL")
 #   make layout-png plot the drawn core into doc/core-layout.png
 #   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
 #   make review     the design-review benches (op, swing, igate, noise) at every corner, on the
@@ -50,6 +53,16 @@ layout:
 	@mkdir -p build/gds
 	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/core.py build/gds/core.gds; \
 	  status=$$?; rm -rf "$$tmp"; exit $$status
+
+# The LEF abstract of a drawn cell (layout/lef.py): MACRO CELL, CLASS BLOCK, its size, each port of
+# circuits/CELL.spice as a PIN on the metal that carries its label, with DIRECTION and USE from
+# layout/CELL.pins where there is one (otherwise INOUT, VDD*/VSS* POWER/GROUND), the rest of the metal as OBS.
+build/lef/%.lef: build/gds/%.gds circuits/%.spice layout/lef.py $(wildcard layout/*.pins)
+	@mkdir -p build/lef
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/lef.py $* $< circuits/$*.spice $@ $(wildcard layout/$*.pins)
+LEF_CELLS ?= core
+lef: layout
+	@$(MAKE) --no-print-directory $(LEF_CELLS:%=build/lef/%.lef)
 
 # Magic's netlist (signoff extract, LVS against the schematic) and its cell form (layout/cellform.py).
 extract: layout
