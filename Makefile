@@ -1,5 +1,8 @@
 # Brivane build and checks.
-#   make            simulate the typical corner (rf, p1db and tran benches) and print their figures
+#   make            simulate the typical corner on the extracted core (the benches of TT_BENCHES: rf, p1db,
+#                   tran, model) and print one table of signoff's verdicts of those runs (brivane/summary.py);
+#                   each bench's output goes to build/tt/BENCH.log and its run folder build/tt/BENCH/
+#   make setup      the Python packages of requirements.txt (pip), and a check that every tool is there
 #   make test       unit tests of the trim procedure, the measurements and the benches (pytest)
 #   make model      compile the behavioural model model/brivane.va (OpenVAF) -> build/model/brivane.osdi
 #   make layout     draw the core: layout/core.py (the kit's PCells) -> build/gds/core.gds (never committed)
@@ -27,14 +30,40 @@ SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
 
-.PHONY: all tt test model layout extract layout-png check signoff review crossings s2p plots records clean
+.PHONY: all setup tt test model layout lef extract layout-png check signoff review crossings s2p plots records clean
 
 all: tt
 
-tt: extract model
-	@for b in rf p1db tran model; do $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 || exit 1; done
+# Set-up of a fresh clone: the Python packages (pip, once for each change of requirements.txt), then
+# every tool that the targets run, each named when it is missing.
+TOOLS := ngspice openvaf $(SIGNOFF) klayout magic netgen patch
+setup: build/setup.stamp
+	@missing=; for t in $(TOOLS); do command -v $$t >/dev/null 2>&1 || missing="$$missing; $$t (not on PATH)"; done; \
+	  $(KLAYOUT_PYTHON) -c 'import klayout.db' >/dev/null 2>&1 || missing="$$missing; KLayout's Python module (in $(KLAYOUT_PYTHON))"; \
+	  [ -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || missing="$$missing; the kit ihp-sg13g2 (under PDK_ROOT=$${PDK_ROOT:-/opt/pdk})"; \
+	  if [ -n "$$missing" ]; then echo "make setup: missing:$${missing#;}" >&2; exit 1; fi
+build/setup.stamp: requirements.txt
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
-test:
+# The typical corner: one signoff sim run of each bench in its own folder build/tt/BENCH (the bench's
+# own log in build/tt/BENCH/spec/BENCH/tt/), signoff's output (figures, verdicts, errors) in
+# build/tt/BENCH.log and its exit code in build/tt/BENCH.status; then one table from
+# signoff's verdicts of those runs (brivane/summary.py), which fails when any run failed or left a
+# missing or garbled table. A further bench needs only its name in TT_BENCHES.
+TT_BENCHES ?= rf p1db tran model
+TT_OUT := build/tt
+TT_SOURCE := extracted core, kit's cell form, in the schematic top level
+tt: setup extract model
+	@rm -rf $(TT_OUT) && mkdir -p $(TT_OUT)
+	@echo "tt: each bench's output goes to $(TT_OUT)/BENCH.log and its run to $(TT_OUT)/BENCH/spec/BENCH/tt/ (signoff sim $(CONFIG) BENCH --corner tt --samples 0 --out $(TT_OUT)/BENCH)"
+	@for b in $(TT_BENCHES); do start=$$(date +%s); \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 --out $(TT_OUT)/$$b > $(TT_OUT)/$$b.log 2>&1; \
+	  status=$$?; echo $$status > $(TT_OUT)/$$b.status; \
+	  echo "tt: $$b exit $$status, $$(( $$(date +%s) - start )) s"; done
+	@$(PYTHON) -m brivane.summary --corner tt --extracted core --source "$(TT_SOURCE)" $(TT_OUT) $(TT_BENCHES)
+
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 OPENVAF ?= openvaf
@@ -73,7 +102,7 @@ extract: layout
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
 
-signoff: extract model
+signoff: setup extract model lef
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
 
 check: test signoff
