@@ -125,8 +125,21 @@ lists as unmet or not built is in its last section.
 
 ## Commands
 
-- `make` draws and extracts the core and simulates the typical corner (rf, p1db, tran and model
-  benches) on it.
+- `make` draws and extracts the core and simulates the typical corner on it (the benches of the
+  Makefile's `TT_BENCHES`: rf, p1db, tran and model), each bench's output in `build/tt/BENCH.log`
+  and its run in `build/tt/BENCH/`, then prints one table from signoff's own verdicts of those runs
+  (`brivane/summary.py`): row, limit, figure, unit, source, met or not, then the held code, the
+  supply power and any standby or wake figures. It fails, with no table, when a bench fails or a
+  run's table is missing or garbled. It first installs `requirements.txt` with pip and names any
+  missing tool (`make setup`). In a fresh clone with an empty HOME on one core (`taskset -c 0 make`,
+  commit c42e64d) it took 3 min 1 s wall; all 12 binding rows met, held code 5, 14.37 mW.
+- `make lef` writes the drawn core's LEF abstract `build/lef/core.lef` (`layout/lef.py`, KLayout's
+  Python; never committed): MACRO core, CLASS BLOCK, SIZE 261.71 BY 368.23, each port of
+  `circuits/core.spice` as a PIN on the piece of metal that carries its label, with DIRECTION and
+  USE from `layout/core.pins`, and the rest of Metal1 to TopMetal2 as OBS. Any drawn cell gets one
+  by the same rule: `make build/lef/CELL.lef` from `build/gds/CELL.gds`, `circuits/CELL.spice` and
+  `layout/CELL.pins` where there is one. `make check` builds it before `signoff run`, whose lef check
+  on `signoff/core.toml` judges it.
 - `make check` is what CI runs: the unit tests (`make test`, pytest), `make extract`, then
   `signoff run` on `signoff/brivane.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
 - `make layout` draws the core into `build/gds/core.gds` (never committed); `make layout-png`
