@@ -228,18 +228,6 @@ brivane.ladder_synth --core build/extracted/core_cells.spice` (its predictions, 
     (tests/test_s2pbench.py). Also, `make s2p` and `make records` started together both ran `make
     extract` and signoff refused the second ("another run is using ..."): run one extract first.
     Shown: make s2p, make plots and make records end to end (2026-12-23).
-37. **Magic's `lef write` could not put the pins where the ports are labelled** (make lef). Failed:
-    on build/gds/core.gds Magic read the labels (texts on 67/25 and 126/25) as plain text, so no PIN;
-    after `readspice circuits/core.spice` made them ports, the default wrote each pin as its whole
-    net on every layer, GatPoly included; `-pinonly` wrote a 10 nm square at each label point;
-    `-toplayer` put Y and VSS on TopMetal1, though both are labelled on Metal5; growing a label to
-    the metal under it (`select chunk`) found no metal6 under VDD's label (over the decap's MIM,
-    36/0) and a 0.28 um sliver of G's 2 um pad (between its 24 Via4 cuts). Cause: Magic's tiles of
-    a layer stop at vias and at the MIM, and the drawing carries no pin shapes (67/2). Fix: layout/lef.py in KLayout's Python: the merged piece of
-    the labelled layer under each label is the PIN, the rest of Metal1 to TopMetal2 is OBS
-    (tests/test_lef.py). Shown: signoff run signoff/core.toml, lef: 18 pins, 0 pieces of metal under
-    no PIN or OBS, 261.71 by 368.23 um; SIGNOFF PASS.
-
 ## Standby, pads and LEF (this revision)
 
 Runs here: **wake dev run**, a scratch deck on the schematic (circuits of this revision, the kit's
@@ -277,6 +265,18 @@ separate supply); **dev op**, the same circuits at their operating point.
     and M3.b (XPF's drain and source stubs with two-cut pads on adjacent strips, 0.5 um apart).
     Fix: a tie mid-row; XPF's drain stub from its last drain strip (`mos(..., far=True)`). Shown: DRC 0
     (signoff run signoff/core.toml --only drc).
+
+42. **Magic's `lef write` could not put the pins where the ports are labelled** (make lef). Failed:
+    on build/gds/core.gds Magic read the labels (texts on 67/25 and 126/25) as plain text, so no PIN;
+    after `readspice circuits/core.spice` made them ports, the default wrote each pin as its whole
+    net on every layer, GatPoly included; `-pinonly` wrote a 10 nm square at each label point;
+    `-toplayer` put Y and VSS on TopMetal1, though both are labelled on Metal5; growing a label to
+    the metal under it (`select chunk`) found no metal6 under VDD's label (over the decap's MIM,
+    36/0) and a 0.28 um sliver of G's 2 um pad (between its 24 Via4 cuts). Cause: Magic's tiles of
+    a layer stop at vias and at the MIM, and the drawing carries no pin shapes (67/2). Fix: layout/lef.py in KLayout's Python: the merged piece of
+    the labelled layer under each label is the PIN, the rest of Metal1 to TopMetal2 is OBS
+    (tests/test_lef.py). Shown: signoff run signoff/core.toml, lef: 18 pins, 0 pieces of metal under
+    no PIN or OBS, 261.71 by 368.23 um; SIGNOFF PASS.
 
 ## Attempts at missed figures (current design)
 
