@@ -1,0 +1,7 @@
+* rfpad, extracted by Magic (test input for layout/padform.py)
+.subckt rfpad PAD VDD VSS
+Cw0 PAD VDD 1.5e-14
+Cw1 PAD VSS 4.5e-14
++
+Cw2 VDD VSS 30f $ **FLOATING
+.ends rfpad
