@@ -8,6 +8,13 @@
 #                   drawn RF cell's fingers into one instance -> build/extracted/core_cells.spice (the netlist
 #                   every row runs on), then signoff extract matches that one with the schematic too
 #   make layout-png plot the drawn core into doc/core-layout.png
+#   make layout-rfpad   draw the RF pad block: layout/rfpad.py (the kit's bondpad and esd PCells) ->
+#                   build/gds/rfpad.gds (never committed)
+#   make extract-rfpad  the pad block's netlist: make layout-rfpad, Magic's pass on the schematic without
+#                   its ESD instances (Magic extracts none; build/extracted/magic_rfpad/rfpad.spice),
+#                   layout/padform.py adds the kit's diode instances -> build/extracted/rfpad_cells.spice
+#                   (the netlist signoff/rfpad.toml signs off on), then signoff extract matches it
+#   make layout-rfpad-png   plot the pad block into doc/rfpad-layout.png
 #   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
 #   make review     the design-review benches (op, swing, igate, noise) at every corner, on the
 #                   schematic; printed and kept in build/review/ (doc/design_review.rst quotes them)
@@ -24,7 +31,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
 
-.PHONY: all tt test model layout extract layout-png check signoff review crossings s2p plots records clean
+.PHONY: all tt test model layout extract layout-png layout-rfpad extract-rfpad layout-rfpad-png check signoff review crossings s2p plots records clean
 
 all: tt
 
@@ -59,6 +66,27 @@ extract: layout
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
+
+# The RF pad block (signoff/rfpad.toml), drawn in a temporary folder of its own like the core.
+layout-rfpad:
+	@mkdir -p build/gds
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/rfpad.py build/gds/rfpad.gds; \
+	  status=$$?; rm -rf "$$tmp"; exit $$status
+
+# Its sign-off netlist. Magic extracts no device of the kit's ESD cells, so its pass is matched with the
+# schematic less its ESD instances (padform.py --wiring); padform.py then adds the kit's diode instances
+# to Magic's netlist (every capacitor kept) and signoff extract matches that with circuits/rfpad.spice.
+# Old outputs go first, so a failed step leaves none behind.
+extract-rfpad: layout-rfpad
+	@mkdir -p build/extracted
+	rm -f build/extracted/rfpad_wiring.spice build/extracted/magic_rfpad/rfpad.spice build/extracted/rfpad_cells.spice
+	$(PYTHON) layout/padform.py --wiring circuits/rfpad.spice build/extracted/rfpad_wiring.spice
+	$(SIGNOFF) extract -D padform= -D padschem=build/extracted/rfpad_wiring.spice --to build/extracted/magic_rfpad signoff/rfpad.toml rfpad
+	$(PYTHON) layout/padform.py build/extracted/magic_rfpad/rfpad.spice circuits/rfpad.spice build/extracted/rfpad_cells.spice
+	$(SIGNOFF) extract signoff/rfpad.toml rfpad
+
+layout-rfpad-png: layout-rfpad
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/rfpad.gds doc/rfpad-layout.png
 
 signoff: extract model
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status

@@ -135,6 +135,12 @@ lists as unmet or not built is in its last section.
 - `make extract` draws the core, writes Magic's netlist after LVS (`signoff extract -D cellform=
   --to build/extracted/magic`), merges it into the kit's cell form (`layout/cellform.py` ->
   `build/extracted/core_cells.spice`) and matches that with the schematic (`signoff extract`).
+- `make layout-rfpad` draws the RF pad block (`layout/rfpad.py`: the kit's bondpad and 2 kV ESD
+  diode pair, `circuits/rfpad.spice`) into `build/gds/rfpad.gds`; `make extract-rfpad` writes its
+  sign-off netlist (Magic's wiring capacitance with the kit's diode instances, `layout/padform.py` ->
+  `build/extracted/rfpad_cells.spice`), which `signoff run signoff/rfpad.toml` judges (DRC, LVS by the
+  kit's KLayout deck, the pin's capacitance at 6 GHz, `benches/padcap.sp`). The top level does not
+  use the block yet; `make layout-rfpad-png` plots it into `doc/rfpad-layout.png`.
 - `make review` runs the design-review benches (op, swing, igate, noise) at every corner on the
   schematic, into `build/review/`.
 - `make crossings` runs the crossings configuration alone.
