@@ -229,6 +229,30 @@ brivane.ladder_synth --core build/extracted/core_cells.spice` (its predictions, 
     extract` and signoff refused the second ("another run is using ..."): run one extract first.
     Shown: make s2p, make plots and make records end to end (2026-12-23).
 
+## The RF pad block (signoff/rfpad.toml)
+
+Runs: `signoff run signoff/rfpad.toml` (and `--only drc,lvs` while drawing) after `make extract-rfpad`.
+
+37. **The pin's core side as a second port.** Failed: with CORE labelled on PAD's metal, lvs read "the
+    ports PAD and CORE are shorted in the layout". With the kit's metal resistor marker between them
+    (TopMetal1 res, 126/29, 1 um x 5 um) the kit's KLayout deck, which signoff runs on this cell for
+    its ESD devices, extracted res_topmetal1 (3.6 mohm): "only in the layout: res_topmetal1"; and no
+    schematic line for it was taken: the kit's CDL form `R1 PAD CORE 3.6m $[res_topmetal1] l=1u w=5u`,
+    an R with a .model card and an X subcircuit around an R all read "the schematic holds ideal
+    elements, which can't be drawn" (first drawing). Cause: pad, diodes and core side are one node,
+    and signoff takes no schematic device for a metal resistor. Fix: one port PAD for that node,
+    labelled on the pad and at the end of the core side's strap (circuits/rfpad.spice). Shown: lvs
+    "2 devices and 3 ports match".
+38. **The first drawing broke the kit's pad rules and doubled the pad's capacitance.** Failed: DRC
+    Pad.d1R (the diodes' active areas 8.6 um from the passivation opening; 11.2 um recommended), then
+    TM1.b / TM2.b notches, a 22 degree edge and Pad.fR (the strap's exit under 7 um) where the strap
+    met the octagon's diagonals; PAD's wiring read about 75 fF in Magic with the pad's TopMetal1 ring
+    (the 60 um pad alone: 31.2 fF with the ring, 15.8 fF without). Cause: the diodes 4 um from the
+    pad's metal, the strap's corners on the diagonals, the ring under the pad's edge. Fix: the diodes
+    6.7 um from the pad's metal (11.26 um from the opening), the strap leaving along the octagon's
+    straight side and rising to full height 3 um out, TopMetal2 alone. Shown: DRC clean, PAD's wiring
+    60.5 fF, c_pad 111.7 to 119.0 fF against at most 150 fF.
+
 ## Attempts at missed figures (current design)
 
 These count on the cell-form design; the split form's attempts are in git.
