@@ -14,6 +14,13 @@
 #                   build/gds/core.gds and the ports of circuits/core.spice, with layout/core.pins; any drawn
 #                   cell CELL: make build/lef/CELL.lef (or LEF_CELLS="core CELL")
 #   make layout-png plot the drawn core into doc/core-layout.png
+#   make layout-rfpad   draw the RF pad block: layout/rfpad.py (the kit's bondpad and esd PCells) ->
+#                   build/gds/rfpad.gds (never committed)
+#   make extract-rfpad  the pad block's netlist: make layout-rfpad, Magic's pass on the schematic without
+#                   its ESD instances (Magic extracts none; build/extracted/magic_rfpad/rfpad.spice),
+#                   layout/padform.py adds the kit's diode instances -> build/extracted/rfpad_cells.spice
+#                   (the netlist signoff/rfpad.toml signs off on), then signoff extract matches it
+#   make layout-rfpad-png   plot the pad block into doc/rfpad-layout.png
 #   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
 #   make review     the design-review benches (op, swing, igate, noise) at every corner, on the
 #                   schematic; printed and kept in build/review/ (doc/design_review.rst quotes them)
@@ -28,9 +35,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
-CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
+CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml signoff/rfpad.toml
 
-.PHONY: all setup tt test model layout lef extract layout-png check signoff review crossings s2p plots records clean
+.PHONY: all setup tt test model layout lef extract layout-png layout-rfpad extract-rfpad layout-rfpad-png check signoff review crossings s2p plots records clean
 
 all: tt
 
@@ -89,18 +96,40 @@ layout:
 build/lef/%.lef: build/gds/%.gds circuits/%.spice layout/lef.py $(wildcard layout/*.pins)
 	@mkdir -p build/lef
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/lef.py $* $< circuits/$*.spice $@ $(wildcard layout/$*.pins)
-LEF_CELLS ?= core
-lef: layout
+LEF_CELLS ?= core rfpad
+lef: layout layout-rfpad
 	@$(MAKE) --no-print-directory $(LEF_CELLS:%=build/lef/%.lef)
 
-# Magic's netlist (signoff extract, LVS against the schematic) and its cell form (layout/cellform.py).
-extract: layout
+# Magic's netlist (signoff extract, LVS against the schematic) and its cell form (layout/cellform.py);
+# the RF pad block's netlist too (extract-rfpad), which the top level uses at both RF pins.
+extract: layout extract-rfpad
 	$(SIGNOFF) extract -D cellform= --to build/extracted/magic signoff/core.toml core
 	$(PYTHON) layout/cellform.py build/extracted/magic/core.spice circuits/core.spice build/extracted/core_cells.spice
 	$(SIGNOFF) extract signoff/core.toml core
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
+
+# The RF pad block (signoff/rfpad.toml), drawn in a temporary folder of its own like the core.
+layout-rfpad:
+	@mkdir -p build/gds
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/rfpad.py build/gds/rfpad.gds; \
+	  status=$$?; rm -rf "$$tmp"; exit $$status
+
+# Its sign-off netlist. Magic extracts no device of the kit's ESD cells, so its pass is matched with the
+# schematic less its ESD instances (padform.py --wiring); padform.py then adds the kit's diode instances
+# to Magic's netlist (every capacitor kept) and signoff extract matches that with circuits/rfpad.spice.
+# Old outputs go first, so a failed step leaves none behind.
+extract-rfpad: layout-rfpad
+	@mkdir -p build/extracted
+	rm -f build/extracted/rfpad_wiring.spice build/extracted/magic_rfpad/rfpad.spice build/extracted/rfpad_cells.spice
+	$(PYTHON) layout/padform.py --wiring circuits/rfpad.spice build/extracted/rfpad_wiring.spice
+	$(SIGNOFF) extract -D padform= -D padschem=build/extracted/rfpad_wiring.spice --to build/extracted/magic_rfpad signoff/rfpad.toml rfpad
+	$(PYTHON) layout/padform.py build/extracted/magic_rfpad/rfpad.spice circuits/rfpad.spice build/extracted/rfpad_cells.spice
+	$(SIGNOFF) extract signoff/rfpad.toml rfpad
+
+layout-rfpad-png: layout-rfpad
+	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/rfpad.gds doc/rfpad-layout.png
 
 signoff: setup extract model lef
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
