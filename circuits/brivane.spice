@@ -1,7 +1,7 @@
 * brivane: the top level of the macro. Input ladder (three-section band-pass Chebyshev, pad
 * included in its synthesis), the lumped inductors that stay outside the drawn core, the replica's
 * source resistor beside Ls, and the core.
-* Ports: RFIN, RFOUT (50 ohm, AC-coupled), IREF (50 uA sunk; tied to VDD in standby), D3..D0 (trim
+* Ports: RFIN, RFOUT (50 ohm, AC-coupled, drawn pads), IREF (50 uA sunk; tied to VDD in standby), D3..D0 (trim
 * code), EN (1 = on, 0 = standby), VDD, VSS.
 .subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 EN VDD VSS
 Xlad  RFIN G VB1 VSS ladder
@@ -35,15 +35,15 @@ Xcore G S X Y P OD OC F GM VB1 SR IREF D3 D2 D1 D0 EN VDD VSS core
 * -8.7 dB with 0.7 nH (old layout); on the folded DAC's OD (162 fF of wiring), with L_x 3.0 nH, 0.8 /
 * 0.9 / 1.0 nH gave S22 worst -9.0 / -9.9 / -9.5 dB at ss_drop (rf bench sweep): 0.9 nH.
 XLo   OC RFOUT ind_q8 l=0.9n  $ Lo: output pi with C(OD) and the RFOUT pin
-* ESD at the RF pins (design review Y3): the kit's 2 kV diode pair (sg13g2_esd.lib, each a
-* subcircuit VDD PAD VSS) at RFIN and at RFOUT, where a discharge would otherwise land on C1 and M1's
-* gate oxide, or through C_c2 on M3's and the DAC's drains. About 30 + 33 fF at zero bias with 8 and
-* 6 ohm in series; reverse-biased in operation (both RF pins sit at 0 V DC: C1 and C_c2 block),
-* so they stay in the ladder synthesis's pad element and in the output pi as a shunt C.
-XDip  VDD RFIN VSS  diodevdd_2kv  $ RFIN to VDD
-XDin  VDD RFIN VSS  diodevss_2kv  $ VSS to RFIN
-XDop  VDD RFOUT VSS diodevdd_2kv  $ RFOUT to VDD
-XDon  VDD RFOUT VSS diodevss_2kv  $ VSS to RFOUT
+* The RF pins (design review Y3): the drawn pad block rfpad at RFIN and at RFOUT (circuits/rfpad.spice,
+* layout/rfpad.py): the kit's bond pad and its 2 kV ESD diode pair (diodevdd_2kv to VDD, diodevss_2kv
+* from VSS), where a discharge would otherwise land on C1 and M1's gate oxide, or through C_c2 on M3's
+* and the DAC's drains. Each pin reads 112 to 119 fF at 6 GHz with 0.8 ohm in series (padcap bench on
+* the block's extracted netlist, signoff/rfpad.toml), pad, wiring and junctions; reverse-biased in
+* operation (both RF pins sit at 0 V DC: C1 and C_c2 block), so each stays in the ladder synthesis's
+* pad element (--pad) and in the output pi as a shunt C.
+XPin  RFIN VDD VSS  rfpad  $ RFIN's pad and ESD pair
+XPout RFOUT VDD VSS rfpad  $ RFOUT's pad and ESD pair
 * Induced gate noise: the kit's PSP model carries it (igate bench: delta 2.55 to 2.64 at the five
 * corners, referred to the intrinsic Cgs at the bias point, rising as f^2), so no noise model is
 * added beside M1; every NF figure is with the kit model's gate noise.
