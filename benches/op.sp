@@ -32,8 +32,8 @@ Brivane operating point and trim step for the design review (no row of its own)
 * bias with its replica resistor, lna_in with Ls, the load resistor with P on VDD, the output stage
 * on X directly (L_x left out) into 50 ohm and the DAC.
 * M1's gate is biased from VB1 through 10 kOhm and driven through 1 F (both ideal, bench only).
-* Fixture: code pins through 1 kOhm, IREF 50 uA from VDD, RFIN from 50 ohm (EMF ac 1), RFOUT into
-* 50 ohm, each side with a 50 fF pad estimate (ideal C, Cpad*).
+* Fixture: code pins and EN (high) through 1 kOhm, IREF 50 uA from VDD, RFIN from 50 ohm (EMF ac 1),
+* RFOUT into 50 ohm, each side with a 50 fF pad estimate (ideal C, Cpad*).
 
 .include circuits/brivane.spice
 
@@ -48,10 +48,12 @@ Rd3   D3s D3 1k
 Rd2   D2s D2 1k
 Rd1   D1s D1 1k
 Rd0   D0s D0 1k
+Ven   ENs 0 {vdd}
+Ren   ENs EN 1k
 Vin   src 0 dc 0 ac 1
 Rsrc  src RFIN 50
 Cpad_in  RFIN 0 50f
-Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
+Xdut  RFIN RFOUT IREF D3 D2 D1 D0 EN VDD 0 brivane
 Cpad_out RFOUT 0 50f
 Rload RFOUT 0 50
 

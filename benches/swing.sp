@@ -14,10 +14,10 @@ Brivane headroom at the trough of a -20 dBm 6 GHz tone (no row of its own; desig
 * ss_drop and ss_cold (DAC).
 * Fixture as the p1db bench: a 6 GHz tone from an EMF behind 50 ohm (available power P: peak EMF =
 * sqrt(8*P*50)), RFOUT into 50 ohm, both pads estimated (50 fF of pad and wiring, ideal C, Cpad*),
-* code pins through 1 kOhm. The transient starts from the operating point with the tone on: 3 ns
-* at a coarse step (20 ps at most) to settle (the bias nodes and coupling capacitors settle within
-* 1 ns: a 16 ns run moved X's mean by 0.2 mV after 1 ns, ss_drop), then 3 whole cycles (3.0 to
-* 3.5 ns) at 1 ps, forced by the breakpoints of a pulse source that drives only its own resistor.
+* code pins and EN (high) through 1 kOhm. The transient starts from the operating point with the
+* tone on: 3 ns at a coarse step (20 ps at most) to settle (the bias nodes and coupling capacitors
+* settle within 1 ns: a 16 ns run moved X's mean by 0.2 mV after 1 ns, ss_drop), then 3 whole cycles
+* (3.0 to 3.5 ns) at 1 ps, forced by the breakpoints of a pulse source that drives only its own resistor.
 * Devices are probed by name: run with --schematic.
 
 .include circuits/brivane.spice
@@ -34,10 +34,12 @@ Rd3   D3s D3 1k
 Rd2   D2s D2 1k
 Rd1   D1s D1 1k
 Rd0   D0s D0 1k
+Ven   ENs 0 {vdd}
+Ren   ENs EN 1k
 Vt    n1 0 DC 0 AC 1 SIN(0 {amp} 6e9 0)
 Rsrc  n1 RFIN 50
 Cpad_in  RFIN 0 50f
-Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
+Xdut  RFIN RFOUT IREF D3 D2 D1 D0 EN VDD 0 brivane
 Cpad_out RFOUT 0 50f
 Rload RFOUT 0 50
 * breakpoints every 1 ps from 3.0 ns: fine steps over the measured cycles only

@@ -2,7 +2,8 @@ Brivane power-up transient: supply ramp, a -30 dBm 6 GHz tone, then a small inpu
 * Rows: pdc_mw -> power, gain_db -> function_tt and function, settle_ns -> startup, ring_db -> ring.
 *
 * Timeline:   0 - 100 ns     VDD ramps 0 -> vdd; IREF (50 uA, ideal, from VDD) ramps with it
-*           100 ns           D3 rises (mid-code 8 = 1000b) through 1 kOhm with a 100 ps edge
+*           100 ns           D3 rises (mid-code 8 = 1000b) and EN rises (1 = on), each through 1 kOhm
+*                            with a 100 ps edge
 *           900 - 1000 ns    idle supply current and power, averaged
 *          1000 - 1004 ns    -30 dBm available 6 GHz tone (24 cycles); Fourier over 1002 - 1004 ns
 *          1010 ns           2 mV EMF input step, 20 ps edges; output p-p over 1010-1012 and 1020-1030 ns
@@ -33,6 +34,8 @@ VD1s  d1s 0 0
 RD1   d1s D1 1k
 VD0s  d0s 0 0
 RD0   d0s D0 1k
+VENs  ens 0 PWL(0 0 100n 0 100.1n {vdd})
+REN   ens EN 1k
 
 * Tone burst: the second source cancels the first from 1004 ns on (24 whole cycles later).
 Vt1   n1 0  SIN(0 {amp} 6e9 1000n)
@@ -53,7 +56,7 @@ Rbrk2 brk2 0 1k
 Vbrk3 brk3 0 PULSE(0 1m 1012n 10p 10p 10p 40p 450)
 Rbrk3 brk3 0 1k
 Cpad_in  RFIN 0 50f
-Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
+Xdut  RFIN RFOUT IREF D3 D2 D1 D0 EN VDD 0 brivane
 Cpad_out RFOUT 0 50f
 Rload RFOUT 0 50
 

@@ -139,8 +139,8 @@ def amp_subckt(ls_nh, top="circuits/brivane.spice"):
         kept.append(line)
     if not all(seen.values()):
         raise RuntimeError(f"{top}: Xlad or XLs not found")
-    # code pins at code 8 (D3 = MSB high), as in the rf and noise benches
-    pins = ["Rd3 D3 VDD 1k", "Rd2 D2 VSS 1k", "Rd1 D1 VSS 1k", "Rd0 D0 VSS 1k"]
+    # code pins at code 8 (D3 = MSB high) and EN high, as in the rf and noise benches
+    pins = ["Rd3 D3 VDD 1k", "Rd2 D2 VSS 1k", "Rd1 D1 VSS 1k", "Rd0 D0 VSS 1k", "Ren EN VDD 1k"]
     return "\n".join([".subckt amp G RFOUT IREF VDD VSS"] + pins + [k.replace("RFIN", "NC_RFIN") for k in kept]
                      + [".ends amp"])
 

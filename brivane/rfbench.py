@@ -74,7 +74,7 @@ TOPS = ("circuits/brivane.spice",)  # the core comes from the configuration's ce
 FIXTURE_DUT = """\
 * ---- rf bench fixture ----
 .param code=8 r_sp=1e-3 r_nz=1e12 amp=0
-Xdut RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS brivane
+Xdut RFIN RFOUT IREF D3 D2 D1 D0 EN VDD VSS brivane
 Vvss VSS 0 0
 Vdd VDD 0 {vdd}
 * IREF: 50 uA from VDD into the macro's IREF pin (an ideal bench reference)
@@ -88,6 +88,9 @@ Rd3 D3s D3 1k
 Rd2 D2s D2 1k
 Rd1 D1s D1 1k
 Rd0 D0s D0 1k
+* EN (1 = on): high, through 1 kOhm like the code pins
+Ven ENs 0 {vdd}
+Ren ENs EN 1k
 * Pads and their wiring, estimated: 50 fF each side (ideal C)
 Cpad_in RFIN 0 50f
 Cpad_out RFOUT 0 50f

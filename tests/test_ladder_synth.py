@@ -73,6 +73,6 @@ def test_amplifier_without_its_ladder(tmp_path):
     xls = [line for line in text.splitlines() if line.split()[:1] == ["XLs"]]
     assert len(xls) == 1 and "l=0.55n" in xls[0]
     broken = tmp_path / "top.spice"
-    broken.write_text(".subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS\nXlad RFIN G VB1 VSS ladder\n.ends\n")
+    broken.write_text(".subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 EN VDD VSS\nXlad RFIN G VB1 VSS ladder\n.ends\n")
     with pytest.raises(RuntimeError):
         L.amp_subckt(0.55, top=str(broken))

@@ -26,9 +26,10 @@ def test_code_vdd_and_temperature_take_effect_in_one_session(tmp_path):
     try:
         for code, vdd, temp in ((5, 1.08, 105.0), (10, 1.32, -40.0), (15, 1.2, 27.0), (0, 1.2, 27.0)):
             bench.point(temp, code=code, vdd=vdd)
-            d3, d2, d1, d0, supply = _op(session, "v(d3)", "v(d2)", "v(d1)", "v(d0)", "i(vdd)")
+            d3, d2, d1, d0, en, supply = _op(session, "v(d3)", "v(d2)", "v(d1)", "v(d0)", "v(en)", "i(vdd)")
             bits = [(code >> n) & 1 for n in (3, 2, 1, 0)]
             assert [d3, d2, d1, d0] == pytest.approx([vdd * b / 2 for b in bits], abs=1e-6)
+            assert en == pytest.approx(vdd / 2, abs=1e-6)   # EN driven high through 1 kOhm, like a code pin
             # Rtemp: 10 kOhm, tc1 = 0.01/K from 27 C; plus the 50 uA reference, all from VDD
             assert -supply == pytest.approx(vdd / (10e3 * (1 + 0.01 * (temp - 27))) + 50e-6, rel=1e-4)
     finally:

@@ -1,10 +1,10 @@
-* Test stand-in for the top level: a matched 6.02 dB resistive T pad with brivane's nine ports, for the
+* Test stand-in for the top level: a matched 6.02 dB resistive T pad with brivane's ten ports, for the
 * known-answer tests of the tran and p1db decks (design-review finding R13).
 * T pad for a voltage ratio K = 2 in 50 ohm: series 50*(K-1)/(K+1) = 16.667 ohm, shunt
 * 2*50*K/(K^2-1) = 66.667 ohm. Transducer gain 1/4 = -6.0206 dB, matched at both ports.
 * A 1.2 kOhm load on VDD (1.2 mW at 1.2 V) and 1 kOhm from IREF to VSS give a known supply power:
 * 1.2 V * (1 mA + 50 uA) = 1.26 mW with the bench's 50 uA IREF source hanging on VDD.
-.subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 VDD VSS
+.subckt brivane RFIN RFOUT IREF D3 D2 D1 D0 EN VDD VSS
 R1 RFIN MID 16.6667
 R2 MID RFOUT 16.6667
 R3 MID VSS 66.6667
@@ -14,4 +14,5 @@ RD3 D3 VSS 1meg
 RD2 D2 VSS 1meg
 RD1 D1 VSS 1meg
 RD0 D0 VSS 1meg
+REN EN VSS 1meg
 .ends brivane
