@@ -405,3 +405,96 @@ def fidelity(time, values, template, half_width, centres, period, step, max_gap)
         fid.append(float(b - 0.25 * (a - d) * shift))
         delay.append(float((k + shift) * step))
     return np.array(fid), np.array(delay)
+
+# ---------------------------------------------------------------- wake and sleep of the EN pin
+# Used by the wake bench (brivane/wakebench.py) on one transient of the duty-cycled frame.
+
+def sliding_tone(time, values, f0, start, stop, cycles, max_gap, points_per_cycle=16):
+    """Amplitude of the f0 tone over time: (centres, amplitudes, levels) of windows of `cycles` whole
+    cycles, one cycle apart, from `start` to `stop` (a whole number of cycles, at least `cycles`).
+
+    The record is resampled on a uniform grid of points_per_cycle points a cycle (uniform(), simulator
+    steps up to max_gap), and each window is fitted by least squares with a constant, a straight line
+    and the tone's cosine and sine: the amplitude is the peak hypot(c, s), and the level the fitted line
+    at the window's centre (the record's mean with the tone taken out: a supply current without the
+    tone's displacement current).
+    The line takes a drifting level (a coupling capacitor charging at the output while the bias wakes)
+    out of the tone, which a plain Fourier sum over one cycle would add to it (a level moving by a
+    over one cycle adds about a/pi). The time resolution is the window, cycles/f0: a step in amplitude
+    at t0 reads as a ramp from t0 - cycles/(2 f0) to t0 + cycles/(2 f0)."""
+    if not (f0 > 0 and stop > start):
+        raise MeasureError(f"bad frequency or span: f0 {f0!r}, {start!r}..{stop!r}")
+    if not (isinstance(cycles, numbers.Integral) and cycles >= 1):
+        raise MeasureError(f"the window must hold a whole number of cycles, not {cycles!r}")
+    if not (isinstance(points_per_cycle, numbers.Integral) and points_per_cycle >= 8):
+        raise MeasureError(f"at least 8 points a cycle, not {points_per_cycle!r}")
+    total = (stop - start) * f0
+    if abs(total - round(total)) > 1e-6 or round(total) < cycles:
+        raise MeasureError(f"the span {start:g}..{stop:g} s holds {total:g} cycles of {f0:g} Hz: "
+                           f"not a whole number, or fewer than the window's {cycles}")
+    step = 1 / (f0 * points_per_cycle)
+    _, v = uniform(time, values, start, stop, step, max_gap)
+    width = cycles * points_per_cycle
+    count = int(round(total)) - cycles + 1
+    local = step * np.arange(width) - cycles / (2 * f0)       # time from the window's centre
+    design = np.column_stack([np.ones(width), local * f0, np.cos(2 * np.pi * f0 * local),
+                              np.sin(2 * np.pi * f0 * local)])
+    solve = np.linalg.pinv(design)                              # the same for every window
+    windows = np.lib.stride_tricks.sliding_window_view(v, width)[::points_per_cycle][:count]
+    fit = windows @ solve.T
+    centres = start + (np.arange(count) * points_per_cycle + width / 2) * step
+    return centres, np.hypot(fit[:, 2], fit[:, 3]), fit[:, 0]
+
+
+def settle_time(time, values, lo, hi):
+    """The time from which values(time) stay within [lo, hi] to the end of the record: the crossing of
+    the bound last left, interpolated linearly between the last sample outside and the first inside
+    after it; the first time point when every sample is inside. Fails (MeasureError) when the last
+    sample is outside (it never settles), on a garbled record (unsorted time, NaN, unequal lengths) and
+    on a band with lo > hi. lo may be -inf (a level to fall below), hi +inf (a level to rise above)."""
+    t = _real_array(time, "time")
+    v = _real_array(values, "values")
+    if t.size != v.size:
+        raise MeasureError(f"{t.size} time points but {v.size} values")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    if math.isnan(lo) or math.isnan(hi) or not lo <= hi:
+        raise MeasureError(f"bad band {lo!r}..{hi!r}")
+    inside = (v >= lo) & (v <= hi)
+    if not inside[-1]:
+        raise MeasureError(f"the values never settle within {lo:g}..{hi:g}: the last one, at {t[-1]:g} s, is {v[-1]:g}")
+    outside = np.flatnonzero(~inside)
+    if outside.size == 0:
+        return float(t[0])
+    k = int(outside[-1])
+    bound = hi if v[k] > hi else lo
+    share = (bound - v[k]) / (v[k + 1] - v[k])
+    return float(t[k] + share * (t[k + 1] - t[k]))
+
+
+def falls_below(time, values, level):
+    """The time from which values(time) stay below `level` to the end of the record (settle_time with
+    no lower bound). A record whose first value is already below the level fails: nothing fell."""
+    v = _real_array(values, "values")
+    if not v[0] > level:
+        raise MeasureError(f"the first value {v[0]:g} is not above {level:g}: nothing falls")
+    return settle_time(time, v, -math.inf, level)
+
+
+def mean_over(time, values, start, stop):
+    """Time average of values(time) over [start, stop] (trapezoidal, the ends interpolated linearly),
+    which must lie inside the record. Fails on a garbled record or an empty or reversed window."""
+    t = _real_array(time, "time")
+    v = _real_array(values, "values")
+    if t.size != v.size:
+        raise MeasureError(f"{t.size} time points but {v.size} values")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly over two points or more")
+    if not stop > start:
+        raise MeasureError(f"window {start!r}..{stop!r} is empty or reversed")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window {start:g}..{stop:g} s lies outside the record {t[0]:g}..{t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    tw = np.concatenate(([start], t[inside], [stop]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(vw, tw) / (stop - start))
