@@ -1,14 +1,18 @@
 """Known-answer tests of the tran deck on the matched 6 dB pad stand-in (design-review R13):
-the deck is run as written, with tests/cases/pad6db_top.spice in place of the macro's top level."""
+the deck is run as written, with tests/cases/pad6db_top.spice in place of the macro's top level; and
+the wake deck's text (its reference a transistor, EN and the code pins through 1 kOhm, num_threads=1)
+and a run of it by hand on the EN stand-in tests/cases/brivane_en.spice."""
 import math
 import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from brivane import measure, wakebench
 from conftest import CASES, ROOT, header
 
 PAD_TOP = CASES / "pad6db_top.spice"
@@ -75,3 +79,76 @@ def test_tran_bond_wire_from_corner_params(tmp_path):
     log = run_deck(tmp_path, "tran.sp", params=".param lbond=1e-9 rbond=0\n")
     assert value(log, "pdc_mw") == pytest.approx(1.26, rel=1e-3)
     assert value(log, "gain_db") == pytest.approx(pad_s21_db(6e9), abs=0.005)
+
+
+# ---- the wake deck (benches/wake.sp): its text, and a run by hand on the EN stand-in
+
+def deck_elements(text):
+    """{name: (words after the name)} of the deck's element lines (continuations joined, comments dropped)."""
+    lines = []
+    for line in text.split(".control")[0].splitlines()[1:]:
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith(("*", ".")):
+            lines.append(line)
+    return {line.split()[0].lower(): line.split()[1:] for line in lines}
+
+
+def test_wake_deck_text():
+    text = (ROOT / "benches" / "wake.sp").read_text()
+    elements = deck_elements(text)
+    dut = elements["xdut"]
+    assert dut[-1] == "brivane" and dut[:-1] == ["RFIN", "RFOUT", "IREF", "D3", "D2", "D1", "D0", "EN", "VDD", "0"]
+    # The reference is a transistor: the one element on IREF besides the macro is a PMOS (l of 1 um) from
+    # the macro's VDD, whose gate is a diode-connected PMOS fed by an ideal sink, on a supply of its own.
+    on_iref = [name for name, words in elements.items() if "IREF" in words and name != "xdut"]
+    assert len(on_iref) == 1
+    out = elements[on_iref[0]]
+    assert out[4] == "sg13_lv_pmos" and out[0] == "IREF" and out[2] == "VDD" and "l=1u" in out
+    gate = out[1]
+    diodes = [words for words in elements.values() if words[4:5] == ["sg13_lv_pmos"] and words[0] == words[1] == gate]
+    assert len(diodes) == 1 and diodes[0][2] not in ("VDD", "VDDS", "VDDB") and "l=1u" in diodes[0]
+    sinks = [name for name, words in elements.items() if name.startswith("i") and gate in words[:2]]
+    assert len(sinks) == 1 and "50u" in " ".join(elements[sinks[0]])
+    supply = [name for name, words in elements.items() if name[0] in "ve" and words[0] == diodes[0][2]]
+    assert supply and supply[0] != "vdd"            # not the macro's supply source
+    assert not [name for name, words in elements.items() if name.startswith("i") and "IREF" in words]
+    # EN and the code pins: each through 1 kOhm from a source at 0 or {vdd} with 100 ps edges
+    for pin in ("D3", "D2", "D1", "D0", "EN"):
+        users = [name for name, words in elements.items() if pin in words and name != "xdut"]
+        assert len(users) == 1 and users[0].startswith("r") and elements[users[0]][2] == "1k", pin
+        node = [word for word in elements[users[0]][:2] if word != pin][0]
+        source = [words for name, words in elements.items() if name.startswith("v") and words[0] == node]
+        assert len(source) == 1 and "vdd" in " ".join(source[0]).lower(), pin
+    assert "100n {vdd*b3*(1-start)} 100.1n {vdd*b3}" in " ".join(elements["vd3s"])
+    assert "{t_on-50p}" in " ".join(elements["vens"]) and "{t_on+50p}" in " ".join(elements["vens"])
+    # the supply: one ideal source (with the bond wire), pads of 50 fF, the tone's EMF, num_threads=1
+    assert elements["cpad_in"] == ["RFIN", "0", "50f"] and elements["cpad_out"] == ["RFOUT", "0", "50f"]
+    assert ".param amp = {sqrt(8*1e-6*50)}" in text and "SIN(0 {amp} 6e9 0)" in " ".join(elements["vt"])
+    assert "Hbond VDD VDDB Vdd {rbond}" in text and "Lbond VDDS VDDB {lbond}" in text
+    control = text.split(".control")[1]
+    assert "set num_threads=1" in control.splitlines()[1]
+
+
+def test_wake_deck_by_hand_on_the_en_stand_in(tmp_path):
+    """The deck as written (start A, mid-code), the EN stand-in in place of the macro: its waveform gives the
+    stand-in's known standby current (1.2 V / 1.2 MOhm) before EN rises, and the bench's figures."""
+    text = (ROOT / "benches" / "wake.sp").read_text()
+    text = text.replace(".include circuits/brivane.spice", f".include {CASES / 'brivane_en.spice'}")
+    lines = text.splitlines(True)
+    lines.insert(1, f".include {header(tmp_path)}\n")
+    (tmp_path / "wake.sp").write_text("".join(lines))
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")   # the kit's OSDI models
+    (tmp_path / ".spiceinit").write_text("".join(f"osdi {kit / 'osdi' / name}.osdi\n"
+                                                 for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    done = subprocess.run(["ngspice", "-b", "wake.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "rror" not in done.stdout, done.stdout
+    data = np.loadtxt(tmp_path / "wake.dat")
+    time, vout, idd = data[:, 0], data[:, 1], -data[:, 3]
+    keep = np.concatenate((np.diff(time) > 0, [True]))   # wrdata's digits can print two steps alike
+    assert measure.mean_over(time[keep], idd[keep], 4.95e-9, 9.95e-9) == pytest.approx(1e-6, abs=1e-8)
+    frame = {"t_on": 10e-9, "t_off": 160e-9, "t_stop": 310e-9, "amp": 0.02, "t_rf": 1 / 48e9}
+    got = wakebench.wake_figures(time[keep], vout[keep], frame, 10.0)
+    assert got["wake_ns"] == pytest.approx(20 * math.log(1 / (1 - 10 ** (-1 / 20))), abs=0.4)
