@@ -39,8 +39,8 @@ kit's PCells (`doc/core-layout.png`), every DC path sized from the kit's current
 (`layout/density.py`: each DC net's largest current at the corners, the kit's limits per layer, via
 and contact; the script refuses a narrower path); `layout/cellform.py` writes its extracted netlist
 in the kit's cell form. Benches in `benches/` (plain ngspice decks: tran, op, swing,
-igate) and `brivane/` (Python: the production trim `trim.py`, measurements `measure.py`, the
-libngspice session, the rf, p1db, noise, s2p, model and records command benches, the model's
+igate, wake) and `brivane/` (Python: the production trim `trim.py`, measurements `measure.py`, the
+libngspice session, the rf, p1db, noise, s2p, model, records and wake command benches, the model's
 fitting `modelfit.py`, the Touchstone writer
 `touchstone.py`, the datasheet's plots `plots.py`, and the ladder synthesis `ladder_synth.py`).
 The behavioural model is `model/brivane.va` (Verilog-A, compiled by OpenVAF); the datasheet is
@@ -123,6 +123,16 @@ six times faster than Magic's split form (the rf bench 9 s a corner against 58 s
 Open budgets with no row behind them (C_X, C(OD)) are in `doc/design_review.rst`; what the datasheet
 lists as unmet or not built is in its last section.
 
+**The EN pin (ahead of its circuit).** The benches' fixtures drive the macro on its new pin order
+`Xdut RFIN RFOUT IREF D3 D2 D1 D0 EN VDD VSS brivane` (EN high through 1 kOhm), and the wake bench
+with the project rows standby_tt (at most 2 uA at tt), standby (20 uA), wake and sleep (100 ns) is
+in `signoff/brivane.toml`. `circuits/brivane.spice` does not have the pin yet, so every bench that
+instantiates the macro stops with ngspice's "Too many parameters for subcircuit" until the EN
+circuit lands (`signoff sim signoff/brivane.toml wake --corner tt`, run); the figures above are
+from before the pin. The wake bench was run on the test stand-in `tests/cases/brivane_en.spice`
+(known answers) and, for its time step and run time, on scratch tops of the product with a makeshift
+EN (`doc/design-notes.md`, 37 and 38).
+
 ## Commands
 
 - `make` draws and extracts the core and simulates the typical corner (rf, p1db, tran and model
@@ -135,6 +145,11 @@ lists as unmet or not built is in its last section.
 - `make extract` draws the core, writes Magic's netlist after LVS (`signoff extract -D cellform=
   --to build/extracted/magic`), merges it into the kit's cell form (`layout/cellform.py` ->
   `build/extracted/core_cells.spice`) and matches that with the schematic (`signoff extract`).
+- `signoff sim signoff/brivane.toml wake --corner C` runs the wake bench (`brivane/wakebench.py`
+  on `benches/wake.sp`): the production trim on the wake fixture's S21 at 6 GHz with EN held high,
+  then at the corner starts A (from the DC point with EN low) and B (a 100 ns power-up ramp with EN
+  low) at the held code and code 15; it prints i_standby_ua, wake_ns, sleep_ns, held_code and each
+  run's figures. A run takes about 1 to 1.5 min on the extracted core at tt.
 - `make review` runs the design-review benches (op, swing, igate, noise) at every corner on the
   schematic, into `build/review/`.
 - `make crossings` runs the crossings configuration alone.

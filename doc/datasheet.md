@@ -269,6 +269,10 @@ behind them:
 - **Budgets** of the review with no row (`doc/design_review.rst`): the capacitance at X (121.8 fF
   in the schematic plus 93 fF of wiring, against 100 fF) and at OD at code 15 (152 fF plus 162 fF of
   wiring, against 150 fF).
+- **EN pin: standby current, wake and sleep** (project rows standby_tt <= 2 uA at tt, standby
+  <= 20 uA, wake <= 100 ns, sleep <= 100 ns; wake bench): not measured yet. The benches drive the
+  new pin order with EN, which the macro's circuit does not have yet; until it does, these rows and
+  every bench that instantiates the macro fail on the pin count.
 - **Not built here**: the inductors, the ladder and the pads are lumped models (Q 8, 50 fF pads), not
   drawn; the ESD diodes are the kit's models in the top level, not drawn; the differential version
   is a later product. The review benches that probe devices by name (operating point, swing, gate

@@ -7,7 +7,7 @@ design's attempts at missed figures. How they were met, sweep by sweep, stays in
 Runs: **CI** is `.ci/run` (`make check`), every row on the extracted core in the schematic top
 level, as in the README (entries 1 to 26 on Magic's split form of the RF cells, 27 on, in the kit's
 cell form, `build/extracted/core_cells.spice`); a bench name (rf, p1db, op, swing, noise, igate, tran, model,
-s2p) is `signoff sim signoff/brivane.toml BENCH --corner C --samples 0`, extracted unless a figure
+s2p, wake) is `signoff sim signoff/brivane.toml BENCH --corner C --samples 0`, extracted unless a figure
 says schematic or names a schematic design state; **review** is `make review` (schematic); **sweep**
 (rf sequence, values varied) and **dev run** are scratch runs whose decks are not kept. Design
 states: first cut, bias revision and front-end revision (all schematic; the last at 9a88b38), first
@@ -228,6 +228,34 @@ brivane.ladder_synth --core build/extracted/core_cells.spice` (its predictions, 
     (tests/test_s2pbench.py). Also, `make s2p` and `make records` started together both ran `make
     extract` and signoff refused the second ("another run is using ..."): run one extract first.
     Shown: make s2p, make plots and make records end to end (2026-12-23).
+
+## The wake bench (EN pin)
+
+37. **A wake frame took 13 minutes.** Failed: benches/wake.sp's first cut (gear, reltol 1e-4, a
+    forcing pulse train of one breakpoint every 10 ps over a 200 ns awake period, 500 ps elsewhere)
+    took 13 min 12 s for one 610 ns frame (181 713 points) on the extracted core at tt (scratch top
+    with a crude EN, ngspice -b). Cause: the 6 GHz tone runs throughout, and the truncation-error
+    control held every stretch near 5 ps, asleep too (the ladder carries the tone; with the tone at
+    0 the same stretches ran at 500 ps); each breakpoint costs four points (ngspice cuts the step to
+    a tenth after it and restarts at first order). Fix: trtol=1000 with a max step of one eighth of
+    the tone's period throughout and the trapezoidal rule (`.option method=trap trtol=1000` in the
+    deck, after the configuration's gear): 966 points over 20 ns against 4271 for breakpoints every
+    20.8 ps, the gain 0.07 dB below the 2.5 ps reference (gear at the same uniform step read it
+    4.7 dB low: its damping at 8 points a cycle on the ladder's resonances; trap's breakpoints
+    0.08 dB, gear's 0.30 dB). With the frame at 150 ns awake and 150 ns of sleep, one run alone on
+    the machine: start A 65 s (14 916 points), start B 94 s (21 635 points), the bench's transient
+    alone (build/wake/stepcheck.py, scratch); ngspice -b of start A 61 s. The wake figure moved
+    0.1 ns with the step halved (12.49 / 12.39 ns, start A, mid-code, scratch top whose EN switches
+    the load's supply by a PMOS header with the bias on). Timed at tt only. Left: start B is under
+    2 min but not well under; the trim and four runs make about 5.5 min a corner.
+38. **The wake fixture's trim read another mismatch sample.** Failed: S21 at 6 GHz of the wake
+    fixture's AC reading (EN held high, the reference a PMOS mirror) against the rf bench's (ports,
+    ideal 50 uA), every code, extracted core at tt, mismatch seed 7: -0.31 dB at code 0, -0.15 dB at
+    the held code 5 (scratch top with an unused EN pin). Cause: the mirror's two PMOS stood before
+    Xdut in the deck, so they drew their mismatch first and the macro drew other values than in the
+    rf bench's fixture. Fix: the mirror after Xdut. Shown: +0.005 to +0.012 dB (seed 7), at most
+    0.031 dB (seed 3), +0.023 to +0.057 dB without mismatch (the mirror's output at a larger Vsd than
+    its diode); the held code 5 in both fixtures each time.
 
 ## Attempts at missed figures (current design)
 
