@@ -242,10 +242,10 @@ brivane.ladder_synth --core build/extracted/core_cells.spice` (its predictions, 
     deck, after the configuration's gear): 966 points over 20 ns against 4271 for breakpoints every
     20.8 ps, the gain 0.07 dB below the 2.5 ps reference (gear at the same uniform step read it
     4.7 dB low: its damping at 8 points a cycle on the ladder's resonances; trap's breakpoints
-    0.08 dB, gear's 0.30 dB). With the frame at 150 ns awake and 150 ns of sleep, one run alone on
-    the machine: start A 65 s (14 916 points), start B 94 s (21 635 points), the bench's transient
-    alone (build/wake/stepcheck.py, scratch); ngspice -b of start A 61 s. The wake figure moved
-    0.1 ns with the step halved (12.49 / 12.39 ns, start A, mid-code, scratch top whose EN switches
+    0.08 dB, gear's 0.30 dB). With the frame at 150 ns awake and 150 ns of sleep, one run at a time
+    (the machine shared): start A 65 s (14 916 points), start B 94 s (21 635 points), the bench's
+    transient alone (a scratch script calling the bench's functions); ngspice -b of start A 61 s.
+    The wake figure moved 0.1 ns with the step halved (12.49 / 12.39 ns, start A, mid-code, scratch top whose EN switches
     the load's supply by a PMOS header with the bias on). Timed at tt only. Left: start B is under
     2 min but not well under; the trim and four runs make about 5.5 min a corner.
 38. **The wake fixture's trim read another mismatch sample.** Failed: S21 at 6 GHz of the wake
