@@ -32,8 +32,8 @@ Brivane operating point and trim step for the design review (no row of its own)
 * bias with its replica resistor, lna_in with Ls, the load resistor with P on VDD, the output stage
 * on X directly (L_x left out) into 50 ohm and the DAC.
 * M1's gate is biased from VB1 through 10 kOhm and driven through 1 F (both ideal, bench only).
-* Fixture: code pins through 1 kOhm, IREF 50 uA from VDD, RFIN from 50 ohm (EMF ac 1), RFOUT into
-* 50 ohm, each side with a 50 fF pad estimate (ideal C, Cpad*).
+* Fixture: code pins and EN (high) through 1 kOhm, IREF 50 uA from VDD, RFIN from 50 ohm (EMF ac 1),
+* RFOUT into 50 ohm; the pins' pads and ESD pairs are the macro's own (the drawn pad block rfpad).
 
 .include circuits/brivane.spice
 
@@ -48,17 +48,17 @@ Rd3   D3s D3 1k
 Rd2   D2s D2 1k
 Rd1   D1s D1 1k
 Rd0   D0s D0 1k
+Ven   ENs 0 {vdd}
+Ren   ENs EN 1k
 Vin   src 0 dc 0 ac 1
 Rsrc  src RFIN 50
-Cpad_in  RFIN 0 50f
-Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
-Cpad_out RFOUT 0 50f
+Xdut  RFIN RFOUT IREF D3 D2 D1 D0 EN VDD 0 brivane
 Rload RFOUT 0 50
 
 * ---- block fixture (R5, R6, R8) ----
 .param lsv=0.55n
 Iref2 VDD IREFb 50u
-Xb2   IREFb VB1b VCASb VBPb VBPIb SRb VDD 0 bias
+Xb2   IREFb VB1b VCASb VBPb VBPIb VDDFb SRb VDD VDD 0 bias
 XRSR2 SRb 0 0 rsil w=4u l=5.5u b=0
 Rgb   VB1b Gb 10k
 Vgd   gsrc 0 dc 0 ac 0
@@ -67,8 +67,8 @@ Xin2  Gb Sb Xb VCASb 0 lna_in
 XLs2  Sb 0 ind_q8 l={lsv}
 Xld2  Xb VDD VDD 0 load
 XLf2  Fb GMb ind_q8 l=2.5n
-Xo2   Yb ODb RFOUTb Fb GMb VBPIb VDD 0 outstage
-Cpad2 RFOUTb 0 50f
+Xo2   Yb ODb RFOUTb Fb GMb VBPIb VDDFb VDD 0 outstage
+Xpad2 RFOUTb VDD 0 rfpad
 Vy2   Yb 0 dc 0 ac 0
 Rl2   RFOUTb 0 50
 Xd2   ODb D3 D2 D1 D0 VBPb VDD 0 trim_dac

@@ -2,12 +2,13 @@ Brivane power-up transient: supply ramp, a -30 dBm 6 GHz tone, then a small inpu
 * Rows: pdc_mw -> power, gain_db -> function_tt and function, settle_ns -> startup, ring_db -> ring.
 *
 * Timeline:   0 - 100 ns     VDD ramps 0 -> vdd; IREF (50 uA, ideal, from VDD) ramps with it
-*           100 ns           D3 rises (mid-code 8 = 1000b) through 1 kOhm with a 100 ps edge
+*           100 ns           D3 rises (mid-code 8 = 1000b) and EN rises (1 = on), each through 1 kOhm
+*                            with a 100 ps edge
 *           900 - 1000 ns    idle supply current and power, averaged
 *          1000 - 1004 ns    -30 dBm available 6 GHz tone (24 cycles); Fourier over 1002 - 1004 ns
 *          1010 ns           2 mV EMF input step, 20 ps edges; output p-p over 1010-1012 and 1020-1030 ns
 * The source is an EMF behind 50 ohm (available power P: peak EMF = sqrt(8*P*50)); RFOUT sees 50 ohm.
-* Both pads are estimated (50 fF of pad and wiring, ideal C, named Cpad*).
+* The pins' pads and ESD pairs are the macro's own (the drawn pad block rfpad).
 
 .include circuits/brivane.spice
 
@@ -33,6 +34,8 @@ VD1s  d1s 0 0
 RD1   d1s D1 1k
 VD0s  d0s 0 0
 RD0   d0s D0 1k
+VENs  ens 0 PWL(0 0 100n 0 100.1n {vdd})
+REN   ens EN 1k
 
 * Tone burst: the second source cancels the first from 1004 ns on (24 whole cycles later).
 Vt1   n1 0  SIN(0 {amp} 6e9 1000n)
@@ -52,9 +55,7 @@ Vbrk2 brk2 0 PULSE(0 1m 1010n 5p 5p 5p 20p 100)
 Rbrk2 brk2 0 1k
 Vbrk3 brk3 0 PULSE(0 1m 1012n 10p 10p 10p 40p 450)
 Rbrk3 brk3 0 1k
-Cpad_in  RFIN 0 50f
-Xdut  RFIN RFOUT IREF D3 D2 D1 D0 VDD 0 brivane
-Cpad_out RFOUT 0 50f
+Xdut  RFIN RFOUT IREF D3 D2 D1 D0 EN VDD 0 brivane
 Rload RFOUT 0 50
 
 .save v(RFOUT) v(VDD) i(Vdd)

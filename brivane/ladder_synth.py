@@ -83,8 +83,7 @@ Iref VDD IREF 50u
 Vp1 P1 0 dc 0 ac 1 portnum 1 z0 50
 Cb1 P1 G 1
 Vp2 RFOUT 0 dc 0 ac 0 portnum 2 z0 50
-Cpad_out RFOUT 0 50f
-.control
+{cpad_out}.control
 set num_threads=1
 sp lin {n} {flo} {fhi} 1
 wrdata {out} S_1_1 NFmin SOpt Rn S_2_1 S_1_2 S_2_2
@@ -209,7 +208,8 @@ def amp_noise(header, ls_nh, work, extracted=(), core=None, top="circuits/brivan
         deck += f".include {os.path.abspath(pad)}\n"
     elif re.search(r"^X\S*\s.*\brfpad\b", open(top).read(), re.M | re.I):
         raise RuntimeError(f"{top} draws its RF pins with the pad block: give its netlist (--pad)")
-    deck += amp_subckt(ls_nh, top) + FIXTURE.format(n=F_POINTS, flo=F_LO, fhi=F_HI, out=out)
+    cpad_out = "" if pad else "Cpad_out RFOUT 0 50f\n"      # the estimate where the top has no pad block
+    deck += amp_subckt(ls_nh, top) + FIXTURE.format(n=F_POINTS, flo=F_LO, fhi=F_HI, out=out, cpad_out=cpad_out)
     path = os.path.join(work, "amp.sp")
     with open(path, "w") as fh:
         fh.write(deck)

@@ -7,7 +7,7 @@ fixture (brivane.rfbench.FIXTURE), so that one mismatch sample holds throughout:
       does, which gives the held code (design review V1);
   (b) at the corner's VDD and temperature, for mid-code 8 (the row) and for the held code: a 6 GHz
       tone from the fixture's EMF behind a noiseless 50 ohm (peak EMF sqrt(8 P 50) for an available
-      power P), RFOUT into a noiseless 50 ohm, both pads 50 fF; input powers -40 dBm (the
+      power P), RFOUT into a noiseless 50 ohm (the pads are the macro's own); input powers -40 dBm (the
       small-signal gain) and a bracket of -23 to -5 dBm in 3 dB steps around the -20 dBm limit,
       which stops at the first point compressed by 1 dB or more (the point before it and that
       point give the interpolated P1dB; a bracket whose first point is already compressed by

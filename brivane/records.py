@@ -17,7 +17,7 @@ SIGNOFF_DIR. At one corner:
       PULSES_MODEL pulses, every one measured.
 The fixture is the rf bench's (brivane.rfbench) with two more sources in series with its EMF, both
 0 V until a record sets them: the second tone, and the impulse-radio pulse train (a B-source). Both
-pads (50 fF) are in the core's fixture; the model holds them in its fit. Every tone and product is
+pads (the drawn pad blocks) are in the core's top level; the model holds them in its fit. Every tone and product is
 taken by a discrete Fourier sum over whole cycles of a uniform grid, onto which the record is
 resampled by cubic interpolation (measure.uniform); the pulses are correlated on the same kind of grid.
 Steps: the simulator's own (gear, reltol 1e-4), capped for the whole run at STEP_CORE (tones) and

@@ -14,7 +14,7 @@ one mismatch sample holds throughout:
       of S21 over 3.1 to 10.6 GHz from its phase (measure.group_delay);
   (d) compression at 6 GHz at the held code (brivane.p1dbbench.sweep and compression: -40 dBm,
       then -26 dBm up in 3 dB steps to the first point compressed by 1 dB or more).
-Reference planes are the pads, each with the fixture's 50 fF (rfbench.FIXTURE), in 50 ohm.
+Reference planes are the RF pins, outside the drawn pad blocks (rfpad), in 50 ohm.
 
 Writes into SIGNOFF_DIR:
   brivane_<corner>.s2p   Touchstone v1 (`# Hz S RI R 50`, order S11 S21 S12 S22), 0.1 to 30 GHz,
@@ -152,9 +152,9 @@ def outputs(out, corner, vdd, temp, source, models, environment):
         f"models: {' '.join(models)}",
         f"held code {held} (trim: S21 at 6 GHz nearest {TARGET_DB:g} dB at {TRIM_VDD:g} V, {TRIM_TEMP:g} C)",
         f"source: {source}",
-        "reference planes: RFIN and RFOUT pads, 50 fF each side, 50 ohm; IREF 50 uA; mismatch sample: nominal"
+        "reference planes: the RFIN and RFOUT pins (drawn pad blocks inside), 50 ohm; IREF 50 uA; mismatch sample: nominal"
         if not environment.get("SIGNOFF_SEED") else
-        f"reference planes: RFIN and RFOUT pads, 50 fF each side, 50 ohm; IREF 50 uA; mismatch seed {environment['SIGNOFF_SEED']}",
+        f"reference planes: the RFIN and RFOUT pins (drawn pad blocks inside), 50 ohm; IREF 50 uA; mismatch seed {environment['SIGNOFF_SEED']}",
         f"generator: {GENERATOR}",
     ]
     s2p = touchstone.format_s2p(out["freq"], out["s"], comments)

@@ -39,8 +39,8 @@ kit's PCells (`doc/core-layout.png`), every DC path sized from the kit's current
 (`layout/density.py`: each DC net's largest current at the corners, the kit's limits per layer, via
 and contact; the script refuses a narrower path); `layout/cellform.py` writes its extracted netlist
 in the kit's cell form. Benches in `benches/` (plain ngspice decks: tran, op, swing,
-igate) and `brivane/` (Python: the production trim `trim.py`, measurements `measure.py`, the
-libngspice session, the rf, p1db, noise, s2p, model and records command benches, the model's
+igate, wake) and `brivane/` (Python: the production trim `trim.py`, measurements `measure.py`, the
+libngspice session, the rf, p1db, noise, s2p, model, records and wake command benches, the model's
 fitting `modelfit.py`, the Touchstone writer
 `touchstone.py`, the datasheet's plots `plots.py`, and the ladder synthesis `ladder_synth.py`).
 The behavioural model is `model/brivane.va` (Verilog-A, compiled by OpenVAF); the datasheet is
@@ -152,8 +152,13 @@ lists as unmet or not built is in its last section.
   diode pair, `circuits/rfpad.spice`) into `build/gds/rfpad.gds`; `make extract-rfpad` writes its
   sign-off netlist (Magic's wiring capacitance with the kit's diode instances, `layout/padform.py` ->
   `build/extracted/rfpad_cells.spice`), which `signoff run signoff/rfpad.toml` judges (DRC, LVS by the
-  kit's KLayout deck, the pin's capacitance at 6 GHz, `benches/padcap.sp`). The top level does not
-  use the block yet; `make layout-rfpad-png` plots it into `doc/rfpad-layout.png`.
+  kit's KLayout deck, the pin's capacitance at 6 GHz, `benches/padcap.sp`). The top level uses it at
+  RFIN and RFOUT; `make layout-rfpad-png` plots it into `doc/rfpad-layout.png`.
+- `signoff sim signoff/brivane.toml wake --corner C` runs the wake bench (`brivane/wakebench.py`
+  on `benches/wake.sp`): the production trim on the wake fixture's S21 at 6 GHz with EN held high,
+  then at the corner starts A (from the DC point with EN low) and B (a 100 ns power-up ramp with EN
+  low) at the held code and code 15; it prints i_standby_ua, wake_ns, sleep_ns, held_code and each
+  run's figures. A run takes about 1 to 1.5 min on the extracted core at tt.
 - `make review` runs the design-review benches (op, swing, igate, noise) at every corner on the
   schematic, into `build/review/`.
 - `make crossings` runs the crossings configuration alone.
