@@ -24,7 +24,8 @@ those 5 ns, or lies more than 0.5 dB from the AC S21 with EN held high (it never
 settled by the end of the awake period); the gain settles only inside the last 5 ns; the supply
 current does not exceed 20 uA just before EN falls, or does not fall below it before the frame's
 last 5 ns; or any simulation or measurement fails.
-Prints i_standby_ua (the worst over the runs' readings before EN rises and at the end), wake_ns and
+Prints i_standby_ua (the worst of the settled readings: before EN rises in start A, and at the end of
+every run; start B's before EN rises is 50 ns after the power-up ramp and printed alone), wake_ns and
 sleep_ns (the worst of the four runs), held_code, and per run (a, b for the start; held, c15 for the
 code) wake_<run>_ns, sleep_<run>_ns, i_standby_<run>_ua, i_standby_end_<run>_ua, gain_<run>_db (the
 settled tone gain), and s21_ac_held_db, s21_ac_c15_db (the awake references at the corner).
@@ -158,11 +159,17 @@ def frame_figures(time, vout, idd, frame, s21_ac_db):
 
 
 def worst(runs):
-    """The row figures from the runs' figures {run: {...}}: the largest standby current (before EN rises
-    and at the end of every run), the longest wake and the longest sleep."""
+    """The row figures from the runs' figures {run: {...}}: the largest settled standby current, the
+    longest wake and the longest sleep. The settled standby readings are those before EN rises in the
+    runs from the DC point with EN low (start A, runs named a_...: the state an unbounded sleep leaves)
+    and at the end of every run (150 ns after EN falls); start B's reading before EN rises comes 50 ns
+    after the supply's ramp, while the macro's capacitances still charge, and is printed on its own."""
     if not runs:
         raise MeasureError("no runs")
-    return {"i_standby_ua": max(max(r["i_standby_ua"], r["i_standby_end_ua"]) for r in runs.values()),
+    if not any(name.startswith("a_") for name in runs):
+        raise MeasureError("no run from the DC point with EN low (start A)")
+    return {"i_standby_ua": max(max(r["i_standby_ua"] if name.startswith("a_") else 0.0, r["i_standby_end_ua"])
+                                for name, r in runs.items()),
             "wake_ns": max(r["wake_ns"] for r in runs.values()),
             "sleep_ns": max(r["sleep_ns"] for r in runs.values())}
 

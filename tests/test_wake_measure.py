@@ -196,7 +196,22 @@ def test_a_gain_that_settles_only_in_the_settled_window_fails():
 def test_worst_picks_the_largest_in_both_orders():
     a = {"wake_ns": 30.0, "sleep_ns": 80.0, "i_standby_ua": 1.0, "i_standby_end_ua": 3.0}
     b = {"wake_ns": 50.0, "sleep_ns": 60.0, "i_standby_ua": 2.0, "i_standby_end_ua": 1.5}
-    for runs in ({"x": a, "y": b}, {"y": b, "x": a}):
+    for runs in ({"a_x": a, "a_y": b}, {"a_y": b, "a_x": a}):
         assert wakebench.worst(runs) == {"i_standby_ua": 3.0, "wake_ns": 50.0, "sleep_ns": 80.0}
     with pytest.raises(MeasureError):
         wakebench.worst({})
+
+
+def test_worst_standby_takes_start_b_only_at_its_end():
+    """Start B's reading before EN rises (50 ns after the power-up ramp) is not a settled standby
+    current; its reading at the end is; a set with no start A fails."""
+    a = {"wake_ns": 30.0, "sleep_ns": 20.0, "i_standby_ua": 0.04, "i_standby_end_ua": 0.16}
+    b = {"wake_ns": 31.0, "sleep_ns": 21.0, "i_standby_ua": 1.5, "i_standby_end_ua": 0.2}
+    for runs in ({"a_held": a, "b_held": b}, {"b_held": b, "a_held": a}):
+        assert wakebench.worst(runs)["i_standby_ua"] == 0.2
+    b_end = dict(b, i_standby_end_ua=5.0)
+    assert wakebench.worst({"a_held": a, "b_held": b_end})["i_standby_ua"] == 5.0
+    a_high = dict(a, i_standby_ua=7.0)
+    assert wakebench.worst({"a_held": a_high, "b_held": b})["i_standby_ua"] == 7.0
+    with pytest.raises(MeasureError):
+        wakebench.worst({"b_held": b})
