@@ -14,6 +14,10 @@
 #                   build/gds/core.gds and the ports of circuits/core.spice, with layout/core.pins; any drawn
 #                   cell CELL: make build/lef/CELL.lef (or LEF_CELLS="core CELL")
 #   make layout-png plot the drawn core into doc/core-layout.png
+#   make footprint  the macro's footprint: each lumped inductor as the kit's inductor2 PCell (geometry from
+#                   the current-sheet expression, layout/spiral.py), the ladder's cmim, the pad blocks and
+#                   the drawn core, with the sum (layout/inductors.py) -> build/gds/inductors.gds and the
+#                   generated table doc/footprint.md
 #   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
 #   make review     the design-review benches (op, swing, igate, noise) at every corner, on the
 #                   schematic; printed and kept in build/review/ (doc/design_review.rst quotes them)
@@ -30,7 +34,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml
 
-.PHONY: all setup tt test model layout lef extract layout-png check signoff review crossings s2p plots records clean
+.PHONY: all setup tt test model layout lef extract layout-png footprint check signoff review crossings s2p plots records clean
 
 all: tt
 
@@ -98,6 +102,12 @@ extract: layout
 	$(SIGNOFF) extract -D cellform= --to build/extracted/magic signoff/core.toml core
 	$(PYTHON) layout/cellform.py build/extracted/magic/core.spice circuits/core.spice build/extracted/core_cells.spice
 	$(SIGNOFF) extract signoff/core.toml core
+
+# The footprint: the inductors drawn by the kit's inductor2 PCell, the ladder's cmim, the pad blocks
+# (build/gds/rfpad.gds, or 85.8 x 78.1 um each while it is not drawn) and the core; own TMPDIR as above.
+footprint: layout
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/inductors.py --md doc/footprint.md; \
+	  status=$$?; rm -rf "$$tmp"; exit $$status
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
