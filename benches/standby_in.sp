@@ -19,12 +19,15 @@ Brivane in standby (EN = 0): the largest input that keeps M1's gate oxide within
 *                        peak EMF 1.32 V / gain, and P = EMF^2 / (8 x 50 ohm) (available power of an EMF
 *                        behind 50 ohm), in dBm: 20 log10(1.32 / gain) + 10 log10(1000 / 400)
 *   standby_in_gate_dbm  the same from the gate's swing alone (gate_gain_max)
-*   tran_gs_peak_v       gate-source peak swing in a transient at gs_gain_fmax_ghz and standby_in_max_dbm:
-*                        half the peak-to-peak over the last 2 ns of 8 ns (from the operating point)
+*   tran_gs_peak_v       gate-source peak swing in a transient at standby_in_max_dbm and the frequency of
+*                        the larger gain: half the peak-to-peak over the last 2 ns of 8 ns (from the
+*                        operating point; at 200 steps a cycle: 50 read a Q = 23 tank 5 % low under gear)
 *   tran_gate_peak_v     the gate's peak swing in that transient (against ac_gate_peak_v, the AC figure
 *                        there; ac_rfin_peak_v is RFIN's linear peak there)
-*   tran_gs_abs_max_v    the largest |v(g) - v(s)| in that window (a DC shift moves it from the peak)
-*   tran_vs_ac_db        20 log10(tran_gs_peak_v / 1.32): the transient against the AC figure
+*   tran_gs_abs_max_v    the largest |v(g) - v(s)| in that window (above the peak where the waveform is
+*                        lopsided: M1 turns on over the positive half-cycles)
+*   tran_peak_v          the transient's peak of the swing that sets the figure (gate-source or gate)
+*   tran_vs_ac_db        20 log10(tran_peak_v / 1.32): the transient against the AC figure
 *                        (within 1 dB when the circuit is still linear there)
 *   tran_rfin_min_v, tran_rfin_max_v   RFIN's least and largest voltage in that window: the ESD
 *                        pair (to VSS, to VDD) begins to conduct about 0.6 V beyond its rails
@@ -63,11 +66,14 @@ let gmax = vecmax(gg)
 let gsmax = vecmax(ggs)
 let fg = vecmax(fr*(gg ge gmax))
 let fgs = vecmax(fr*(ggs ge gsmax))
-let gworst = gmax
-if gsmax gt gmax
-  let gworst = gsmax
-end
+* the swing that sets the figure: gate-source (usegs = 1) unless the gate's own is larger
+let usegs = gsmax ge gmax
+let gworst = gsmax
 let ftran = fgs
+if gmax gt gsmax
+  let gworst = gmax
+  let ftran = fg
+end
 let emf = 1.32/gworst
 let pin_dbm = 20*log10(emf) + 10*log10(1000/400)
 let pin_gate_dbm = 20*log10(1.32/gmax) + 10*log10(1000/400)
@@ -80,16 +86,18 @@ echo "gs_gain_fmax_ghz = $&fgs_ghz"
 echo "standby_in_max_dbm = $&pin_dbm"
 echo "standby_in_gate_dbm = $&pin_gate_dbm"
 * the linear figures at the transient's frequency and power, to set the transient against
-let ac_gate_peak = vecmax(gg*(ggs ge gsmax))*emf
-let ac_rfin_peak = vecmax(mag(v(RFIN))*(ggs ge gsmax))*emf
+let atf = (fr ge ftran - 1) and (fr le ftran + 1)
+let ac_gate_peak = vecmax(gg*atf)*emf
+let ac_rfin_peak = vecmax(mag(v(RFIN))*atf)*emf
 echo "ac_gate_peak_v = $&ac_gate_peak"
 echo "ac_rfin_peak_v = $&ac_rfin_peak"
 * ---- transient at the worst gate-source frequency and that power ----
 * (shell variables: the AC plot's vectors are not the current plot's after the transient starts)
-let tstep = 1/(ftran*50)
+let tstep = 1/(ftran*200)
 set emfv = $&emf
 set ftr = $&ftran
 set tst = $&tstep
+set usegs = $&usegs
 alterparam etone = $emfv
 alterparam ftone = $ftr
 reset
@@ -107,10 +115,12 @@ let gsabs = tgsmax
 if -tgsmin gt tgsmax
   let gsabs = -tgsmin
 end
-let trdb = 20*log10(gspk/1.32)
+let tpk = $usegs*gspk + (1 - $usegs)*gpk
+let trdb = 20*log10(tpk/1.32)
 echo "tran_gs_peak_v = $&gspk"
 echo "tran_gate_peak_v = $&gpk"
 echo "tran_gs_abs_max_v = $&gsabs"
+echo "tran_peak_v = $&tpk"
 echo "tran_vs_ac_db = $&trdb"
 echo "tran_rfin_min_v = $&rmin"
 echo "tran_rfin_max_v = $&rmax"

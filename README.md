@@ -39,7 +39,7 @@ kit's PCells (`doc/core-layout.png`), every DC path sized from the kit's current
 (`layout/density.py`: each DC net's largest current at the corners, the kit's limits per layer, via
 and contact; the script refuses a narrower path); `layout/cellform.py` writes its extracted netlist
 in the kit's cell form. Benches in `benches/` (plain ngspice decks: tran, op, swing,
-igate) and `brivane/` (Python: the production trim `trim.py`, measurements `measure.py`, the
+igate, standby_in) and `brivane/` (Python: the production trim `trim.py`, measurements `measure.py`, the
 libngspice session, the rf, p1db, noise, s2p, model and records command benches, the model's
 fitting `modelfit.py`, the Touchstone writer
 `touchstone.py`, the datasheet's plots `plots.py`, and the ladder synthesis `ladder_synth.py`).
@@ -142,6 +142,13 @@ lists as unmet or not built is in its last section.
   on `signoff/core.toml` judges it.
 - `make check` is what CI runs: the unit tests (`make test`, pytest), `make extract`, then
   `signoff run` on `signoff/brivane.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
+- `make footprint` draws each lumped inductor as the kit's inductor2 PCell (`layout/inductors.py`;
+  geometry from the current-sheet expression of Mohan, Hershenson, Boyd and Lee, IEEE JSSC 1999,
+  equation (2), in `layout/spiral.py`, with the DC resistance within the Q = 8 model's Rs), the
+  ladder's cmim, the pad blocks (85.8 x 78.1 um each while `build/gds/rfpad.gds` is not drawn) and
+  the core, and prints each part's footprint (inductors with their 30 um keep-out ring) and the sum:
+  431 001 um2 now, 72 % of it inductors. It writes `build/gds/inductors.gds` and the generated
+  table `doc/footprint.md`.
 - `make layout` draws the core into `build/gds/core.gds` (never committed); `make layout-png`
   plots it into `doc/core-layout.png`; `python3 layout/core.py --densities` (with KLayout's Python)
   prints every DC path with its width or cut count and current.

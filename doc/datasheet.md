@@ -244,11 +244,50 @@ inductors and the pads add their own area outside the core (lumped models here; 
 
 ![drawn core](core-layout.png)
 
+Macro footprint with the parts outside the core drawn by the kit's PCells (`make footprint`,
+layout/inductors.py; the generated table is `doc/footprint.md`): each lumped inductor as the kit's
+octagonal inductor2, its inner diameter set so that the current-sheet expression of Mohan,
+Hershenson, Boyd and Lee ("Simple Accurate Expressions for Planar Spiral Inductances", IEEE JSSC
+1999, equation (2), octagon) gives the netlist's value (within 0.05 %), the trace 3 to 11 um wide
+(the kit's default is 2 um) so that its estimated DC resistance (TopMetal2 11 mOhm/sq) stays within
+the Q = 8 model's Rs, each with a 30 um keep-out ring (the PCell's own IND and filler-exclusion
+region); the ladder's three cmim; two RF pad blocks (85.8 x 78.1 um each, assumed: the pad block's
+GDS is not drawn yet); the drawn core (264.1 x 381.4 um as `make layout` draws it now, with the
+standby switches). Sum of the parts' areas: 431 001 um2, of which the eight inductors 309 713 um2
+(72 %); no floorplan, routing or spacing between blocks is in it. The inductors' Q, self-resonance
+and coupling are not simulated (no EM run): Q = 8 stays the model's assumption.
+
 Supply power at mid-code (tt, 1.2 V): 14.37 mW (tran bench, extracted, CI). Supply current at
 the held code (rf bench's operating point, extracted, CI): 10.6 mA at tt, 10.0 mA at ss_hot,
 9.6 mA at ss_drop, 8.8 mA at ss_cold, 11.2 mA at ff_cold, the reference's 50 uA included. The
 cascode carries 5.4 to 7.1 mA over the corners (6.4 mA at tt), the output stage 1.0 + 0.5 x code mA
 from the DAC.
+
+## Standby: the largest input
+
+With EN low the input stage is off (M1's gate at VSS through the ladder's L2 and Lg arms and VB1's
+pull-down), so nothing damps the ladder's resonance with M1's gate and a strong signal at RFIN swings
+the gate more than in operation. Criterion (the project's; the specification has none for standby):
+M1's gate-source peak swing at most the top supply, 1.32 V (a thin-oxide device). Bench
+`benches/standby_in.sp` (AC 3.1 to 10.6 GHz from a 50 ohm source, RFOUT into 50 ohm, IREF through
+1 MOhm to VDD, the extracted core in the schematic top level; `signoff sim signoff/brivane.toml
+standby_in --corner C --samples 0`):
+
+| corner | gate / EMF, max | gate-source / EMF, max | largest available input | transient at that input |
+|---|---|---|---|---|
+| tt | 1.167 (4.44 GHz) | 1.302 (4.89 GHz) | 4.10 dBm | peak 1.229 V (-0.62 dB); largest \|vgs\| 1.348 V |
+| ss_hot | 1.160 (4.50 GHz) | 1.297 (5.01 GHz) | 4.13 dBm | peak 1.227 V (-0.64 dB); largest \|vgs\| 1.341 V |
+| ff_cold | 1.175 (4.35 GHz) | 1.307 (4.72 GHz) | 4.06 dBm | peak 1.227 V (-0.64 dB); largest \|vgs\| 1.350 V |
+
+The gate-source swing exceeds the gate's own (Ls lifts the source in antiphase), so it sets the
+figure; from the gate's swing alone it would read 5.0 to 5.1 dBm. The transient (8 ns at the worst
+frequency and that power) reads the half peak-to-peak 0.6 dB under the AC figure and the waveform
+lopsided (+1.11 / -1.35 V): M1 itself turns on over the positive half-cycles; a scratch run at tt
+without the RFIN ESD pair read the same -0.69 dB, so the ESD pair does not clamp first (RFIN reaches
+-0.74 to -0.84 V and +0.77 V). By the largest instantaneous |vgs| the figure is 0.2 dB lower: a
+scratch copy of the ff_cold run at 0.2 dB less input (3.86 dBm) read the largest |vgs| 1.319 V.
+**3.8 dBm** (available, at RFIN) is the datasheet's value, over the three corners run (tt, ss_hot,
+ff_cold; ss_drop and ss_cold were not run).
 
 ## Unmet, open and not built
 

@@ -278,6 +278,30 @@ separate supply); **dev op**, the same circuits at their operating point.
     (tests/test_lef.py). Shown: signoff run signoff/core.toml, lef: 18 pins, 0 pieces of metal under
     no PIN or OBS, 261.71 by 368.23 um; SIGNOFF PASS.
 
+## Footprint and the largest input in standby
+
+43. **The inductors at the kit's default width lose more than their model.** Failed: at the inductor2
+    PCell's default 2 um trace and 2.1 um space, every inductor's estimated DC resistance (TopMetal2
+    11 mOhm/sq, TopMetal1 leads 18 mOhm/sq; layout/spiral.py) exceeded the ind_q8 model's Rs of
+    1.88 ohm/nH, which is also its DC resistance: L_L 3.6 nH read 8.6 ohm at best (6 turns) against
+    6.8 ohm, L1 0.244 nH 1.8 ohm against 0.46 ohm. Cause: a 2 um trace 3 um thick carries the
+    model's Q only in larger, wider spirals. Fix: `make footprint` takes the least outer diameter over
+    2 to 20 um widths and 1 to 8 turns with the DC resistance within Rs: widths 3 to 11 um, sum of the
+    parts' areas 431 001 um2 (doc/footprint.md). At RF the skin effect (1.6 um at 3.1 GHz) adds more:
+    Q = 8 stays an assumption until an EM run.
+44. **The standby bench's transient read a resonance low.** Failed: on the stand-in top level
+    (tests/cases/standby_top.spice, a 1 kOhm / 1 nH tank, Q 23 at 7 GHz) the transient at 50 steps a
+    cycle read the gate's peak 5 % under its AC figure (1.256 V against 1.319 V). Cause: the gear
+    integration the benches run (method=gear) damps a high-Q resonance at coarse steps. Fix: 200 steps a
+    cycle (1.3188 V); on the macro both step sizes read the same (tt).
+45. **Standby: the gate-source swing, not the gate's, sets the largest input.** Seen: Ls (0.55 nH)
+    lifts M1's source in antiphase to its gate, so |v(g) - v(s)| / EMF reads 1.30 against the gate's
+    1.17 (tt, standby_in bench), 0.95 dB less input (4.10 against 5.05 dBm). At that input the
+    transient's waveform is lopsided (+1.11 / -1.35 V at tt): M1 turns on over the positive
+    half-cycles (a scratch run without the RFIN ESD pair read the same, -0.69 dB against -0.62 dB), so
+    the largest |vgs| passes 1.32 V by 2 %; 0.2 dB less input keeps it at 1.319 V (scratch copy of the
+    ff_cold run). The datasheet gives 3.8 dBm.
+
 ## Attempts at missed figures (current design)
 
 These count on the cell-form design; the split form's attempts are in git.
