@@ -21,6 +21,10 @@
 #                   layout/padform.py adds the kit's diode instances -> build/extracted/rfpad_cells.spice
 #                   (the netlist signoff/rfpad.toml signs off on), then signoff extract matches it
 #   make layout-rfpad-png   plot the pad block into doc/rfpad-layout.png
+#   make footprint  the macro's footprint: each lumped inductor as the kit's inductor2 PCell (geometry from
+#                   the current-sheet expression, layout/spiral.py), the ladder's cmim, the pad blocks and
+#                   the drawn core, with the sum (layout/inductors.py) -> build/gds/inductors.gds and the
+#                   generated table doc/footprint.md
 #   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
 #   make review     the design-review benches (op, swing, igate, noise) at every corner, on the
 #                   schematic; printed and kept in build/review/ (doc/design_review.rst quotes them)
@@ -37,7 +41,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml signoff/rfpad.toml
 
-.PHONY: all setup tt test model layout lef extract layout-png layout-rfpad extract-rfpad layout-rfpad-png check signoff review crossings s2p plots records clean
+.PHONY: all setup tt test model layout lef extract layout-png layout-rfpad extract-rfpad layout-rfpad-png footprint check signoff review crossings s2p plots records clean
 
 all: tt
 
@@ -106,6 +110,12 @@ extract: layout extract-rfpad
 	$(SIGNOFF) extract -D cellform= --to build/extracted/magic signoff/core.toml core
 	$(PYTHON) layout/cellform.py build/extracted/magic/core.spice circuits/core.spice build/extracted/core_cells.spice
 	$(SIGNOFF) extract signoff/core.toml core
+
+# The footprint: the inductors drawn by the kit's inductor2 PCell, the ladder's cmim, the pad blocks
+# (build/gds/rfpad.gds, or 85.8 x 78.1 um each while it is not drawn) and the core; own TMPDIR as above.
+footprint: layout
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/inductors.py --md doc/footprint.md; \
+	  status=$$?; rm -rf "$$tmp"; exit $$status
 
 layout-png: layout
 	$(KLAYOUT_ENV) $(KLAYOUT_PYTHON) layout/plot.py build/gds/core.gds doc/core-layout.png
