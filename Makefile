@@ -1,6 +1,6 @@
 # Brivane build and checks.
 #   make            simulate the typical corner on the extracted core (the benches of TT_BENCHES: rf, p1db,
-#                   tran, model) and print one table of signoff's verdicts of those runs (brivane/summary.py);
+#                   tran, model, wake) and print one table of signoff's verdicts of those runs (brivane/summary.py);
 #                   each bench's output goes to build/tt/BENCH.log and its run folder build/tt/BENCH/
 #   make setup      the Python packages of requirements.txt (pip), and a check that every tool is there
 #   make test       unit tests of the trim procedure, the measurements and the benches (pytest)
@@ -62,7 +62,7 @@ build/setup.stamp: requirements.txt
 # build/tt/BENCH.log and its exit code in build/tt/BENCH.status; then one table from
 # signoff's verdicts of those runs (brivane/summary.py), which fails when any run failed or left a
 # missing or garbled table. A further bench needs only its name in TT_BENCHES.
-TT_BENCHES ?= rf p1db tran model
+TT_BENCHES ?= rf p1db tran model wake
 TT_OUT := build/tt
 TT_SOURCE := extracted core, kit's cell form, in the schematic top level
 tt: setup extract model
