@@ -17,13 +17,17 @@
 * fastest at wake: VCAS, VBPI and VB1 at VSS, VBP at VDD (the DAC off at its gates). Every line is
 * driven in standby, so the state after an unbounded sleep is the DC state and a power-up with EN low
 * reaches the same one; nothing is held on a decap. DC branches and their off-switches:
-*   IREF -> XMN0 (50 uA): XSI in series (drop 8 / 140 / 5 mV at tt / ss_cold / ff_cold against the
-*     reference's compliance, which needs only IREF <= VDD - 0.2 V), XPI ties IREF to VDD;
+* (drops at code 8 with an ideal 50 uA IREF, dev op on the schematic, tt / ss_hot / ss_drop / ss_cold /
+* ff_cold):
+*   IREF -> XMN0 (50 uA): XSI in series, 2.0 / 5.4 / 5.4 / 13.7 / 1.1 mV, which leaves the reference
+*     602 mV of compliance at ss_cold (IREF at 0.48 V); XPI ties IREF to VDD;
 *   XMN1..XMN4 sinks: gates on NB, grounded by XNB (no switch in their path);
-*   VDDF (XMPR 50 + XMP5 400 + XMU 32 uA): XPF, 5 to 9 mV (tt, ss_cold), the feed's headroom above
-*     Vsdsat 57 / 62 mV at ss_drop / ss_cold before it; the three sources share VDDF, so the mirror
-*     ratios keep (I(M1) -1.0 % at ss_cold, -0.3 % at tt, schematic op);
-*   R_C (25 uA): XPC in series at VDD (under 1 mV), XNC grounds VCAS (M2 and M2R off);
+*   VDDF (XMPR 50 + XMP5 400 + XMU 32 uA): XPF, 2.1 / 2.8 / 2.8 / 2.3 / 1.5 mV; the feed XMP5 keeps
+*     237 / 82 / 51 / 58 / 386 mV above Vsdsat behind it, XMU 145 mV or more; the three sources share
+*     VDDF, so the mirror ratios keep: I(M1) -0.13 / -0.21 / -0.23 / -0.25 / -0.09 % against the
+*     circuit before the switches (dev op);
+*   R_C (25 uA): XPC in series at VDD, 1.6 / 2.1 / 2.1 / 1.9 / 1.1 mV, so VCAS sits 9.9 / 10.6 / 13.2 /
+*     9.2 / 9.1 mV below VDD (7 to 11 mV before); XNC grounds VCAS (M2 and M2R off);
 *   the DAC (1 to 8.5 mA): no switch in its path; XPD pulls VBP to VDD, which turns off the fixed
 *     source and every on bit through its gate switch;
 *   the replica and M1 stack: off with VCAS at VSS; XNV grounds VB1 (M1's gate).
@@ -91,16 +95,19 @@ XIEN1 ENB EN VSS VSS  sg13_lv_nmos w=1u l=0.13u    $ ENB pull-down
 XIEP1 ENB EN VDD VDD  sg13_lv_pmos w=2u l=0.13u    $ ENB pull-up, 2x for the PMOS mobility
 XIEN2 ENI ENB VSS VSS sg13_lv_nmos w=2u l=0.13u    $ ENI pull-down
 XIEP2 ENI ENB VDD VDD sg13_lv_pmos w=4u l=0.13u    $ ENI pull-up
-* XPF: wide (48 fingers of 10 um) so that 0.48 mA drops 5 mV at tt and 9 mV at ss_cold, where 240 um
-* dropped 17 mV and cost 1.9 % of I(M1) through the feed's channel-length modulation (schematic op).
+* XPF: wide (48 fingers of 10 um) so that 0.48 mA drops under 3 mV (above), where a first 240 um one
+* cost 1.9 % of I(M1) at ss_cold through the feed's channel-length modulation (schematic op).
 XPF  VDDF ENB VDD VDD sg13_lv_pmos w=480u l=0.13u ng=48  $ VDDF switch (on with EN)
-* XSI: IREF's series switch; 10 um keeps its drop at ss_cold (gate 1.08 V, source at NB 0.46 V, -40 C)
-* to 0.14 V, where 2 um left the reference 52 mV of Vsd (in triode: I(M1) at half).
-XSI  IREF ENI NB VSS  sg13_lv_nmos w=10u l=0.13u ng=2  $ IREF's path, closed with EN
+* XSI: IREF's series switch; 40 um keeps its drop at ss_cold (gate 1.08 V, source at NB 0.46 V, -40 C)
+* to 14 mV, where 10 um dropped 0.42 V and 2 um left a transistor reference 52 mV of Vsd (in triode:
+* I(M1) at half).
+XSI  IREF ENI NB VSS  sg13_lv_nmos w=40u l=0.13u ng=4  $ IREF's path, closed with EN
 XPI  IREF ENI VDD VDD sg13_lv_pmos w=1u l=0.13u    $ ties IREF to VDD in standby (carries only leakage)
 XNB  NB ENB VSS VSS   sg13_lv_nmos w=1u l=0.13u    $ grounds the sinks' gates in standby
-* XPC in series with R_C carries 25 uA (drop under 1 mV); XNC grounds VCAS in standby (R_C is then cut).
-XPC  VDDC ENB VDD VDD sg13_lv_pmos w=4u l=0.13u    $ R_C's supply switch
+* XPC in series with R_C carries 25 uA: 40 um (2 mV), since M1's margin at the trough of a -20 dBm tone
+* at ss_drop needs VCAS within about 23 mV of VDD, and a 4 um one dropped 21 mV (VCAS 32 mV below VDD,
+* dev op). XNC grounds VCAS in standby (R_C is then cut).
+XPC  VDDC ENB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4 $ R_C's supply switch
 XNC  VCAS ENB VSS VSS sg13_lv_nmos w=1u l=0.13u    $ VCAS to VSS: M2 and M2R off
 * Parking: VBPI at VSS (the feed turns on at once at wake and charges VB1 through R_SH while XMPR
 * settles VBPI from below; from VDD the 50 uA sink slewed VBPI's 5 pF of gates for 45 ns), VB1 at VSS,

@@ -108,10 +108,10 @@ SIZES = {
     ('bias', 'XIEN2'): (2.0, 0.13, 1, 1),
     ('bias', 'XIEP2'): (4.0, 0.13, 1, 1),
     ('bias', 'XPF'): (480.0, 0.13, 48, 1),
-    ('bias', 'XSI'): (10.0, 0.13, 2, 1),
+    ('bias', 'XSI'): (40.0, 0.13, 4, 1),
     ('bias', 'XPI'): (1.0, 0.13, 1, 1),
     ('bias', 'XNB'): (1.0, 0.13, 1, 1),
-    ('bias', 'XPC'): (4.0, 0.13, 1, 1),
+    ('bias', 'XPC'): (40.0, 0.13, 4, 1),
     ('bias', 'XNC'): (1.0, 0.13, 1, 1),
     ('bias', 'XNV2'): (2.0, 0.13, 1, 1),
     ('bias', 'XNV'): (2.0, 0.13, 1, 1),
@@ -1064,7 +1064,7 @@ def small_rows(y0):
                                           ('bias', 'XIEP1', 'ENB', 'EN', 'VDD', 0.0, 1),
                                           ('bias', 'XIEP2', 'ENI', 'ENB', 'VDD', 0.0, 1)):
         w, l, ng, _ = s[(blk, inst)]
-        mos(rp, 'pmos', w, l, ng, d, g, src, i=i, cuts=taps, far=(inst == 'XPF'))
+        mos(rp, 'pmos', w, l, ng, d, g, src, i=i, cuts=taps, far=(inst in ('XPF', 'XPC')))
     tap(rp, 'ntap1', 'VDD', rp.tap_y)
     rp.nwell = (x1 - 3.5, rp.x + 0.5)
     return rp
@@ -1088,7 +1088,7 @@ def nmos_row(y0):
     tap(rn, 'ptap1', 'VSS')
     # standby: IREF's series switch, the pull-downs and the EN buffer's NMOS
     w, l, ng, _ = s[('bias', 'XSI')]
-    mos(rn, 'nmos', w, l, ng, 'IREF', 'ENI', 'NB', i=I('IREF'))
+    mos(rn, 'nmos', w, l, ng, 'IREF', 'ENI', 'NB', i=I('IREF'), far=True)
     for inst, d, g in (('XNB', 'NB', 'ENB'), ('XNC', 'VCAS', 'ENB'), ('XNV2', 'VBPI', 'ENB'),
                        ('XNV', 'VB1', 'ENB'), ('XIEN1', 'ENB', 'EN'), ('XIEN2', 'ENI', 'ENB')):
         w, l, ng, _ = s[('bias', inst)]
