@@ -353,6 +353,14 @@ Runs: `signoff run signoff/rfpad.toml` (and `--only drc,lvs` while drawing) afte
     the largest |vgs| passes 1.32 V by 2 %; 0.2 dB less input keeps it at 1.319 V (scratch copy of the
     ff_cold run). The datasheet gives 3.8 dBm.
 
+50. **Standby: two switches' drops past the margins they sit in** (Z2). Failed: XPC (4 um) in series
+    with R_C dropped 15 to 21 mV, leaving VCAS 24 to 32 mV below VDD (ss_drop 32 mV) where M1's
+    margin at the trough of a -20 dBm tone at ss_drop needs it within about 23 mV (entry 1); XSI
+    (10 um) dropped 0.42 V at ss_cold with an ideal 50 uA into IREF, leaving a reference 0.20 V of
+    compliance (dev op, code 5, the switch-drop table beside bias.spice's devices). Cause: both sized
+    for their current alone, not against the headroom they take. Fix: both 40 um (4 fingers): XPC
+    1.1 to 2.1 mV (VCAS 9 to 13 mV below VDD), XSI 1.1 to 13.7 mV (dev op, every corner).
+
 ## Attempts at missed figures (current design)
 
 These count on the cell-form design; the split form's attempts are in git.
