@@ -183,7 +183,9 @@ def test_script_fails_without_core(tmp_path):
 def test_script_fails_on_garbled_netlist(tmp_path):
     folder = tmp_path / "circuits"
     folder.mkdir()
-    (folder / "ladder.spice").write_text((ROOT / "circuits" / "ladder.spice").read_text().replace("l=0.909n", "l=0.9x09n"))
+    ladder, count = re.subn(r"^(XLg\s.*\bl=)(\d)", r"\g<1>\2x", (ROOT / "circuits" / "ladder.spice").read_text(), flags=re.M)
+    assert count == 1                     # Lg's value garbled, e.g. 0.897n -> 0x.897n
+    (folder / "ladder.spice").write_text(ladder)
     (folder / "brivane.spice").write_text((ROOT / "circuits" / "brivane.spice").read_text())
     r = run_script(tmp_path, "--circuits", folder, "--core", box_gds(tmp_path / "core.gds", "core", 10, 10))
     assert r.returncode != 0 and "not a SPICE number" in r.stderr
