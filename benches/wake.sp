@@ -32,7 +32,7 @@ Brivane wake bench: standby current, wake and sleep of a duty-cycled frame (the 
 .param t_off = {t_on + t_awake}
 .param t_sleep = 150n
 .param t_stop = {t_off + t_sleep}
-.param t_rf = {1/(8*6e9)}  $ the max step: one eighth of the tone's period (see Time steps)
+.param t_rf = {1/(16*6e9)}  $ the max step: one sixteenth of the tone's period (see Time steps)
 .param b3 = {floor(code/8)-2*floor(code/16)}
 .param b2 = {floor(code/4)-2*floor(code/8)}
 .param b1 = {floor(code/2)-2*floor(code/4)}
@@ -102,6 +102,10 @@ XMro  IREF PG VDD VDD sg13_lv_pmos w=40u l=1u ng=1    $ mirror output into IREF,
 * 70 s) against 12.39 ns at T/16 (29795 points, 135 s), settled gain 10.84 / 10.98 dB, S21 with EN
 * held high 11.04 dB (start A, mid-code, extracted core at tt, wakebench's measurement, on a scratch
 * top whose EN switches the load's supply by a PMOS header with the bias left on: a wake that settles).
+* At ss_drop T/8 was not enough: the settled gain read 8.24 dB against 8.75 dB of S21 with EN held
+* high (the bench's 0.5 dB check failed), and the tone's 4-cycle amplitude at 150 ns read 8.46 / 8.64 dB
+* at T/16 / T/32 (the macro with EN, extracted core, start A, held code 5, scratch copies of this deck):
+* the step is T/16 (10.4 ps), about 2 min a run.
 .option method=trap trtol=1000
 
 .save v(RFOUT) i(Vdd)

@@ -22,8 +22,10 @@ sliding_tone on -i(Vdd)), stays below 20 uA (falls_below).
 A run fails (exit 2, no figure printed) when: its settled gain still moves by more than 0.2 dB over
 those 5 ns, or lies more than 0.5 dB from the AC S21 with EN held high (it never woke, or had not
 settled by the end of the awake period); the gain settles only inside the last 5 ns; the supply
-current does not exceed 20 uA just before EN falls, or does not fall below it before the frame's
-last 5 ns; or any simulation or measurement fails.
+current does not exceed 20 uA just before EN falls; or any simulation or measurement fails. A supply
+current that does not fall below 20 uA before the frame's last 5 ns gives sleep_ns as a lower bound
+(the frame's sleep less those 5 ns, 145 ns, over the sleep row's 100 ns), said in a note, and the
+standby readings as measured.
 Prints i_standby_ua (the worst of the settled readings: before EN rises in start A, and at the end of
 every run; start B's before EN rises is 50 ns after the power-up ramp and printed alone), wake_ns and
 sleep_ns (the worst of the four runs), held_code, and per run (a, b for the start; held, c15 for the
@@ -60,6 +62,7 @@ SETTLE_DB = 1.0           # wake: the gain within 1 dB of its settled value
 STEADY_DB = 0.2           # the settled window's largest spread
 AWAKE_TOL_DB = 0.5        # the settled gain against the AC S21 with EN held high
 SLEEP_A = 20e-6           # sleep: the supply current below 20 uA
+SLEEP_ROW_NS = 100.0      # the sleep row's limit: a frame's sleep must be longer, so that a lower bound fails it
 CODES = ("held", "c15")
 STARTS = (("a", 0), ("b", 1))
 
@@ -98,6 +101,9 @@ def _gain_db(amplitude, emf):
 
 def _frame(frame):
     t_on, t_off, t_stop, emf, t_rf = (frame[key] for key in ("t_on", "t_off", "t_stop", "amp", "t_rf"))
+    if not 1e9 * (t_stop - AVERAGE - t_off) > SLEEP_ROW_NS:
+        raise MeasureError(f"the frame's sleep ({(t_stop - t_off) * 1e9:g} ns) leaves no lower bound above the "
+                           f"sleep row's {SLEEP_ROW_NS:g} ns")
     if not (t_on - AVERAGE - EDGE > 0 and t_off - t_on > 2 * AVERAGE and t_stop - t_off > 2 * AVERAGE):
         raise MeasureError(f"frame {t_on:g} / {t_off:g} / {t_stop:g} s leaves no room for its windows")
     if not (emf > 0 and t_rf > 0):
@@ -145,10 +151,18 @@ def sleep_figures(time, idd, frame):
     if not level[0] > SLEEP_A:
         raise MeasureError(f"the supply current is {level[0] * 1e6:.2f} uA as EN falls, not above "
                            f"{SLEEP_A * 1e6:g} uA: nothing to sleep from (the macro never woke)")
-    slept = measure.falls_below(centres, level, SLEEP_A)
+    try:
+        slept = measure.falls_below(centres, level, SLEEP_A)
+    except MeasureError as error:
+        if "never settle" not in str(error):
+            raise
+        slept = t_stop
     if slept >= t_stop - AVERAGE:
-        raise MeasureError(f"the supply current falls below {SLEEP_A * 1e6:g} uA only at {slept * 1e9:.1f} ns, "
-                           f"within the frame's last {AVERAGE * 1e9:g} ns")
+        # The current stays at or above 20 uA into the frame's last 5 ns: the sleep is longer than the frame
+        # shows. Its figure is then the frame's sleep less that window, a lower bound over the row's limit
+        # (_frame), marked so that the bench says so; the standby readings are still taken and judged.
+        out["sleep_ns"], out["sleep_bound"] = 1e9 * (t_stop - AVERAGE - t_off), True
+        return out
     out["sleep_ns"] = 1e9 * (slept - t_off)
     return out
 
@@ -250,6 +264,9 @@ def main():
                     began = clock.monotonic()
                     record = bench.frame(code, start, vdd, temp)
                     runs[f"{name}_{label}"] = frame_figures(*record, ac[label])
+                    if runs[f"{name}_{label}"].get("sleep_bound"):
+                        notes.append(f"note: run {name}_{label}: the supply current never fell below "
+                                     f"{SLEEP_A * 1e6:g} uA after EN fell; its sleep figure is a lower bound")
                     notes.append(f"run {name}_{label}: code {code}, {len(record[0])} time points, "
                                  f"{clock.monotonic() - began:.0f} s")
         rows = worst(runs)

@@ -174,9 +174,10 @@ def test_frame_failures_are_loud():
     t, vout, idd = frame_record()
     with pytest.raises(MeasureError, match="did not wake"):         # settled, but 6 dB below EN held high
         wakebench.wake_figures(t, vout, FRAME, ac + 6)
-    t, vout, idd = frame_record(tau_off=200e-9)                     # the current does not fall in time
-    with pytest.raises(MeasureError, match="never settle|within the frame's last"):
-        wakebench.sleep_figures(t, idd, FRAME)
+    t, vout, idd = frame_record(tau_off=200e-9)                     # the current does not fall in time:
+    got = wakebench.sleep_figures(t, idd, FRAME)                    # a lower bound over the row's 100 ns
+    assert got["sleep_bound"] and got["sleep_ns"] == pytest.approx(1e9 * (FRAME["t_stop"] - 5e-9 - FRAME["t_off"]))
+    assert got["sleep_ns"] > wakebench.SLEEP_ROW_NS and got["i_standby_end_ua"] > 20
     t, vout, idd = frame_record(i_on=5e-6)                          # never above 20 uA: nothing to sleep from
     with pytest.raises(MeasureError, match="never woke"):
         wakebench.sleep_figures(t, idd, FRAME)

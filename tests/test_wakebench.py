@@ -93,15 +93,26 @@ def _variant(tmp_path, old, new):
 @pytest.mark.parametrize("old, new, says", [
     # EN's RC 10 times slower (tau 200 ns): the gain has not settled by the end of the 150 ns awake period
     ("Cb    B VSS 1p", "Cb    B VSS 10p", "not settled|did not wake"),
-    # the bias current follows EN with tau 200 ns of its own: still 0.47 mA at the frame's end
-    ("Bbias VDD VSS I = 1m*V(B,VSS)", "Bbias VDD VSS I = 1m*V(BS,VSS)\nRbs   BD BS 200k\nCbs   BS VSS 1p",
-     "never settle|frame's last"),
 ])
 def test_a_run_that_never_settles_fails_loudly(tmp_path, old, new, says):
     done = run(tmp_path, top=_variant(tmp_path, old, new))
     assert done.returncode != 0 and "wake bench failed" in done.stderr
     assert any(word in done.stderr for word in says.split("|")), done.stderr
     assert not [line for line in done.stdout.splitlines() if " = " in line]
+
+
+def test_a_current_that_never_falls_reads_a_failing_lower_bound(tmp_path):
+    """The bias current follows EN with tau 200 ns of its own (still 0.47 mA at the frame's end): the
+    bench prints sleep_ns as the frame's 145 ns (a lower bound, over the row's 100 ns) with a note, and
+    the standby current at the frame's end as measured (hundreds of uA), so that the rows fail."""
+    top = _variant(tmp_path, "Bbias VDD VSS I = 1m*V(B,VSS)",
+                   "Bbias VDD VSS I = 1m*V(BS,VSS)\nRbs   BD BS 200k\nCbs   BS VSS 1p")
+    done = run(tmp_path, top=top)
+    assert done.returncode == 0, done.stderr
+    assert "its sleep figure is a lower bound" in done.stdout
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["sleep_ns"]) == pytest.approx(145.0, abs=0.01)
+    assert float(figures["i_standby_ua"]) > 100.0
 
 
 def test_failing_simulation_exits_nonzero(tmp_path):
