@@ -361,6 +361,21 @@ Runs: `signoff run signoff/rfpad.toml` (and `--only drc,lvs` while drawing) afte
     for their current alone, not against the headroom they take. Fix: both 40 um (4 fingers): XPC
     1.1 to 2.1 mV (VCAS 9 to 13 mV below VDD), XSI 1.1 to 13.7 mV (dev op, every corner).
 
+51. **Wake: the bench's time step read the gain low at ss_drop.** Failed: at T/8 (20.8 ps, trapezoidal)
+    the settled tone gain read 8.24 dB against 8.75 dB of S21 with EN held high, and the bench stopped
+    on its own 0.5 dB check (wake, ss_drop, start A, held code 5; CI run of the first standby design);
+    at tt the same step read 0.07 dB low. Cause: eight points a cycle under the trapezoidal rule on the
+    ladder's and the load's resonances, worse at the slow hot corner. Fix: T/16 (10.4 ps); the
+    4-cycle amplitude at 150 ns read 7.9 / 8.46 / 8.64 dB at T/8 / T/16 / T/32 (scratch copies of the
+    bench's deck). Cost: about twice the run time.
+52. **The planted standby fault stopped the bench instead of failing its row.** Failed: with XSI's
+    gate on VDD the supply current stayed near 275 uA after EN fell, the bench's sleep measurement
+    raised "never settle" and exited 2, so signoff saw no value for standby_tt and did not count the
+    fault as caught (faults check of the same CI run). Cause: a current that never falls was treated
+    as a broken run. Fix: it gives sleep_ns as a lower bound (the frame's 145 ns, over the row's
+    100 ns: the bench refuses a frame whose bound would not be) with a note, and the standby readings
+    as measured; a run that never woke still fails (tests/test_wakebench.py, test_wake_measure.py).
+
 ## Attempts at missed figures (current design)
 
 These count on the cell-form design; the split form's attempts are in git.
