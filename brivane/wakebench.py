@@ -10,8 +10,8 @@ ngspice session, so that one mismatch sample holds throughout:
       reading an AC point of the wake fixture with EN held high (en_hold = 1): S21 = 2 v(RFOUT) of the
       tone's EMF (ac 1) behind 50 ohm into 50 ohm, the pads the macro's own, as the rf bench's ports see it;
   (b) at the corner's VDD and temperature, at the held code and at code 15: S21 at 6 GHz with EN held
-      high (the awake reference), then start A (from the DC point with EN low) and start B (power-up
-      with EN low), each one transient of the deck's frame.
+      high (the awake reference), then start A (from the DC point with EN low) at both codes and start
+      B (power-up with EN low) at the held code (RUNS), each one transient of the deck's frame.
 From each transient (brivane.measure): the standby supply current, the mean of -i(Vdd) over the 5 ns
 (30 whole cycles of the tone) before EN rises and over the frame's last 5 ns; the tone's amplitude at
 RFOUT over the awake period (sliding_tone, windows of 2 cycles a cycle apart: 0.33 ns resolution) and
@@ -28,7 +28,7 @@ current that does not fall below 20 uA before the frame's last 5 ns gives sleep_
 standby readings as measured.
 Prints i_standby_ua (the worst of the settled readings: before EN rises in start A, and at the end of
 every run; start B's before EN rises is 50 ns after the power-up ramp and printed alone), wake_ns and
-sleep_ns (the worst of the four runs), held_code, and per run (a, b for the start; held, c15 for the
+sleep_ns (the worst of the three runs), held_code, and per run (a, b for the start; held, c15 for the
 code) wake_<run>_ns, sleep_<run>_ns, i_standby_<run>_ua, i_standby_end_<run>_ua, gain_<run>_db (the
 settled tone gain), and s21_ac_held_db, s21_ac_c15_db (the awake references at the corner).
 
@@ -65,6 +65,13 @@ SLEEP_A = 20e-6           # sleep: the supply current below 20 uA
 SLEEP_ROW_NS = 100.0      # the sleep row's limit: a frame's sleep must be longer, so that a lower bound fails it
 CODES = ("held", "c15")
 STARTS = (("a", 0), ("b", 1))
+# The runs: start A (from the DC point with EN low) at the held code and at code 15 (design review
+# Z4: the DAC's reference and the bits' gate decaps settle differently), start B (a power-up with EN
+# low, Z3) at the held code. Start B reaches the same standby state as start A before EN rises at any
+# code (the code pins only steer the bits' gates, which sit at VDD in standby), so a B run at code 15
+# would repeat A's wake from the same state at twice A's cost (its 150 ns ramp and wait at the tone's
+# step): it is left out to keep the bench within CI's time.
+RUNS = (("a", "held"), ("b", "held"), ("a", "c15"))
 
 
 def deck_text(header, netlist, tops, lbond=0.0, rbond=0.0, deck=DECK):
@@ -256,11 +263,14 @@ def main():
             for label, code in (("held", held), ("c15", 15)):
                 if code in ac:
                     ac[label] = ac[code]
-                    for name, _ in STARTS:
-                        runs[f"{name}_{label}"] = runs[f"{name}_held"]
+                    for name, wanted in RUNS:
+                        if wanted == label:
+                            runs[f"{name}_{label}"] = runs[f"{name}_held"]
                     continue
                 ac[code] = ac[label] = bench.s21_ac(code, vdd, temp)
                 for name, start in STARTS:
+                    if (name, label) not in RUNS:
+                        continue
                     began = clock.monotonic()
                     record = bench.frame(code, start, vdd, temp)
                     runs[f"{name}_{label}"] = frame_figures(*record, ac[label])
@@ -280,7 +290,7 @@ def main():
     print(f"held_code = {held}")
     for label in CODES:
         print(f"s21_ac_{label}_db = {ac[label]:.6g}")
-    for run in (f"{name}_{label}" for label in CODES for name, _ in STARTS):
+    for run in (f"{name}_{label}" for name, label in RUNS):
         for key in ORDER:
             stem, unit = key.rsplit("_", 1)
             print(f"{stem}_{run}_{unit} = {runs[run][key]:.6g}")

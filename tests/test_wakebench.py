@@ -17,7 +17,7 @@ WAKE_NS = 1e9 * TAU * math.log(1 / (1 - 10 ** (-1 / 20)))   # 44.37 ns
 SLEEP_NS = 1e9 * TAU * math.log(1e-3 / 19e-6)                # 79.27 ns
 # After the sleep, the frame's last 5 ns (145 to 150 ns after EN falls): 1 mA exp(-t/tau), averaged, + 1 uA
 END_UA = 1 + 1e3 * TAU / 5e-9 * (math.exp(-145e-9 / TAU) - math.exp(-150e-9 / TAU))
-RUNS = [f"{start}_{code}" for code in ("held", "c15") for start in ("a", "b")]
+RUNS = ("a_held", "b_held", "a_c15")   # the bench's runs (wakebench.RUNS)
 
 
 def pads_db():
