@@ -40,24 +40,35 @@ no noise model is added beside the input device.
 
 | pin | direction | description |
 |---|---|---|
-| RFIN | in | RF input, 50 ohm, DC-free (the ladder's series capacitor C1); carries the kit's 2 kV ESD pair (diodevdd_2kv, diodevss_2kv) and the pad |
-| RFOUT | out | RF output into 50 ohm, AC-coupled (4 pF cmim, then the series inductor Lo 0.9 nH); carries the kit's 2 kV ESD pair and the pad |
-| IREF | in | bias reference: sinks 50 uA from a reference current source at VDD (an NMOS diode) |
+| RFIN | in | RF input, 50 ohm, DC-free (the ladder's series capacitor C1); the drawn pad block rfpad: the kit's bond pad (60 um octagon, TopMetal2) and its 2 kV ESD pair (diodevdd_2kv, diodevss_2kv) |
+| RFOUT | out | RF output into 50 ohm, AC-coupled (4 pF cmim, then the series inductor Lo 0.9 nH); the same pad block |
+| IREF | in | bias reference: sinks 50 uA from a reference current source at VDD (an NMOS diode behind a series switch). EN = 0: the path is open and the pin is tied to VDD through a 1 um PMOS, so a transistor reference (a PMOS mirror output) stops conducting; a reference that forces current returns it to VDD there |
 | D3, D2, D1, D0 | in | trim code, CMOS levels 0 / VDD (D3 the MSB); static, each loads its pin with a few fF |
+| EN | in | 1 = on, 0 = standby; CMOS level (threshold near VDD/2), loads the pin with a few fF. EN = 0 turns off every bias branch, the cascode and the DAC (standby and wake below) |
 | VDD | supply | 1.08 to 1.32 V; 20.2 pF of cmim from VDD to VSS inside the core |
 | VSS | ground | ground and substrate tap |
 
-Both RF pins sit at 0 V DC inside the macro and may be DC-blocked outside it. The ESD diodes are the
-kit's 2 kV cells (their rating is the kit's, from its cell library; no discharge was simulated
-here); at RFIN and RFOUT they add about 22 fF (to VDD, reverse-biased by VDD) and 33 fF (to VSS)
-with 8 and 6 ohm in series. They sit inside the ladder's synthesis (its pad element) and the output
-pi.
+Both RF pins sit at 0 V DC inside the macro and may be DC-blocked outside it. Each RF pin is the
+drawn pad block `rfpad` (`layout/rfpad.py`, 85.8 x 78.1 um, `signoff/rfpad.toml`: DRC 0 errors, LVS
+match by the kit's KLayout deck, CI): the kit's bond pad and its 2 kV diode pair. The 2 kV rating is
+the kit cell's, from its cell library; no discharge was simulated here, and the pair assumes a path
+from VDD to VSS for a positive zap (the chip's supply clamps; the macro has no rail clamp yet). The
+pin reads 111.7 / 115.2 / 119.0 fF at 6 GHz with 0.7 to 0.8 ohm in series at ff_cold / tt / ss_hot
+(padcap bench on the block's extracted netlist: 60.5 fF of pad and wiring, 21.7 + 33.0 fF of the
+reverse-biased junctions at tt). The pad block sits inside the ladder's synthesis (its pad element,
+`ladder_synth.py --pad`) and the output pi.
 
 The core (drawn) holds the input and cascode devices, the load resistor, the output stage, the
 bias mirror, the DAC and the supply decap. The input ladder, its VB1 decap, the inductors Ls
-0.55 nH, L_L 3.6 nH, L_x 3.1 nH, Lf 2.5 nH and Lo 0.9 nH, the replica's source resistor and the ESD
-pairs stay at the top level, outside the drawn core (`circuits/brivane.spice`): the kit has no
+0.55 nH, L_L 3.6 nH, L_x 3.1 nH, Lf 2.5 nH and Lo 0.9 nH, the replica's source resistor and the RF
+pad blocks stay at the top level, outside the drawn core (`circuits/brivane.spice`): the kit has no
 inductor model, and these are lumped models with a Q of 8 (`circuits/ind_q8.spice`).
+
+The LEF abstracts (`make lef`, `layout/lef.py` from the drawn GDS; build output, not committed):
+`core.lef` (MACRO core, CLASS BLOCK, 264.11 x 386.43 um, 19 pins: each port of `circuits/core.spice`
+on the metal that carries its label, with DIRECTION and USE from `layout/core.pins`, the rest of
+Metal1 to TopMetal2 as OBS) and `rfpad.lef` (85.80 x 78.10 um, PAD, VDD, VSS); signoff's lef check
+passes on both (CI).
 
 ## Operating conditions
 
