@@ -26,11 +26,18 @@ stage into 50 ohm, a cascode bias mirror and a 4-bit PMOS trim DAC. A production
 
 Runs: **CI** = `.ci/run` in a fresh clone (`make check`: `signoff run` on `signoff/brivane.toml`,
 `signoff/core.toml` and `signoff/crossings.toml`), all three SIGNOFF PASS (README names the run).
-**s2p** = `make s2p` (the s2p bench at the five corners, extracted; Touchstone files into
-`build/s2p/`) and `make plots`, of 2026-12-23, on the same circuits and layout: its held codes, S11,
-S21, S22, NF and P1dB at the held code agree with the CI run's to every printed digit. **records** =
-`make records` (the model's long records, each beside one extracted-core point, `doc/records.md`), of
-2026-12-23, same circuits.
+**s2p** = `make s2p` (the s2p bench at the five corners one after another, extracted; Touchstone
+and JSON files into `build/s2p/`) and `make plots`, of 2026-12-24, on the current circuits: the
+re-centred input ladder with its 8.45 pF VB1 decap, the core with its standby switches (EN held
+high) as drawn and extracted, and at RFIN and RFOUT the drawn pad block `rfpad` in the top level
+(its extracted netlist, `make extract-rfpad`: the kit's bond pad and ESD pair with Magic's wiring
+capacitance), not the 50 fF pad estimates. The CI run named above is of the circuits before these
+changes, so the s2p figures are not the CI rows': the held codes are the same (5, 6, 5, 5, 4); the
+worst S11 differs by up to 0.14 dB, the least S21 by up to 0.06 dB, the worst S22 by up to 0.42 dB,
+the band-mean NF is 0.02 dB higher, the input P1dB at the held code 0.05 to 0.09 dB lower and the
+group delay's max - min 11 to 14 ps wider. **records** = `make records` (the model's long records,
+each beside one extracted-core point, `doc/records.md`; two corners at a time), of 2026-12-24, on the
+same circuits and drawn pad blocks as s2p.
 
 NF figures are with the **kit model's gate noise**: the kit's PSP model carries induced gate noise
 (delta 2.55 to 2.64 against the intrinsic Cgs at the five corners, igate bench, `make review`), so
@@ -94,8 +101,8 @@ temperature, worst over 3.1 to 10.6 GHz unless a frequency is named. "mid" is mi
 | ringing after a step (dB) | <= -40 | -73.7 | -73.3 | -76.4 | -72.8 | -75.4 | extracted (CI) |
 | pulse fidelity (records' pulse through S21) | aim 0.95 | 0.899 | 0.901 | 0.902 | 0.897 | 0.894 | extracted (CI, rf) |
 | group delay max - min in band (ps) | | 108 | 111 | 126 | 95 | 106 | extracted (CI, rf) |
-| group delay, band mean (ps) | | 148 | 150 | 152 | 148 | 146 | extracted (s2p) |
-| reverse isolation S12, worst in band (dB) | | -36.9 | -37.0 | -37.4 | -36.9 | -36.7 | extracted (s2p) |
+| group delay, band mean (ps) | | 149 | 151 | 152 | 148 | 147 | extracted (s2p 2026-12-24) |
+| reverse isolation S12, worst in band (dB) | | -36.9 | -37.0 | -37.3 | -36.9 | -36.7 | extracted (s2p 2026-12-24) |
 | model S21 at 6 GHz - core, magnitude (dB) | <= 0.5 | 0.016 | 0.021 | 0.026 | 0.020 | 0.010 | model vs extracted (CI) |
 
 Supply power at mid-code, tt, 1.2 V: 14.37 mW (limit 28 mW; tran bench, extracted, CI), of which
@@ -108,14 +115,15 @@ passives, and with a bond wire (1 nH, 0.3 ohm) in the supply at tt and ff_cold, 
 holds too: least S21 5.70 dB (ff, 1.08 V, 105 C), worst S11 -10.17 dB (ss, bcs passives), worst NF
 5.36 dB (ss, bcs passives), least mu 1.015 and worst ring -72.9 dB with the bond wire.
 
-Typical band at the held code (tt, code 5, extracted, s2p):
+Typical band at the held code (tt, code 5, extracted, drawn pad blocks, s2p of 2026-12-24; the
+worst in-band S11 there is -10.13 dB, between 5 and 6 GHz):
 
 | f (GHz) | 3.1 | 4.0 | 5.0 | 6.0 | 7.0 | 8.0 | 9.0 | 10.0 | 10.6 |
 |---|---|---|---|---|---|---|---|---|---|
-| S11 (dB) | -10.77 | -12.23 | -10.61 | -10.28 | -10.73 | -11.87 | -13.80 | -15.84 | -15.85 |
-| S21 (dB) | 10.67 | 11.12 | 10.64 | 10.11 | 9.73 | 9.53 | 9.42 | 9.04 | 8.29 |
-| S22 (dB) | -11.90 | -18.85 | -27.85 | -18.39 | -15.29 | -14.12 | -13.28 | -12.38 | -12.20 |
-| NF (dB) | 3.64 | 3.25 | 3.47 | 3.82 | 4.15 | 4.40 | 4.64 | 5.01 | 5.45 |
+| S11 (dB) | -10.51 | -12.25 | -10.40 | -10.16 | -10.74 | -12.00 | -13.97 | -15.69 | -15.39 |
+| S21 (dB) | 10.26 | 11.05 | 10.63 | 10.11 | 9.72 | 9.51 | 9.41 | 9.06 | 8.33 |
+| S22 (dB) | -11.73 | -18.54 | -29.24 | -18.28 | -14.94 | -13.77 | -13.25 | -12.78 | -12.76 |
+| NF (dB) | 3.93 | 3.31 | 3.49 | 3.83 | 4.14 | 4.39 | 4.62 | 5.01 | 5.45 |
 
 The input match is bounded by the gate: fitted as a series R-L-C over the band (R 28.5 to 29.1 ohm,
 Ct 505 to 517 fF, ladder synthesis on the extracted core), a lossless ladder reaches at best a flat
@@ -131,24 +139,26 @@ non-numeric reading, on a flat table and on readings that are not monotonic in c
 code is then held across supply and temperature. The DAC adds 1.0 + 0.5 x code mA to the output
 stage (code 8: 5.0 mA).
 
-S21 at 6 GHz against the code at 1.2 V, 27 C, by corner's models (s2p, extracted; ss_drop and ss_cold
-load the same models, so one row):
+S21 at 6 GHz against the code at 1.2 V, 27 C, by corner's models (s2p of 2026-12-24, extracted, the
+trim tables of `build/s2p/brivane_<corner>.json`; ss_drop and ss_cold load the same models and read
+the same table, so one row):
 
 | code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | held |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.22 | 6.00 | 7.63 | 8.74 | 9.49 | 10.11 | 10.59 | 10.99 | 11.14 | 11.42 | 11.64 | 11.85 | 11.97 | 12.12 | 12.24 | 12.35 | 5 |
-| ss_hot | 2.28 | 5.19 | 6.86 | 7.99 | 8.75 | 9.36 | 9.83 | 10.22 | 10.38 | 10.64 | 10.86 | 11.04 | 11.16 | 11.29 | 11.40 | 11.50 | 6 |
-| ss_drop, ss_cold | 3.55 | 6.21 | 7.78 | 8.86 | 9.59 | 10.19 | 10.66 | 11.04 | 11.18 | 11.45 | 11.66 | 11.85 | 11.96 | 12.10 | 12.21 | 12.30 | 5 |
-| ff_cold | 4.39 | 6.96 | 8.49 | 9.54 | 10.25 | 10.85 | 11.31 | 11.70 | 11.81 | 12.08 | 12.31 | 12.51 | 12.62 | 12.78 | 12.90 | 13.01 | 4 |
+| tt | 3.19 | 5.98 | 7.61 | 8.73 | 9.48 | 10.11 | 10.59 | 10.99 | 11.14 | 11.42 | 11.65 | 11.85 | 11.98 | 12.13 | 12.26 | 12.37 | 5 |
+| ss_hot | 2.26 | 5.17 | 6.85 | 7.98 | 8.74 | 9.36 | 9.84 | 10.23 | 10.38 | 10.65 | 10.87 | 11.05 | 11.17 | 11.31 | 11.42 | 11.52 | 6 |
+| ss_drop, ss_cold | 3.53 | 6.19 | 7.77 | 8.85 | 9.58 | 10.19 | 10.65 | 11.04 | 11.18 | 11.45 | 11.67 | 11.86 | 11.97 | 12.11 | 12.22 | 12.32 | 5 |
+| ff_cold | 4.36 | 6.93 | 8.46 | 9.53 | 10.24 | 10.84 | 11.30 | 11.69 | 11.81 | 12.09 | 12.31 | 12.51 | 12.63 | 12.79 | 12.91 | 13.03 | 4 |
 
 The slow part reaches 11.5 dB at code 15 and the fast part 4.4 dB at code 0, so every part trims
-with margin on both sides of 10 dB; the steps next to the held codes are 0.5 to 0.7 dB.
+with margin on both sides of 10 dB; the steps next to the held codes are 0.4 to 0.7 dB.
 
 ![trim table](trim.png)
 
 ## Band curves
 
-S11, S21 and S22 at the held code, the corner's supply and temperature (s2p, extracted):
+S11, S21 and S22 at the held code, the corner's supply and temperature (s2p of 2026-12-24,
+extracted, drawn pad blocks at RFIN and RFOUT):
 
 ![S11](s11.png)
 ![S21](s21.png)
@@ -158,48 +168,53 @@ S11, S21 and S22 at the held code, the corner's supply and temperature (s2p, ext
 ![compression](compression.png)
 
 Touchstone files of the extracted core at each corner and its held code: `make s2p` writes
-`build/s2p/brivane_<corner>.s2p` (not committed; reference planes at the pins, with the 50 fF pad
-estimate on each), with a JSON file of NF, trim table, group delay and compression beside each.
+`build/s2p/brivane_<corner>.s2p` (not committed; reference planes at the RFIN and RFOUT pins, in
+50 ohm, with the drawn pad blocks inside them), with a JSON file of NF, trim table, group delay and
+compression beside each.
 
 ## Linearity, group delay and pulse fidelity
 
-From `make records` (records; `doc/records.md` holds every figure and the method). The records run
-on the model fitted at each corner's held code; one point of each runs on the extracted core at the
-same corner and code, so the model's error stands beside it ("model / core").
+From `make records` of 2026-12-24 (records; `doc/records.md` holds every figure and the method), on
+the circuits of the s2p run (drawn pad blocks at RFIN and RFOUT). The records run on the model fitted
+at each corner's held code; one point of each runs on the extracted core at the same corner and code,
+so the model's error stands beside it ("model / core").
 
 | record | tt | ss_hot | ss_drop | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | held code | 5 | 6 | 5 | 5 | 4 |
-| IIP3 at 3.5 GHz (dBm), model | -10.97 | -9.97 | -12.04 | -10.90 | -11.38 |
-| IIP3 at 6 GHz (dBm), model / core | -9.96 / -9.24 | -8.65 / -7.98 | -9.48 / -8.79 | -10.57 / -9.98 | -10.69 / -10.02 |
-| IIP3 at 10 GHz (dBm), model | -8.89 | -7.20 | -7.26 | -10.09 | -10.10 |
-| input P1dB at 3.1 GHz (dBm), model | -19.53 | -18.42 | -20.46 | -19.41 | -20.01 |
-| input P1dB at 6 GHz (dBm), model / core | -18.95 / -19.00 | -17.67 / -17.69 | -18.53 / -18.55 | -19.57 / -19.60 | -19.69 / -19.73 |
-| input P1dB at 10 GHz (dBm), model / core | -17.91 / -17.93 | -16.24 / -16.57 | -16.31 / -16.90 | -19.11 / -19.20 | -19.13 / -19.18 |
-| input P1dB, least over the band (dBm), model | -19.96 | -19.00 | -20.98 | -19.98 | -20.35 |
-| fidelity factor, least of 100 pulses, model | 0.898 | 0.901 | 0.902 | 0.897 | 0.893 |
-| fidelity factor of pulse 5, model / core | 0.898 / 0.892 | 0.901 / 0.895 | 0.902 / 0.897 | 0.897 / 0.888 | 0.893 / 0.886 |
-| pulse delay (ps), model / core | 95.9 / 96.0 | 99.0 / 99.0 | 102.8 / 102.9 | 95.7 / 95.8 | 93.2 / 93.3 |
-| group delay, band mean (ps), model / core | 147.6 / 147.6 | 150.0 / 150.0 | 151.6 / 151.6 | 147.8 / 147.8 | 145.9 / 146.0 |
-| group delay, max - min in band (ps), model / core | 107.6 / 107.6 | 110.6 / 110.8 | 125.5 / 125.8 | 95.0 / 95.3 | 105.7 / 106.0 |
+| IIP3 at 3.5 GHz (dBm), model | -10.88 | -9.96 | -12.07 | -10.85 | -11.20 |
+| IIP3 at 6 GHz (dBm), model / core | -10.02 / -9.30 | -8.73 / -8.03 | -9.57 / -8.84 | -10.64 / -10.05 | -10.74 / -10.09 |
+| IIP3 at 10 GHz (dBm), model | -8.98 | -7.32 | -7.39 | -10.18 | -10.17 |
+| input P1dB at 3.1 GHz (dBm), model | -19.20 | -18.16 | -20.18 | -19.14 | -19.61 |
+| input P1dB at 6 GHz (dBm), model / core | -19.01 / -19.06 | -17.75 / -17.77 | -18.61 / -18.64 | -19.64 / -19.67 | -19.74 / -19.77 |
+| input P1dB at 10 GHz (dBm), model / core | -18.00 / -17.95 | -16.36 / -16.59 | -16.44 / -16.93 | -19.21 / -19.22 | -19.19 / -19.21 |
+| input P1dB, least over the band (dBm), model | -19.95 | -19.05 | -21.06 | -20.00 | -20.27 |
+| fidelity factor, least of 100 pulses, model | 0.902 | 0.906 | 0.908 | 0.901 | 0.896 |
+| fidelity factor of pulse 5, model / core | 0.902 / 0.896 | 0.906 / 0.900 | 0.908 / 0.901 | 0.901 / 0.893 | 0.896 / 0.890 |
+| pulse delay (ps), model / core | 96.6 / 96.6 | 99.6 / 99.6 | 103.4 / 103.4 | 96.3 / 96.4 | 93.8 / 93.9 |
+| group delay, band mean (ps), model / core | 148.5 / 148.6 | 150.7 / 150.7 | 152.4 / 152.3 | 148.4 / 148.5 | 147.2 / 147.4 |
+| group delay, max - min in band (ps), model / core | 119.8 / 120.0 | 121.4 / 121.5 | 136.7 / 136.6 | 105.6 / 105.9 | 120.1 / 120.3 |
 
 - **IIP3**: two tones f and f + 100 MHz, equal available power per tone, the worse of the two IM3
   products. The model reads 0.6 to 0.7 dB lower than the core at 6 GHz.
 - **P1dB across the band**: the model's tanh sits after the gain, so its input P1dB follows the
-  gain; it agrees with the core within 0.05 dB at 6 GHz, where it is fitted, and within 0.6 dB at
-  10 GHz. At the held code the model's in-band P1dB falls to -21.0 dBm (ss_drop, 4 GHz, where the
+  gain; it agrees with the core within 0.05 dB at 6 GHz, where it is fitted, and within 0.5 dB at
+  10 GHz. At the held code the model's in-band P1dB falls to -21.1 dBm (ss_drop, 4 GHz, where the
   gain peaks); the row p1db judges 6 GHz at mid-code only (-16.7 to -17.7 dBm, CI).
-- **The ESD diodes' C-V**: the p1db bench on these circuits with and without the four diodes (a
-  scratch copy of the top level, extracted) reads the mid-code input P1dB at -16.96 / -16.90 dBm
-  (tt) and -17.74 / -17.65 dBm (ss_cold), the small-signal gain 0.09 dB lower with them: the
-  diodes cost under 0.1 dB of P1dB at 6 GHz, about what their loading costs in gain. Both sit at or
-  below zero bias (RFIN and RFOUT at 0 V DC) and a -17 dBm tone swings the pins by under 50 mV.
+- **The ESD diodes' C-V**: the p1db bench with and without the four diodes (a scratch copy of the
+  top level, extracted), run on the circuits before the drawn pad blocks (the ESD pairs in the top
+  level with the 50 fF pad estimates; not rerun on the drawn pad blocks), read the mid-code input
+  P1dB at -16.96 / -16.90 dBm (tt) and -17.74 / -17.65 dBm (ss_cold), the small-signal gain 0.09 dB
+  lower with them: the diodes cost under 0.1 dB of P1dB at 6 GHz, about what their loading costs in
+  gain. Both sit at or below zero bias (RFIN and RFOUT at 0 V DC) and a -17 dBm tone swings the pins
+  by under 50 mV.
 - **Pulses**: a Gaussian-windowed 6.85 GHz carrier (10 dB down at 3.1 and 10.6 GHz), one every
-  2 ns, 100 pulses, 10 mV peak EMF behind 50 ohm. Fidelity factor 0.893 to 0.902 on the model, all
-  100 pulses alike; 0.886 to 0.897 on the core (pulse 5 of a 5-pulse train). Pulse delay 93 to
+  2 ns, 100 pulses, 10 mV peak EMF behind 50 ohm. Fidelity factor 0.896 to 0.908 on the model, all
+  100 pulses alike; 0.890 to 0.901 on the core (pulse 5 of a 5-pulse train). Pulse delay 94 to
   103 ps.
-- **Group delay**: 146 to 152 ps band mean, 95 to 126 ps max - min over 3.1 to 10.6 GHz (highest at
-  the band edges); model and core within 1.4 ps across the band.
+- **Group delay**: 147 to 152 ps band mean, 106 to 137 ps max - min over 3.1 to 10.6 GHz (highest at
+  the band's low edge); model and core within 1.4 ps across the band at tt, ss_hot and ss_cold and
+  within 4.2 ps at ss_drop and ff_cold.
 
 ## The behavioural model
 
@@ -214,21 +229,26 @@ real: use the Touchstone files for the output match and the reverse isolation. T
 (`brivane/modelbench.py`, row model_s21) fits it at each corner in the CI run and writes its card
 (`brivane_fit.mod` in the run's folder).
 
-Model bench in the CI run, each corner fitted at its held code (model: the Verilog-A model
-simulated in the bench's fixture; core: the extracted core in the same run). The input resonator's
-band edges are read where the core's S11 rises through the S11 row's -8 dB and written on the card
-as the resonator's own -10 dB points (fl, fh):
+The model as the records run of 2026-12-24 fitted it at each corner's held code (`make records`:
+the model bench's fit, from the same block runs of the extracted core with the drawn pad blocks; its
+card `brivane_fit.mod` in each corner's run folder, `build/records/<corner>/`). Model: the Verilog-A
+model simulated in the bench's fixture; core: the extracted core in the same run. The input
+resonator's band edges are read where the core's S11 rises through the S11 row's -8 dB and written
+on the card as the resonator's own -10 dB points (fl, fh). The worst S21 difference over the band
+and the band-mean NF of model and core are the model bench's comparisons (CI); the records run does
+not make them, so they are not given here.
 
-| corner | S21 at 6 GHz model / core (dB) | worst S21 difference in band (dB) | NF band mean model / core (dB) | input P1dB at 6 GHz model / core (dBm) | a0 (dB) | fl / fh (GHz) | rout (ohm) | vsat (V) | en_white / en_f2 (V^2/Hz) | idd (mA) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10.10 / 10.11 | 0.036 | 4.10 / 4.10 | -18.90 / -19.00 | 17.16 | 3.30 / 13.03 | 62.7 | 0.359 | 1.84e-19 / 8.91e-20 | 10.55 |
-| ss_hot | 8.48 / 8.50 | 0.040 | 5.37 / 5.38 | -17.62 / -17.69 | 15.22 | 3.34 / 12.91 | 58.5 | 0.333 | 2.67e-19 / 1.54e-19 | 9.99 |
-| ss_drop | 8.76 / 8.78 | 0.039 | 5.25 / 5.27 | -18.49 / -18.55 | 14.86 | 3.33 / 12.91 | 50.8 | 0.290 | 2.24e-19 / 1.75e-19 | 9.65 |
-| ss_cold | 9.35 / 9.37 | 0.044 | 3.64 / 3.64 | -19.52 / -19.60 | 16.60 | 3.32 / 12.96 | 65.1 | 0.314 | 1.66e-19 / 6.48e-20 | 8.81 |
-| ff_cold | 10.74 / 10.75 | 0.034 | 3.21 / 3.22 | -19.64 / -19.73 | 17.91 | 3.28 / 13.09 | 64.1 | 0.360 | 1.36e-19 / 5.60e-20 | 11.16 |
+| corner | S21 at 6 GHz model / core (dB) | input P1dB at 6 GHz model / core (dBm) | a0 (dB) | fl / fh (GHz) | rout (ohm) | vsat (V) | en_white / en_f2 (V^2/Hz) | idd (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.09 / 10.11 | -19.01 / -19.06 | 17.13 | 3.38 / 12.95 | 62.4 | 0.355 | 1.91e-19 / 8.49e-20 | 10.69 |
+| ss_hot | 8.46 / 8.49 | -17.75 / -17.77 | 15.15 | 3.38 / 12.85 | 58.0 | 0.328 | 2.77e-19 / 1.48e-19 | 10.12 |
+| ss_drop | 8.73 / 8.77 | -18.61 / -18.64 | 14.77 | 3.37 / 12.85 | 50.1 | 0.284 | 2.33e-19 / 1.70e-19 | 9.78 |
+| ss_cold | 9.34 / 9.36 | -19.64 / -19.67 | 16.56 | 3.36 / 12.89 | 64.8 | 0.310 | 1.71e-19 / 6.19e-20 | 8.94 |
+| ff_cold | 10.75 / 10.74 | -19.74 / -19.77 | 17.91 | 3.39 / 13.01 | 64.0 | 0.358 | 1.42e-19 / 5.24e-20 | 11.31 |
 
-The model's S22 is real and its S12 zero: it does not carry the core's output match (S22 -10.1 to
--11.9 dB worst in band) or its reverse isolation (-37 dB). Its compression is the output EMF's tanh,
+The model's S21 at 6 GHz is within 0.012 to 0.041 dB of the core's (records). Its S22 is real and its
+S12 zero: it does not carry the core's output match (S22 -10.4 to -12.1 dB worst in band, s2p of
+2026-12-24) or its reverse isolation (-36.7 to -37.3 dB, s2p). Its compression is the output EMF's tanh,
 so its input P1dB follows the gain across the band. Use the model for long records in the band; use
 the Touchstone files for matching.
 
