@@ -4,18 +4,21 @@ Brivane design review table
 One table for every finding of the design reviews: R1 to R13 (the plan's review), S1 (the second
 review's case 1), V1 to V10 (the review of the first cut), W1 to W5 (the review of the revised
 plan), X1 to X4 (the crossings beyond the five corners), Y1 to Y5 (the review of the drawn core) and
-Z1 to Z5 (the review of the revision after it; Z2 to Z4 concern the standby mode, not built yet).
+Z1 to Z5 (the review of the revision after it; Z2 to Z4 are closed by the standby mode, pin EN), and
+the parts built beside them (the RF pad block, the LEF abstracts, the wake bench and its planted fault,
+the macro's footprint and the largest input in standby: "Parts of this revision", below).
 Each row gives the failing case, its severity, the fix (or the reason for none), the test or run
 that covers it, its figure with the run that made it, and the status.
 
 Runs named in the table:
 
 - **CI**: ``.ci/run`` in a fresh clone (``make check``: the unit tests, ``make extract``, then
-  ``signoff run`` on ``signoff/brivane.toml``, ``signoff/core.toml`` and
-  ``signoff/crossings.toml``). Every row of ``brivane.toml`` and ``crossings.toml`` runs on the
+  ``signoff run`` on ``signoff/brivane.toml``, ``signoff/core.toml``, ``signoff/crossings.toml``
+  and ``signoff/rfpad.toml``). Every row of ``brivane.toml`` and ``crossings.toml`` runs on the
   drawn core's **extracted** netlist in the kit's cell form (``build/extracted/core_cells.spice``:
   Magic's, capacitance only, with each drawn RF cell's fingers merged into one instance by
-  ``layout/cellform.py``) inside the schematic top level (ladder, lumped inductors, ESD pairs);
+  ``layout/cellform.py``) and the drawn RF pad blocks' own extracted netlist
+  (``build/extracted/rfpad_cells.spice``) inside the schematic top level (ladder, lumped inductors);
   signoff's own table labels these rows "on the schematic" because the top level is a schematic.
   Rows R1 to W5 quote the CI runs of the split form (before this revision) where they give no
   later run; the X, Y and Z rows quote the cell-form runs.
@@ -345,11 +348,12 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
    * - Y3
      - no ESD at RFIN or RFOUT
      - high
-     - the kit's diodevdd_2kv and diodevss_2kv at each RF pin in circuits/brivane.spice, inside the
-       ladder synthesis's pad element and the output pi
-     - every rf row with the diodes; p1db
-     - S11 -10.02 dB, S22 -10.12 dB worst (CI); P1dB -17.74 dBm worst at mid-code, -19.73 dBm at the
-       held code (p1db, CI)
+     - the kit's diodevdd_2kv and diodevss_2kv at each RF pin, now drawn with the kit's bond pad as
+       the pad block rfpad (circuits/rfpad.spice) in circuits/brivane.spice, inside the ladder
+       synthesis's pad element (--pad) and the output pi
+     - every rf row with the pad blocks; p1db; rfpad.toml's c_pad row
+     - S11 -10.03 dB, S22 -10.39 dB worst (CI); P1dB -17.85 dBm worst at mid-code, -19.78 dBm at the
+       held code (p1db, CI); c_pad 111.7 to 119.0 fF (CI)
      - closed
    * - Y4
      - S22 -3.1 to -3.7 dB at the band top: OD about 400 fF, 189 fF of it wiring, 34 fF to GM
@@ -378,6 +382,48 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
      - crossings tt_bond and ff_cold_bond (1 nH + 0.3 ohm): s11, s21, nf, mu and ring
      - S11 -10.24 / -10.22 dB, S21 8.28 / 9.49 dB, mu 1.022 / 1.015, ring -72.9 / -74.7 dB
        (crossings, CI); S11 -8.98 dB at tt_bond before the decap (crossings)
+     - closed
+   * - Z2
+     - standby current: the 50 uA reference counts in the supply, a branch switched off with its gate
+       node held stays on or adds a drop where the headroom is tens of mV; an ideal IREF drives the
+       pin to volts
+     - high
+     - EN buffer and switches in bias: IREF's path opened (XSI) and the pin tied to VDD (XPI), the
+       sinks' gate line grounded (XNB), the PMOS sources on a switched rail VDDF (XPF), R_C switched
+       (XPC) and VCAS grounded (XNC), VB1 and VBPI parked at VSS, VBP at VDD (the DAC off at its
+       gates, no switch in its path); a table of every DC branch, its switch and that switch's drop
+       beside bias.spice's devices; the wake bench's reference a PMOS mirror output (its compliance),
+       not an ideal source; IREF's standby state in the pin table
+     - wake bench, rows standby_tt (<= 2 uA at tt) and standby (<= 20 uA, every corner), from the
+       transient; dev op (the switch drops at every corner); the planted fault (XSI's gate on VDD)
+     - standby 0.17 uA at tt, 0.56 uA worst (ss_hot) (wake, CI); switch drops: XSI <= 13.7 mV, XPF
+       <= 2.8 mV (the feed keeps 51 mV over Vsdsat at ss_drop), XPC <= 2.1 mV (VCAS 9 to 13 mV below
+       VDD); I(M1) -0.09 to -0.25 % against the circuit before the switches (dev op, schematic);
+       the fault read far over 2 uA (faults, CI)
+     - closed
+   * - Z3
+     - charge held on decaps leaks in milliseconds at 105 C, and a power-up with EN low never fills
+       it: the wake was a cold start of 356 to 657 ns (tran) against a 100 ns row
+     - high
+     - nothing held: every bias line driven in standby, so an unbounded sleep and a power-up with EN
+       low reach the same DC state; VB1's decap 101 -> 8.45 pF inside the re-centred ladder (the
+       replica charges it through R_SH); VBPI parked at VSS behind VDDF, so that the feed turns on at
+       once; VBP's decap 4.8 -> 0.6 pF
+     - wake bench: start A from the DC point with EN low (an unbounded sleep), start B a 100 ns
+       power-up with EN low, both at the held code; row wake (<= 100 ns, every corner); row sleep
+     - wake 30.7 / 43.6 / 52.9 / 58.4 / 22.9 ns at tt / ss_hot / ss_drop / ss_cold / ff_cold, start B
+       within 0.4 ns of start A; sleep 30.7 ns worst (wake, CI); the 101 pF decap took 450 ns (design
+       notes 39)
+     - closed
+   * - Z4
+     - the wake depends on the trim code: the DAC's reference and the bits' gate decaps share charge
+     - medium
+     - the DAC's reference at four units (XMPD, XMN2: 200 uA, 150 uA over the bias budget), its
+       decap 0.6 pF; the bits' gate decaps kept (without them S21 at 6 GHz fell 1.5 dB and S22 went
+       to -8.4 dB at tt, design notes 40)
+     - wake bench at the held code and at code 15 (start A)
+     - code 15 within 1 dB 30.7 / 58.4 ns after EN at tt / ss_cold against 29.8 / 56.9 ns at the held
+       code (wake, CI)
      - closed
    * - Z5
      - the tt rule \|Gamma\| <= 0.25 over 2.94-11.2 GHz costs band-top gain on the cell form's gate
@@ -410,4 +456,31 @@ Open budgets (no row behind them)
   Lf and L_L instead.
 - C(OD) <= 150 fF: the DAC alone reads 152 fF at code 15 at ss_cold (op, schematic), and the drawn
   core adds 162 fF of wiring on OD; the output pi (Lo) carries it to 50 ohm.
-- The standby mode (Z2 to Z4) is not built yet.
+- Bias current: 729 uA with IREF at tt (the budget's 0.5 mA, 0.6 mA with the 1/18 replica): the
+  DAC's reference runs at 200 uA for the wake (Z4).
+
+Parts of this revision
+----------------------
+
+- **RF pad block** (``circuits/rfpad.spice``, ``layout/rfpad.py``, ``signoff/rfpad.toml``): the kit's
+  bond pad and 2 kV diode pair at each RF pin, drawn, DRC 0 errors, LVS match by the kit's KLayout
+  deck, its own extracted netlist (``layout/padform.py``: Magic's capacitance and the kit's diode
+  instances); project row c_pad <= 150 fF at 6 GHz: 115.2 / 119.0 / 111.7 fF at tt / ss_hot /
+  ff_cold (CI). In the top level at RFIN and RFOUT in place of the 50 fF estimates; the ladder
+  re-centred on it (``ladder_synth.py --pad``): S11 -10.03 dB worst (ss_hot), S22 -10.39 dB worst
+  (ss_drop), S21 5.64 dB least (ss_drop) (CI). One port PAD for pin and core side: signoff's lvs
+  refuses two ports on one net and takes no schematic form of the kit's metal resistor (design
+  notes 43).
+- **LEF** (``make lef``, ``layout/lef.py``): core.lef 264.11 x 386.43 um, 19 pins; rfpad.lef
+  85.80 x 78.10 um, 3 pins; signoff's lef check passes on both (core.toml, rfpad.toml, CI).
+- **Wake bench** (``benches/wake.sp``, ``brivane/wakebench.py``) and rows standby_tt, standby,
+  wake, sleep: Z2 to Z4 above. Its planted fault ``tests/faults/standby_iref_switch.patch`` (XSI's
+  gate on VDD) fails standby_tt (faults, CI).
+- **Switch costs in operation**: on the extracted core with the old ladder, S11 -10.269 / -10.027 dB
+  and NF 4.112 / 5.405 dB at tt / ss_hot with the switches, against -10.27 / -10.02 dB and 4.10 /
+  5.38 dB before them (rf, scratch copy of the ladder with its 101 pF decap).
+- **Footprint** (``make footprint``, ``doc/footprint.md``): 434 973 um2 of parts (the core, two pad
+  blocks, the ladder's cmim, eight inductors as the kit's inductor2 PCell with a 30 um keep-out,
+  72 % of it), no floorplan.
+- **Largest input in standby** (``benches/standby_in.sp``): 3.8 dBm available at RFIN keeps M1's
+  gate-source swing within 1.32 V (tt, ss_hot, ff_cold; datasheet).
