@@ -399,7 +399,7 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
      - standby 0.17 uA at tt, 0.56 uA worst (ss_hot) (wake, CI); switch drops: XSI <= 13.7 mV, XPF
        <= 2.8 mV (the feed keeps 51 mV over Vsdsat at ss_drop), XPC <= 2.1 mV (VCAS 9 to 13 mV below
        VDD); I(M1) -0.09 to -0.25 % against the circuit before the switches (dev op, schematic);
-       the fault read far over 2 uA (faults, CI)
+       the fault read 275 uA at tt (faults, CI)
      - closed
    * - Z3
      - charge held on decaps leaks in milliseconds at 105 C, and a power-up with EN low never fills
@@ -479,7 +479,7 @@ Parts of this revision
 - **Switch costs in operation**: on the extracted core with the old ladder, S11 -10.269 / -10.027 dB
   and NF 4.112 / 5.405 dB at tt / ss_hot with the switches, against -10.27 / -10.02 dB and 4.10 /
   5.38 dB before them (rf, scratch copy of the ladder with its 101 pF decap).
-- **Footprint** (``make footprint``, ``doc/footprint.md``): 434 973 um2 of parts (the core, two pad
+- **Footprint** (``make footprint``, ``doc/footprint.md``): 436 293 um2 of parts (the core, two pad
   blocks, the ladder's cmim, eight inductors as the kit's inductor2 PCell with a 30 um keep-out,
   72 % of it), no floorplan.
 - **Largest input in standby** (``benches/standby_in.sp``): 3.8 dBm available at RFIN keeps M1's

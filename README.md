@@ -8,16 +8,18 @@ and IV), followed by a shunt-peaked rsil load, an inter-stage series inductor L_
 Low-Noise Amplifier with Flat Gain Response for Ultra-Wideband Applications", Wang and Yen,
 section II), a resistive-feedback common-source output stage into 50 ohm with series peaking Lf in
 its feedback and a series inductor Lo to the output pin, a cascode bias mirror from a 50 uA
-reference and a 4-bit PMOS trim DAC on pins D3..D0. Both RF pins carry the kit's 2 kV ESD diode
-pair. A Python production trim sets S21 at 6 GHz to 10 dB at 1.2 V, 27 C; the code is then held.
+reference and a 4-bit PMOS trim DAC on pins D3..D0, with a standby pin EN (1 = on) that wakes the
+macro within 60 ns for duty-cycled radar. Both RF pins are drawn pad blocks: the kit's bond pad and its
+2 kV ESD diode pair. A Python production trim sets S21 at 6 GHz to 10 dB at 1.2 V, 27 C; the code is
+then held.
 
 ```
-        pad, ESD     ladder (3-section band-pass Chebyshev, T form, pad and ESD pair included)
+      rfpad (pad, ESD)  ladder (3-section band-pass Chebyshev, T form, the pad block included)
  RFIN o--+--[L1]--[C1]--+--[Lg]--+------- G ---------+
          |              |                            |       core (drawn: layout/core.py)
         ===       [L2] || [C2]                      M1  18 RF cells, inductively degenerated
                         |                            |   S o--[Ls]--VSS
-               VB1 o----+ (101 pF decap)            M2  cascode, gate VCAS (VDD - 8 mV)
+               VB1 o----+ (8.45 pF decap)           M2  cascode, gate VCAS (VDD - 10 mV)
                                                      |
                              X (cascode drain) --[R_L rsil]-- P --[L_L]-- VDD
                                                      |
@@ -28,13 +30,15 @@ pair. A Python production trim sets S21 at 6 GHz to 10 dB at 1.2 V, 27 C; the co
                                                  F o--[Lf]--o GM   OD --C_f--Rf-- F
                                                      R_B (OD-GM) and a PMOS source into GM set OD
   IREF o--> bias (cascode mirror, replica at 1/18) --> VB1, VCAS, VBP, VBPI
+  EN   o--> bias's EN buffer and switches: standby (every bias branch, the cascode and the DAC off)
   D3..D0 o--> trim_dac (4-bit binary PMOS) -----------> OD (M3's drain)
 ```
 
 Blocks, one hand-written SPICE subcircuit each, in `circuits/`: `ind_q8` (Q = 8 lumped inductor
 model), `ladder`, `lna_in`, `load`, `outstage`, `trim_dac`, `bias`, `core` (the drawn block, which
 includes its blocks' files, and the supply decap) and the top level `brivane` (ladder, the inductors
-Ls, L_L, L_x, Lf and Lo outside the core, the replica's source resistor and the ESD pairs). The core is drawn by `layout/core.py` from the
+Ls, L_L, L_x, Lf and Lo outside the core, the replica's source resistor and the RF pad blocks), and
+`rfpad` (the kit's bond pad and ESD pair, drawn by `layout/rfpad.py`, `doc/rfpad-layout.png`). The core is drawn by `layout/core.py` from the
 kit's PCells (`doc/core-layout.png`), every DC path sized from the kit's current densities
 (`layout/density.py`: each DC net's largest current at the corners, the kit's limits per layer, via
 and contact; the script refuses a narrower path); `layout/cellform.py` writes its extracted netlist
@@ -51,9 +55,10 @@ The typical corner in detail: `doc/typical.md`; design failures, attempts and op
 
 ## Results
 
-From the CI run of 2026-12-23 on commit c115a27 (`.ci/run` in a fresh clone with an empty HOME:
-`make check`, whose `signoff run` on each configuration made every figure here). Every row runs on the drawn core's **extracted** netlist in
-the **kit's cell form** inside the schematic top level (ladder, lumped inductors, ESD pairs).
+From the CI run of 2026-12-24 on commit 32ad642 (`.ci/run` in a fresh clone with an empty HOME:
+`make check`, whose `signoff run` on each configuration made every figure here). Every row runs on
+the drawn core's **extracted** netlist in the **kit's cell form** and the drawn RF pad blocks' own
+extracted netlist, inside the schematic top level (ladder, lumped inductors).
 
 Which form, and why: Magic writes each finger of a drawn rfnmos cell as its own instance (ng=1,
 rfmode=1), and the kit's RF model is per instance and per ng, so that split form carries 37 % more
@@ -62,63 +67,86 @@ ng. `make extract` therefore takes Magic's netlist (`signoff extract`, LVS again
 `layout/cellform.py` merges each drawn RF cell's fingers back into one instance of the cell (w, ng,
 rfmode=1, m for the cell count, junction areas per cell), keeping every capacitor and every other
 device: `build/extracted/core_cells.spice`, which every configuration signs off on (its `extracted`
-key; signoff matches it with the schematic too). signoff's own table labels these rows "on the
-schematic" because the top level is a schematic, while each run's netlist holds the extracted core.
-NF figures are with the **kit model's gate noise**. Worst over the five corners unless a corner is
-named; the limits are the specification's (s22 is the project's own row).
+key; signoff matches it with the schematic too). The RF pad block (the kit's bond pad and ESD pair)
+signs off the same way on `build/extracted/rfpad_cells.spice` (`layout/padform.py`: Magic's
+capacitance with the kit's diode instances, which Magic does not extract). signoff's own table labels
+these rows "on the schematic" because the top level is a schematic, while each run's netlist holds the
+extracted core and pads. NF figures are with the **kit model's gate noise**. Worst over the five
+corners unless a corner is named; the limits are the specification's (s22, standby, wake and sleep
+are the project's own rows).
 
 | row | limit | worst (corner) | typical | source | status |
 |---|---|---|---|---|---|
-| s11, S11 3.1-10.6 GHz after trim | <= -8 dB | -10.02 dB (ss_hot) | -10.27 dB | extracted | met |
-| s21, S21 3.1-10.6 GHz after trim | >= 5 dB | 5.58 dB (ss_drop) | 8.29 dB | extracted | met |
-| nf, band-mean NF | <= 6 dB | 5.38 dB (ss_hot) | 4.10 dB | extracted | met |
-| p1db, input P1dB at 6 GHz, mid-code | >= -20 dBm | -17.74 dBm (ss_cold) | -16.96 dBm | extracted | met |
-| mu, 0.1-30 GHz | > 1 | 1.0154 (ff_cold) | 1.022 | extracted | met |
+| s11, S11 3.1-10.6 GHz after trim | <= -8 dB | -10.03 dB (ss_hot) | -10.13 dB | extracted | met |
+| s21, S21 3.1-10.6 GHz after trim | >= 5 dB | 5.64 dB (ss_drop) | 8.33 dB | extracted | met |
+| nf, band-mean NF | <= 6 dB | 5.40 dB (ss_hot) | 4.12 dB | extracted | met |
+| p1db, input P1dB at 6 GHz, mid-code | >= -20 dBm | -17.85 dBm (ss_cold) | -16.97 dBm | extracted | met |
+| mu, 0.1-30 GHz | > 1 | 1.0152 (ff_cold) | 1.022 | extracted | met |
 | trim_yield, 30 samples of the slow part at 1.2 V, 27 C | >= 0.93 | 1.00 (30 of 30) | - | extracted | met |
-| power at mid-code | <= 28 mW | - | 14.37 mW | extracted | met |
+| power at mid-code | <= 28 mW | - | 14.54 mW | extracted | met |
 | function_tt, tone gain at mid-code | 8.5 to 12.5 dB | - | 11.06 dB | extracted | met |
 | function, tone gain at mid-code | >= 5 dB | 8.97 dB (ss_hot) | 11.06 dB | extracted | met |
-| startup | <= 1000 ns | 654 ns (ss_cold) | 354 ns | extracted | met |
-| ring | <= -40 dB | -72.8 dB (ss_cold) | -73.7 dB | extracted | met |
-| model_s21, model against the core, S21 at 6 GHz | <= 0.5 dB | 0.026 dB (ss_drop) | 0.016 dB | model vs extracted | met |
-| s22 (project row), S22 3.1-10.6 GHz at the held code | <= -10 dB | -10.12 dB (ss_drop) | -11.90 dB | extracted | met |
-| nf_stretch (stretch) | <= 5 dB | 5.38 dB (ss_hot) | 4.10 dB | extracted | missed at ss_hot and ss_drop (gates nothing; pending) |
-| s11_stretch (stretch) | <= -10 dB | -10.02 dB (ss_hot) | -10.27 dB | extracted | met |
-| core: s11 on the drawn core (tt, ss_hot, ff_cold) | <= -8 dB | -10.02 dB (ss_hot) | -10.27 dB | extracted | met |
+| startup | <= 1000 ns | 82.9 ns (ss_cold) | 62.4 ns | extracted | met |
+| ring | <= -40 dB | -58.6 dB (ss_drop) | -63.5 dB | extracted | met |
+| model_s21, model against the core, S21 at 6 GHz | <= 0.5 dB | 0.041 dB (ss_drop) | 0.017 dB | model vs extracted | met |
+| s22 (project row), S22 3.1-10.6 GHz at the held code | <= -10 dB | -10.39 dB (ss_drop) | -11.73 dB | extracted | met |
+| standby_tt (project row), supply current with EN low | <= 2 uA at tt | - | 0.17 uA | extracted | met |
+| standby (project row), supply current with EN low | <= 20 uA | 0.56 uA (ss_hot) | 0.17 uA | extracted | met |
+| wake (project row), EN rising to the 6 GHz gain within 1 dB | <= 100 ns | 58.4 ns (ss_cold) | 30.7 ns | extracted | met |
+| sleep (project row), EN falling to the supply current under 20 uA | <= 100 ns | 30.7 ns (ss_drop) | 22.0 ns | extracted | met |
+| nf_stretch (stretch) | <= 5 dB | 5.40 dB (ss_hot) | 4.12 dB | extracted | missed at ss_hot and ss_drop (gates nothing; pending) |
+| s11_stretch (stretch) | <= -10 dB | -10.03 dB (ss_hot) | -10.13 dB | extracted | met |
+| core: s11 on the drawn core (tt, ss_hot, ff_cold) | <= -8 dB | -10.03 dB (ss_hot) | -10.13 dB | extracted | met |
+| rfpad: c_pad, the pin's capacitance at 6 GHz (tt, ss_hot, ff_cold) | <= 150 fF | 119.0 fF (ss_hot) | 115.2 fF | extracted | met |
+
+**Standby (pin EN).** EN = 0 opens IREF's path and ties the pin to VDD, grounds the bias sinks'
+gate line, cuts the PMOS sources' rail (the replica feed, its reference and the output stage's
+source), grounds VCAS (the cascode off) and parks every bias line where it settles fastest at wake
+(VB1 and VBPI at VSS, the DAC's reference at VDD: the DAC off at its gates, no switch in its path);
+nothing is held on a decap, so an unbounded sleep and a power-up with EN low reach the same state.
+The wake bench (`brivane/wakebench.py` on `benches/wake.sp`, the reference a PMOS mirror output)
+trims, then at each corner starts from the DC state with EN low (at the held code and code 15) and
+from a power-up with EN low (held code), with a -30 dBm 6 GHz tone throughout: wake 22.9 to
+58.4 ns, sleep 16.9 to 30.7 ns, standby 0.08 to 0.56 uA over the five corners (CI). The switches
+cost about 0.01 to 0.03 dB of NF and nothing of S11 (design notes); the bias draws 729 uA with IREF
+(the DAC's reference at four units for the wake at code 15). The input ladder was re-centred on the
+drawn pads with an 8.45 pF VB1 decap (101 pF before, which took 450 ns to charge).
 
 The drawn core (`signoff run signoff/core.toml`, CI): DRC 0 errors (the kit's KLayout deck), LVS
-match (Magic and netgen, 18 ports; the cell-form netlist matched too), extraction capacitance only;
-area 96 369 um2 (261.7 x 368.2 um); every DC path sized from the kit's current densities
-(`layout/density.py`); the layout fault is caught by lvs. The crossings beyond the five corners
-(`signoff/crossings.toml`, CI, extracted) meet S11, S21, NF and mu, and with a bond wire of 1 nH and
-0.3 ohm in the supply at tt and ff_cold the ring row too: worst S21 5.70 dB at ff, 1.08 V, 105 C;
-ring -72.9 dB with the bond wire. Also in the CI run: P1dB at the held code -19.73 dBm worst
-(ff_cold, code 4); held codes 4 to 6; the slow part reaches 11.50 dB at code 15 and the fast part
-4.39 dB at code 0 (1.2 V, 27 C); I(M1) / (18 I(replica)) 0.997 to 1.030; pulse fidelity 0.894 to
-0.902 and group delay spread 95 to 126 ps over the band (the records bench's pulse through the
-measured S21; the aim of 0.95 is missed). The planted DAC fault (MSB and LSB swapped, schematic and
-layout alike) fails function_tt (5.75 dB at tt); the planted bias fault (the replica feed at half
-its fingers) fails nf (6.97 dB at ss_hot); both builds redraw the core and write its cell form. Verdicts: SIGNOFF PASS on
-`brivane.toml`, `core.toml` and `crossings.toml`. `signoff/pending` holds one row, the stretch row
-nf_stretch (5.38 dB at ss_hot against 5 dB; it gates nothing), with three recorded attempts on the
-cell form, best 5.11 dB at a cost in the s22 row (`doc/design-notes.md`).
+match (Magic and netgen, 19 ports; the cell-form netlist matched too), extraction capacitance only,
+the LEF check (`make lef`: 264.11 x 386.43 um, 19 pins) passed; area 102 060 um2; every DC path sized
+from the kit's current densities (`layout/density.py`); the layout fault is caught by lvs. The RF pad
+block (`signoff run signoff/rfpad.toml`, CI): DRC 0, LVS match by the kit's KLayout deck (for its ESD
+devices), LEF 85.80 x 78.10 um, 3 pins. The crossings beyond the five corners (`signoff/crossings.toml`,
+CI, extracted) meet S11, S21, NF and mu, and with a bond wire of 1 nH and 0.3 ohm in the supply at tt
+and ff_cold the ring row too: worst S21 5.75 dB at ff, 1.08 V, 105 C; ring -63.3 dB with the bond
+wire. Also in the CI run: P1dB at the held code -19.78 dBm worst (ff_cold, code 4); held codes 4 to 6;
+pulse fidelity 0.897 to 0.907 and group delay spread 106 to 137 ps over the band (the records bench's
+pulse through the measured S21; the aim of 0.95 is missed). The planted DAC fault (MSB and LSB
+swapped, schematic and layout alike) fails function_tt (5.72 dB at tt); the planted bias fault (the
+replica feed at half its fingers) fails nf (7.01 dB at ss_hot); the planted standby fault (the IREF
+switch's gate on VDD) fails standby_tt (275 uA at tt); each build redraws the core and writes its cell
+form. Verdicts: SIGNOFF PASS on `brivane.toml`, `core.toml`, `crossings.toml` and `rfpad.toml`.
+`signoff/pending` holds one row, the stretch row nf_stretch (5.40 dB at ss_hot against 5 dB; it gates
+nothing), with three recorded attempts on the cell form, best 5.11 dB at a cost in the s22 row
+(`doc/design-notes.md`).
 
-Against the previous form (Magic's finger-by-finger netlist, the same circuits before this
-revision): S11 worst -11.27 dB, S21 least 5.45 dB, NF 5.12 dB there; the same circuits on the cell
-form read S11 -8.79 dB and S21 4.23 dB, which the re-centring (ESD pairs, output inductor Lo, L_L,
-L_x, the ladder) brought to the figures above (`doc/design-notes.md`, entries 27 to 35).
+The macro's footprint with the parts outside the core as the kit's PCells (`make footprint`,
+`doc/footprint.md`): 436 293 um2 of parts, 72 % of it the eight inductors with a 30 um keep-out each
+(their geometry from the current-sheet expression; no EM run). The largest input in standby: 3.8 dBm
+available at RFIN (M1's gate-source swing within 1.32 V; `benches/standby_in.sp`, datasheet).
 
 The behavioural model (`model/brivane.va`, OpenVAF) is fitted at each corner in the CI run from
-block runs of the extracted core at the held code: S21 at 6 GHz within 0.010 to 0.026 dB of the
+block runs of the extracted core at the held code: S21 at 6 GHz within 0.011 to 0.041 dB of the
 core (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long records (IIP3, P1dB
 across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
 
-That CI run (`time bash .ci/run` in a fresh clone, empty HOME, 8 cores, no other load) took 5 min
-24 s wall and 25 min 5 s of CPU time (1 483 s user, 23 s system; brivane's spec 159 s, its two
-faults 65 s, core 25 s, crossings 62 s; the run before it, on the commit before, gave the same
-figures in 5 min 20 s): the cell form simulates about
-six times faster than Magic's split form (the rf bench 9 s a corner against 58 s), against 27 min
-48 s wall and 2 h 34 min of CPU on the split form before. On 2 cores that CPU time is about 13 min.
+That CI run (`time bash .ci/run` in a fresh clone, empty HOME, 8 cores; `make records` of the same
+design ran on 2 of them for its first minutes) took 30 min 56 s wall and 111 min 33 s of CPU time
+(6 638 s user, 55 s system): brivane's spec 964 s (the wake bench, about 2 to 4 min a run and three
+runs a corner, sets it), its three faults 642 s (the standby fault reruns the wake bench at tt),
+core 38 s, crossings 140 s, rfpad 14 s. On 2 cores that CPU time is about 56 min plus the serial
+parts, within the 120 min limit; on 8 cores it is just over the 30 min aim.
 
 Open budgets with no row behind them (C_X, C(OD)) are in `doc/design_review.rst`; what the datasheet
 lists as unmet or not built is in its last section.
@@ -140,8 +168,9 @@ lists as unmet or not built is in its last section.
   by the same rule: `make build/lef/CELL.lef` from `build/gds/CELL.gds`, `circuits/CELL.spice` and
   `layout/CELL.pins` where there is one. `make check` builds it before `signoff run`, whose lef check
   on `signoff/core.toml` judges it.
-- `make check` is what CI runs: the unit tests (`make test`, pytest), `make extract`, then
-  `signoff run` on `signoff/brivane.toml`, `signoff/core.toml` and `signoff/crossings.toml`.
+- `make check` is what CI runs: the unit tests (`make test`, pytest), `make extract` (the core and
+  the pad block), `make model`, `make lef`, then `signoff run` on `signoff/brivane.toml`,
+  `signoff/core.toml`, `signoff/crossings.toml` and `signoff/rfpad.toml`.
 - `make footprint` draws each lumped inductor as the kit's inductor2 PCell (`layout/inductors.py`;
   geometry from the current-sheet expression of Mohan, Hershenson, Boyd and Lee, IEEE JSSC 1999,
   equation (2), in `layout/spiral.py`, with the DC resistance within the Q = 8 model's Rs), the

@@ -14,8 +14,9 @@ stage into 50 ohm, a cascode bias mirror and a 4-bit PMOS trim DAC. A production
 **Sources.** Every figure below names its source and its run:
 - **extracted**: the drawn core's extracted netlist in the kit's cell form (Magic's extraction,
   capacitance only, with each drawn RF cell's fingers merged back into one instance of the cell:
-  `layout/cellform.py`) inside the schematic top level (ladder, lumped inductors of Q 8, the kit's
-  ESD diodes, pads estimated at 50 fF each side). The kit models a drawn RF cell as one instance with
+  `layout/cellform.py`) and the drawn RF pad blocks' own extracted netlist (Magic's capacitance
+  with the kit's ESD diode instances: `layout/padform.py`) inside the schematic top level (ladder,
+  lumped inductors of Q 8). The kit models a drawn RF cell as one instance with
   its ng; Magic's finger-by-finger form carried 37 % more gate capacitance on the input device, so
   the rows run on the cell form (README, "Results"). signoff's own table calls these rows "on the
   schematic" because the top level is a schematic; each run's netlist holds the extracted core.
@@ -24,20 +25,16 @@ stage into 50 ohm, a cascode bias mirror and a 4-bit PMOS trim DAC. A production
 - **model**: the Verilog-A model `model/brivane.va`, fitted at each corner from block runs of the
   extracted core at the held code.
 
-Runs: **CI** = `.ci/run` in a fresh clone (`make check`: `signoff run` on `signoff/brivane.toml`,
-`signoff/core.toml` and `signoff/crossings.toml`), all three SIGNOFF PASS (README names the run).
-**s2p** = `make s2p` (the s2p bench at the five corners one after another, extracted; Touchstone
-and JSON files into `build/s2p/`) and `make plots`, of 2026-12-24, on the current circuits: the
-re-centred input ladder with its 8.45 pF VB1 decap, the core with its standby switches (EN held
-high) as drawn and extracted, and at RFIN and RFOUT the drawn pad block `rfpad` in the top level
-(its extracted netlist, `make extract-rfpad`: the kit's bond pad and ESD pair with Magic's wiring
-capacitance), not the 50 fF pad estimates. The CI run named above is of the circuits before these
-changes, so the s2p figures are not the CI rows': the held codes are the same (5, 6, 5, 5, 4); the
-worst S11 differs by up to 0.14 dB, the least S21 by up to 0.06 dB, the worst S22 by up to 0.42 dB,
-the band-mean NF is 0.02 dB higher, the input P1dB at the held code 0.05 to 0.09 dB lower and the
-group delay's max - min 11 to 14 ps wider. **records** = `make records` (the model's long records,
-each beside one extracted-core point, `doc/records.md`; two corners at a time), of 2026-12-24, on the
-same circuits and drawn pad blocks as s2p.
+Runs: **CI** = `.ci/run` in a fresh clone on commit 32ad642, 2026-12-24 (`make check`: `signoff
+run` on `signoff/brivane.toml`, `signoff/core.toml`, `signoff/crossings.toml` and
+`signoff/rfpad.toml`), all four SIGNOFF PASS (README). **s2p** = `make s2p` (the s2p bench at the
+five corners one after another, extracted; Touchstone and JSON files into `build/s2p/`) and `make
+plots`, of 2026-12-24, on the same circuits as that CI run (the re-centred input ladder with its
+8.45 pF VB1 decap, the core with its standby switches, EN held high, and at RFIN and RFOUT the drawn
+pad block `rfpad` in the top level): its held codes and its worst S11, least S21, worst S22 and
+band-mean NF at the held code equal the CI run's to the printed digits. **records** = `make records` (the model's
+long records, each beside one extracted-core point, `doc/records.md`; two corners at a time), of
+2026-12-24, on the same circuits as s2p.
 
 NF figures are with the **kit model's gate noise**: the kit's PSP model carries induced gate noise
 (delta 2.55 to 2.64 against the intrinsic Cgs at the five corners, igate bench, `make review`), so
@@ -99,32 +96,35 @@ temperature, worst over 3.1 to 10.6 GHz unless a frequency is named. "mid" is mi
 | figure | limit | tt | ss_hot | ss_drop | ss_cold | ff_cold | source (run) |
 |---|---|---|---|---|---|---|---|
 | held code | | 5 | 6 | 5 | 5 | 4 | extracted (CI) |
-| S11, worst in band (dB) | <= -8 (stretch -10) | -10.27 | -10.02 | -10.19 | -10.28 | -10.26 | extracted (CI) |
-| S21, least in band (dB) | >= 5 | 8.29 | 6.22 | 5.58 | 8.26 | 9.49 | extracted (CI) |
-| S21 at 6 GHz (dB) | | 10.11 | 8.50 | 8.78 | 9.37 | 10.75 | extracted (CI) |
-| S22, worst in band (dB) | <= -10 (project row) | -11.90 | -11.42 | -10.12 | -11.65 | -11.74 | extracted (CI) |
-| NF, band mean (dB) | <= 6 (stretch 5) | 4.10 | 5.38 | 5.27 | 3.64 | 3.22 | extracted (CI) |
-| input P1dB at 6 GHz, mid (dBm) | >= -20 | -16.96 | -16.68 | -16.86 | -17.74 | -17.09 | extracted (CI) |
-| input P1dB at 6 GHz, held code (dBm) | | -19.00 | -17.69 | -18.55 | -19.60 | -19.73 | extracted (CI) |
-| stability mu, least 0.1 to 30 GHz | > 1 | 1.022 | 1.031 | 1.031 | 1.028 | 1.015 | extracted (CI) |
-| tone gain in a power-up transient, mid (dB) | >= 5 (tt: 8.5 to 12.5) | 11.06 | 8.97 | 9.69 | 10.31 | 12.14 | extracted (CI) |
-| start-up (ns) | <= 1000 | 354 | 485 | 598 | 654 | 269 | extracted (CI) |
-| ringing after a step (dB) | <= -40 | -73.7 | -73.3 | -76.4 | -72.8 | -75.4 | extracted (CI) |
-| pulse fidelity (records' pulse through S21) | aim 0.95 | 0.899 | 0.901 | 0.902 | 0.897 | 0.894 | extracted (CI, rf) |
-| group delay max - min in band (ps) | | 108 | 111 | 126 | 95 | 106 | extracted (CI, rf) |
+| S11, worst in band (dB) | <= -8 (stretch -10) | -10.13 | -10.03 | -10.18 | -10.21 | -10.14 | extracted (CI) |
+| S21, least in band (dB) | >= 5 | 8.33 | 6.26 | 5.64 | 8.28 | 9.51 | extracted (CI) |
+| S21 at 6 GHz (dB) | | 10.11 | 8.49 | 8.77 | 9.36 | 10.74 | extracted (CI) |
+| S22, worst in band (dB) | <= -10 (project row) | -11.73 | -11.84 | -10.39 | -12.06 | -11.56 | extracted (CI) |
+| NF, band mean (dB) | <= 6 (stretch 5) | 4.12 | 5.40 | 5.29 | 3.66 | 3.24 | extracted (CI) |
+| input P1dB at 6 GHz, mid (dBm) | >= -20 | -16.97 | -16.74 | -16.91 | -17.85 | -17.13 | extracted (CI) |
+| input P1dB at 6 GHz, held code (dBm) | | -19.06 | -17.77 | -18.64 | -19.67 | -19.78 | extracted (CI) |
+| stability mu, least 0.1 to 30 GHz | > 1 | 1.022 | 1.030 | 1.031 | 1.027 | 1.015 | extracted (CI) |
+| tone gain in a power-up transient, mid (dB) | >= 5 (tt: 8.5 to 12.5) | 11.06 | 8.97 | 9.68 | 10.31 | 12.14 | extracted (CI) |
+| start-up (ns) | <= 1000 | 62 | 71 | 81 | 83 | 55 | extracted (CI) |
+| ringing after a step (dB) | <= -40 | -63.5 | -59.4 | -58.6 | -59.8 | -68.0 | extracted (CI) |
+| pulse fidelity (records' pulse through S21) | aim 0.95 | 0.903 | 0.905 | 0.907 | 0.901 | 0.897 | extracted (CI, rf) |
+| group delay max - min in band (ps) | | 120 | 122 | 137 | 106 | 120 | extracted (CI, rf) |
 | group delay, band mean (ps) | | 149 | 151 | 152 | 148 | 147 | extracted (s2p 2026-12-24) |
 | reverse isolation S12, worst in band (dB) | | -36.9 | -37.0 | -37.3 | -36.9 | -36.7 | extracted (s2p 2026-12-24) |
-| model S21 at 6 GHz - core, magnitude (dB) | <= 0.5 | 0.016 | 0.021 | 0.026 | 0.020 | 0.010 | model vs extracted (CI) |
+| model S21 at 6 GHz - core, magnitude (dB) | <= 0.5 | 0.017 | 0.036 | 0.041 | 0.026 | 0.011 | model vs extracted (CI) |
+| standby supply current, EN low (uA) | <= 20 (tt: <= 2) | 0.17 | 0.56 | 0.50 | 0.12 | 0.08 | extracted (CI, wake) |
+| wake, EN rising to the 6 GHz gain within 1 dB (ns) | <= 100 | 30.7 | 43.6 | 52.9 | 58.4 | 22.9 | extracted (CI, wake) |
+| sleep, EN falling to the supply under 20 uA (ns) | <= 100 | 22.0 | 30.1 | 30.7 | 27.8 | 16.9 | extracted (CI, wake) |
 
-Supply power at mid-code, tt, 1.2 V: 14.37 mW (limit 28 mW; tran bench, extracted, CI), of which
+Supply power at mid-code, tt, 1.2 V: 14.54 mW (limit 28 mW; tran bench, extracted, CI), of which
 the bench's 50 uA reference is 0.06 mW. Mismatch: 30 of 30 samples of the slow part (1.2 V, 27 C)
 trim to within 0.5 dB of 10 dB (limit 28 of 30; extracted, CI).
 
 Beyond the five corners, the crossings configuration (`signoff/crossings.toml`, CI, extracted)
 holds S11, S21, NF and mu at ff 1.08 V 105 C, ss 1.32 V 105 C, ss with bcs passives and ff with wcs
 passives, and with a bond wire (1 nH, 0.3 ohm) in the supply at tt and ff_cold, where the ring row
-holds too: least S21 5.70 dB (ff, 1.08 V, 105 C), worst S11 -10.17 dB (ss, bcs passives), worst NF
-5.36 dB (ss, bcs passives), least mu 1.015 and worst ring -72.9 dB with the bond wire.
+holds too: least S21 5.75 dB (ff, 1.08 V, 105 C), worst S11 -10.03 dB (ss, bcs passives), worst NF
+5.39 dB (ss, bcs passives), least mu 1.015 and worst ring -63.3 dB with the bond wire.
 
 Typical band at the held code (tt, code 5, extracted, drawn pad blocks, s2p of 2026-12-24; the
 worst in-band S11 there is -10.13 dB, between 5 and 6 GHz):
@@ -265,13 +265,14 @@ the Touchstone files for matching.
 
 ## Area and power
 
-Drawn core: 261.7 x 368.2 um, 96 369 um2 by the LVS figure (`make layout`, DRC 0 errors with the
-kit's KLayout deck, LVS match with Magic and Netgen, CI). The DAC sits in two rows beside the output
+Drawn core: 264.1 x 386.4 um, 102 060 um2 by the LVS figure (`make layout`, DRC 0 errors with the
+kit's KLayout deck, LVS match with Magic and Netgen, CI), with the standby switches in its bias rows. The DAC sits in two rows beside the output
 device with OD on TopMetal1 and VSS between it and M3's gate; the supply decap's four plates lie under
 the RF rows. Every DC path is sized from the kit's current densities at 105 C (`layout/density.py`:
 Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via, 0.3 mA a contact) for its largest
-current at the corners (ff_cold; OD, VDD and VSS at code 15: 9.37 to 9.96 mA). The ladder, the
-inductors and the pads add their own area outside the core (lumped models here; not drawn).
+current at the corners (ff_cold; OD, VDD and VSS at code 15: 9.37 to 10.12 mA). The ladder and
+the inductors add their own area outside the core (lumped models here; not drawn), and so do the
+two drawn RF pad blocks (85.8 x 78.1 um each, `doc/rfpad-layout.png`).
 
 ![drawn core](core-layout.png)
 
@@ -282,17 +283,66 @@ Hershenson, Boyd and Lee ("Simple Accurate Expressions for Planar Spiral Inducta
 1999, equation (2), octagon) gives the netlist's value (within 0.05 %), the trace 3 to 11 um wide
 (the kit's default is 2 um) so that its estimated DC resistance (TopMetal2 11 mOhm/sq) stays within
 the Q = 8 model's Rs, each with a 30 um keep-out ring (the PCell's own IND and filler-exclusion
-region); the ladder's three cmim; two RF pad blocks (85.8 x 78.1 um each, assumed: the pad block's
-GDS is not drawn yet); the drawn core (264.1 x 381.4 um as `make layout` draws it now, with the
-standby switches). Sum of the parts' areas: 431 001 um2, of which the eight inductors 309 713 um2
-(72 %); no floorplan, routing or spacing between blocks is in it. The inductors' Q, self-resonance
+region); the ladder's three cmim (C1 1.68 pF, C2 154 fF, the VB1 decap 8.45 pF); the two drawn RF
+pad blocks (85.8 x 78.1 um each); the drawn core (264.1 x 386.4 um). Sum of the parts' areas:
+436 293 um2, of which the eight inductors 313 653 um2 (72 %); no floorplan, routing or spacing between blocks is in it. The inductors' Q, self-resonance
 and coupling are not simulated (no EM run): Q = 8 stays the model's assumption.
 
-Supply power at mid-code (tt, 1.2 V): 14.37 mW (tran bench, extracted, CI). Supply current at
-the held code (rf bench's operating point, extracted, CI): 10.6 mA at tt, 10.0 mA at ss_hot,
-9.6 mA at ss_drop, 8.8 mA at ss_cold, 11.2 mA at ff_cold, the reference's 50 uA included. The
+Supply power at mid-code (tt, 1.2 V): 14.54 mW (tran bench, extracted, CI). Supply current at
+the held code (rf bench's operating point, extracted, CI): 10.7 mA at tt, 10.1 mA at ss_hot,
+9.8 mA at ss_drop, 8.9 mA at ss_cold, 11.3 mA at ff_cold, the reference's 50 uA included (the
+DAC's reference now runs at 200 uA: 0.15 mA more than before). Standby: 0.17 uA at tt, 0.56 uA at
+most over the corners (above). The
 cascode carries 5.4 to 7.1 mA over the corners (6.4 mA at tt), the output stage 1.0 + 0.5 x code mA
 from the DAC.
+
+## Standby and wake (pin EN)
+
+EN = 1 is the amplifier as characterised above; EN = 0 is standby. Standby turns off every bias
+branch, the cascode and the DAC (`circuits/bias.spice`, the EN buffer and switches beside the
+devices they switch):
+
+| DC branch (awake current at tt) | off-switch in standby | the switch's drop awake (tt / ss_hot / ss_drop / ss_cold / ff_cold) | against |
+|---|---|---|---|
+| IREF into its diode (50 uA) | XSI in series (NMOS, 40 um), opened; XPI ties the pin to VDD | 2.0 / 5.4 / 5.4 / 13.7 / 1.1 mV | the reference's compliance: IREF sits 0.60 V or more below VDD |
+| the NMOS sinks (50 uA each; 200 uA for the DAC's reference) | none in the path: their gate line grounded (XNB) | - | - |
+| the replica feed, its reference and the output stage's PMOS source (0.48 mA, rail VDDF) | XPF (PMOS, 480 um) in the rail | 2.1 / 2.8 / 2.8 / 2.3 / 1.5 mV | the feed's Vsd - Vsdsat: 237 / 82 / 51 / 58 / 386 mV left |
+| VCAS's drop resistor R_C (25 uA) | XPC (PMOS, 40 um) in series; XNC grounds VCAS | 1.6 / 2.1 / 2.1 / 1.9 / 1.1 mV | M1's trough margin at ss_drop: VCAS 9.9 / 10.6 / 13.2 / 9.2 / 9.1 mV below VDD |
+| the cascode M1-M2 and the replica (6.4 mA, 0.35 mA) | VCAS at VSS (M2 and M2R off); VB1 grounded (XNV) | - | - |
+| the DAC (1 to 8.5 mA) | none in the path: its reference VBP pulled to VDD (XPD), which turns off the fixed source and every on bit through its gate switch | - | - |
+
+The drops are a dev op on the schematic with an ideal 50 uA IREF at code 8 (design notes 38, 50);
+with the switches, I(M1) moves -0.09 to -0.25 % against the circuit without them.
+
+**IREF in standby.** With EN = 0 the macro opens IREF's path and ties the pin to VDD through a
+1 um PMOS: a reference whose output is a PMOS mirror from VDD (as the wake bench models it) then
+stops conducting, and its current is not in the standby figure; a reference that forces current
+regardless returns it to VDD through that PMOS. Awake, the pin needs the usual 50 uA sunk, at 0.41 to
+0.48 V (the diode and XSI).
+
+**Nothing is held.** In standby every bias line is driven (VB1, VBPI and VCAS to VSS, VBP to VDD),
+so the state after any sleep, however long, is the DC state, and a power-up with EN low reaches it
+too: the wake figures hold for an unbounded sleep. The wake is a fast start: VB1's decap is 8.45 pF
+(in the ladder), the replica feed turns on at once (its gate line parked at VSS behind the switched
+rail), and the DAC's reference runs at four units (200 uA) against the bits' gate decaps.
+
+**Figures** (wake bench, `brivane/wakebench.py` on `benches/wake.sp`, extracted, CI; the bench trims,
+then runs a frame from the DC state with EN low at the held code and at code 15, and a 100 ns
+power-up with EN low at the held code; a -30 dBm 6 GHz tone throughout; EN and the code pins through
+1 kOhm with 100 ps edges; the reference a PMOS mirror output from VDD):
+
+| figure | tt | ss_hot | ss_drop | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| standby supply current (uA), settled | 0.17 | 0.56 | 0.50 | 0.12 | 0.08 |
+| the same 50 ns after a power-up with EN low (uA), still settling | 1.52 | 1.96 | 2.16 | 0.85 | 1.15 |
+| wake at the held code, from the DC state / after a power-up (ns) | 29.8 / 29.7 | 41.0 / 40.7 | 50.3 / 50.1 | 56.9 / 56.6 | 22.7 / 22.7 |
+| wake at code 15, from the DC state (ns) | 30.7 | 43.6 | 52.9 | 58.4 | 22.9 |
+| sleep, to the supply under 20 uA (ns) | 22.0 | 30.1 | 30.7 | 27.8 | 16.9 |
+
+Standby power at tt: 0.2 uW. The standby figure counts the macro's supply and the reference's
+output current; the kit's ESD diodes at both pins are in it. Not yet in it: a rail clamp (the
+macro has none) and the fast and hot corner (ff, 105 C), where leakage is largest; neither is a
+corner of this specification's five.
 
 ## Standby: the largest input
 
@@ -323,27 +373,27 @@ ff_cold; ss_drop and ss_cold were not run).
 ## Unmet, open and not built
 
 Every binding row of the specification is met at every corner on the extracted core in the kit's
-cell form, and so are the model's agreement row, the project row s22 and the stretch row s11_stretch
-(CI). `signoff/pending` holds the stretch row nf_stretch alone. Still open, with no binding row
+cell form with the drawn pad blocks, and so are the model's agreement row, the project rows s22,
+standby_tt, standby, wake and sleep, the pad block's c_pad and the stretch row s11_stretch (CI). `signoff/pending` holds the stretch row nf_stretch alone. Still open, with no binding row
 behind them:
-- **nf_stretch**, the stretch row of a band-mean NF <= 5 dB: 5.38 dB at ss_hot, 5.27 dB at ss_drop
+- **nf_stretch**, the stretch row of a band-mean NF <= 5 dB: 5.40 dB at ss_hot, 5.29 dB at ss_drop
   (it gates nothing; pending). Three recorded attempts on the cell form (Ls 0.45 nH with the ladder
   centred for noise, Rf 250 ohm, Ls 0.45 nH with S11 <= -9.6 dB) reached 5.11 dB at best and cost
   the output match row (`doc/design-notes.md`).
-- **Spot NF at the band top**: above about 8.7 GHz the NF passes 6 dB at ss_hot and ss_drop (6.99
-  and 7.05 dB at 10.6 GHz, s2p); the row judges the band mean.
-- **S21 >= 6 dB at every corner**, the revision's own aim: 5.58 dB at ss_drop (attempts in
+- **Spot NF at the band top**: above 8.8 / 8.7 GHz the NF passes 6 dB at ss_hot and ss_drop (7.00
+  and 7.06 dB at 10.6 GHz, s2p of 2026-12-24); the row judges the band mean.
+- **S21 >= 6 dB at every corner**, the revision's own aim: 5.64 dB at ss_drop (attempts in
   `doc/design-notes.md`); the row's 5 dB is met.
-- **Pulse fidelity >= 0.95**, an aim: 0.894 to 0.902 (rf, CI), with 95 to 126 ps of group delay
+- **Pulse fidelity >= 0.95**, an aim: 0.897 to 0.907 (rf, CI), with 106 to 137 ps of group delay
   spread over the band.
 - **Budgets** of the review with no row (`doc/design_review.rst`): the capacitance at X (121.8 fF
   in the schematic plus 93 fF of wiring, against 100 fF) and at OD at code 15 (152 fF plus 162 fF of
   wiring, against 150 fF).
-- **EN pin: standby current, wake and sleep** (project rows standby_tt <= 2 uA at tt, standby
-  <= 20 uA, wake <= 100 ns, sleep <= 100 ns; wake bench): not measured yet. The benches drive the
-  new pin order with EN, which the macro's circuit does not have yet; until it does, these rows and
-  every bench that instantiates the macro fail on the pin count.
-- **Not built here**: the inductors, the ladder and the pads are lumped models (Q 8, 50 fF pads), not
-  drawn; the ESD diodes are the kit's models in the top level, not drawn; the differential version
-  is a later product. The review benches that probe devices by name (operating point, swing, gate
+- **The s11_stretch margin**: -10.03 dB at ss_hot against -10 dB, 0.03 dB.
+- **The bias budget**: 729 uA with IREF at tt against about 0.5 mA (0.6 mA with the 1/18 replica):
+  the DAC's reference at four units for the wake at code 15.
+- **CI's time**: 31 min wall on 8 cores against its 30 min aim (README).
+- **Not built here**: the inductors and the ladder are lumped models (Q 8), not drawn (their
+  footprints are the kit's PCells in `make footprint`, no EM run); no rail clamp from VDD to VSS;
+  the differential version is a later product. The review benches that probe devices by name (operating point, swing, gate
   noise, noise contributions) run on the schematic only.
