@@ -236,6 +236,13 @@ a 20 mV-EMF 6 GHz tone behind 50 ohm at 5 ps steps, the tone's gain from two-cyc
 against its value 175-180 ns after EN; the reference a PMOS mirror output from VDD (its diode on a
 separate supply); **dev op**, the same circuits at their operating point.
 
+What the switches cost awake: on the extracted core with the ladder as it was (101 pF decap, 50 fF pad
+estimates and the ESD pair), S11 -10.269 / -10.027 dB and NF 4.112 / 5.405 dB at tt / ss_hot with the
+switches, against -10.27 / -10.02 dB and 4.10 / 5.38 dB before them (rf, scratch copy of the ladder):
+no S11, 0.01 to 0.03 dB of NF. The drawn pads then needed the ladder re-centred (S11 -9.3 to -9.6 dB
+on the old ladder with the 8.45 pF decap, synthesis --eval); the output pi kept Lo 0.9 nH (S22
+-10.39 dB worst at ss_drop, CI, against -10.12 dB before).
+
 37. **Standby: IREF's series switch starved the bias at ss_cold.** Failed: with XSI 2 um the pin sat
     at 1.028 V of 1.08 V, the reference's output PMOS in triode (52 mV of Vsd), the supply current 4.2
     mA against 8.6 mA and the tone gain 1.9 dB (wake dev run, ss_cold, code 5). Cause: XSI's gate is at
