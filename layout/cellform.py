@@ -26,10 +26,11 @@ import re
 import sys
 from collections import OrderedDict
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicetext  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MOS = ('sg13_lv_nmos', 'sg13_lv_pmos')
-SCALE = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9, 'p': 1e-12,
-         'f': 1e-15, 'a': 1e-18}
 
 
 class CellFormError(RuntimeError):
@@ -37,25 +38,13 @@ class CellFormError(RuntimeError):
 
 
 def number(text):
-    """A SPICE number ('1.8u', '0.35007n', '2e-6', '18') as a float; garbled text raises."""
-    m = re.fullmatch(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*', text.strip().lower())
-    if not m:
-        raise CellFormError(f'not a number: {text!r}')
-    return float(m.group(1)) * SCALE.get(m.group(2) or '', 1.0)
+    """A SPICE number as a float (spicetext.number); garbled text raises CellFormError."""
+    return spicetext.number(text, CellFormError)
 
 
 def logical_lines(path):
-    """The file's lines with '+' continuations joined and '$' comments cut; a missing file raises."""
-    if not os.path.isfile(path):
-        raise CellFormError(f'{path} is missing')
-    out = []
-    for raw in open(path):
-        line = raw.rstrip('\n')
-        if line.startswith('+') and out:
-            out[-1] += ' ' + line[1:]
-        else:
-            out.append(line)
-    return out
+    """The file's lines with '+' continuations joined (spicetext.logical_lines); a missing file raises."""
+    return spicetext.logical_lines(path, CellFormError)
 
 
 def split_device(line):

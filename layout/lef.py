@@ -24,6 +24,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicetext  # noqa: E402
+
 # IHP SG13G2 GDS layer numbers and the LEF names of the kit's technology LEF, bottom to top.
 METALS = [('Metal1', 8), ('Metal2', 10), ('Metal3', 30), ('Metal4', 50), ('Metal5', 67),
           ('TopMetal1', 126), ('TopMetal2', 134)]
@@ -40,15 +43,7 @@ class LefError(RuntimeError):
 
 def schematic_ports(path, cell):
     """The ports of `.subckt CELL` in a SPICE file, in order ('+' continuations joined)."""
-    if not os.path.isfile(path):
-        raise LefError(f'{path} is missing')
-    lines = []
-    for raw in open(path):
-        line = raw.rstrip('\n')
-        if line.startswith('+') and lines:
-            lines[-1] += ' ' + line[1:]
-        else:
-            lines.append(line)
+    lines = spicetext.logical_lines(path, LefError)
     for line in lines:
         words = line.split('$')[0].split()
         if len(words) >= 2 and words[0].lower() == '.subckt' and words[1] == cell:

@@ -23,11 +23,12 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import spicetext  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = 'rfpad'
 ESD = ('diodevdd_2kv', 'diodevss_2kv', 'diodevdd_4kv', 'diodevss_4kv')
-SCALE = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9, 'p': 1e-12,
-         'f': 1e-15, 'a': 1e-18}
 
 
 class PadFormError(RuntimeError):
@@ -35,24 +36,13 @@ class PadFormError(RuntimeError):
 
 
 def number(text):
-    """A SPICE number ('1.5e-14', '15.4f', '2p') as a float; garbled text raises."""
-    m = re.fullmatch(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*', text.strip().lower())
-    if not m:
-        raise PadFormError(f'not a number: {text!r}')
-    return float(m.group(1)) * SCALE.get(m.group(2) or '', 1.0)
+    """A SPICE number as a float (spicetext.number); garbled text raises PadFormError."""
+    return spicetext.number(text, PadFormError)
 
 
 def read_cell(path):
     """(ports, body lines) of `.subckt rfpad` in the file; '+' continuations joined, comments kept."""
-    if not os.path.isfile(path):
-        raise PadFormError(f'{path} is missing')
-    lines = []
-    for raw in open(path):
-        line = raw.rstrip('\n')
-        if line.startswith('+') and lines:
-            lines[-1] += ' ' + line[1:]
-        else:
-            lines.append(line)
+    lines = spicetext.logical_lines(path, PadFormError)
     ports, body, inside, closed = None, [], False, False
     for line in lines:
         f = line.split()
