@@ -166,6 +166,18 @@ def circuits_copy(work, extracted):
     return folder
 
 
+def run_deck(deck, path, out, cwd):
+    """Write `deck` to `path`, run ngspice on it in `cwd` and load the data file `out` it writes; an
+    exit status, an Error line, a failed gmin or source stepping or no data file raises."""
+    with open(path, "w") as fh:
+        fh.write(deck)
+    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=cwd)
+    if run.returncode != 0 or not os.path.exists(out) or re.search(
+            r"^\s*Error|gmin stepping failed|source stepping failed", run.stdout + run.stderr, re.M):
+        raise RuntimeError(f"ngspice failed on {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return np.loadtxt(out)
+
+
 def pad_block_admittance(header, pad, work):
     """(f, Y) of the drawn pad block (subcircuit rfpad PAD VDD VSS in the netlist `pad`) at one corner:
     PAD driven by a 1 V AC source, VDD at the corner's supply, over the synthesis's frequencies."""
@@ -175,13 +187,7 @@ def pad_block_admittance(header, pad, work):
     deck = "* the pad block's admittance at PAD\n" + header + f".include {os.path.abspath(pad)}\n"
     deck += ("Vp PAD 0 dc 0 ac 1\nXpad PAD VDD 0 rfpad\nVdd VDD 0 {vdd}\n.control\nset num_threads=1\n"
              f"ac lin {F_POINTS} {F_LO} {F_HI}\nlet y = -i(Vp)\nwrdata {out} y\n.endc\n.end\n")
-    path = os.path.join(work, "pad.sp")
-    with open(path, "w") as fh:
-        fh.write(deck)
-    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=work)
-    if run.returncode != 0 or not os.path.exists(out) or re.search(r"^\s*Error", run.stdout + run.stderr, re.M):
-        raise RuntimeError(f"ngspice failed on {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    d = np.loadtxt(out)
+    d = run_deck(deck, os.path.join(work, "pad.sp"), out, work)
     if d.ndim != 2 or d.shape[0] != F_POINTS:
         raise RuntimeError(f"{out}: not {F_POINTS} points")
     y = d[:, 1] + 1j * d[:, 2]
@@ -210,13 +216,7 @@ def amp_noise(header, ls_nh, work, extracted=(), core=None, top="circuits/brivan
         raise RuntimeError(f"{top} draws its RF pins with the pad block: give its netlist (--pad)")
     cpad_out = "" if pad else "Cpad_out RFOUT 0 50f\n"      # the estimate where the top has no pad block
     deck += amp_subckt(ls_nh, top) + FIXTURE.format(n=F_POINTS, flo=F_LO, fhi=F_HI, out=out, cpad_out=cpad_out)
-    path = os.path.join(work, "amp.sp")
-    with open(path, "w") as fh:
-        fh.write(deck)
-    run = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=folder)
-    if run.returncode != 0 or not os.path.exists(out) or re.search(r"^\s*Error|gmin stepping failed|source stepping failed", run.stdout + run.stderr, re.M):
-        raise RuntimeError(f"ngspice failed on {path}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    d = np.loadtxt(out)
+    d = run_deck(deck, os.path.join(work, "amp.sp"), out, folder)
     if d.shape[0] != F_POINTS:
         raise RuntimeError(f"{out}: {d.shape[0]} points, expected {F_POINTS}")
     # wrdata columns: f, re/im S11, f, NFmin (re, im), f, SOpt (re, im), f, Rn (re, im), then f and
