@@ -39,6 +39,20 @@ def _real_array(values, what):
     return array
 
 
+
+def _record(time, values, least=2):
+    """(t, v) of a record: both real 1-D arrays of one length, at least `least` points, time rising
+    strictly; anything else fails."""
+    t = _real_array(time, "time")
+    v = _real_array(values, "values")
+    if t.size != v.size:
+        raise MeasureError(f"{t.size} time points but {v.size} values")
+    if t.size < least:
+        raise MeasureError(f"a record needs at least {least} points")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise strictly")
+    return t, v
+
 def _complex_array(values, what):
     try:
         array = np.asarray(values)
@@ -206,12 +220,7 @@ def fundamental(time, values, f0, start, stop):
     """Peak amplitude of the f0 component of values(time) over [start, stop], by the Fourier integrals
     (trapezoidal on the simulator's own time points). The window must hold whole cycles of f0 and lie
     inside the record; a garbled record (unsorted time, NaN, too few points) fails."""
-    t = _real_array(time, "time")
-    v = _real_array(values, "values")
-    if t.size != v.size:
-        raise MeasureError(f"{t.size} time points but {v.size} values")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time must rise strictly")
+    t, v = _record(time, values)
     if not (f0 > 0 and stop > start):
         raise MeasureError(f"bad frequency or window: f0 {f0!r}, {start!r}..{stop!r}")
     cycles = (stop - start) * f0
@@ -269,14 +278,7 @@ def uniform(time, values, start, stop, step, max_gap):
     at 2.5 ps, where a straight line would leave 1e-3 and spread a strong tone into its neighbours'
     bins. Fails on a garbled record, a window outside it, a step that does not divide the window, or a
     simulator step above max_gap inside the window."""
-    t = _real_array(time, "time")
-    v = _real_array(values, "values")
-    if t.size != v.size:
-        raise MeasureError(f"{t.size} time points but {v.size} values")
-    if t.size < 4:
-        raise MeasureError("a record needs at least 4 points")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time must rise strictly")
+    t, v = _record(time, values, least=4)
     if not (step > 0 and stop > start and max_gap > 0):
         raise MeasureError(f"bad window {start!r}..{stop!r}, step {step!r} or largest gap {max_gap!r}")
     count = (stop - start) / step
@@ -452,12 +454,7 @@ def settle_time(time, values, lo, hi):
     after it; the first time point when every sample is inside. Fails (MeasureError) when the last
     sample is outside (it never settles), on a garbled record (unsorted time, NaN, unequal lengths) and
     on a band with lo > hi. lo may be -inf (a level to fall below), hi +inf (a level to rise above)."""
-    t = _real_array(time, "time")
-    v = _real_array(values, "values")
-    if t.size != v.size:
-        raise MeasureError(f"{t.size} time points but {v.size} values")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time must rise strictly")
+    t, v = _record(time, values)
     if math.isnan(lo) or math.isnan(hi) or not lo <= hi:
         raise MeasureError(f"bad band {lo!r}..{hi!r}")
     inside = (v >= lo) & (v <= hi)
@@ -484,12 +481,7 @@ def falls_below(time, values, level):
 def mean_over(time, values, start, stop):
     """Time average of values(time) over [start, stop] (trapezoidal, the ends interpolated linearly),
     which must lie inside the record. Fails on a garbled record or an empty or reversed window."""
-    t = _real_array(time, "time")
-    v = _real_array(values, "values")
-    if t.size != v.size:
-        raise MeasureError(f"{t.size} time points but {v.size} values")
-    if t.size < 2 or np.any(np.diff(t) <= 0):
-        raise MeasureError("time must rise strictly over two points or more")
+    t, v = _record(time, values)
     if not stop > start:
         raise MeasureError(f"window {start!r}..{stop!r} is empty or reversed")
     if start < t[0] or stop > t[-1]:
