@@ -153,21 +153,24 @@ lists as unmet or not built is in its last section.
 
 ## Commands
 
-- `make` draws and extracts the core and simulates the typical corner on it (the benches of the
-  Makefile's `TT_BENCHES`: rf, p1db, tran and model), each bench's output in `build/tt/BENCH.log`
+- `make` draws and extracts the core and the pad block and simulates the typical corner on them (the
+  benches of the Makefile's `TT_BENCHES`: rf, p1db, tran, model and wake), each bench's output in `build/tt/BENCH.log`
   and its run in `build/tt/BENCH/`, then prints one table from signoff's own verdicts of those runs
   (`brivane/summary.py`): row, limit, figure, unit, source, met or not, then the held code, the
   supply power and any standby or wake figures. It fails, with no table, when a bench fails or a
   run's table is missing or garbled. It first installs `requirements.txt` with pip and names any
   missing tool (`make setup`). In a fresh clone with an empty HOME on one core (`taskset -c 0 make`,
-  commit c42e64d) it took 3 min 1 s wall; all 12 binding rows met, held code 5, 14.37 mW.
+  commit 11db0db, the same circuits as the CI run above) it took 16 min 49 s wall (the wake bench
+  about 11 min of it): all 16 rows met, held code 5, 14.54 mW, standby 0.17 uA, wake 30.7 ns, sleep
+  22.0 ns.
 - `make lef` writes the drawn core's LEF abstract `build/lef/core.lef` (`layout/lef.py`, KLayout's
-  Python; never committed): MACRO core, CLASS BLOCK, SIZE 261.71 BY 368.23, each port of
+  Python; never committed): MACRO core, CLASS BLOCK, SIZE 264.11 BY 386.43, each port of
   `circuits/core.spice` as a PIN on the piece of metal that carries its label, with DIRECTION and
   USE from `layout/core.pins`, and the rest of Metal1 to TopMetal2 as OBS. Any drawn cell gets one
   by the same rule: `make build/lef/CELL.lef` from `build/gds/CELL.gds`, `circuits/CELL.spice` and
-  `layout/CELL.pins` where there is one. `make check` builds it before `signoff run`, whose lef check
-  on `signoff/core.toml` judges it.
+  `layout/CELL.pins` where there is one; `make lef` writes `build/lef/rfpad.lef` (85.80 BY 78.10, PAD,
+  VDD, VSS) too. `make check` builds them before `signoff run`, whose lef check on `signoff/core.toml`
+  and `signoff/rfpad.toml` judges them.
 - `make check` is what CI runs: the unit tests (`make test`, pytest), `make extract` (the core and
   the pad block), `make model`, `make lef`, then `signoff run` on `signoff/brivane.toml`,
   `signoff/core.toml`, `signoff/crossings.toml` and `signoff/rfpad.toml`.
