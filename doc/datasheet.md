@@ -25,7 +25,7 @@ stage into 50 ohm, a cascode bias mirror and a 4-bit PMOS trim DAC. A production
 - **model**: the Verilog-A model `model/brivane.va`, fitted at each corner from block runs of the
   extracted core at the held code.
 
-Runs: **CI** = `.ci/run` in a fresh clone on commit 32ad642, 2026-12-24 (`make check`: `signoff
+Runs: **CI** = `.ci/run` in a fresh clone on commit 334803c, 2026-12-24 (`make check`: `signoff
 run` on `signoff/brivane.toml`, `signoff/core.toml`, `signoff/crossings.toml` and
 `signoff/rfpad.toml`), all four SIGNOFF PASS (README). **s2p** = `make s2p` (the s2p bench at the
 five corners one after another, extracted; Touchstone and JSON files into `build/s2p/`) and `make
@@ -392,7 +392,7 @@ behind them:
 - **The s11_stretch margin**: -10.03 dB at ss_hot against -10 dB, 0.03 dB.
 - **The bias budget**: 729 uA with IREF at tt against about 0.5 mA (0.6 mA with the 1/18 replica):
   the DAC's reference at four units for the wake at code 15.
-- **CI's time**: 31 min wall on 8 cores against its 30 min aim (README).
+- **CI's time**: 35 min wall on 8 cores against its 30 min aim, set by the wake bench (README).
 - **Not built here**: the inductors and the ladder are lumped models (Q 8), not drawn (their
   footprints are the kit's PCells in `make footprint`, no EM run); no rail clamp from VDD to VSS;
   the differential version is a later product. The review benches that probe devices by name (operating point, swing, gate

@@ -1,7 +1,7 @@
 # Brivane at the typical corner
 
 Typical process, 1.2 V, 27 C. Runs: **op** = `signoff sim signoff/brivane.toml op --corner tt
---schematic --samples 0` of 2026-12-24 on the circuits of the CI run of 32ad642 (the standby switches
+--schematic --samples 0` of 2026-12-24 on the circuits of the CI run of 334803c (the standby switches
 in, EN high), on the **schematic** (it probes devices by name); **CI** = that CI run, on the
 **extracted** core in the kit's cell form with the drawn pad blocks; **s2p** = `make s2p` of
 2026-12-24 on the same circuits. NF is with the kit model's gate noise (igate bench, design review
