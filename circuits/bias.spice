@@ -89,8 +89,10 @@ XMPD VBP VBP VDD VDD   sg13_lv_pmos w=6u l=0.15u ng=4      $ DAC reference, 4 un
 XCCAS VCAS VSS cap_cmim w=40u l=40u   $ 2.4 pF: AC ground for M2's gate (R_C x 2.4 pF: 240 MHz; 1 ns at wake)
 XCBPI VBPI VDD cap_cmim w=28u l=28u   $ 1.2 pF to VDD: filters the reference's noise into the replica
 * ---- Standby (pin EN) ----
-* EN buffer: EN -> ENB -> ENI. The first inverter is near-minimum (the pin's load); the second drives
-* XPF's 480 um gate (about 0.9 pF) and the other switches: 4 / 2 um for edges near 1 ns.
+* EN buffer: EN -> ENB -> ENI. The first inverter (1 / 2 um: a few fF on the pin) drives ENB, the gates
+* of XPF (480 um, about 0.9 pF), XPC and the pull-downs: edges of a few ns, inside the measured wake
+* (22.9 to 58.4 ns) and sleep (16.9 to 30.7 ns) figures (wake bench, CI). The second (2 / 4 um) drives
+* ENI: the gates of XSI (40 um), XPI and XPD.
 XIEN1 ENB EN VSS VSS  sg13_lv_nmos w=1u l=0.13u    $ ENB pull-down
 XIEP1 ENB EN VDD VDD  sg13_lv_pmos w=2u l=0.13u    $ ENB pull-up, 2x for the PMOS mobility
 XIEN2 ENI ENB VSS VSS sg13_lv_nmos w=2u l=0.13u    $ ENI pull-down
@@ -102,6 +104,11 @@ XPF  VDDF ENB VDD VDD sg13_lv_pmos w=480u l=0.13u ng=48  $ VDDF switch (on with 
 * to 14 mV, where 10 um dropped 0.42 V and 2 um left a transistor reference 52 mV of Vsd (in triode:
 * I(M1) at half).
 XSI  IREF ENI NB VSS  sg13_lv_nmos w=40u l=0.13u ng=4  $ IREF's path, closed with EN
+* The pull-ups and pull-downs below carry no DC in either state (only their lines' charge), so they are
+* near-minimum; each is sized for the time it takes its line to its rail when EN falls, against the
+* sleep row's 100 ns: XNV (2 um) discharges VB1's 8.45 pF, XNV2 (2 um) VBPI's gates and 1.2 pF, XPD
+* (2 um) VBP's 0.6 pF with the on bits' gates and decaps; XPI, XNB and XNC (1 um) hold a line that
+* has no current of its own once the bias is off. Sleep read 16.9 to 30.7 ns (wake bench, CI).
 XPI  IREF ENI VDD VDD sg13_lv_pmos w=1u l=0.13u    $ ties IREF to VDD in standby (carries only leakage)
 XNB  NB ENB VSS VSS   sg13_lv_nmos w=1u l=0.13u    $ grounds the sinks' gates in standby
 * XPC in series with R_C carries 25 uA: 40 um (2 mV), since M1's margin at the trough of a -20 dBm tone
