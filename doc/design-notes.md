@@ -382,6 +382,13 @@ Runs: `signoff run signoff/rfpad.toml` (and `--only drc,lvs` while drawing) afte
     as a broken run. Fix: it gives sleep_ns as a lower bound (the frame's 145 ns, over the row's
     100 ns: the bench refuses a frame whose bound would not be) with a note, and the standby readings
     as measured; a run that never woke still fails (tests/test_wakebench.py, test_wake_measure.py).
+53. **A comment edit broke a planted fault's patch.** Failed: the project's CI on 49d1a35 exited 2;
+    the faults check stopped with "patch exited with 1" on standby_iref_switch, so brivane ended
+    SIGNOFF FAIL (reproduced by `.ci/run` in a fresh clone: the same error after 23 min). Cause: the
+    last commit added comment lines beside XPI in circuits/bias.spice, inside the patch's context,
+    and was taken as comment-only without a whole run. Fix: the patch rewritten on the current tree
+    (its slipped line unchanged), and tests/test_fault_patches.py dry-runs every listed patch with no
+    fuzz in `make test`, so moved context fails in seconds, before the spec run.
 
 ## Attempts at missed figures (current design)
 
