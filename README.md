@@ -55,11 +55,11 @@ The typical corner in detail: `doc/typical.md`; design failures, attempts and op
 
 ## Results
 
-From the CI run of 2026-12-24 on commit 334803c (`.ci/run` in a fresh clone with an empty HOME:
-`make check`, whose `signoff run` on each configuration made every figure here; the run before it,
-on 32ad642, the same circuits before the shared readers of layout/spicetext.py, measure.py's
-_record and ladder_synth.py's run_deck, gave the same figures to every digit of
-signoff's tables). Every row runs on
+From the CI run of 2026-12-24 on commit a1af37a (`.ci/run` in a fresh clone with an empty HOME:
+`make check`, whose `signoff run` on each configuration made every figure here). Its spec tables
+(values.csv of brivane, core and crossings) are the same to every digit as those of the runs on
+334803c and 32ad642, which the datasheet and the review table name; the project's CI on 49d1a35
+failed at the faults check on a patch whose context a comment edit had moved (design note 53). Every row runs on
 the drawn core's **extracted** netlist in the **kit's cell form** and the drawn RF pad blocks' own
 extracted netlist, inside the schematic top level (ladder, lumped inductors).
 
@@ -145,9 +145,9 @@ core (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long re
 across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
 
 That CI run (`time bash .ci/run` in a fresh clone, empty HOME, 8 cores, no other load) took 35 min
-12 s wall and 125 min 40 s of CPU time (7 481 s user, 59 s system): brivane's spec 1 061 s (the wake
-bench, about 2 to 4 min a run and three runs a corner, sets it), its three faults 833 s (the standby
-fault reruns the wake bench at tt), core 47 s, crossings 97 s, rfpad 14 s. That is over CI's 30 min
+36 s wall and 127 min 38 s of CPU time (7 600 s user, 58 s system): brivane's spec 1 074 s (the wake
+bench, about 2 to 4 min a run and three runs a corner, sets it), its three faults 836 s (the standby
+fault reruns the wake bench at tt), core 47 s, crossings 105 s, rfpad 12 s. That is over CI's 30 min
 aim on 8 cores, by the wake bench; on 2 cores the CPU time alone is about 63 min, within the 120 min
 limit (not run on 2 cores). The run on 32ad642 took 30 min 56 s and 111 min 33 s of CPU with
 `make records` sharing 2 cores for part of it.
