@@ -1,6 +1,7 @@
 """Shared helpers of the project's tests: kit headers and running the rf bench as signoff does."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -40,6 +41,21 @@ def figures(stdout):
             name, value = line.split(" = ")
             found[name.strip()] = float(value)
     return found
+
+
+def ngspice_ok(deck, folder, timeout=120):
+    """ngspice -b on `deck` in `folder`; fails on a non-zero exit or an error line; returns what it printed."""
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "rror" not in done.stdout, done.stdout
+    return done.stdout
+
+
+def value(log, name):
+    """The one `name = number` line of a deck's log, as a float; none or two of them fail."""
+    found = re.findall(rf"^{name} = (\S+)$", log, flags=re.M)
+    assert len(found) == 1, f"{name}: {found}"
+    return float(found[0])
 
 
 @pytest.fixture

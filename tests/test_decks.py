@@ -5,15 +5,13 @@ and a run of it by hand on the EN stand-in tests/cases/brivane_en.spice."""
 import math
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from brivane import measure, wakebench
-from conftest import CASES, ROOT, header
+from conftest import CASES, ROOT, header, ngspice_ok, value
 
 PAD_TOP = CASES / "pad6db_top.spice"
 
@@ -47,16 +45,7 @@ def run_deck(folder, deck, pads=True, params=""):
     lines.insert(1, f".include {header(folder)}\n")
     path = folder / deck
     path.write_text("".join(lines))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "rror" not in done.stdout, done.stdout
-    return done.stdout
-
-
-def value(log, name):
-    found = re.findall(rf"^{name} = (\S+)$", log, flags=re.M)
-    assert len(found) == 1, f"{name}: {found}"
-    return float(found[0])
+    return ngspice_ok(path, folder)
 
 
 def test_tran_on_pad_with_pads(tmp_path):
@@ -147,9 +136,7 @@ def test_wake_deck_by_hand_on_the_en_stand_in(tmp_path):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice")   # the kit's OSDI models
     (tmp_path / ".spiceinit").write_text("".join(f"osdi {kit / 'osdi' / name}.osdi\n"
                                                  for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
-    done = subprocess.run(["ngspice", "-b", "wake.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "rror" not in done.stdout, done.stdout
+    ngspice_ok("wake.sp", tmp_path)
     data = np.loadtxt(tmp_path / "wake.dat")
     time, vout, idd = data[:, 0], data[:, 1], -data[:, 3]
     keep = np.concatenate((np.diff(time) > 0, [True]))   # wrdata's digits can print two steps alike

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, ngspice_ok, value
 
 W6 = 2 * math.pi * 6e9
 
@@ -16,16 +16,7 @@ def run_deck(folder, cell):
     lines[1:1] = [".param vdd=1.2\n", ".temp 27\n", cell]
     path = folder / "padcap.sp"
     path.write_text("".join(lines))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=60)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert "rror" not in done.stdout, done.stdout
-    return done.stdout
-
-
-def value(log, name):
-    found = re.findall(rf"^{name} = (\S+)$", log, flags=re.M)
-    assert len(found) == 1, f"{name}: {found}"
-    return float(found[0])
+    return ngspice_ok(path, folder, timeout=60)
 
 
 def test_series_rc_to_vss(tmp_path):

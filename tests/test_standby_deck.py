@@ -3,12 +3,11 @@ the gate's gain and its frequency, the choice of the larger of the gate and gate
 either order, the conversion from the 1.32 V peak to available power in dBm, and the transient
 against the AC figure; a deck whose probe is missing must fail."""
 import math
-import re
 import subprocess
 
 import pytest
 
-from conftest import CASES, ROOT, header
+from conftest import CASES, ROOT, header, value
 
 TOP = CASES / "standby_top.spice"
 
@@ -24,12 +23,6 @@ def run(folder, ks=None, top=TOP):
     path = folder / "standby_in.sp"
     path.write_text("".join(lines))
     return subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
-
-
-def value(log, name):
-    found = re.findall(rf"^{name} = (\S+)$", log, flags=re.M)
-    assert len(found) == 1, f"{name}: {found}"
-    return float(found[0])
 
 
 def dbm(gain):
