@@ -3,10 +3,11 @@ Brivane design review table
 
 One table for every finding of the design reviews: R1 to R13 (the plan's review), S1 (the second
 review's case 1), V1 to V10 (the review of the first cut), W1 to W5 (the review of the revised
-plan), X1 to X4 (the crossings beyond the five corners), Y1 to Y5 (the review of the drawn core) and
-Z1 to Z5 (the review of the revision after it; Z2 to Z4 are closed by the standby mode, pin EN), and
-the parts built beside them (the RF pad block, the LEF abstracts, the wake bench and its planted fault,
-the macro's footprint and the largest input in standby: "Parts of this revision", below).
+plan), X1 to X4 (the crossings beyond the five corners), Y1 to Y5 (the review of the drawn core),
+Z1 to Z5 (the review of the revision after it; Z2 to Z4 are closed by the standby mode, pin EN) and
+G1 (a gap in the documents), and the parts built beside them (the RF pad block, the LEF abstracts,
+the wake bench and its planted fault, the macro's footprint and the largest input in standby:
+"Parts of this revision", below).
 Each row gives the failing case, its severity, the fix (or the reason for none), the test or run
 that covers it, its figure with the run that made it, and the status.
 
@@ -434,6 +435,14 @@ Severity: *high* = a binding row would fail; *medium* = a budget or a figure the
      - synthesis (gate R and Ct fitted as a series R-L-C); rf rows at every corner
      - R 28.5 to 29.1 ohm, Ct 505 to 517 fF: flat \|Gamma\| >= 0.28 (-11.0 dB) (synthesis); S11
        -10.02 dB worst, S21 5.58 dB at ss_drop, NF 5.38 dB at ss_hot (CI)
+     - closed
+   * - G1
+     - the RF figures took VSS as the ports' own ground unstated; inductance shared with the ports'
+       ground can bring mu below 1
+     - medium
+     - the datasheet and README state it; circuit unchanged
+     - none (documents)
+     - no run
      - closed
 
 Second review, case 1 (S1)

@@ -211,7 +211,7 @@ lists as unmet or not built is in its last section.
   the extracted core in the schematic top level: trim at 1.2 V, 27 C, then at the corner the
   S-parameters 0.1 to 30 GHz, NF, group delay and compression at 6 GHz at the held code. It copies
   `brivane_<corner>.s2p` (Touchstone v1, `# Hz S RI R 50`, reference planes at the RFIN and RFOUT
-  pins, the drawn pad blocks inside) and `brivane_<corner>.json` (NF(f), the trim table, the compression sweep, the group delay)
+  pins, referred to VSS, the drawn pad blocks inside) and `brivane_<corner>.json` (NF(f), the trim table, the compression sweep, the group delay)
   into `build/s2p/` (never committed).
 - `make plots` draws the datasheet's plots from `build/s2p/` into `doc/` (`brivane/plots.py`:
   `s11.png`, `s21.png`, `s22.png`, `nf.png`, `trim.png`, `compression.png`, `group-delay.png`) and

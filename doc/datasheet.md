@@ -50,7 +50,7 @@ no noise model is added beside the input device.
 | D3, D2, D1, D0 | in | trim code, CMOS levels 0 / VDD (D3 the MSB); static, each loads its pin with a few fF |
 | EN | in | 1 = on, 0 = standby; CMOS level (threshold near VDD/2), loads the pin with a few fF. EN = 0 turns off every bias branch, the cascode and the DAC (standby and wake below) |
 | VDD | supply | 1.08 to 1.32 V; 20.2 pF of cmim from VDD to VSS inside the core |
-| VSS | ground | ground and substrate tap |
+| VSS | ground | ground and substrate tap, and the RF ground of RFIN and RFOUT |
 
 Both RF pins sit at 0 V DC inside the macro and may be DC-blocked outside it. Each RF pin is the
 drawn pad block `rfpad` (`layout/rfpad.py`, 85.8 x 78.1 um, `signoff/rfpad.toml`: DRC 0 errors, LVS
@@ -87,6 +87,9 @@ Corners (the specification's): tt (1.2 V, 27 C); ss_hot (1.08 V, 105 C, rsil bcs
 ss_drop (1.08 V, 105 C, rsil wcs, MIM wcs); ss_cold (1.08 V, -40 C); ff_cold (1.32 V, -40 C,
 rsil wcs, MIM bcs). Mismatch: 30 fixed-seed samples of the slow part at 1.2 V, 27 C, each trimmed.
 A supply through a bond wire (1 nH and 0.3 ohm) was judged at tt and ff_cold (crossings, below).
+Every RF figure takes VSS as the RF ports' own ground. Inductance shared between VSS and the ports'
+ground, as a package's ground return adds, feeds the output back into M1's source and can bring mu
+below 1, so such a return is not covered by these figures.
 
 ## Results per corner
 
@@ -179,9 +182,9 @@ extracted, drawn pad blocks at RFIN and RFOUT):
 ![compression](compression.png)
 
 Touchstone files of the extracted core at each corner and its held code: `make s2p` writes
-`build/s2p/brivane_<corner>.s2p` (not committed; reference planes at the RFIN and RFOUT pins, in
-50 ohm, with the drawn pad blocks inside them), with a JSON file of NF, trim table, group delay and
-compression beside each.
+`build/s2p/brivane_<corner>.s2p` (not committed; reference planes at the RFIN and RFOUT pins,
+referred to VSS, in 50 ohm, with the drawn pad blocks inside them), with a JSON file of NF, trim
+table, group delay and compression beside each.
 
 ## Linearity, group delay and pulse fidelity
 
