@@ -55,13 +55,14 @@ The typical corner in detail: `doc/typical.md`; design failures, attempts and op
 
 ## Results
 
-From the CI run of 2026-12-24 on commit a1af37a (`.ci/run` in a fresh clone with an empty HOME:
+From the CI run of 2026-12-24 on commit 31f67dd (`.ci/run` in a fresh clone with an empty HOME:
 `make check`, whose `signoff run` on each configuration made every figure here). Its spec tables
-(values.csv of brivane, core and crossings) are the same to every digit as those of the runs on
-334803c and 32ad642, which the datasheet and the review table name; the project's CI on 49d1a35
-failed at the faults check on a patch whose context a comment edit had moved (design note 53). Every row runs on
-the drawn core's **extracted** netlist in the **kit's cell form** and the drawn RF pad blocks' own
-extracted netlist, inside the schematic top level (ladder, lumped inductors).
+(values.csv of brivane, core, crossings and rfpad) and its three fault figures, read against this
+table as the run on a1af37a left it, give the same figures at the digits shown; that run's spec tables
+were the same to every digit as those of 334803c and 32ad642, which the datasheet and the review
+table name. Every row runs on the drawn core's **extracted** netlist in the **kit's cell form** and
+the drawn RF pad blocks' own extracted netlist, inside the schematic top level (ladder, lumped
+inductors).
 
 Which form, and why: Magic writes each finger of a drawn rfnmos cell as its own instance (ng=1,
 rfmode=1), and the kit's RF model is per instance and per ng, so that split form carries 37 % more
@@ -144,13 +145,12 @@ block runs of the extracted core at the held code: S21 at 6 GHz within 0.011 to 
 core (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long records (IIP3, P1dB
 across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
 
-That CI run (`time bash .ci/run` in a fresh clone, empty HOME, 8 cores, no other load) took 35 min
-36 s wall and 127 min 38 s of CPU time (7 600 s user, 58 s system): brivane's spec 1 074 s (the wake
-bench, about 2 to 4 min a run and three runs a corner, sets it), its three faults 836 s (the standby
-fault reruns the wake bench at tt), core 47 s, crossings 105 s, rfpad 12 s. That is over CI's 30 min
-aim on 8 cores, by the wake bench; on 2 cores the CPU time alone is about 63 min, within the 120 min
-limit (not run on 2 cores). The run on 32ad642 took 30 min 56 s and 111 min 33 s of CPU with
-`make records` sharing 2 cores for part of it.
+That CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone, empty HOME, 8 cores, no other load)
+took 31 min 14 s wall and 119 min 20 s of CPU time (7 103 s user, 57 s system): brivane's spec
+1 039 s (the wake bench, about 2 to 4 min a run and three runs a corner, sets it), its three faults 631 s (the standby
+fault reruns the wake bench at tt), core 37 s, crossings 81 s, rfpad 11 s. That is over CI's 30 min
+aim on 8 cores, by the wake bench; on 2 cores the CPU time alone is about 60 min, within the 120 min
+limit (not run on 2 cores). The run on a1af37a took 35 min 36 s and 127 min 38 s of CPU.
 
 Open budgets with no row behind them (C_X, C(OD)) are in `doc/design_review.rst`; what the datasheet
 lists as unmet or not built is in its last section.
