@@ -131,9 +131,10 @@ swapped, schematic and layout alike) fails function_tt (5.72 dB at tt); the plan
 replica feed at half its fingers) fails nf (7.01 dB at ss_hot); the planted standby fault (the IREF
 switch's gate on VDD) fails standby_tt (275 uA at tt); each build redraws the core and writes its cell
 form. Verdicts: SIGNOFF PASS on `brivane.toml`, `core.toml`, `crossings.toml` and `rfpad.toml`.
-`signoff/pending` holds one row, the stretch row nf_stretch (5.40 dB at ss_hot against 5 dB; it gates
+`signoff/pending` holds the stretch row nf_stretch (5.40 dB at ss_hot against 5 dB; it gates
 nothing), with three recorded attempts on the cell form, best 5.11 dB at a cost in the s22 row
-(`doc/design-notes.md`).
+(`doc/design-notes.md`), and a row for each review finding not built yet, A1 to A7 and B1 to B5
+(their work orders were deferred), saying what is missing.
 
 The macro's footprint with the parts outside the core as the kit's PCells (`make footprint`,
 `doc/footprint.md`): 436 293 um2 of parts, 72 % of it the eight inductors with a 30 um keep-out each

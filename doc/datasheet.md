@@ -377,8 +377,9 @@ ff_cold; ss_drop and ss_cold were not run).
 
 Every binding row of the specification is met at every corner on the extracted core in the kit's
 cell form with the drawn pad blocks, and so are the model's agreement row, the project rows s22,
-standby_tt, standby, wake and sleep, the pad block's c_pad and the stretch row s11_stretch (CI). `signoff/pending` holds the stretch row nf_stretch alone. Still open, with no binding row
-behind them:
+standby_tt, standby, wake and sleep, the pad block's c_pad and the stretch row s11_stretch (CI). `signoff/pending` holds the stretch row nf_stretch and the review findings A1 to A7 and B1
+to B5, not built yet (their work orders were deferred), each with what is missing. Still open, with
+no binding row behind them:
 - **nf_stretch**, the stretch row of a band-mean NF <= 5 dB: 5.40 dB at ss_hot, 5.29 dB at ss_drop
   (it gates nothing; pending). Three recorded attempts on the cell form (Ls 0.45 nH with the ladder
   centred for noise, Rf 250 ohm, Ls 0.45 nH with S11 <= -9.6 dB) reached 5.11 dB at best and cost
@@ -395,7 +396,8 @@ behind them:
 - **The s11_stretch margin**: -10.03 dB at ss_hot against -10 dB, 0.03 dB.
 - **The bias budget**: 729 uA with IREF at tt against about 0.5 mA (0.6 mA with the 1/18 replica):
   the DAC's reference at four units for the wake at code 15.
-- **CI's time**: 35 min wall on 8 cores against its 30 min aim, set by the wake bench (README).
+- **CI's time**: 31 min wall on 8 cores (the CI run of 31f67dd) against its 30 min aim, set by the
+  wake bench (README).
 - **Not built here**: the inductors and the ladder are lumped models (Q 8), not drawn (their
   footprints are the kit's PCells in `make footprint`, no EM run); no rail clamp from VDD to VSS;
   the differential version is a later product. The review benches that probe devices by name (operating point, swing, gate
