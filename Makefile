@@ -25,7 +25,10 @@
 #                   the current-sheet expression, layout/spiral.py), the ladder's cmim, the pad blocks and
 #                   the drawn core, with the sum (layout/inductors.py) -> build/gds/inductors.gds and the
 #                   generated table doc/footprint.md
-#   make check      what CI runs: the unit tests, the layout, then signoff run on every configuration
+#   make widespace  the kit's wide-line spacing rules M1.e/f and Mn.e/f on the drawn core and the RF pad
+#                   block (layout/widespace.py): the kit's deck, which signoff's drc runs, reports none of them
+#   make check      what CI runs: the unit tests, the layout and widespace, then signoff run on every
+#                   configuration
 #   make review     the design-review benches (op, swing, igate, noise) at every corner, on the
 #                   schematic; printed and kept in build/review/ (doc/design_review.rst quotes them)
 #   make crossings  the crossings of process, supply, temperature and passives beyond the five
@@ -41,7 +44,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/brivane.toml
 CONFIGS := signoff/brivane.toml signoff/core.toml signoff/crossings.toml signoff/rfpad.toml
 
-.PHONY: all setup tt test model layout lef extract layout-png layout-rfpad extract-rfpad layout-rfpad-png footprint check signoff review crossings s2p plots records clean
+.PHONY: all setup tt test model layout widespace lef extract layout-png layout-rfpad extract-rfpad layout-rfpad-png footprint check signoff review crossings s2p plots records clean
 
 all: tt
 
@@ -144,7 +147,12 @@ layout-rfpad-png: layout-rfpad
 signoff: setup extract model lef
 	@status=0; for c in $(CONFIGS); do $(SIGNOFF) run $$c || status=1; done; exit $$status
 
-check: test signoff
+# The kit's wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f) on both drawn cells: exit 1 with the places
+# of any that is broken (layout/widespace.py says why signoff's drc does not show them).
+widespace: layout layout-rfpad
+	$(KLAYOUT_PYTHON) layout/widespace.py build/gds/core.gds build/gds/rfpad.gds
+
+check: test widespace signoff
 
 CORNERS := tt ss_hot ss_drop ss_cold ff_cold
 review:

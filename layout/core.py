@@ -46,6 +46,7 @@ checked where the straps join them. One device falls short and is reported, not 
 needs a schematic change): R_L's heads, one 4.86 um contact bar each (14 contacts' worth, 4.2 mA)
 for M1's 7.05 mA.
 """
+import math
 import os
 import re
 import sys
@@ -681,7 +682,11 @@ def rf_row(x0, y0, items, gate, sband, dband, gband, cur=None, tm1=None):
         place(cell, x, y0)
         strips = shapes_of(cell, 'M2')
         sx1, sx2 = strips[0][0], strips[0][2]
-        bw = round((sx2 - sx1 - 0.22) / 2 - 0.005, 3)
+        # the source and drain bars side by side over the strips: wider than 0.39 um and side by
+        # side over more than 1 um, they need 0.24 um between them (M3.e), not M3.b's 0.21; each a
+        # multiple of 10 nm wide, so that the via stacks centred on it sit on the 5 nm grid (a
+        # 1.64 um TopMetal1 pad snapped off its centre can lose 5 nm: TM1.a)
+        bw = round(math.floor((sx2 - sx1 - 0.24) / 2 / 0.01 + 1e-6) * 0.01, 2)
         if nets is None:
             # dummy: strips, gate ring and guard ring joined on Metal1 (all VSS)
             for (a, b, c, d) in strips:

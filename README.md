@@ -116,7 +116,9 @@ cost about 0.01 to 0.03 dB of NF and nothing of S11 (design notes); the bias dra
 (the DAC's reference at four units for the wake at code 15). The input ladder was re-centred on the
 drawn pads with an 8.45 pF VB1 decap (101 pF before, which took 450 ns to charge).
 
-The drawn core (`signoff run signoff/core.toml`, CI): DRC 0 errors (the kit's KLayout deck), LVS
+The drawn core (`signoff run signoff/core.toml`, CI): DRC 0 errors (the kit's KLayout deck), no place
+of the kit's wide-line spacing rules M1.e, M1.f, Mn.e and Mn.f on the core or the pad block (`make
+widespace`, CI; that deck, as signoff's drc runs it, reports none of them), LVS
 match (Magic and netgen, 19 ports; the cell-form netlist matched too), extraction capacitance only,
 the LEF check (`make lef`: 264.11 x 386.43 um, 19 pins) passed; area 102 060 um2; every DC path sized
 from the kit's current densities (`layout/density.py`); the layout fault is caught by lvs. The RF pad
@@ -176,8 +178,8 @@ lists as unmet or not built is in its last section.
   `layout/CELL.pins` where there is one; `make lef` writes `build/lef/rfpad.lef` (85.80 BY 78.10, PAD,
   VDD, VSS) too. `make check` builds them before `signoff run`, whose lef check on `signoff/core.toml`
   and `signoff/rfpad.toml` judges them.
-- `make check` is what CI runs: the unit tests (`make test`, pytest), `make extract` (the core and
-  the pad block), `make model`, `make lef`, then `signoff run` on `signoff/brivane.toml`,
+- `make check` is what CI runs: the unit tests (`make test`, pytest), `make widespace`, `make
+  extract` (the core and the pad block), `make model`, `make lef`, then `signoff run` on `signoff/brivane.toml`,
   `signoff/core.toml`, `signoff/crossings.toml` and `signoff/rfpad.toml`.
 - `make footprint` draws each lumped inductor as the kit's inductor2 PCell (`layout/inductors.py`;
   geometry from the current-sheet expression of Mohan, Hershenson, Boyd and Lee, IEEE JSSC 1999,
@@ -186,6 +188,14 @@ lists as unmet or not built is in its last section.
   the core, and prints each part's footprint (inductors with their 30 um keep-out ring) and the sum:
   431 001 um2 now, 72 % of it inductors. It writes `build/gds/inductors.gds` and the generated
   table `doc/footprint.md`.
+- `make widespace` draws the core and the pad block and checks the kit's wide-line spacing rules on
+  both (`layout/widespace.py`, KLayout's Python): a line wider than 0.3 um on Metal1 or 0.39 um on
+  Metal2 to Metal5 needs 0.22 / 0.24 um beside it over a parallel run of more than 1 um (M1.e, Mn.e),
+  and one wider than 10 um 0.6 um over more than 10 um (M1.f, Mn.f). It prints each rule's places
+  and fails on any. The kit's deck checks these rules as a separation between a metal and its own
+  wide part, which with KLayout's default shielding finds no pair where the wide line is the metal's
+  own (two Metal3 bars 0.835 um wide and 0.23 um apart give it none), so signoff's drc does not show
+  them; this check measures every pair, unshielded.
 - `make layout` draws the core into `build/gds/core.gds` (never committed); `make layout-png`
   plots it into `doc/core-layout.png`; `python3 layout/core.py --densities` (with KLayout's Python)
   prints every DC path with its width or cut count and current.
@@ -237,7 +247,9 @@ benches at the corners and mismatch samples of `signoff/brivane.limits.toml` and
 `signoff/core.limits.toml` (unchanged copies of the locked limits), checks the drawn core's DRC,
 LVS and extraction, plants the faults, and judges every row. Its last line is the verdict: only
 **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list; it is not a sign-off. The project writes no check of its own for what `signoff` judges.
+list; it is not a sign-off. The project writes no check of its own for what `signoff` judges, but for
+the kit's wide-line spacing rules, which its drc runs in the kit's deck but does not report (`make
+widespace`, in `make check`).
 
 Also needed: ngspice 45 (with libngspice), OpenVAF, KLayout (with its Python module), Magic and Netgen, the
 IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Python 3 with numpy, pytest and matplotlib.

@@ -269,7 +269,8 @@ the Touchstone files for matching.
 ## Area and power
 
 Drawn core: 264.1 x 386.4 um, 102 060 um2 by the LVS figure (`make layout`, DRC 0 errors with the
-kit's KLayout deck, LVS match with Magic and Netgen, CI), with the standby switches in its bias rows. The DAC sits in two rows beside the output
+kit's KLayout deck and no place of its wide-line spacing rules M1.e/f and Mn.e/f by `make widespace`,
+LVS match with Magic and Netgen, CI), with the standby switches in its bias rows. The DAC sits in two rows beside the output
 device with OD on TopMetal1 and VSS between it and M3's gate; the supply decap's four plates lie under
 the RF rows. Every DC path is sized from the kit's current densities at 105 C (`layout/density.py`:
 Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.4 mA a via, 0.3 mA a contact) for its largest

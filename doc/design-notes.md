@@ -389,6 +389,16 @@ Runs: `signoff run signoff/rfpad.toml` (and `--only drc,lvs` while drawing) afte
     and was taken as comment-only without a whole run. Fix: the patch rewritten on the current tree
     (its slipped line unchanged), and tests/test_fault_patches.py dry-runs every listed patch with no
     fuzz in `make test`, so moved context fails in seconds, before the spec run.
+54. **The RF rows' Metal3 bars broke the wide-line space** (M3.e). Failed: 82 places of M3.e (0.24 um
+    beside a line wider than 0.39 um over a run of more than 1 um) on the drawn core of 1a14ebf, each
+    RF cell's source and drain bars (0.735 to 1.085 um wide) 0.23 um apart over 1.8 to 4.9 um (an
+    outside run of the kit's rules; `layout/widespace.py` on that layout: the same 82). signoff's drc
+    passed it: the kit's deck, with KLayout's default shielding, finds none of them. Cause: the bars
+    were spaced for M3.b's 0.21 um alone. Fix: each bar 5 nm narrower, a multiple of 10 nm (0.73 to
+    1.08 um), 0.24 um apart; a first cut at 0.725 um put the via stacks off the 5 nm grid and a
+    TopMetal1 pad snapped to 1.635 um (TM1.a, the kit's deck by hand). `make widespace` checks M1.e/f
+    and Mn.e/f, unshielded, in `make check`. Shown: 0 places on the core and the pad block; the kit's
+    deck by hand (run_drc.py, main and maximal tables, density off) 0 errors (dev run); CI below.
 
 ## Attempts at missed figures (current design)
 
