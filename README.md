@@ -55,12 +55,12 @@ The typical corner in detail: `doc/typical.md`; design failures, attempts and op
 
 ## Results
 
-From the CI run of 2026-12-24 on commit 31f67dd (`.ci/run` in a fresh clone with an empty HOME:
-`make check`, whose `signoff run` on each configuration made every figure here). Its spec tables
-(values.csv of brivane, core, crossings and rfpad) and its three fault figures, read against this
-table as the run on a1af37a left it, give the same figures at the digits shown; that run's spec tables
-were the same to every digit as those of 334803c and 32ad642, which the datasheet and the review
-table name. Every row runs on the drawn core's **extracted** netlist in the **kit's cell form** and
+From the CI run of 2026-12-25 on commit e6703f2 (`.ci/run` in a fresh clone with an empty HOME:
+`make check`, whose `make widespace` and `signoff run` on each configuration made every figure
+here), the first on the drawn core with its RF rows' Metal3 bars 0.24 um apart (M3.e; each bar 5 nm
+narrower, 5.3 fF less extracted capacitance in all). The review table (`doc/design_review.rst`) and
+`doc/typical.md` name the CI run of 334803c, on the core as it was before; the datasheet names this
+one. Every row runs on the drawn core's **extracted** netlist in the **kit's cell form** and
 the drawn RF pad blocks' own extracted netlist, inside the schematic top level (ladder, lumped
 inductors).
 
@@ -81,10 +81,10 @@ are the project's own rows).
 
 | row | limit | worst (corner) | typical | source | status |
 |---|---|---|---|---|---|
-| s11, S11 3.1-10.6 GHz after trim | <= -8 dB | -10.03 dB (ss_hot) | -10.13 dB | extracted | met |
-| s21, S21 3.1-10.6 GHz after trim | >= 5 dB | 5.64 dB (ss_drop) | 8.33 dB | extracted | met |
+| s11, S11 3.1-10.6 GHz after trim | <= -8 dB | -10.01 dB (ss_hot) | -10.12 dB | extracted | met |
+| s21, S21 3.1-10.6 GHz after trim | >= 5 dB | 5.66 dB (ss_drop) | 8.34 dB | extracted | met |
 | nf, band-mean NF | <= 6 dB | 5.40 dB (ss_hot) | 4.12 dB | extracted | met |
-| p1db, input P1dB at 6 GHz, mid-code | >= -20 dBm | -17.85 dBm (ss_cold) | -16.97 dBm | extracted | met |
+| p1db, input P1dB at 6 GHz, mid-code | >= -20 dBm | -17.87 dBm (ss_cold) | -16.96 dBm | extracted | met |
 | mu, 0.1-30 GHz | > 1 | 1.0152 (ff_cold) | 1.022 | extracted | met |
 | trim_yield, 30 samples of the slow part at 1.2 V, 27 C | >= 0.93 | 1.00 (30 of 30) | - | extracted | met |
 | power at mid-code | <= 28 mW | - | 14.54 mW | extracted | met |
@@ -93,14 +93,14 @@ are the project's own rows).
 | startup | <= 1000 ns | 82.9 ns (ss_cold) | 62.4 ns | extracted | met |
 | ring | <= -40 dB | -58.6 dB (ss_drop) | -63.5 dB | extracted | met |
 | model_s21, model against the core, S21 at 6 GHz | <= 0.5 dB | 0.041 dB (ss_drop) | 0.017 dB | model vs extracted | met |
-| s22 (project row), S22 3.1-10.6 GHz at the held code | <= -10 dB | -10.39 dB (ss_drop) | -11.73 dB | extracted | met |
+| s22 (project row), S22 3.1-10.6 GHz at the held code | <= -10 dB | -10.39 dB (ss_drop) | -11.72 dB | extracted | met |
 | standby_tt (project row), supply current with EN low | <= 2 uA at tt | - | 0.17 uA | extracted | met |
 | standby (project row), supply current with EN low | <= 20 uA | 0.56 uA (ss_hot) | 0.17 uA | extracted | met |
 | wake (project row), EN rising to the 6 GHz gain within 1 dB | <= 100 ns | 58.4 ns (ss_cold) | 30.7 ns | extracted | met |
 | sleep (project row), EN falling to the supply current under 20 uA | <= 100 ns | 30.7 ns (ss_drop) | 22.0 ns | extracted | met |
 | nf_stretch (stretch) | <= 5 dB | 5.40 dB (ss_hot) | 4.12 dB | extracted | missed at ss_hot and ss_drop (gates nothing; pending) |
-| s11_stretch (stretch) | <= -10 dB | -10.03 dB (ss_hot) | -10.13 dB | extracted | met |
-| core: s11 on the drawn core (tt, ss_hot, ff_cold) | <= -8 dB | -10.03 dB (ss_hot) | -10.13 dB | extracted | met |
+| s11_stretch (stretch) | <= -10 dB | -10.01 dB (ss_hot) | -10.12 dB | extracted | met |
+| core: s11 on the drawn core (tt, ss_hot, ff_cold) | <= -8 dB | -10.01 dB (ss_hot) | -10.12 dB | extracted | met |
 | rfpad: c_pad, the pin's capacitance at 6 GHz (tt, ss_hot, ff_cold) | <= 150 fF | 119.0 fF (ss_hot) | 115.2 fF | extracted | met |
 
 **Standby (pin EN).** EN = 0 opens IREF's path and ties the pin to VDD, grounds the bias sinks'
@@ -125,12 +125,12 @@ from the kit's current densities (`layout/density.py`); the layout fault is caug
 block (`signoff run signoff/rfpad.toml`, CI): DRC 0, LVS match by the kit's KLayout deck (for its ESD
 devices), LEF 85.80 x 78.10 um, 3 pins. The crossings beyond the five corners (`signoff/crossings.toml`,
 CI, extracted) meet S11, S21, NF and mu, and with a bond wire of 1 nH and 0.3 ohm in the supply at tt
-and ff_cold the ring row too: worst S21 5.75 dB at ff, 1.08 V, 105 C; ring -63.3 dB with the bond
-wire. Also in the CI run: P1dB at the held code -19.78 dBm worst (ff_cold, code 4); held codes 4 to 6;
-pulse fidelity 0.897 to 0.907 and group delay spread 106 to 137 ps over the band (the records bench's
+and ff_cold the ring row too: worst S21 5.77 dB at ff, 1.08 V, 105 C; ring -63.3 dB with the bond
+wire. Also in the CI run: P1dB at the held code -19.75 dBm worst (ff_cold, code 4); held codes 4 to 6;
+pulse fidelity 0.898 to 0.907 and group delay spread 106 to 137 ps over the band (the records bench's
 pulse through the measured S21; the aim of 0.95 is missed). The planted DAC fault (MSB and LSB
-swapped, schematic and layout alike) fails function_tt (5.72 dB at tt); the planted bias fault (the
-replica feed at half its fingers) fails nf (7.01 dB at ss_hot); the planted standby fault (the IREF
+swapped, schematic and layout alike) fails function_tt (5.73 dB at tt); the planted bias fault (the
+replica feed at half its fingers) fails nf (7.00 dB at ss_hot); the planted standby fault (the IREF
 switch's gate on VDD) fails standby_tt (275 uA at tt); each build redraws the core and writes its cell
 form. Verdicts: SIGNOFF PASS on `brivane.toml`, `core.toml`, `crossings.toml` and `rfpad.toml`.
 `signoff/pending` holds the stretch row nf_stretch (5.40 dB at ss_hot against 5 dB; it gates
@@ -144,16 +144,17 @@ The macro's footprint with the parts outside the core as the kit's PCells (`make
 available at RFIN (M1's gate-source swing within 1.32 V; `benches/standby_in.sp`, datasheet).
 
 The behavioural model (`model/brivane.va`, OpenVAF) is fitted at each corner in the CI run from
-block runs of the extracted core at the held code: S21 at 6 GHz within 0.011 to 0.041 dB of the
+block runs of the extracted core at the held code: S21 at 6 GHz within 0.012 to 0.041 dB of the
 core (model bench, CI). The datasheet is `doc/datasheet.md`; the model's long records (IIP3, P1dB
 across the band, a 100-pulse impulse train) are `doc/records.md` (`make records`).
 
 That CI run (`/usr/bin/time -v bash .ci/run` in a fresh clone, empty HOME, 8 cores, no other load)
-took 31 min 14 s wall and 119 min 20 s of CPU time (7 103 s user, 57 s system): brivane's spec
-1 039 s (the wake bench, about 2 to 4 min a run and three runs a corner, sets it), its three faults 631 s (the standby
-fault reruns the wake bench at tt), core 37 s, crossings 81 s, rfpad 11 s. That is over CI's 30 min
-aim on 8 cores, by the wake bench; on 2 cores the CPU time alone is about 60 min, within the 120 min
-limit (not run on 2 cores). The run on a1af37a took 35 min 36 s and 127 min 38 s of CPU.
+took 30 min 54 s wall and 107 min 31 s of CPU time (6 398 s user, 53 s system): brivane's spec
+883 s (the wake bench, about 2 to 4 min a run and three runs a corner, sets it), its three faults
+748 s (the standby fault reruns the wake bench at tt), core 42 s, crossings 120 s, rfpad 14 s. That
+is over CI's 30 min aim on 8 cores, by the wake bench; on 2 cores the CPU time alone is about 54 min,
+within the 120 min limit (not run on 2 cores). The run on 31f67dd took 31 min 14 s and 119 min 20 s
+of CPU.
 
 Open budgets with no row behind them (C_X, C(OD)) are in `doc/design_review.rst`; what the datasheet
 lists as unmet or not built is in its last section.

@@ -25,16 +25,17 @@ stage into 50 ohm, a cascode bias mirror and a 4-bit PMOS trim DAC. A production
 - **model**: the Verilog-A model `model/brivane.va`, fitted at each corner from block runs of the
   extracted core at the held code.
 
-Runs: **CI** = `.ci/run` in a fresh clone on commit 334803c, 2026-12-24 (`make check`: `signoff
-run` on `signoff/brivane.toml`, `signoff/core.toml`, `signoff/crossings.toml` and
-`signoff/rfpad.toml`), all four SIGNOFF PASS (README). **s2p** = `make s2p` (the s2p bench at the
-five corners one after another, extracted; Touchstone and JSON files into `build/s2p/`) and `make
-plots`, of 2026-12-24, on the same circuits as that CI run (the re-centred input ladder with its
-8.45 pF VB1 decap, the core with its standby switches, EN held high, and at RFIN and RFOUT the drawn
-pad block `rfpad` in the top level): its held codes and its worst S11, least S21, worst S22 and
-band-mean NF at the held code equal the CI run's to the printed digits. **records** = `make records` (the model's
-long records, each beside one extracted-core point, `doc/records.md`; two corners at a time), of
-2026-12-24, on the same circuits as s2p.
+Runs: **CI** = `.ci/run` in a fresh clone on commit e6703f2, 2026-12-25 (`make check`: `make
+widespace`, then `signoff run` on `signoff/brivane.toml`, `signoff/core.toml`,
+`signoff/crossings.toml` and `signoff/rfpad.toml`), all four SIGNOFF PASS (README). **s2p** = `make
+s2p` (the s2p bench at the five corners one after another, extracted; Touchstone and JSON files into
+`build/s2p/`) and `make plots`, of 2026-12-24 (the re-centred input ladder with its 8.45 pF VB1
+decap, the core with its standby switches, EN held high, and at RFIN and RFOUT the drawn pad block
+`rfpad` in the top level), on the drawn core as it was before e6703f2: its RF rows' Metal3 bars
+5 nm wider, 5.3 fF more extracted capacitance in all. Its held codes equal the CI run's, and its
+worst S11, least S21, worst S22 and band-mean NF at the held code are within 0.03 dB of it. **records**
+= `make records` (the model's long records, each beside one extracted-core point, `doc/records.md`;
+two corners at a time), of 2026-12-24, on the same circuits as s2p.
 
 NF figures are with the **kit model's gate noise**: the kit's PSP model carries induced gate noise
 (delta 2.55 to 2.64 against the intrinsic Cgs at the five corners, igate bench, `make review`), so
@@ -99,22 +100,22 @@ temperature, worst over 3.1 to 10.6 GHz unless a frequency is named. "mid" is mi
 | figure | limit | tt | ss_hot | ss_drop | ss_cold | ff_cold | source (run) |
 |---|---|---|---|---|---|---|---|
 | held code | | 5 | 6 | 5 | 5 | 4 | extracted (CI) |
-| S11, worst in band (dB) | <= -8 (stretch -10) | -10.13 | -10.03 | -10.18 | -10.21 | -10.14 | extracted (CI) |
-| S21, least in band (dB) | >= 5 | 8.33 | 6.26 | 5.64 | 8.28 | 9.51 | extracted (CI) |
-| S21 at 6 GHz (dB) | | 10.11 | 8.49 | 8.77 | 9.36 | 10.74 | extracted (CI) |
-| S22, worst in band (dB) | <= -10 (project row) | -11.73 | -11.84 | -10.39 | -12.06 | -11.56 | extracted (CI) |
+| S11, worst in band (dB) | <= -8 (stretch -10) | -10.12 | -10.01 | -10.17 | -10.20 | -10.14 | extracted (CI) |
+| S21, least in band (dB) | >= 5 | 8.34 | 6.28 | 5.66 | 8.30 | 9.53 | extracted (CI) |
+| S21 at 6 GHz (dB) | | 10.11 | 8.50 | 8.78 | 9.36 | 10.74 | extracted (CI) |
+| S22, worst in band (dB) | <= -10 (project row) | -11.72 | -11.83 | -10.39 | -12.06 | -11.55 | extracted (CI) |
 | NF, band mean (dB) | <= 6 (stretch 5) | 4.12 | 5.40 | 5.29 | 3.66 | 3.24 | extracted (CI) |
-| input P1dB at 6 GHz, mid (dBm) | >= -20 | -16.97 | -16.74 | -16.91 | -17.85 | -17.13 | extracted (CI) |
-| input P1dB at 6 GHz, held code (dBm) | | -19.06 | -17.77 | -18.64 | -19.67 | -19.78 | extracted (CI) |
+| input P1dB at 6 GHz, mid (dBm) | >= -20 | -16.96 | -16.75 | -16.91 | -17.87 | -17.18 | extracted (CI) |
+| input P1dB at 6 GHz, held code (dBm) | | -19.07 | -17.77 | -18.62 | -19.67 | -19.75 | extracted (CI) |
 | stability mu, least 0.1 to 30 GHz | > 1 | 1.022 | 1.030 | 1.031 | 1.027 | 1.015 | extracted (CI) |
-| tone gain in a power-up transient, mid (dB) | >= 5 (tt: 8.5 to 12.5) | 11.06 | 8.97 | 9.68 | 10.31 | 12.14 | extracted (CI) |
+| tone gain in a power-up transient, mid (dB) | >= 5 (tt: 8.5 to 12.5) | 11.06 | 8.97 | 9.69 | 10.31 | 12.14 | extracted (CI) |
 | start-up (ns) | <= 1000 | 62 | 71 | 81 | 83 | 55 | extracted (CI) |
 | ringing after a step (dB) | <= -40 | -63.5 | -59.4 | -58.6 | -59.8 | -68.0 | extracted (CI) |
-| pulse fidelity (records' pulse through S21) | aim 0.95 | 0.903 | 0.905 | 0.907 | 0.901 | 0.897 | extracted (CI, rf) |
-| group delay max - min in band (ps) | | 120 | 122 | 137 | 106 | 120 | extracted (CI, rf) |
+| pulse fidelity (records' pulse through S21) | aim 0.95 | 0.903 | 0.905 | 0.907 | 0.901 | 0.898 | extracted (CI, rf) |
+| group delay max - min in band (ps) | | 120 | 121 | 137 | 106 | 120 | extracted (CI, rf) |
 | group delay, band mean (ps) | | 149 | 151 | 152 | 148 | 147 | extracted (s2p 2026-12-24) |
 | reverse isolation S12, worst in band (dB) | | -36.9 | -37.0 | -37.3 | -36.9 | -36.7 | extracted (s2p 2026-12-24) |
-| model S21 at 6 GHz - core, magnitude (dB) | <= 0.5 | 0.017 | 0.036 | 0.041 | 0.026 | 0.011 | model vs extracted (CI) |
+| model S21 at 6 GHz - core, magnitude (dB) | <= 0.5 | 0.017 | 0.036 | 0.041 | 0.026 | 0.012 | model vs extracted (CI) |
 | standby supply current, EN low (uA) | <= 20 (tt: <= 2) | 0.17 | 0.56 | 0.50 | 0.12 | 0.08 | extracted (CI, wake) |
 | wake, EN rising to the 6 GHz gain within 1 dB (ns) | <= 100 | 30.7 | 43.6 | 52.9 | 58.4 | 22.9 | extracted (CI, wake) |
 | sleep, EN falling to the supply under 20 uA (ns) | <= 100 | 22.0 | 30.1 | 30.7 | 27.8 | 16.9 | extracted (CI, wake) |
@@ -126,7 +127,7 @@ trim to within 0.5 dB of 10 dB (limit 28 of 30; extracted, CI).
 Beyond the five corners, the crossings configuration (`signoff/crossings.toml`, CI, extracted)
 holds S11, S21, NF and mu at ff 1.08 V 105 C, ss 1.32 V 105 C, ss with bcs passives and ff with wcs
 passives, and with a bond wire (1 nH, 0.3 ohm) in the supply at tt and ff_cold, where the ring row
-holds too: least S21 5.75 dB (ff, 1.08 V, 105 C), worst S11 -10.03 dB (ss, bcs passives), worst NF
+holds too: least S21 5.77 dB (ff, 1.08 V, 105 C), worst S11 -10.03 dB (ss, bcs passives), worst NF
 5.39 dB (ss, bcs passives), least mu 1.015 and worst ring -63.3 dB with the bond wire.
 
 Typical band at the held code (tt, code 5, extracted, drawn pad blocks, s2p of 2026-12-24; the
@@ -214,7 +215,7 @@ so the model's error stands beside it ("model / core").
 - **P1dB across the band**: the model's tanh sits after the gain, so its input P1dB follows the
   gain; it agrees with the core within 0.05 dB at 6 GHz, where it is fitted, and within 0.5 dB at
   10 GHz. At the held code the model's in-band P1dB falls to -21.1 dBm (ss_drop, 4 GHz, where the
-  gain peaks); the row p1db judges 6 GHz at mid-code only (-16.7 to -17.7 dBm, CI).
+  gain peaks); the row p1db judges 6 GHz at mid-code only (-16.7 to -17.9 dBm, CI).
 - **The ESD diodes' C-V**: the p1db bench with and without the four diodes (a scratch copy of the
   top level, extracted), run on the circuits before the drawn pad blocks (the ESD pairs in the top
   level with the 50 fF pad estimates; not rerun on the drawn pad blocks), read the mid-code input
@@ -297,7 +298,7 @@ the held code (rf bench's operating point, extracted, CI): 10.7 mA at tt, 10.1 m
 9.8 mA at ss_drop, 8.9 mA at ss_cold, 11.3 mA at ff_cold, the reference's 50 uA included (the
 DAC's reference now runs at 200 uA: 0.15 mA more than before). Standby: 0.17 uA at tt, 0.56 uA at
 most over the corners (above). The
-cascode carries 5.4 to 7.1 mA over the corners (6.4 mA at tt), the output stage 1.0 + 0.5 x code mA
+cascode carries 5.4 to 7.0 mA over the corners (6.4 mA at tt), the output stage 1.0 + 0.5 x code mA
 from the DAC.
 
 ## Standby and wake (pin EN)
@@ -387,17 +388,17 @@ no binding row behind them:
   the output match row (`doc/design-notes.md`).
 - **Spot NF at the band top**: above 8.8 / 8.7 GHz the NF passes 6 dB at ss_hot and ss_drop (7.00
   and 7.06 dB at 10.6 GHz, s2p of 2026-12-24); the row judges the band mean.
-- **S21 >= 6 dB at every corner**, the revision's own aim: 5.64 dB at ss_drop (attempts in
+- **S21 >= 6 dB at every corner**, the revision's own aim: 5.66 dB at ss_drop (attempts in
   `doc/design-notes.md`); the row's 5 dB is met.
-- **Pulse fidelity >= 0.95**, an aim: 0.897 to 0.907 (rf, CI), with 106 to 137 ps of group delay
+- **Pulse fidelity >= 0.95**, an aim: 0.898 to 0.907 (rf, CI), with 106 to 137 ps of group delay
   spread over the band.
 - **Budgets** of the review with no row (`doc/design_review.rst`): the capacitance at X (121.8 fF
   in the schematic plus 93 fF of wiring, against 100 fF) and at OD at code 15 (152 fF plus 162 fF of
   wiring, against 150 fF).
-- **The s11_stretch margin**: -10.03 dB at ss_hot against -10 dB, 0.03 dB.
+- **The s11_stretch margin**: -10.01 dB at ss_hot against -10 dB, 0.01 dB.
 - **The bias budget**: 729 uA with IREF at tt against about 0.5 mA (0.6 mA with the 1/18 replica):
   the DAC's reference at four units for the wake at code 15.
-- **CI's time**: 31 min wall on 8 cores (the CI run of 31f67dd) against its 30 min aim, set by the
+- **CI's time**: 31 min wall on 8 cores (the CI run of e6703f2) against its 30 min aim, set by the
   wake bench (README).
 - **Not built here**: the inductors and the ladder are lumped models (Q 8), not drawn (their
   footprints are the kit's PCells in `make footprint`, no EM run); no rail clamp from VDD to VSS;

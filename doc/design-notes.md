@@ -397,8 +397,10 @@ Runs: `signoff run signoff/rfpad.toml` (and `--only drc,lvs` while drawing) afte
     were spaced for M3.b's 0.21 um alone. Fix: each bar 5 nm narrower, a multiple of 10 nm (0.73 to
     1.08 um), 0.24 um apart; a first cut at 0.725 um put the via stacks off the 5 nm grid and a
     TopMetal1 pad snapped to 1.635 um (TM1.a, the kit's deck by hand). `make widespace` checks M1.e/f
-    and Mn.e/f, unshielded, in `make check`. Shown: 0 places on the core and the pad block; the kit's
-    deck by hand (run_drc.py, main and maximal tables, density off) 0 errors (dev run); CI below.
+    and Mn.e/f, unshielded, in `make check`. Shown: 0 places on the core and the pad block, DRC 0 and
+    LVS match (CI run of e6703f2); the kit's deck by hand (run_drc.py, main and maximal tables,
+    density off) 0 errors (dev run). Cost: S11 at ss_hot -10.03 -> -10.01 dB (s11_stretch's margin
+    0.01 dB), S21 least +0.02 dB (CI).
 
 ## Attempts at missed figures (current design)
 
