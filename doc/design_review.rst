@@ -13,9 +13,9 @@ that covers it, its figure with the run that made it, and the status.
 
 Runs named in the table:
 
-- **CI**: ``.ci/run`` in a fresh clone (``make check``: the unit tests, ``make extract``, then
-  ``signoff run`` on ``signoff/brivane.toml``, ``signoff/core.toml``, ``signoff/crossings.toml``
-  and ``signoff/rfpad.toml``). Every row of ``brivane.toml`` and ``crossings.toml`` runs on the
+- **CI**: ``.ci/run`` in a fresh clone (``make check``: the unit tests, ``make widespace``, ``make
+  extract``, then ``signoff run`` on ``signoff/brivane.toml``, ``signoff/core.toml``,
+  ``signoff/crossings.toml`` and ``signoff/rfpad.toml``). Every row of ``brivane.toml`` and ``crossings.toml`` runs on the
   drawn core's **extracted** netlist in the kit's cell form (``build/extracted/core_cells.spice``:
   Magic's, capacitance only, with each drawn RF cell's fingers merged into one instance by
   ``layout/cellform.py``) and the drawn RF pad blocks' own extracted netlist

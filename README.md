@@ -58,9 +58,9 @@ The typical corner in detail: `doc/typical.md`; design failures, attempts and op
 From the CI run of 2026-12-25 on commit e6703f2 (`.ci/run` in a fresh clone with an empty HOME:
 `make check`, whose `make widespace` and `signoff run` on each configuration made every figure
 here), the first on the drawn core with its RF rows' Metal3 bars 0.24 um apart (M3.e; each bar 5 nm
-narrower, 5.3 fF less extracted capacitance in all). The review table (`doc/design_review.rst`) and
-`doc/typical.md` name the CI run of 334803c, on the core as it was before; the datasheet names this
-one. Every row runs on the drawn core's **extracted** netlist in the **kit's cell form** and
+narrower, 5.3 fF less extracted capacitance in all). `doc/typical.md` names the CI run of 334803c,
+on the core as it was before; the review table (`doc/design_review.rst`) quotes each finding's
+figures from the CI run that closed it; the datasheet names this one. Every row runs on the drawn core's **extracted** netlist in the **kit's cell form** and
 the drawn RF pad blocks' own extracted netlist, inside the schematic top level (ladder, lumped
 inductors).
 
